@@ -1,0 +1,47 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/tcam.toml
+MODE ?= fast
+
+LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_driver
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+.PHONY: all netlist cosim cases typical corners mc test row model fill-sweep datasheet clean
+
+all: netlist cosim cases
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines, so they are restored for ngspice
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist/raw "$(HOME)/.xschem"
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/netlist/raw $<
+	test -s build/netlist/raw/$*.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/raw/$*.spice > $@
+
+clean:
+	rm -rf build
+
+# search bench cases and cosimulation
+CASE_TABLE := tests/cases/search_table.txt
+CASE_FILES := build/cases/search_commands.hex build/cases/search_ic.sp
+COSIM_VVP := build/cosim/tcam_cosim.vvp
+
+cases: $(CASE_FILES)
+
+$(CASE_FILES) &: $(CASE_TABLE) measure/cases.py
+	$(PYTHON) -m measure.cases $(CASE_TABLE) build/cases
+
+cosim: $(COSIM_VVP)
+
+# the command memory is read when the simulation starts, so its absolute path is compiled in
+$(COSIM_VVP): rtl/tcam_cosim.sv rtl/tcam_ctrl.sv | $(CASE_FILES)
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -DCASE_FILE='"$(CURDIR)/build/cases/search_commands.hex"' -s tcam_cosim -o $@ rtl/tcam_cosim.sv rtl/tcam_ctrl.sv
+
+test:
+	$(PYTHON) -m pytest -q tests

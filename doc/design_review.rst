@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+specification and the plan and worked concrete failing cases through it. A second
+round read the revised plan. Each finding below is fixed in the design, and the last
+column names the bench or run that now shows it, or says that it is still pending and
+why. Pending items are listed in ``signoff/pending``, which CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - No block produced a pre-search match signal, and the pre-search sense output has
+       the opposite polarity. A low-power search for a stored key lost its own hit
+       while every missed row precharged its main segment.
+     - high
+     - ``ml_precharge`` takes ``mlp_miss`` from the pre-search sense and precharges
+       ``mlm`` while ``pch_main & ~(lp & mlp_miss)``.
+     - Bench ``search`` (row search_typical, low-power group). Bench ``row``, low-power
+       search with a pre-search match followed by a main-segment miss, and a
+       pre-search miss whose main segment must stay unprecharged.
+   * - 2
+     - The empty code (1,1) could not be written from a value and care bit, so an
+       unused entry matched as all don't-care or held an unknown state.
+     - high
+     - ``req_clear`` writes (1,1) into bits 11..9 and (0,0) into bits 8..0. The host
+       clears every entry without a route.
+     - Bench ``search``: 15 routes, one cleared entry (word 9) and a key that hits
+       nothing. The controller bench with a partly filled table and the fill sweep are
+       pending, because the model and the controller bench are not built yet.
+   * - 3
+     - Precharge turned on while the searchlines of the last evaluation were still
+       falling, adding 0.07 to 0.45 pJ a search in fast mode only.
+     - medium
+     - Precharge turn-on is registered on the falling clock edge, half a phase after
+       the searchlines fall; turn-off is registered on the rising edge and reaches the
+       precharge gates one stage ahead of the searchlines.
+     - Bench ``row`` prints ``pch_overlap_ps`` at every corner; bench ``search``
+       measures energy at every corner. The row model_energy_fast is pending with the
+       model.
+   * - 4
+     - The global control lines had no driver inside the macro, so their energy never
+       reached the ``vdd`` integral.
+     - medium
+     - ``ctrl_driver`` buffers on ``vdd`` inside ``tcam16x12`` for every global line.
+       Every macro input is driven by a kit buffer on a separate logic supply.
+     - Bench ``search`` prints ``logic_fast_energy_pj`` and ``logic_lp_energy_pj``
+       beside the macro energy. The model rows are pending with the model.
+   * - 5
+     - Bridge defaults (1 ns delays and edges, 1 V high level) broke a 2.5 ns evaluate
+       phase at 1.2 V.
+     - medium
+     - Every dac_bridge drives a kit buffer with 50 ps edges to the corner's supply,
+       every adc_bridge switches at half the supply with 1 ps of delay, and the
+       d_cosim instance has 1 ps of delay.
+     - Bench ``search`` at ss_cold and sf_cold (row search_every_corner) and at
+       250 MHz (stretch row).
+   * - 6
+     - ``pch_main`` was high in idle and write cycles, so the first low-power search
+       after them found every main segment precharged.
+     - medium
+     - ``pch_main`` stays low in idle and writes in both modes; fast mode precharges
+       ``mlm`` in its own phase 1.
+     - Bench ``search`` puts the first low-power search straight after the fast ones,
+       and charges the idle cycle of the mode change to the search before it.
+   * - 7
+     - The priority encoder sat in series with the matchline inside one 2.5 ns cycle.
+     - medium
+     - ``match`` is captured on the sampling edge and encoded into ``rsp_*`` one cycle
+       later.
+     - Row controller_setup_slack in the flow, pending until the flow is built.
+   * - 8
+     - CI time sat at its 30-minute aim with no margin.
+     - medium
+     - The 250 MHz searches run in the same deck as the binding searches; planted
+       faults aim at the row bench and the model-only ratio row.
+     - ``.ci/run`` prints its wall time.
+   * - 9
+     - No bench overwrote a latch that held the opposite value, so a cell too weak to
+       flip at sf_cold would pass every search row from a metastable start.
+     - high
+     - The search bench presets every latch through initial conditions to the
+       complement of the bit about to be written, at every corner, and reads every
+       stored bit back after the last search.
+     - Bench ``search`` prints ``stored_bits_wrong`` at every corner.
+   * - 10
+     - The controller's clock-to-output delay was missing from both the cosimulation and
+       the flow's ``match`` input delay, so a 1.45 ns miss could pass both and still
+       fail in silicon at 200 MHz.
+     - medium
+     - The cosimulation top delays every controller output by the slow-corner launch
+       delay of a kit register with a 5% derate and a routing allowance (``LAUNCH_PS``).
+     - Bench ``search`` at ss_cold. The flow's ``match`` input delay (launch delay of
+       ``sl_en_*`` plus the measured pin-to-``match`` delay) is pending with the flow.
