@@ -23,8 +23,6 @@ build/netlist/%.spice: xschem/%.sch
 	test -s build/netlist/raw/$*.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/raw/$*.spice > $@
 
-clean:
-	rm -rf build
 
 # search bench cases and cosimulation
 CASE_TABLE := tests/cases/search_table.txt
@@ -45,3 +43,25 @@ $(COSIM_VVP): rtl/tcam_cosim.sv rtl/tcam_ctrl.sv | $(CASE_FILES)
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# benches, through the project's sign-off tool
+SIM := build/signoff/tcam.sim.search/spec/search/tt
+
+typical: all
+	$(SIGNOFF) sim $(CONFIG) search --corner tt
+	@grep -E '^search [0-9]+ $(MODE) ' $(SIM)/post.log
+	@grep -E '^($(MODE)_energy_pj|lp_fast_ratio_pct|fast_power_mw|correct_searches) ' $(SIM)/post.log
+
+corners: all
+	$(SIGNOFF) sim $(CONFIG) search
+	$(SIGNOFF) sim $(CONFIG) row
+
+mc: all
+	$(SIGNOFF) sim $(CONFIG) row --corner ss_cold --samples 40
+
+row model fill-sweep datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"
+	@exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,23 @@
+# Design failures
+
+Each entry is a failure met while building the macro, with its cause and the fix now in the design.
+
+## Full-array operating point took minutes and hung at sf_cold
+
+The search bench first solved an operating point with every latch preset through `.ic`. ngspice fell back to dynamic gmin stepping on the 4,000 PSP devices, which took about 2.5 minutes at tt and had not finished after 18 CPU minutes at sf_cold. The bench now starts the transient from its initial conditions (`uic`), with reset holding the controller idle while the supply settles. Because a preset upset by that start would hide a write failure, the bench reads every latch again just before the first wordline rises, and the post script reports `preset_bits_wrong` beside `stored_bits_wrong`.
+
+## XSPICE tightened the truncation error of the whole array
+
+With any XSPICE device in the deck, ngspice drops `trtol` from 7 to 1 for the whole circuit. The full array then ran at about 5 to 8 s of CPU per simulated ns. The search bench sets `xtrtol=7`, which restores the analog default while the bridges and the cosimulation keep their own event timing, and runs at about 3.7 s per ns at tt.
+
+## The cosimulation shim passes at most 32 bits per port
+
+A 58-bit output port on the cosimulated top hung ngspice at the first output change. The top now has two output ports (26 and 32 bits), which d_cosim joins most significant bit first, so the deck still lists the 58 outputs as one vector.
+
+## `we` loaded one kit buffer with twelve gates
+
+The plan buffered five global lines inside the macro but not `we`, so the write enable presented twelve write-driver inputs and 12 fF of wire to the outside. A sixth `ctrl_driver` now buffers `we` on `vdd`, and each macro input presents about one gate.
+
+## Launch delay and searchline driver over their timing lines
+
+The plan's timing table allows 0.15 ns from the controller register to the macro pin and 0.35 ns from the pin to 50% of `sl` at ss_cold. The slow-corner clock-to-output of a kit register with an output buffer, a 5% derate and a routing allowance is 0.55 ns, and `ctrl_driver` with `sl_driver` takes 0.40 ns. The cosimulation applies the 0.55 ns to every controller output. The evaluate phase still closes, because the pin-to-`match` path is about 1.13 ns at ss_cold against the 1.75 ns analog part of the table; the margin at 250 MHz is smaller and is shown by the 250 MHz stretch row.
