@@ -42,8 +42,9 @@ why. Pending items are listed in ``signoff/pending``, which CI prints.
      - Precharge turn-on is registered on the falling clock edge, half a phase after
        the searchlines fall; turn-off is registered on the rising edge and reaches the
        precharge gates one stage ahead of the searchlines.
-     - Bench ``row`` prints ``pch_overlap_ps`` at every corner; bench ``search``
-       measures energy at every corner. The row model_energy_fast is pending with the
+     - Bench ``row`` prints ``pch_overlap_ps`` at every corner, held below zero by the
+       project's own row precharge_off_first; bench ``search`` measures energy at every
+       corner. The row model_energy_fast is pending with the
        model.
    * - 4
      - The global control lines had no driver inside the macro, so their energy never
@@ -89,7 +90,9 @@ why. Pending items are listed in ``signoff/pending``, which CI prints.
      - The search bench presets every latch through initial conditions to the
        complement of the bit about to be written, at every corner, and reads every
        stored bit back after the last search.
-     - Bench ``search`` prints ``stored_bits_wrong`` at every corner.
+     - Bench ``search`` at every corner, through the project's own rows
+       write_over_opposite (``stored_bits_wrong``) and preset_opposite
+       (``preset_bits_wrong``), both at most 0.
    * - 10
      - The controller's clock-to-output delay was missing from both the cosimulation and
        the flow's ``match`` input delay, so a 1.45 ns miss could pass both and still
@@ -99,3 +102,8 @@ why. Pending items are listed in ``signoff/pending``, which CI prints.
        delay of a kit register with a 5% derate and a routing allowance (``LAUNCH_PS``).
      - Bench ``search`` at ss_cold. The flow's ``match`` input delay (launch delay of
        ``sl_en_*`` plus the measured pin-to-``match`` delay) is pending with the flow.
+
+The first review left two points to the designers. The keeper's strength against the
+current of a single-bit miss at sf_cold is shown by the project's own row
+miss_delay_every_corner, which runs bench ``row`` at all five corners. A reset in the
+middle of a write belongs to the controller bench, which is pending.

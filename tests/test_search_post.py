@@ -68,6 +68,10 @@ def make_run(tmp_path, wrong_search=3, fast_current=FAST_CURRENT, drop=None, fli
     return tmp_path
 
 
+def drop_lines(path, prefix):
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith(prefix)) + "\n")
+
+
 def figures(output):
     values = {}
     for line in output.splitlines():
@@ -143,8 +147,7 @@ def test_missing_input_fails(tmp_path, capsys, missing):
 
 def test_search_without_result_fails(tmp_path, capsys):
     make_run(tmp_path)
-    path = tmp_path / "search_log.txt"
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("result 5 ")) + "\n")
+    drop_lines(tmp_path / "search_log.txt", "result 5 ")
     code, _, err = run(tmp_path, capsys)
     assert code != 0
     assert "search 5 has no result" in err
@@ -171,8 +174,7 @@ def test_garbled_waveform_fails(tmp_path, capsys):
 
 def test_truncated_waveform_fails(tmp_path, capsys):
     make_run(tmp_path)
-    path = tmp_path / "supply.txt"
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("3.0")) + "\n")
+    drop_lines(tmp_path / "supply.txt", "3.0")
     code, _, err = run(tmp_path, capsys)
     assert code != 0
     assert "outside" in err
@@ -225,8 +227,7 @@ def test_preset_that_agrees_with_its_write_is_counted(tmp_path, capsys):
 
 def test_missing_preset_line_fails(tmp_path, capsys):
     run_dir = make_run(tmp_path)
-    path = run_dir / "run.log"
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("preset 3 ")) + "\n")
+    drop_lines(run_dir / "run.log", "preset 3 ")
     code, out, err = run(run_dir, capsys)
     assert code != 0
     assert "Error:" in err

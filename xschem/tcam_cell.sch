@@ -29,7 +29,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {access, twice the pull-up strength (no read port, so no read disturb)} 40 280 0 0 0.2 0.2 {}
+T {access, well above the long-L pull-up, so a low bitline flips the latch at sf_cold (no read port, so no read disturb)} 40 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 210 0 1 {name=l17 sig_type=std_logic lab=bl1}
 C {lab_pin.sym} -20 240 0 0 {name=l18 sig_type=std_logic lab=wl}
 C {lab_pin.sym} 20 270 0 1 {name=l19 sig_type=std_logic lab=d1}

@@ -21,3 +21,15 @@ The plan buffered five global lines inside the macro but not `we`, so the write 
 ## Launch delay and searchline driver over their timing lines
 
 The plan's timing table allows 0.15 ns from the controller register to the macro pin and 0.35 ns from the pin to 50% of `sl` at ss_cold. The slow-corner clock-to-output of a kit register with an output buffer, a 5% derate and a routing allowance is 0.55 ns, and `ctrl_driver` with `sl_driver` takes 0.40 ns. The cosimulation applies the 0.55 ns to every controller output. The evaluate phase still closes, because the pin-to-`match` path is about 1.13 ns at ss_cold against the 1.75 ns analog part of the table; the margin at 250 MHz is smaller and is shown by the 250 MHz stretch row.
+
+## Row bench presets lost in a mismatch sample
+
+The row bench first preset its latches through `.ic` at 1.2 V, above the 1.08 V supply of ss_cold. The operating point then failed in some mismatch samples, and ngspice's transient fallback ignored the initial conditions, so sample 35 started with wrong latch states and read wrong. The bench now presets only `d1` and `d0` at 1 V, sets `.nodeset` on the other latch nodes and the matchlines, and allows more operating-point iterations (`itl1=1000`). None of the 40 samples falls back since.
+
+## Sense trip from a DC sweep failed under mismatch
+
+A DC sweep of a separate `ml_sense` copy failed to converge in 2 of 40 mismatch samples. The trip is now taken from a slow triangle ramp on that copy, averaging the rising and falling crossings, which agrees with the DC sweep within 0.3 mV at tt and ss_cold.
+
+## Row bench too slow for 40 samples
+
+The first row bench loaded each searchline with 15 separate transistors and used a 20 ps step limit, and took 66 s a run. The load of the other 15 rows is now one 15-finger device per line, with a 50 ps step limit, and a run takes about 18 s.
