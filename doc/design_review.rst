@@ -60,7 +60,7 @@ why. Pending items are listed in ``signoff/pending``, which CI prints.
      - medium
      - Every dac_bridge drives a kit buffer with 50 ps edges to the corner's supply,
        every adc_bridge switches at half the supply with 1 ps of delay, and the
-       d_cosim instance has 1 ps of delay.
+       d_cosim instance's delay is the controller's launch delay, not the 1 ns default.
      - Bench ``search`` at ss_cold and sf_cold (row search_every_corner) and at
        250 MHz (stretch row).
    * - 6
@@ -98,8 +98,9 @@ why. Pending items are listed in ``signoff/pending``, which CI prints.
        the flow's ``match`` input delay, so a 1.45 ns miss could pass both and still
        fail in silicon at 200 MHz.
      - medium
-     - The cosimulation top delays every controller output by the slow-corner launch
-       delay of a kit register with a 5% derate and a routing allowance (``LAUNCH_PS``).
+     - The d_cosim instance of the search bench delays every controller output by the
+       slow-corner launch delay of a kit register and output buffer with a 5% derate and
+       a routing allowance, 550 ps.
      - Bench ``search`` at ss_cold. The flow's ``match`` input delay (launch delay of
        ``sl_en_*`` plus the measured pin-to-``match`` delay) is pending with the flow.
 

@@ -13,12 +13,6 @@ module tcam_cosim (
   output [31:0] out_low
 );
 
-  // Clock-to-output of sg13g2_dfrbp_1 in the kit's slow Liberty (1.08 V, 125 C), with a 0.1 ns
-  // clock slew and 7.5 fF of load: 364 ps rising, 338 ps falling. An sg13g2_buf_2 output buffer
-  // adds 140 ps, the 5% derate applies to both and 20 ps is allowed for routing, 549 ps in all.
-  // This figure stands until the routed flow reports its own.
-  parameter int LAUNCH_PS = 550;
-
   localparam int DEPTH = 256;
   localparam logic [3:0] OP_END = 4'd0, OP_WRITE = 4'd1, OP_CLEAR = 4'd2, OP_MODE = 4'd3,
                          OP_SEARCH = 4'd4, OP_CLOCK = 4'd5;
@@ -50,10 +44,10 @@ module tcam_cosim (
     .rsp_valid, .rsp_hit, .rsp_addr, .rsp_match
   );
 
-  // launch delay toward the macro, transport so that no edge is swallowed
-  logic [57:0] launched = '0;
-  always @* launched <= #(LAUNCH_PS) {wl_in, we, wd1, wd0, key, sl_en_pre, sl_en_main, pch_pre_b, pch_main, lp};
-  assign {out_high, out_low} = launched;
+  // The controller's launch delay is the delay of the d_cosim instance in the deck. A delay
+  // here would run Icarus ahead of the analog solver, which cannot follow it back after a
+  // rejected time step.
+  assign {out_high, out_low} = {wl_in, we, wd1, wd0, key, sl_en_pre, sl_en_main, pch_pre_b, pch_main, lp};
 
   // host sequencer
   logic [31:0] commands [0:DEPTH-1];

@@ -33,3 +33,7 @@ A DC sweep of a separate `ml_sense` copy failed to converge in 2 of 40 mismatch 
 ## Row bench too slow for 40 samples
 
 The first row bench loaded each searchline with 15 separate transistors and used a 20 ps step limit, and took 66 s a run. The load of the other 15 rows is now one 15-finger device per line, with a 50 ps step limit, and a run takes about 18 s.
+
+## Icarus ran ahead of the analog solver at ss_cold
+
+The first cosimulation top applied the controller's 550 ps launch delay inside Verilog. Icarus then advanced to each delayed output on its own, and when ngspice rejected the analog time step that led there and stepped back, Icarus could not follow. At ss_cold this printed five time-reversal errors and voided the run. The launch delay is now the output delay of the d_cosim instance in the deck, which the event queue backs up with the analog solver, and the Verilog top has no delay of its own. The controller's output still reaches the `we` pin 0.64 ns after the clock edge at tt.
