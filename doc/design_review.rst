@@ -108,3 +108,11 @@ The first review left two points to the designers. The keeper's strength against
 current of a single-bit miss at sf_cold is shown by the project's own row
 miss_delay_every_corner, which runs bench ``row`` at all five corners. A reset in the
 middle of a write belongs to the controller bench, which is pending.
+
+Crossings outside the locked corners were run once on the row bench, by
+``signoff sim signoff/tcam.toml row --corner ff_hot --at vdd=1.08 --samples 0`` and the
+same at fs_hot, on the schematic. At fast n and p, 1.08 V and 100 C the single-bit miss
+took 0.245 ns, the matching segment stayed 482 mV above its trip and the precharge was
+off 42 ps ahead of the searchlines. At fast n, slow p, 1.08 V and 100 C the figures were
+0.304 ns, 527 mV and 42 ps. The write path and the full array have not been run at these
+crossings yet.

@@ -30,24 +30,27 @@ The matchline of each word is split. The three most significant bits form a pre-
 
 ## Results
 
-Every figure below is from transistor-level simulation of the schematic (no layout has been drawn yet). The search figures come from the bench `search` at tt (`signoff sim signoff/tcam.toml search --corner tt`), the row figures from the bench `row` at each corner named.
+Every figure below is from transistor-level simulation of the schematic. No layout has been drawn yet, so nothing here is extracted. All of them come from one run of `signoff run signoff/tcam.toml` in CI (`.ci/run` on a clean clone, 1,941 s of wall time on 8 cores): bench `search` for the full array with the cosimulated controller, and bench `row` for the critical row.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Correct searches, fast 200 MHz and low-power 100 MHz, tt | 16 of 16 | 16 | search, tt |
-| Correct searches at 250 MHz, tt | 8 of 8 | 8 (stretch) | search, tt |
-| Fast-mode energy per search, tt | 1.673 pJ | | search, tt |
-| Low-power energy per search, tt | 1.185 pJ | | search, tt |
-| Low-power over fast-mode energy, 8 bench keys, tt | 70.8% | 75% on the model's random table (not built yet) | search, tt |
-| Fast-mode macro power at 200 MHz, tt | 0.335 mW | 0.8 mW | search, tt |
-| Logic-supply energy per search (kit input buffers, not macro energy), fast and low-power | 0.255 and 0.156 pJ | | search, tt |
-| Latches that failed to flip from the opposite value, or were read back wrong | 0 | | search, tt |
-| Single-bit miss, searchline edge to sense trip, ss_cold | 0.395 ns | 1.5 ns | row, ss_cold |
-| Matching matchline above the sense trip at the end of evaluation, ff_hot | 581 mV | 150 mV | row, ff_hot |
-| Wrong sense decisions over 40 mismatch samples, ss_cold | 0 | 0 | row, ss_cold, 40 samples |
-| Precharge overlap with the rising searchlines, worst corner | none (off 27 ps ahead, ff_hot) | | row, every corner |
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
+|---|---|---|---|---|---|---|
+| Correct searches, fast 200 MHz and low-power 100 MHz | 16 | 16 | 16 | 16 | 16 | 16 of 16 |
+| Correct searches, fast 250 MHz | 8 | 8 | 8 | 8 | 8 | 8 of 8 (stretch) |
+| Fast-mode energy per search (pJ) | 1.673 | 1.307 | 2.156 | 1.342 | 2.075 | |
+| Low-power energy per search (pJ) | 1.185 | 0.931 | 1.551 | 0.948 | 1.479 | |
+| Low-power over fast-mode energy, bench keys (%) | 70.8 | 71.2 | 71.9 | 70.7 | 71.3 | |
+| Fast-mode macro power at 200 MHz (mW) | 0.335 | 0.261 | 0.431 | 0.268 | 0.415 | 0.8 at tt |
+| Logic-supply energy per search, fast and low-power (pJ) | 0.255, 0.157 | 0.199, 0.125 | 0.351, 0.217 | 0.203, 0.127 | 0.324, 0.197 | |
+| Stored bits wrong after writes over the opposite value | 0 | 0 | 0 | 0 | 0 | 0 |
+| Single-bit miss, searchline edge to sense trip (ns) | 0.235 | 0.395 | 0.173 | 0.316 | 0.209 | 1.5 at ss_cold |
+| Matching segment above its sense trip at the end of evaluation (mV) | 552 | 504 | 581 | 465 | 631 | 150 at ff_hot |
+| Precharge overlap with the rising searchlines (ps; negative is off first) | -38 | -68 | -27 | -64 | -27 | 0 |
 
-The low-power figure on this bench's eight keys is not the specification's ratio, which is taken on the model over a fixed-seed random table with 25% don't-care bits. The bench's table is route-like, and only 12.5% of its words match in their pre-search segment during the low-power searches. The model, its random-table bench and the model-to-transistor agreement rows are still pending.
+Over 40 fixed-seed mismatch samples of the critical row at ss_cold there was no wrong sense decision (limit 0). The smallest decision margin was 472 mV and the single-bit miss took 0.371 to 0.456 ns.
+
+The low-power and fast-mode energies at tt are 1.185 pJ and 1.673 pJ per search, a ratio of 70.8%. This ratio is taken over the bench's own eight keys on a route-like table, where 12.5% of the words match in their pre-search segment during the low-power searches. It is not the specification's ratio, which is taken on the model over a fixed-seed random table with 25% don't-care bits. The model, its random-table bench and the model-to-transistor agreement rows are still pending.
+
+Energy is the integral of the `vdd` current times its voltage over each search window, from every simulator time point, computed by `measure/energy.py`. A window runs from the start of one search to the start of the next, so the idle cycle of a mode change is charged to the search before it, and writes are charged to no search. The kit buffers that drive the macro inputs sit on a separate logic supply, whose energy is listed apart and is not macro energy.
 
 ## Use
 
@@ -58,7 +61,7 @@ make typical MODE=lp      # write the table, search it, print the low-power matc
 python3 -m pytest -q tests   # the measurement code's tests
 ```
 
-`make typical` (with `MODE=fast`, the default) prints the fast-mode searches instead. A full-array run takes about 28 minutes of one core at tt.
+`make typical` (with `MODE=fast`, the default) prints the fast-mode searches instead. A full-array run takes about 30 minutes of one core.
 
 | Target | Function |
 |---|---|
@@ -101,4 +104,6 @@ Each bit is stored as (d1, d0): (1,0) is one, (0,1) zero and (0,0) don't-care. T
 
 ## Status
 
-The whole macro runs on transistors with the cosimulated controller. The drawn match row, the real-number model with its random-table and agreement rows, the controller's self-checking bench and flow, and the four planted faults are not built yet. They are listed in `signoff/pending` with their reasons.
+The whole macro runs on transistors with the cosimulated controller at all five corners. The drawn match row, the real-number model with its random-table and agreement rows, the controller's self-checking bench and flow, and the four planted faults are not built yet. Of the corner crossings outside the locked corners, only the row bench has been run (fast n at 1.08 V and 100 C, with fast or slow p, every row met). These items are listed in `signoff/pending` with their reasons.
+
+The project's own configuration adds four rows to the specification's: stored bits after writes over the opposite value and the latch presets that make that test meaningful (bench `search`, every corner), the precharge turning off before the searchlines rise, and the single-bit miss delay at every corner rather than at ss_cold alone (bench `row`).
