@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from measure import cases, golden
-from measure.energy import WaveformError, integrate_power, read_wrdata
+from measure.energy import WaveformError, energy, read_wrdata
 
 CASE_FILE = "tests/cases/search_table.txt"
 MACRO_COLUMNS = ("v(vdd)", "i(vmeas_core)")
@@ -169,9 +169,7 @@ def preset_bits_wrong(first_writes, presets, supply):
 
 
 def _window_energies(waveform, columns, searches):
-    voltage, current = (waveform.column(name) for name in columns)
-    power = [a * b for a, b in zip(current, voltage)]
-    return [integrate_power(waveform.time, power, s.start_ps * 1e-12, s.end_ps * 1e-12) for s in searches]
+    return [energy(waveform, s.start_ps * 1e-12, s.end_ps * 1e-12, *columns) for s in searches]
 
 
 def _mean(values):
