@@ -57,9 +57,11 @@ Energy is the integral of the `vdd` current times its voltage over each search w
 The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice 45 with d_cosim, Icarus Verilog, xschem and `signoff` must be installed. `signoff` is the project's sign-off tool and is needed to run the benches: it supplies the kit's models, the corners and the leaf netlists, and judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make typical MODE=lp      # write the table, search it, print the low-power match vectors, addresses and energy
+make typical MODE=lp         # write the table, search it, print the low-power match vectors, addresses and energy
 python3 -m pytest -q tests   # the measurement code's tests
 ```
+
+The Python packages that the tests need are listed in `requirements.txt`.
 
 `make typical` (with `MODE=fast`, the default) prints the fast-mode searches instead. A full-array run takes about 30 minutes of one core.
 
