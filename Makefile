@@ -23,7 +23,6 @@ build/netlist/%.spice: xschem/%.sch
 	test -s build/netlist/raw/$*.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/raw/$*.spice > $@
 
-
 # search bench cases and cosimulation
 CASE_TABLE := tests/cases/search_table.txt
 CASE_FILES := build/cases/search_commands.hex build/cases/search_ic.sp
