@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tcam.toml
 MODE ?= fast
 
-LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_driver
+LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_driver pch_pre_driver pch_main_driver lp_driver sl_en_pre_driver sl_en_main_driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 

@@ -1,0 +1,305 @@
+"""Search energy by block: a copy of the search bench with one supply node per group.
+
+The copy is generated from benches/search.sp, spice/match_row.sp, spice/tcam16x12.sp and the
+leaf netlists in build/netlist. Every device of a group has its vdd connection moved to a global
+node fed from vdd through a 0 V source, so the group's energy is that source's current times
+the supply voltage, integrated over the search windows of the search bench's post script.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from measure import search_post
+from measure.energy import WaveformError, energy, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT_OPTIONS = "method=gear reltol=1e-3 klu"
+
+# (file or leaf, instance pattern, group); the first match wins
+ASSIGNMENTS = [
+    ("tcam16x12", r"xsl\d+", "sl_drivers"),
+    ("tcam16x12", r"xctrl_pch_pre_b", "ctrl_pch_pre_b"),
+    ("tcam16x12", r"xctrl_pch_main", "ctrl_pch_main"),
+    ("tcam16x12", r"xctrl_lp", "ctrl_lp"),
+    ("tcam16x12", r"xctrl_sl_en_pre", "ctrl_sl_en_pre"),
+    ("tcam16x12", r"xctrl_sl_en_main", "ctrl_sl_en_main"),
+    ("tcam16x12", r"xctrl_we", "ctrl_we"),
+    ("tcam16x12", r"xwl\d+", "wl_drivers"),
+    ("tcam16x12", r"xwd\d+", "write_drivers"),
+    ("match_row", r"xc\d+", "cell_latches"),
+    ("match_row", r"xsp", "pre_sense"),
+    ("match_row", r"xsm", "main_sense"),
+    ("match_row", r"xmp\d+", "match_gate"),
+    ("ml_precharge", r"XM1", "pre_precharge"),
+    ("ml_precharge", r"XM10", "main_precharge"),
+    ("ml_precharge", r"XM[2-9]", "main_gating"),
+]
+
+# table rows: heading, groups
+SECTIONS = [
+    ("searchline drivers", ["sl_drivers"]),
+    ("control drivers", ["ctrl_pch_pre_b", "ctrl_pch_main", "ctrl_lp", "ctrl_sl_en_pre",
+                         "ctrl_sl_en_main", "ctrl_we"]),
+    ("pre-search segment", ["pre_precharge", "pre_sense"]),
+    ("main segment", ["main_precharge", "main_gating", "main_sense"]),
+    ("match gate", ["match_gate"]),
+    ("at rest", ["wl_drivers", "write_drivers", "cell_latches"]),
+]
+GROUPS = [group for _, members in SECTIONS for group in members]
+
+# the part of vdd that no group holds, as a share of the total, before the split is suspect
+UNASSIGNED_LIMIT = 0.01
+
+PROCESS_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib")
+
+
+class BreakdownError(Exception):
+    pass
+
+
+def node(group):
+    return f"vdd_{group}"
+
+
+def source(group):
+    return f"vbd_{group}"
+
+
+def _logical_lines(text):
+    """SPICE lines with their continuations joined, comments kept as they are."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
+def _split_comment(line):
+    code, _, comment = line.partition("$")
+    return code.rstrip(), (" $" + comment if comment else "")
+
+
+def move_supplies(text, scope, used):
+    """Move the vdd connection of every assigned instance in text to its group's node."""
+    rules = [(re.compile(pattern + r"$", re.IGNORECASE), group)
+             for where, pattern, group in ASSIGNMENTS if where == scope]
+    out = []
+    for line in _logical_lines(text):
+        code, comment = _split_comment(line)
+        words = code.split()
+        if words and words[0][0] in "xX" and not words[0].startswith("."):
+            for pattern, group in rules:
+                if pattern.match(words[0]):
+                    if "vdd" not in words[1:]:
+                        break
+                    words = [words[0]] + [node(group) if w == "vdd" else w for w in words[1:]]
+                    used.add((scope, pattern.pattern[:-1]))
+                    line = " ".join(words) + comment
+                    break
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def leaf_text(name):
+    path = ROOT / "build" / "netlist" / f"{name}.spice"
+    if not path.is_file():
+        raise BreakdownError(f"{path} not found, run make netlist first")
+    return path.read_text()
+
+
+def leaf_names():
+    config = tomllib.loads((ROOT / "signoff" / "tcam.toml").read_text())
+    return config["library"]["cells"]
+
+
+def corner(name):
+    limits = tomllib.loads((ROOT / "signoff" / "tcam.limits.toml").read_text())
+    for entry in limits["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise BreakdownError(f"no corner {name!r} in the limits file")
+
+
+def header(corner_entry, options):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    models = kit / "libs.tech" / "ngspice" / "models"
+    lines = [f".lib {models / lib} mos_{corner_entry['process']}" for lib in PROCESS_LIBS]
+    lines.append(f".include {kit / 'libs.ref' / 'sg13g2_stdcell' / 'spice' / 'sg13g2_stdcell.spice'}")
+    lines.append(f".options {options}")
+    lines.append(f".temp {corner_entry['temp']}")
+    return lines
+
+
+def spiceinit():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    osdi = kit / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+def make_deck(corner_name, options):
+    """The split copy of the search bench, as the text of run.sp and cells.spice."""
+    used = set()
+    cells = ["* leaf netlists, ml_precharge split by group"]
+    for name in leaf_names():
+        text = leaf_text(name)
+        if name == "ml_precharge":
+            text = move_supplies(text, "ml_precharge", used)
+        cells.append(text)
+    cells.append(move_supplies((ROOT / "spice" / "match_row.sp").read_text(), "match_row", used))
+    cells.append(move_supplies((ROOT / "spice" / "tcam16x12.sp").read_text(), "tcam16x12", used))
+    missing = [(where, pattern) for where, pattern, _ in ASSIGNMENTS if (where, pattern) not in used]
+    if missing:
+        raise BreakdownError(f"no instance matched {missing}; the netlists have changed")
+
+    entry = corner(corner_name)
+    bench = (ROOT / "benches" / "search.sp").read_text()
+    lines = _logical_lines(bench)
+    title = lines[0]
+    deck = [title + ", supply split by block",
+            "* generated by measure/breakdown.py from benches/search.sp; do not edit"]
+    deck += header(entry, options)
+    deck.append(".include cells.spice")
+    deck.append(f".global {' '.join(node(g) for g in GROUPS)}")
+
+    seen_run = seen_meter = False
+    for line in lines[1:]:
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".include":
+            target = line.split()[1]
+            if target.endswith(("match_row.sp", "tcam16x12.sp")):
+                continue
+            line = f".include {(ROOT / 'benches' / target).resolve()}"
+        elif word == ".param" and re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE):
+            line = f".param vdd={entry['vdd']}"
+        line = line.replace("$ROOT", str(ROOT))
+        deck.append(line)
+        if word == "vmeas_core":
+            seen_meter = True
+            deck.append("* one ammeter per group, each from the metered core supply")
+            deck += [f"{source(g)} vdd {node(g)} 0" for g in GROUPS]
+            deck.append(".save " + " ".join(f"i({source(g)})" for g in GROUPS))
+        if word == "run":
+            seen_run = True
+            deck.append("wrdata breakdown.txt v(vdd) i(vmeas_core) "
+                        + " ".join(f"i({source(g)})" for g in GROUPS))
+    if not (seen_meter and seen_run):
+        raise BreakdownError("benches/search.sp has no vmeas_core source or no run command")
+    return "\n".join(deck) + "\n", "\n".join(cells)
+
+
+def run_deck(run_dir, corner_name, options):
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck, cells = make_deck(corner_name, options)
+    (run_dir / "run.sp").write_text(deck)
+    (run_dir / "cells.spice").write_text(cells)
+    (run_dir / ".spiceinit").write_text(spiceinit())
+    (run_dir / "options.txt").write_text(options + "\n")
+    with open(run_dir / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir, stdout=log,
+                                stderr=subprocess.STDOUT,
+                                env=dict(os.environ, SPICE_USERINIT_DIR=str(run_dir))).returncode
+    if status != 0:
+        raise BreakdownError(f"ngspice exited with {status}, see {run_dir / 'run.log'}")
+
+
+def tabulate(run_dir):
+    """Mean energy per search of every group in each mode, in fJ, and the bench's own figures."""
+    try:
+        lines, figures = search_post.evaluate(run_dir, ROOT / search_post.CASE_FILE)
+    except search_post.PostError as error:
+        raise BreakdownError(str(error)) from None
+    searches = search_post.read_log(run_dir / "search_log.txt")
+    try:
+        wave = read_wrdata(run_dir / "breakdown.txt")
+        columns = ["i(vmeas_core)"] + [f"i({source(g)})" for g in GROUPS]
+        result = {}
+        for mode_group, label in ((search_post.FAST_GROUP, "fast"), (search_post.LP_GROUP, "lp")):
+            members = [s for s in searches if s.group == mode_group]
+            if not members:
+                raise BreakdownError(f"no searches in group {mode_group}")
+            for column in columns:
+                values = [energy(wave, s.start_ps * 1e-12, s.end_ps * 1e-12, "v(vdd)", column)
+                          for s in members]
+                result[(column, label)] = sum(values) / len(values) * 1e15
+    except WaveformError as error:
+        raise BreakdownError(str(error)) from None
+
+    for label in ("fast", "lp"):
+        total = result[("i(vmeas_core)", label)]
+        assigned = sum(result[(f"i({source(g)})", label)] for g in GROUPS)
+        if abs(total - assigned) > UNASSIGNED_LIMIT * abs(total):
+            raise BreakdownError(f"{label}: groups sum to {assigned:.1f} fJ against {total:.1f} fJ "
+                                 "on vdd, so some device is on no group")
+    return result, lines, dict(figures)
+
+
+def format_table(result, figures, title):
+    def value(group, label):
+        return result[(f"i({source(group)})", label)]
+
+    rows = [f"{title}", "",
+            "| Group | Block | Fast (fJ) | Low-power (fJ) |",
+            "|---|---|---|---|"]
+    for heading, members in SECTIONS:
+        for group in members:
+            rows.append(f"| {heading} | {group} | {value(group, 'fast'):.1f} | {value(group, 'lp'):.1f} |")
+        if len(members) > 1:
+            fast = sum(value(g, "fast") for g in members)
+            low = sum(value(g, "lp") for g in members)
+            rows.append(f"| {heading} | subtotal | {fast:.1f} | {low:.1f} |")
+    fast_total = result[("i(vmeas_core)", "fast")]
+    lp_total = result[("i(vmeas_core)", "lp")]
+    rows.append(f"| total on vdd | | {fast_total:.1f} | {lp_total:.1f} |")
+    rows.append("")
+    for name in ("correct_searches", "correct_searches_250mhz", "fast_energy_pj", "lp_energy_pj",
+                 "lp_fast_ratio_pct", "stored_bits_wrong"):
+        rows.append(f"{name} = {figures[name]}")
+    return "\n".join(rows) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="search energy by block, from a split copy of the search bench")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--options", default=DEFAULT_OPTIONS, help=f"ngspice options (default {DEFAULT_OPTIONS!r})")
+    parser.add_argument("--out", default=None, help="run folder (default build/breakdown/CORNER)")
+    parser.add_argument("--deck-only", action="store_true", help="write the deck and stop")
+    parser.add_argument("--table-only", action="store_true", help="tabulate a finished run")
+    args = parser.parse_args(argv)
+    run_dir = Path(args.out or ROOT / "build" / "breakdown" / args.corner).resolve()
+    try:
+        if args.deck_only:
+            run_dir.mkdir(parents=True, exist_ok=True)
+            deck, cells = make_deck(args.corner, args.options)
+            (run_dir / "run.sp").write_text(deck)
+            (run_dir / "cells.spice").write_text(cells)
+            (run_dir / ".spiceinit").write_text(spiceinit())
+            print(f"deck written to {run_dir / 'run.sp'}")
+            return 0
+        if not args.table_only:
+            run_deck(run_dir, args.corner, args.options)
+        result, lines, figures = tabulate(run_dir)
+        options = (run_dir / "options.txt").read_text().strip()
+    except (BreakdownError, OSError, KeyError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    title = (f"Energy per search by block, schematic, corner {args.corner}, options "
+             f"'{options}', run {run_dir.relative_to(ROOT) if run_dir.is_relative_to(ROOT) else run_dir}")
+    table = format_table(result, figures, title)
+    (run_dir / "table.md").write_text(table)
+    for line in lines:
+        print(line)
+    print(table, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
