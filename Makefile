@@ -10,7 +10,7 @@ LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist cosim cases typical corners mc test row model fill-sweep datasheet clean
+.PHONY: all netlist cosim cases typical corners mc test breakdown drawing row model fill-sweep datasheet clean
 
 all: netlist cosim cases
 
@@ -57,6 +57,22 @@ corners: all
 
 mc: all
 	$(SIGNOFF) sim $(CONFIG) row --corner ss_cold --samples 40
+
+# search energy by block, from a copy of the search bench with one supply per group
+CORNER ?= tt
+breakdown: all
+	$(PYTHON) -m measure.breakdown --corner $(CORNER)
+
+# the committed drawing of the cell is made here: xschem exports SVG without a display, and
+# its view leaves out the group titles at the top, so the view is widened before conversion
+drawing: doc/tcam_cell.png
+
+doc/tcam_cell.png: xschem/tcam_cell.sch xschem/tcam_cell.sym
+	@mkdir -p build/doc "$(HOME)/.xschem"
+	$(PYTHON) -m pip install -q --disable-pip-version-check cairosvg
+	xschem --rcfile $(XSCHEMRC) -q -x --tcl 'set dark_colorscheme 0' --svg --plotfile build/doc/tcam_cell.svg $<
+	sed -e 's/width="1000" height="700" version/width="1000" height="740" viewBox="0 -30 1000 740" version/' build/doc/tcam_cell.svg > build/doc/tcam_cell_view.svg
+	$(PYTHON) -c "import cairosvg; cairosvg.svg2png(url='build/doc/tcam_cell_view.svg', write_to='$@', output_width=1200, background_color='white')"
 
 row model fill-sweep datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"

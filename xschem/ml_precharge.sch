@@ -4,74 +4,116 @@ K {}
 V {}
 S {}
 E {}
-T {pre-search precharge} -320 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -60 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {charges about 9 fF of mlp well inside 1.0 ns at ss_cold} -160 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} -180 -90 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -220 -60 0 0 {name=l2 sig_type=std_logic lab=pch_pre_b}
-C {lab_pin.sym} -180 -30 0 1 {name=l3 sig_type=std_logic lab=mlp}
-C {lab_pin.sym} -180 -60 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {main precharge gating} 480 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum, lp is static during a search} 640 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 -90 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 -60 0 0 {name=l6 sig_type=std_logic lab=lp}
-C {lab_pin.sym} 620 -30 0 1 {name=l7 sig_type=std_logic lab=gate_lp}
-C {lab_pin.sym} 620 -60 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -60 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {minimum, keeps the pre-search sense output light} 1240 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -90 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1180 -60 0 0 {name=l10 sig_type=std_logic lab=mlp_miss}
-C {lab_pin.sym} 1220 -30 0 1 {name=l11 sig_type=std_logic lab=gate_lp}
-C {lab_pin.sym} 1220 -60 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {series pair} 640 100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 620 30 0 1 {name=l13 sig_type=std_logic lab=gate_lp}
-C {lab_pin.sym} 580 60 0 0 {name=l14 sig_type=std_logic lab=lp}
-C {lab_pin.sym} 620 90 0 1 {name=l15 sig_type=std_logic lab=lp_stack}
-C {lab_pin.sym} 620 60 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 60 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {series pair} 1240 100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 30 0 1 {name=l17 sig_type=std_logic lab=lp_stack}
-C {lab_pin.sym} 1180 60 0 0 {name=l18 sig_type=std_logic lab=mlp_miss}
-C {lab_pin.sym} 1220 90 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 60 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -60 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {turns the main precharge off one gate after pch_main falls, ahead of the searchlines} 1840 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1820 -90 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 -60 0 0 {name=l22 sig_type=std_logic lab=pch_main}
-C {lab_pin.sym} 1820 -30 0 1 {name=l23 sig_type=std_logic lab=pch_main_b}
-C {lab_pin.sym} 1820 -60 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -60 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {holds the main precharge off after a pre-search miss} 2440 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 -90 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2380 -60 0 0 {name=l26 sig_type=std_logic lab=gate_lp}
-C {lab_pin.sym} 2420 -30 0 1 {name=l27 sig_type=std_logic lab=pch_main_b}
-C {lab_pin.sym} 2420 -60 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 60 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {series pair} 1840 100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1820 30 0 1 {name=l29 sig_type=std_logic lab=pch_main_b}
-C {lab_pin.sym} 1780 60 0 0 {name=l30 sig_type=std_logic lab=pch_main}
-C {lab_pin.sym} 1820 90 0 1 {name=l31 sig_type=std_logic lab=main_stack}
-C {lab_pin.sym} 1820 60 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 60 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {series pair} 2440 100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 30 0 1 {name=l33 sig_type=std_logic lab=main_stack}
-C {lab_pin.sym} 2380 60 0 0 {name=l34 sig_type=std_logic lab=gate_lp}
-C {lab_pin.sym} 2420 90 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2420 60 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {main precharge} -320 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 340 0 0 {name=M10 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {charges about 20 fF of mlm inside 1.0 ns at ss_cold, pin included} -160 380 0 0 0.2 0.2 {}
-C {lab_pin.sym} -180 310 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -220 340 0 0 {name=l38 sig_type=std_logic lab=pch_main_b}
-C {lab_pin.sym} -180 370 0 1 {name=l39 sig_type=std_logic lab=mlm}
-C {lab_pin.sym} -180 340 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {ipin.sym} -800 -200 0 0 {name=p1 lab=pch_pre_b}
-C {ipin.sym} -800 -160 0 0 {name=p2 lab=pch_main}
-C {ipin.sym} -800 -120 0 0 {name=p3 lab=lp}
-C {ipin.sym} -800 -80 0 0 {name=p4 lab=mlp_miss}
-C {iopin.sym} -800 -40 0 1 {name=p5 lab=mlp}
-C {iopin.sym} -800 0 0 1 {name=p6 lab=mlm}
-C {iopin.sym} -800 40 0 1 {name=p7 lab=vdd}
-C {iopin.sym} -800 80 0 1 {name=p8 lab=vss}
+N -340 -420 880 -420 {}
+N -340 -500 920 -500 {}
+N 920 -500 920 -450 {}
+N 920 -390 920 -360 {}
+N 920 -360 1160 -360 {}
+N 20 -130 20 -100 {}
+N 20 -100 180 -100 {}
+N 180 -130 180 -100 {}
+N 180 -100 180 -70 {}
+N 180 -10 180 10 {}
+N 180 10 180 30 {}
+N 120 -160 140 -160 {}
+N 120 -160 120 -40 {}
+N 120 -40 140 -40 {}
+N -340 -40 120 -40 {}
+N -340 60 -60 60 {}
+N -60 -160 -60 60 {}
+N -60 -160 -20 -160 {}
+N -60 60 140 60 {}
+N 180 -100 320 -100 {}
+N 320 -100 420 -100 {}
+N 440 -160 480 -160 {}
+N 420 -100 440 -100 {}
+N 440 -160 440 -100 {}
+N 440 -100 440 60 {}
+N 440 60 640 60 {}
+N 520 -130 520 -100 {}
+N 520 -100 680 -100 {}
+N 680 -130 680 -100 {}
+N 680 -100 680 -70 {}
+N 680 -10 680 10 {}
+N 680 10 680 30 {}
+N -340 -300 600 -300 {}
+N 600 -300 600 -160 {}
+N 600 -160 640 -160 {}
+N 600 -160 600 -40 {}
+N 600 -40 640 -40 {}
+N 680 -100 760 -100 {}
+N 760 -100 840 -100 {}
+N 840 -160 840 -100 {}
+N 840 -160 880 -160 {}
+N 920 -130 920 -40 {}
+N 920 -40 1160 -40 {}
+N -120 -220 20 -220 {}
+N 20 -220 180 -220 {}
+N 180 -220 520 -220 {}
+N 520 -220 680 -220 {}
+N 680 -220 920 -220 {}
+N 20 -220 20 -190 {}
+N 180 -220 180 -190 {}
+N 520 -220 520 -190 {}
+N 680 -220 680 -190 {}
+N 920 -220 920 -190 {}
+N -340 140 180 140 {}
+N 180 140 680 140 {}
+N 180 90 180 140 {}
+N 680 90 680 140 {}
+T {pre-search precharge} 840 -600 0 0 0.3 0.3 {}
+T {charges about 9 fF of mlp
+well inside 1.0 ns at ss_cold} 970 -450 0 0 0.2 0.2 {}
+T {main precharge gating} 0 -340 0 0 0.3 0.3 {}
+T {minimum, keeps the
+pre-search sense
+output light} -200 -250 0 0 0.2 0.2 {}
+T {minimum, lp is static
+during a search} 200 -250 0 0 0.2 0.2 {}
+T {series pair} 230 -62 0 0 0.2 0.2 {}
+T {series pair} 230 38 0 0 0.2 0.2 {}
+T {holds the main precharge
+off after a pre-search miss} 340 -250 0 0 0.2 0.2 {}
+T {turns the main precharge
+off one gate after
+pch_main falls, ahead
+of the searchlines} 700 -280 0 0 0.2 0.2 {}
+T {series pair} 730 -62 0 0 0.2 0.2 {}
+T {series pair} 730 38 0 0 0.2 0.2 {}
+T {main precharge} 860 -340 0 0 0.3 0.3 {}
+T {charges about 20 fF of
+mlm inside 1.0 ns at
+ss_cold, pin included} 970 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -420 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -420 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -160 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -160 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -160 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -40 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -40 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 60 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 60 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 10 0 1 {name=l6 sig_type=std_logic lab=lp_stack}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -160 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -160 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -160 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -160 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -40 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 -40 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 60 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 60 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 320 -100 0 0 {name=l11 sig_type=std_logic lab=gate_lp}
+C {lab_pin.sym} 680 10 0 1 {name=l12 sig_type=std_logic lab=main_stack}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -160 0 0 {name=M10 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -160 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 760 -100 0 0 {name=l14 sig_type=std_logic lab=pch_main_b}
+C {lab_pin.sym} -120 -220 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {ipin.sym} -340 -420 0 0 {name=p1 lab=pch_pre_b}
+C {ipin.sym} -340 -300 0 0 {name=p2 lab=pch_main}
+C {ipin.sym} -340 -40 0 0 {name=p3 lab=lp}
+C {ipin.sym} -340 60 0 0 {name=p4 lab=mlp_miss}
+C {iopin.sym} 1160 -360 0 1 {name=p5 lab=mlp}
+C {iopin.sym} 1160 -40 0 1 {name=p6 lab=mlm}
+C {iopin.sym} -340 -500 0 1 {name=p7 lab=vdd}
+C {iopin.sym} -340 140 0 1 {name=p8 lab=vss}
