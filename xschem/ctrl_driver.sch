@@ -31,11 +31,11 @@ N 380 90 380 140 {}
 T {input stage} -100 -220 0 0 0.3 0.3 {}
 T {line stage} 300 -220 0 0 0.3 0.3 {}
 T {about one gate seen
-from the kit buffer} 30 -82 0 0 0.2 0.2 {}
-T {2:1 for equal edges} 30 38 0 0 0.2 0.2 {}
+from the kit buffer} 50 -82 0 0 0.2 0.2 {}
+T {2:1 for equal edges} 50 38 0 0 0.2 0.2 {}
 T {we: 12 write-driver inputs
-and 60 um, about 28 fF} 430 -82 0 0 0.2 0.2 {}
-T {fanout 4 from M2} 430 38 0 0 0.2 0.2 {}
+and 60 um, about 28 fF} 450 -82 0 0 0.2 0.2 {}
+T {fanout 4 from M2} 450 38 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -40 -60 0 0 {name=M1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -40 60 0 0 {name=M2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -31,13 +31,13 @@ N 380 90 380 140 {}
 T {input stage} -100 -220 0 0 0.3 0.3 {}
 T {line stage} 300 -220 0 0 0.3 0.3 {}
 T {sets the precharge-off
-edge with M4} 30 -82 0 0 0.2 0.2 {}
+edge with M4} 50 -82 0 0 0.2 0.2 {}
 T {precharge-on edge
-is not critical} 30 38 0 0 0.2 0.2 {}
+is not critical} 50 38 0 0 0.2 0.2 {}
 T {precharge on: 16 gating NANDs
-and 48 um (28 fF)} 430 -82 0 0 0.2 0.2 {}
+and 48 um (28 fF)} 450 -82 0 0 0.2 0.2 {}
 T {precharge off: pch_main_b
-rises ahead of sl} 430 38 0 0 0.2 0.2 {}
+rises ahead of sl} 450 38 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -40 -60 0 0 {name=M1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -40 60 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

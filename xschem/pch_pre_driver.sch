@@ -31,13 +31,13 @@ N 380 90 380 140 {}
 T {input stage} -100 -220 0 0 0.3 0.3 {}
 T {line stage} 300 -220 0 0 0.3 0.3 {}
 T {one light gate
-for the kit buffer} 30 -82 0 0 0.2 0.2 {}
+for the kit buffer} 50 -82 0 0 0.2 0.2 {}
 T {sets the precharge-off
-edge with M3} 30 38 0 0 0.2 0.2 {}
+edge with M3} 50 38 0 0 0.2 0.2 {}
 T {precharge off: 16 gates and
-48 um (16 fF), ahead of sl} 430 -82 0 0 0.2 0.2 {}
+48 um (16 fF), ahead of sl} 450 -82 0 0 0.2 0.2 {}
 T {precharge on, mlp high
-within 0.75 ns at ss_cold} 430 38 0 0 0.2 0.2 {}
+within 0.75 ns at ss_cold} 450 38 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -40 -60 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -40 60 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

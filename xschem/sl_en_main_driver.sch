@@ -31,12 +31,12 @@ N 380 90 380 140 {}
 T {input stage} -100 -220 0 0 0.3 0.3 {}
 T {line stage} 300 -220 0 0 0.3 0.3 {}
 T {about one gate seen
-from the kit buffer} 30 -82 0 0 0.2 0.2 {}
-T {2:1} 30 38 0 0 0.2 0.2 {}
+from the kit buffer} 50 -82 0 0 0.2 0.2 {}
+T {2:1} 50 38 0 0 0.2 0.2 {}
 T {9 searchline drivers and
-45 um (20 fF)} 430 -82 0 0 0.2 0.2 {}
+45 um (20 fF)} 450 -82 0 0 0.2 0.2 {}
 T {predischarge edge
-has half a phase} 430 38 0 0 0.2 0.2 {}
+has half a phase} 450 38 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -40 -60 0 0 {name=M1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -40 60 0 0 {name=M2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
