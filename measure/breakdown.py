@@ -9,6 +9,7 @@ the supply voltage, integrated over the search windows of the search bench's pos
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -203,10 +204,14 @@ def run_deck(run_dir, corner_name, options):
     (run_dir / "cells.spice").write_text(cells)
     (run_dir / ".spiceinit").write_text(spiceinit())
     (run_dir / "options.txt").write_text(options + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(run_dir / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir, stdout=log,
                                 stderr=subprocess.STDOUT,
                                 env=dict(os.environ, SPICE_USERINIT_DIR=str(run_dir))).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    (run_dir / "cpu.txt").write_text(f"{cpu:.0f}\n")
     if status != 0:
         raise BreakdownError(f"ngspice exited with {status}, see {run_dir / 'run.log'}")
 
@@ -288,11 +293,13 @@ def main(argv=None):
             run_deck(run_dir, args.corner, args.options)
         result, lines, figures = tabulate(run_dir)
         options = (run_dir / "options.txt").read_text().strip()
+        cpu_file = run_dir / "cpu.txt"
+        cpu = f", {int(cpu_file.read_text()) / 60:.1f} CPU minutes" if cpu_file.is_file() else ""
     except (BreakdownError, OSError, KeyError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     title = (f"Energy per search by block, schematic, corner {args.corner}, options "
-             f"'{options}', run {run_dir.relative_to(ROOT) if run_dir.is_relative_to(ROOT) else run_dir}")
+             f"'{options}', run {run_dir.relative_to(ROOT) if run_dir.is_relative_to(ROOT) else run_dir}{cpu}")
     table = format_table(result, figures, title)
     (run_dir / "table.md").write_text(table)
     for line in lines:
