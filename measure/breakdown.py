@@ -188,12 +188,12 @@ def make_deck(corner_name, options):
             deck.append("* one ammeter per group, each from the metered core supply")
             deck += [f"{source(g)} vdd {node(g)} 0" for g in GROUPS]
             deck.append(".save " + " ".join(f"i({source(g)})" for g in GROUPS))
-        if word == "run":
+        if word in ("run", "tran") and not seen_run:
             seen_run = True
             deck.append("wrdata breakdown.txt v(vdd) i(vmeas_core) "
                         + " ".join(f"i({source(g)})" for g in GROUPS))
     if not (seen_meter and seen_run):
-        raise BreakdownError("benches/search.sp has no vmeas_core source or no run command")
+        raise BreakdownError("benches/search.sp has no vmeas_core source or no run or tran command")
     return "\n".join(deck) + "\n", "\n".join(cells)
 
 
