@@ -12,6 +12,8 @@ rlogic vddl_source vddl 0.5
 * stimulus through kit buffers on the logic supply
 * searches in 2.5 ns phases: fast with bit 0 missing, fast exact, low-power with bit 4 missing,
 * low-power with bit 10 missing and the main bits matching, low-power exact
+* Keys change on the falling clock edge in the middle of precharge, as the controller launches
+* them. A key edge on the falling edge of sl_en glitches the searchline driver.
 vpch_pre_b pch_pre_b_src 0 pwl(0 0 5n 0 5.05n {vdd} 8.75n {vdd} 8.8n 0 10n 0 10.05n {vdd} 13.75n {vdd} 13.8n 0 15n 0 15.05n {vdd} 23.75n {vdd} 23.8n 0 25n 0 25.05n {vdd} 33.75n {vdd} 33.8n 0 35n 0 35.05n {vdd})
 xb_pch_pre_b pch_pre_b_pin pch_pre_b_src vddl 0 sg13g2_buf_1
 vpch_main pch_main_src 0 pwl(0 0 3.75n 0 3.8n {vdd} 5n {vdd} 5.05n 0 8.75n 0 8.8n {vdd} 10n {vdd} 10.05n 0 18.75n 0 18.8n {vdd} 20n {vdd} 20.05n 0 28.75n 0 28.8n {vdd} 30n {vdd} 30.05n 0 38.75n 0 38.8n {vdd} 40n {vdd} 40.05n 0)
@@ -24,7 +26,7 @@ vsl_en_main sl_en_main_src 0 pwl(0 0 5n 0 5.05n {vdd} 7.5n {vdd} 7.55n 0 10n 0 1
 xb_sl_en_main sl_en_main_pin sl_en_main_src vddl 0 sg13g2_buf_1
 vkey11 key11_src 0 pwl(0 {vdd})
 xb_key11 key_11 key11_src vddl 0 sg13g2_buf_1
-vkey10 key10_src 0 pwl(0 0 22.5n 0 22.55n {vdd} 32.5n {vdd} 32.55n 0)
+vkey10 key10_src 0 pwl(0 0 23.75n 0 23.8n {vdd} 33.75n {vdd} 33.8n 0)
 xb_key10 key_10 key10_src vddl 0 sg13g2_buf_1
 vkey9 key9_src 0 pwl(0 {vdd})
 xb_key9 key_9 key9_src vddl 0 sg13g2_buf_1
@@ -36,7 +38,7 @@ vkey6 key6_src 0 pwl(0 {vdd})
 xb_key6 key_6 key6_src vddl 0 sg13g2_buf_1
 vkey5 key5_src 0 pwl(0 {vdd})
 xb_key5 key_5 key5_src vddl 0 sg13g2_buf_1
-vkey4 key4_src 0 pwl(0 0 12.5n 0 12.55n {vdd} 22.5n {vdd} 22.55n 0)
+vkey4 key4_src 0 pwl(0 0 13.75n 0 13.8n {vdd} 23.75n {vdd} 23.8n 0)
 xb_key4 key_4 key4_src vddl 0 sg13g2_buf_1
 vkey3 key3_src 0 pwl(0 0)
 xb_key3 key_3 key3_src vddl 0 sg13g2_buf_1
@@ -44,7 +46,7 @@ vkey2 key2_src 0 pwl(0 {vdd})
 xb_key2 key_2 key2_src vddl 0 sg13g2_buf_1
 vkey1 key1_src 0 pwl(0 {vdd})
 xb_key1 key_1 key1_src vddl 0 sg13g2_buf_1
-vkey0 key0_src 0 pwl(0 0 7.5n 0 7.55n {vdd})
+vkey0 key0_src 0 pwl(0 0 8.75n 0 8.8n {vdd})
 xb_key0 key_0 key0_src vddl 0 sg13g2_buf_1
 
 * global line drivers
