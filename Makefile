@@ -10,7 +10,7 @@ LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist cosim cases typical corners mc test row model fill-sweep datasheet clean
+.PHONY: all netlist cosim cases typical corners mc crossings test row model fill-sweep datasheet clean
 
 all: netlist cosim cases
 
@@ -57,6 +57,23 @@ corners: all
 
 mc: all
 	$(SIGNOFF) sim $(CONFIG) row --corner ss_cold --samples 40
+
+# crossings of the specification's supply and temperature ranges beyond the locked corners,
+# outside CI; the results are in doc/crossings.md
+JOBS ?= 2
+CROSS := $(SIGNOFF) sim $(CONFIG) row write --samples 0 -j $(JOBS) --corner
+
+crossings: all
+	$(CROSS) ss_cold --at vdd=1.32 --out build/crossings/ss_1v32_0c
+	$(CROSS) ss_cold --at temp=100 --out build/crossings/ss_1v08_100c
+	$(CROSS) ff_hot --at vdd=1.08 --out build/crossings/ff_1v08_100c
+	$(CROSS) ff_hot --at temp=0 --out build/crossings/ff_1v32_0c
+	$(CROSS) sf_cold --at vdd=1.32 --out build/crossings/sf_1v32_0c
+	$(CROSS) sf_cold --at temp=100 --out build/crossings/sf_1v08_100c
+	$(CROSS) sf_cold --at vdd=1.32 --at temp=100 --out build/crossings/sf_1v32_100c
+	$(CROSS) fs_hot --at vdd=1.08 --out build/crossings/fs_1v08_100c
+	$(CROSS) fs_hot --at temp=0 --out build/crossings/fs_1v32_0c
+	$(CROSS) fs_hot --at vdd=1.08 --at temp=0 --out build/crossings/fs_1v08_0c
 
 row model fill-sweep datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"
