@@ -56,7 +56,9 @@ corners: all
 	$(SIGNOFF) sim $(CONFIG) row
 
 mc: all
-	$(SIGNOFF) sim $(CONFIG) row --corner ss_cold --samples 40
+	$(SIGNOFF) sim $(CONFIG) row --corner ss_cold --samples 40 --out build/mc/row_ss_cold
+	$(SIGNOFF) sim $(CONFIG) row --corner ff_hot --samples 40 --out build/mc/row_ff_hot
+	$(SIGNOFF) sim $(CONFIG) write --corner sf_cold --samples 40 --out build/mc/write_sf_cold
 
 # crossings of the specification's supply and temperature ranges beyond the locked corners,
 # outside CI; the results are in doc/crossings.md
