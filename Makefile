@@ -45,6 +45,7 @@ test:
 
 # benches, through the project's sign-off tool
 SIM := build/signoff/tcam.sim.search/spec/search/tt
+JOBS ?= 2
 
 typical: all
 	$(SIGNOFF) sim $(CONFIG) search --corner tt
@@ -56,13 +57,12 @@ corners: all
 	$(SIGNOFF) sim $(CONFIG) row
 
 mc: all
-	$(SIGNOFF) sim $(CONFIG) row --corner ss_cold --samples 40 --out build/mc/row_ss_cold
-	$(SIGNOFF) sim $(CONFIG) row --corner ff_hot --samples 40 --out build/mc/row_ff_hot
-	$(SIGNOFF) sim $(CONFIG) write --corner sf_cold --samples 40 --out build/mc/write_sf_cold
+	$(SIGNOFF) sim $(CONFIG) row --corner ss_cold --samples 40 -j $(JOBS) --out build/mc/row_ss_cold
+	$(SIGNOFF) sim $(CONFIG) row --corner ff_hot --samples 40 -j $(JOBS) --out build/mc/row_ff_hot
+	$(SIGNOFF) sim $(CONFIG) write --corner sf_cold --samples 40 -j $(JOBS) --out build/mc/write_sf_cold
 
 # crossings of the specification's supply and temperature ranges beyond the locked corners,
 # outside CI; the results are in doc/crossings.md
-JOBS ?= 2
 CROSS := $(SIGNOFF) sim $(CONFIG) row write --samples 0 -j $(JOBS) --corner
 
 crossings: all
