@@ -10,7 +10,7 @@ LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist cosim cases typical corners mc test row model fill-sweep datasheet clean
+.PHONY: all netlist cosim cases gds typical corners mc test row model fill-sweep datasheet clean
 
 all: netlist cosim cases
 
@@ -42,6 +42,15 @@ $(COSIM_VVP): rtl/tcam_cosim.sv rtl/tcam_ctrl.sv | $(CASE_FILES)
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# drawn match row
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+gds: build/gds/match_row.gds
+
+build/gds/match_row.gds: layout/match_row.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/match_row.py
 
 # benches, through the project's sign-off tool
 SIM := build/signoff/tcam.sim.search/spec/search/tt

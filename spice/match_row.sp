@@ -33,10 +33,4 @@ xmp1 match_stack mlp_miss vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ series 
 xmp2 match mlm_miss match_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ mlm_miss settles last, so it sits next to the output
 xmn1 match mlp_miss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ one miss pulls match low
 xmn2 match mlm_miss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ one miss pulls match low
-
-* wire loads
-cmlp mlp vss 3f $ 3 cells at 5 um, 0.2 fF/um
-cmlm mlm vss 9f $ 9 cells at 5 um, 0.2 fF/um
-cmiss mlp_miss vss 1f $ 5 um from the pre-search sense back to the precharge gating
-cmatch match vss 4f $ 20 um to the row edge
 .ends

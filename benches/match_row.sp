@@ -1,0 +1,189 @@
+drawn match row, fast-mode miss and match
+.include ../spice/match_row.sp
+.param vdd=1.2
+
+* supplies
+vmacro vdd_source 0 {vdd}
+rmacro vdd_source vdd 0.5 $ package and grid
+vlogic vddl_source 0 {vdd}
+rlogic vddl_source vddl 0.5
+
+* stimulus through kit buffers on the logic supply
+* two fast searches in 2.5 ns phases: bit 0 missing, then exact; later edges fall after the run
+vpch_pre_b pch_pre_b_src 0 pwl(0 0 5n 0 5.05n {vdd} 8.75n {vdd} 8.8n 0 10n 0 10.05n {vdd} 13.75n {vdd} 13.8n 0 15n 0 15.05n {vdd} 23.75n {vdd} 23.8n 0 25n 0 25.05n {vdd} 33.75n {vdd} 33.8n 0 35n 0 35.05n {vdd})
+xb_pch_pre_b pch_pre_b_pin pch_pre_b_src vddl 0 sg13g2_buf_1
+vpch_main pch_main_src 0 pwl(0 0 3.75n 0 3.8n {vdd} 5n {vdd} 5.05n 0 8.75n 0 8.8n {vdd} 10n {vdd} 10.05n 0 18.75n 0 18.8n {vdd} 20n {vdd} 20.05n 0 28.75n 0 28.8n {vdd} 30n {vdd} 30.05n 0 38.75n 0 38.8n {vdd} 40n {vdd} 40.05n 0)
+xb_pch_main pch_main_pin pch_main_src vddl 0 sg13g2_buf_1
+vlp lp_src 0 pwl(0 0 12.5n 0 12.55n {vdd})
+xb_lp lp_pin lp_src vddl 0 sg13g2_buf_1
+vsl_en_pre sl_en_pre_src 0 pwl(0 0 5n 0 5.05n {vdd} 7.5n {vdd} 7.55n 0 10n 0 10.05n {vdd} 12.5n {vdd} 12.55n 0 15n 0 15.05n {vdd} 17.5n {vdd} 17.55n 0 25n 0 25.05n {vdd} 27.5n {vdd} 27.55n 0 35n 0 35.05n {vdd} 37.5n {vdd} 37.55n 0)
+xb_sl_en_pre sl_en_pre_pin sl_en_pre_src vddl 0 sg13g2_buf_1
+vsl_en_main sl_en_main_src 0 pwl(0 0 5n 0 5.05n {vdd} 7.5n {vdd} 7.55n 0 10n 0 10.05n {vdd} 12.5n {vdd} 12.55n 0 20n 0 20.05n {vdd} 22.5n {vdd} 22.55n 0 30n 0 30.05n {vdd} 32.5n {vdd} 32.55n 0 40n 0 40.05n {vdd} 42.5n {vdd} 42.55n 0)
+xb_sl_en_main sl_en_main_pin sl_en_main_src vddl 0 sg13g2_buf_1
+vkey11 key11_src 0 pwl(0 {vdd})
+xb_key11 key_11 key11_src vddl 0 sg13g2_buf_1
+vkey10 key10_src 0 pwl(0 0 22.5n 0 22.55n {vdd} 32.5n {vdd} 32.55n 0)
+xb_key10 key_10 key10_src vddl 0 sg13g2_buf_1
+vkey9 key9_src 0 pwl(0 {vdd})
+xb_key9 key_9 key9_src vddl 0 sg13g2_buf_1
+vkey8 key8_src 0 pwl(0 {vdd})
+xb_key8 key_8 key8_src vddl 0 sg13g2_buf_1
+vkey7 key7_src 0 pwl(0 0)
+xb_key7 key_7 key7_src vddl 0 sg13g2_buf_1
+vkey6 key6_src 0 pwl(0 {vdd})
+xb_key6 key_6 key6_src vddl 0 sg13g2_buf_1
+vkey5 key5_src 0 pwl(0 {vdd})
+xb_key5 key_5 key5_src vddl 0 sg13g2_buf_1
+vkey4 key4_src 0 pwl(0 0 12.5n 0 12.55n {vdd} 22.5n {vdd} 22.55n 0)
+xb_key4 key_4 key4_src vddl 0 sg13g2_buf_1
+vkey3 key3_src 0 pwl(0 0)
+xb_key3 key_3 key3_src vddl 0 sg13g2_buf_1
+vkey2 key2_src 0 pwl(0 {vdd})
+xb_key2 key_2 key2_src vddl 0 sg13g2_buf_1
+vkey1 key1_src 0 pwl(0 {vdd})
+xb_key1 key_1 key1_src vddl 0 sg13g2_buf_1
+vkey0 key0_src 0 pwl(0 0 7.5n 0 7.55n {vdd})
+xb_key0 key_0 key0_src vddl 0 sg13g2_buf_1
+
+* global line drivers
+xd_pch_pre_b pch_pre_b_pin pch_pre_b vdd 0 ctrl_driver
+xd_pch_main pch_main_pin pch_main vdd 0 ctrl_driver
+xd_lp lp_pin lp vdd 0 ctrl_driver
+xd_sl_en_pre sl_en_pre_pin sl_en_pre vdd 0 ctrl_driver
+xd_sl_en_main sl_en_main_pin sl_en_main vdd 0 ctrl_driver
+cpch_pre_b pch_pre_b 0 10f $ 48 um down 16 rows
+cpch_main pch_main 0 10f $ 48 um down 16 rows
+clp lp 0 10f $ 48 um down 16 rows
+csl_en_pre sl_en_pre 0 3f $ 15 um across 3 columns
+csl_en_main sl_en_main 0 9f $ 45 um across 9 columns
+
+* precharge gating inputs of 15 other rows, one finger per row
+xmpre_load vdd pch_pre_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=15
+xmmain_load_p vdd pch_main vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=15
+xmmain_load_n 0 pch_main 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+xmlp_load_p vdd lp vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=15
+xmlp_load_n 0 lp 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+
+* searchline drivers
+xsd11 key_11 sl_en_pre sl_11 slb_11 vdd 0 sl_driver
+xsd10 key_10 sl_en_pre sl_10 slb_10 vdd 0 sl_driver
+xsd9 key_9 sl_en_pre sl_9 slb_9 vdd 0 sl_driver
+xsd8 key_8 sl_en_main sl_8 slb_8 vdd 0 sl_driver
+xsd7 key_7 sl_en_main sl_7 slb_7 vdd 0 sl_driver
+xsd6 key_6 sl_en_main sl_6 slb_6 vdd 0 sl_driver
+xsd5 key_5 sl_en_main sl_5 slb_5 vdd 0 sl_driver
+xsd4 key_4 sl_en_main sl_4 slb_4 vdd 0 sl_driver
+xsd3 key_3 sl_en_main sl_3 slb_3 vdd 0 sl_driver
+xsd2 key_2 sl_en_main sl_2 slb_2 vdd 0 sl_driver
+xsd1 key_1 sl_en_main sl_1 slb_1 vdd 0 sl_driver
+xsd0 key_0 sl_en_main sl_0 slb_0 vdd 0 sl_driver
+
+* searchline load of 15 other rows, one finger per search device
+xmsl_11_load 0 sl_11 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+csl_11 sl_11 0 10f $ 48 um of wire
+xmslb_11_load 0 slb_11 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+cslb_11 slb_11 0 10f $ 48 um of wire
+xmsl_10_load 0 sl_10 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+csl_10 sl_10 0 10f $ 48 um of wire
+xmslb_10_load 0 slb_10 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+cslb_10 slb_10 0 10f $ 48 um of wire
+xmsl_9_load 0 sl_9 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+csl_9 sl_9 0 10f $ 48 um of wire
+xmslb_9_load 0 slb_9 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+cslb_9 slb_9 0 10f $ 48 um of wire
+xmsl_8_load 0 sl_8 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+csl_8 sl_8 0 10f $ 48 um of wire
+xmslb_8_load 0 slb_8 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+cslb_8 slb_8 0 10f $ 48 um of wire
+xmsl_7_load 0 sl_7 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+csl_7 sl_7 0 10f $ 48 um of wire
+xmslb_7_load 0 slb_7 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+cslb_7 slb_7 0 10f $ 48 um of wire
+xmsl_6_load 0 sl_6 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+csl_6 sl_6 0 10f $ 48 um of wire
+xmslb_6_load 0 slb_6 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+cslb_6 slb_6 0 10f $ 48 um of wire
+xmsl_5_load 0 sl_5 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+csl_5 sl_5 0 10f $ 48 um of wire
+xmslb_5_load 0 slb_5 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+cslb_5 slb_5 0 10f $ 48 um of wire
+xmsl_4_load 0 sl_4 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+csl_4 sl_4 0 10f $ 48 um of wire
+xmslb_4_load 0 slb_4 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+cslb_4 slb_4 0 10f $ 48 um of wire
+xmsl_3_load 0 sl_3 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+csl_3 sl_3 0 10f $ 48 um of wire
+xmslb_3_load 0 slb_3 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+cslb_3 slb_3 0 10f $ 48 um of wire
+xmsl_2_load 0 sl_2 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+csl_2 sl_2 0 10f $ 48 um of wire
+xmslb_2_load 0 slb_2 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+cslb_2 slb_2 0 10f $ 48 um of wire
+xmsl_1_load 0 sl_1 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+csl_1 sl_1 0 10f $ 48 um of wire
+xmslb_1_load 0 slb_1 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+cslb_1 slb_1 0 10f $ 48 um of wire
+xmsl_0_load 0 sl_0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+csl_0 sl_0 0 10f $ 48 um of wire
+xmslb_0_load 0 slb_0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+cslb_0 slb_0 0 10f $ 48 um of wire
+
+* critical row, write path idle
+xdut 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ sl_11 sl_10 sl_9 sl_8 sl_7 sl_6 sl_5 sl_4 sl_3 sl_2 sl_1 sl_0 slb_11 slb_10 slb_9 slb_8 slb_7 slb_6 slb_5 slb_4 slb_3 slb_2 slb_1 slb_0
++ pch_pre_b pch_main lp match vdd 0 match_row
+xb_match match_out match vddl 0 sg13g2_buf_1
+
+* stored route 101101100111
+.ic v(xdut.xc11.d1)=1 v(xdut.xc11.d0)=0
+.ic v(xdut.xc10.d1)=0 v(xdut.xc10.d0)=1
+.ic v(xdut.xc9.d1)=1 v(xdut.xc9.d0)=0
+.ic v(xdut.xc8.d1)=1 v(xdut.xc8.d0)=0
+.ic v(xdut.xc7.d1)=0 v(xdut.xc7.d0)=1
+.ic v(xdut.xc6.d1)=1 v(xdut.xc6.d0)=0
+.ic v(xdut.xc5.d1)=1 v(xdut.xc5.d0)=0
+.ic v(xdut.xc4.d1)=0 v(xdut.xc4.d0)=1
+.ic v(xdut.xc3.d1)=0 v(xdut.xc3.d0)=1
+.ic v(xdut.xc2.d1)=1 v(xdut.xc2.d0)=0
+.ic v(xdut.xc1.d1)=1 v(xdut.xc1.d0)=0
+.ic v(xdut.xc0.d1)=1 v(xdut.xc0.d0)=0
+.control
+set num_threads=1
+save v(vdd_source) v(trip_in) v(trip_out) v(slb_0) v(xdut.mlp) v(xdut.mlm) v(xdut.mlp_miss) v(xdut.mlm_miss) v(match)
+tran 10p 12.6n 0 50p
+let half = v(vdd_source)[0]/2
+
+* the sense output lags the ramp near its trip, so the rising and falling crossings are averaged
+meas tran trip_up find v(trip_in) when v(trip_out)=$&half fall=1
+meas tran trip_down find v(trip_in) when v(trip_out)=$&half rise=1
+let trip = (trip_up + trip_down)/2
+
+* decisions at the end of each evaluation
+meas tran mlp_s1 find v(xdut.mlp) at=7.45n
+meas tran mlp_miss_s1 find v(xdut.mlp_miss) at=7.45n
+meas tran mlm_s1 find v(xdut.mlm) at=7.45n
+meas tran mlm_miss_s1 find v(xdut.mlm_miss) at=7.45n
+meas tran match_s1 find v(match) at=7.45n
+meas tran mlp_s2 find v(xdut.mlp) at=12.45n
+meas tran mlp_miss_s2 find v(xdut.mlp_miss) at=12.45n
+meas tran mlm_s2 find v(xdut.mlm) at=12.45n
+meas tran mlm_miss_s2 find v(xdut.mlm_miss) at=12.45n
+meas tran match_s2 find v(match) at=12.45n
+
+* single-bit miss, searchline 50% to the sense trip
+meas tran sl_fast when v(slb_0)=$&half rise=1 td=4.9n
+meas tran ml_fast when v(xdut.mlm)=$&trip fall=1 td=4.9n
+
+let match_margin = mlp_s1
+let match_margin = (match_margin + mlp_s2 - abs(match_margin - (mlp_s2)))/2
+let match_margin = (match_margin + mlm_s2 - abs(match_margin - (mlm_s2)))/2
+let wrong = (mlp_miss_s1 gt half) + (mlm_miss_s1 lt half) + (match_s1 gt half) + (mlp_miss_s2 gt half) + (mlm_miss_s2 gt half) + (match_s2 lt half)
+let miss_delay_ns = (ml_fast - sl_fast)*1e9
+let match_margin_mv = (match_margin - trip)*1e3
+let trip_mv = trip*1e3
+echo "miss_delay_ns = $&miss_delay_ns"
+echo "match_margin_mv = $&match_margin_mv"
+echo "wrong_decisions = $&wrong"
+echo "trip_mv = $&trip_mv"
+.endc
+.end
