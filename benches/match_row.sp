@@ -147,6 +147,26 @@ xb_match match_out match vddl 0 sg13g2_buf_1
 .ic v(xdut.xc2.d1)=1 v(xdut.xc2.d0)=0
 .ic v(xdut.xc1.d1)=1 v(xdut.xc1.d0)=0
 .ic v(xdut.xc0.d1)=1 v(xdut.xc0.d0)=0
+* the same state as a first guess, which the operating point needs in some mismatch samples
+.nodeset v(xdut.xc11.d1)=1 v(xdut.xc11.d1b)=0 v(xdut.xc11.d0)=0 v(xdut.xc11.d0b)=1
+.nodeset v(xdut.xc10.d1)=0 v(xdut.xc10.d1b)=1 v(xdut.xc10.d0)=1 v(xdut.xc10.d0b)=0
+.nodeset v(xdut.xc9.d1)=1 v(xdut.xc9.d1b)=0 v(xdut.xc9.d0)=0 v(xdut.xc9.d0b)=1
+.nodeset v(xdut.xc8.d1)=1 v(xdut.xc8.d1b)=0 v(xdut.xc8.d0)=0 v(xdut.xc8.d0b)=1
+.nodeset v(xdut.xc7.d1)=0 v(xdut.xc7.d1b)=1 v(xdut.xc7.d0)=1 v(xdut.xc7.d0b)=0
+.nodeset v(xdut.xc6.d1)=1 v(xdut.xc6.d1b)=0 v(xdut.xc6.d0)=0 v(xdut.xc6.d0b)=1
+.nodeset v(xdut.xc5.d1)=1 v(xdut.xc5.d1b)=0 v(xdut.xc5.d0)=0 v(xdut.xc5.d0b)=1
+.nodeset v(xdut.xc4.d1)=0 v(xdut.xc4.d1b)=1 v(xdut.xc4.d0)=1 v(xdut.xc4.d0b)=0
+.nodeset v(xdut.xc3.d1)=0 v(xdut.xc3.d1b)=1 v(xdut.xc3.d0)=1 v(xdut.xc3.d0b)=0
+.nodeset v(xdut.xc2.d1)=1 v(xdut.xc2.d1b)=0 v(xdut.xc2.d0)=0 v(xdut.xc2.d0b)=1
+.nodeset v(xdut.xc1.d1)=1 v(xdut.xc1.d1b)=0 v(xdut.xc1.d0)=0 v(xdut.xc1.d0b)=1
+.nodeset v(xdut.xc0.d1)=1 v(xdut.xc0.d1b)=0 v(xdut.xc0.d0)=0 v(xdut.xc0.d0b)=1
+.nodeset v(xdut.mlp)=1 v(xdut.mlm)=0 v(xdut.mlp_miss)=0 v(xdut.mlm_miss)=1 v(match)=0
+
+* sense trip, separate copy on a slow triangle
+vramp trip_in 0 pwl(0 0.3 6.3n 1 12.6n 0.3)
+xtrip trip_in trip_out vdd 0 ml_sense
+ctrip trip_out 0 2f $ a sense output load
+
 .control
 set num_threads=1
 save v(vdd_source) v(trip_in) v(trip_out) v(slb_0) v(xdut.mlp) v(xdut.mlm) v(xdut.mlp_miss) v(xdut.mlm_miss) v(match)
