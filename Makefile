@@ -26,12 +26,15 @@ build/netlist/%.spice: xschem/%.sch
 # search bench cases and cosimulation
 CASE_TABLE := tests/cases/search_table.txt
 CASE_FILES := build/cases/search_commands.hex build/cases/search_ic.sp
+# latch names of the row that the benches simulate: drawn (extracted, as signoff/tcam.toml runs
+# it) or schematic (for signoff sim --schematic); a change needs make -B cases
+ROW ?= drawn
 COSIM_VVP := build/cosim/tcam_cosim.vvp
 
 cases: $(CASE_FILES)
 
 $(CASE_FILES) &: $(CASE_TABLE) measure/cases.py
-	$(PYTHON) -m measure.cases $(CASE_TABLE) build/cases
+	$(PYTHON) -m measure.cases $(CASE_TABLE) build/cases --row $(ROW)
 
 cosim: $(COSIM_VVP)
 

@@ -142,42 +142,10 @@ xdut wl_in_15 wl_in_14 wl_in_13 wl_in_12 wl_in_11 wl_in_10 wl_in_9 wl_in_8 wl_in
 + sl_en_main pch_pre_b pch_main lp match_15 match_14 match_13 match_12 match_11 match_10 match_9
 + match_8 match_7 match_6 match_5 match_4 match_3 match_2 match_1 match_0 vdd 0 tcam16x12
 
-* saved nodes: supplies, match pins and every latch of the array
+* saved nodes: supplies and match pins; the latches are saved with their presets
 .save v(vdd) i(vmeas_core) v(vddl) i(vmeas_logic)
 .save v(match_15) v(match_14) v(match_13) v(match_12) v(match_11) v(match_10) v(match_9) v(match_8)
 .save v(match_7) v(match_6) v(match_5) v(match_4) v(match_3) v(match_2) v(match_1) v(match_0)
-.save v(xdut.xr0.xc11.d1) v(xdut.xr0.xc11.d0) v(xdut.xr0.xc10.d1) v(xdut.xr0.xc10.d0) v(xdut.xr0.xc9.d1) v(xdut.xr0.xc9.d0) v(xdut.xr0.xc8.d1) v(xdut.xr0.xc8.d0) v(xdut.xr0.xc7.d1) v(xdut.xr0.xc7.d0) v(xdut.xr0.xc6.d1) v(xdut.xr0.xc6.d0)
-.save v(xdut.xr0.xc5.d1) v(xdut.xr0.xc5.d0) v(xdut.xr0.xc4.d1) v(xdut.xr0.xc4.d0) v(xdut.xr0.xc3.d1) v(xdut.xr0.xc3.d0) v(xdut.xr0.xc2.d1) v(xdut.xr0.xc2.d0) v(xdut.xr0.xc1.d1) v(xdut.xr0.xc1.d0) v(xdut.xr0.xc0.d1) v(xdut.xr0.xc0.d0)
-.save v(xdut.xr1.xc11.d1) v(xdut.xr1.xc11.d0) v(xdut.xr1.xc10.d1) v(xdut.xr1.xc10.d0) v(xdut.xr1.xc9.d1) v(xdut.xr1.xc9.d0) v(xdut.xr1.xc8.d1) v(xdut.xr1.xc8.d0) v(xdut.xr1.xc7.d1) v(xdut.xr1.xc7.d0) v(xdut.xr1.xc6.d1) v(xdut.xr1.xc6.d0)
-.save v(xdut.xr1.xc5.d1) v(xdut.xr1.xc5.d0) v(xdut.xr1.xc4.d1) v(xdut.xr1.xc4.d0) v(xdut.xr1.xc3.d1) v(xdut.xr1.xc3.d0) v(xdut.xr1.xc2.d1) v(xdut.xr1.xc2.d0) v(xdut.xr1.xc1.d1) v(xdut.xr1.xc1.d0) v(xdut.xr1.xc0.d1) v(xdut.xr1.xc0.d0)
-.save v(xdut.xr2.xc11.d1) v(xdut.xr2.xc11.d0) v(xdut.xr2.xc10.d1) v(xdut.xr2.xc10.d0) v(xdut.xr2.xc9.d1) v(xdut.xr2.xc9.d0) v(xdut.xr2.xc8.d1) v(xdut.xr2.xc8.d0) v(xdut.xr2.xc7.d1) v(xdut.xr2.xc7.d0) v(xdut.xr2.xc6.d1) v(xdut.xr2.xc6.d0)
-.save v(xdut.xr2.xc5.d1) v(xdut.xr2.xc5.d0) v(xdut.xr2.xc4.d1) v(xdut.xr2.xc4.d0) v(xdut.xr2.xc3.d1) v(xdut.xr2.xc3.d0) v(xdut.xr2.xc2.d1) v(xdut.xr2.xc2.d0) v(xdut.xr2.xc1.d1) v(xdut.xr2.xc1.d0) v(xdut.xr2.xc0.d1) v(xdut.xr2.xc0.d0)
-.save v(xdut.xr3.xc11.d1) v(xdut.xr3.xc11.d0) v(xdut.xr3.xc10.d1) v(xdut.xr3.xc10.d0) v(xdut.xr3.xc9.d1) v(xdut.xr3.xc9.d0) v(xdut.xr3.xc8.d1) v(xdut.xr3.xc8.d0) v(xdut.xr3.xc7.d1) v(xdut.xr3.xc7.d0) v(xdut.xr3.xc6.d1) v(xdut.xr3.xc6.d0)
-.save v(xdut.xr3.xc5.d1) v(xdut.xr3.xc5.d0) v(xdut.xr3.xc4.d1) v(xdut.xr3.xc4.d0) v(xdut.xr3.xc3.d1) v(xdut.xr3.xc3.d0) v(xdut.xr3.xc2.d1) v(xdut.xr3.xc2.d0) v(xdut.xr3.xc1.d1) v(xdut.xr3.xc1.d0) v(xdut.xr3.xc0.d1) v(xdut.xr3.xc0.d0)
-.save v(xdut.xr4.xc11.d1) v(xdut.xr4.xc11.d0) v(xdut.xr4.xc10.d1) v(xdut.xr4.xc10.d0) v(xdut.xr4.xc9.d1) v(xdut.xr4.xc9.d0) v(xdut.xr4.xc8.d1) v(xdut.xr4.xc8.d0) v(xdut.xr4.xc7.d1) v(xdut.xr4.xc7.d0) v(xdut.xr4.xc6.d1) v(xdut.xr4.xc6.d0)
-.save v(xdut.xr4.xc5.d1) v(xdut.xr4.xc5.d0) v(xdut.xr4.xc4.d1) v(xdut.xr4.xc4.d0) v(xdut.xr4.xc3.d1) v(xdut.xr4.xc3.d0) v(xdut.xr4.xc2.d1) v(xdut.xr4.xc2.d0) v(xdut.xr4.xc1.d1) v(xdut.xr4.xc1.d0) v(xdut.xr4.xc0.d1) v(xdut.xr4.xc0.d0)
-.save v(xdut.xr5.xc11.d1) v(xdut.xr5.xc11.d0) v(xdut.xr5.xc10.d1) v(xdut.xr5.xc10.d0) v(xdut.xr5.xc9.d1) v(xdut.xr5.xc9.d0) v(xdut.xr5.xc8.d1) v(xdut.xr5.xc8.d0) v(xdut.xr5.xc7.d1) v(xdut.xr5.xc7.d0) v(xdut.xr5.xc6.d1) v(xdut.xr5.xc6.d0)
-.save v(xdut.xr5.xc5.d1) v(xdut.xr5.xc5.d0) v(xdut.xr5.xc4.d1) v(xdut.xr5.xc4.d0) v(xdut.xr5.xc3.d1) v(xdut.xr5.xc3.d0) v(xdut.xr5.xc2.d1) v(xdut.xr5.xc2.d0) v(xdut.xr5.xc1.d1) v(xdut.xr5.xc1.d0) v(xdut.xr5.xc0.d1) v(xdut.xr5.xc0.d0)
-.save v(xdut.xr6.xc11.d1) v(xdut.xr6.xc11.d0) v(xdut.xr6.xc10.d1) v(xdut.xr6.xc10.d0) v(xdut.xr6.xc9.d1) v(xdut.xr6.xc9.d0) v(xdut.xr6.xc8.d1) v(xdut.xr6.xc8.d0) v(xdut.xr6.xc7.d1) v(xdut.xr6.xc7.d0) v(xdut.xr6.xc6.d1) v(xdut.xr6.xc6.d0)
-.save v(xdut.xr6.xc5.d1) v(xdut.xr6.xc5.d0) v(xdut.xr6.xc4.d1) v(xdut.xr6.xc4.d0) v(xdut.xr6.xc3.d1) v(xdut.xr6.xc3.d0) v(xdut.xr6.xc2.d1) v(xdut.xr6.xc2.d0) v(xdut.xr6.xc1.d1) v(xdut.xr6.xc1.d0) v(xdut.xr6.xc0.d1) v(xdut.xr6.xc0.d0)
-.save v(xdut.xr7.xc11.d1) v(xdut.xr7.xc11.d0) v(xdut.xr7.xc10.d1) v(xdut.xr7.xc10.d0) v(xdut.xr7.xc9.d1) v(xdut.xr7.xc9.d0) v(xdut.xr7.xc8.d1) v(xdut.xr7.xc8.d0) v(xdut.xr7.xc7.d1) v(xdut.xr7.xc7.d0) v(xdut.xr7.xc6.d1) v(xdut.xr7.xc6.d0)
-.save v(xdut.xr7.xc5.d1) v(xdut.xr7.xc5.d0) v(xdut.xr7.xc4.d1) v(xdut.xr7.xc4.d0) v(xdut.xr7.xc3.d1) v(xdut.xr7.xc3.d0) v(xdut.xr7.xc2.d1) v(xdut.xr7.xc2.d0) v(xdut.xr7.xc1.d1) v(xdut.xr7.xc1.d0) v(xdut.xr7.xc0.d1) v(xdut.xr7.xc0.d0)
-.save v(xdut.xr8.xc11.d1) v(xdut.xr8.xc11.d0) v(xdut.xr8.xc10.d1) v(xdut.xr8.xc10.d0) v(xdut.xr8.xc9.d1) v(xdut.xr8.xc9.d0) v(xdut.xr8.xc8.d1) v(xdut.xr8.xc8.d0) v(xdut.xr8.xc7.d1) v(xdut.xr8.xc7.d0) v(xdut.xr8.xc6.d1) v(xdut.xr8.xc6.d0)
-.save v(xdut.xr8.xc5.d1) v(xdut.xr8.xc5.d0) v(xdut.xr8.xc4.d1) v(xdut.xr8.xc4.d0) v(xdut.xr8.xc3.d1) v(xdut.xr8.xc3.d0) v(xdut.xr8.xc2.d1) v(xdut.xr8.xc2.d0) v(xdut.xr8.xc1.d1) v(xdut.xr8.xc1.d0) v(xdut.xr8.xc0.d1) v(xdut.xr8.xc0.d0)
-.save v(xdut.xr9.xc11.d1) v(xdut.xr9.xc11.d0) v(xdut.xr9.xc10.d1) v(xdut.xr9.xc10.d0) v(xdut.xr9.xc9.d1) v(xdut.xr9.xc9.d0) v(xdut.xr9.xc8.d1) v(xdut.xr9.xc8.d0) v(xdut.xr9.xc7.d1) v(xdut.xr9.xc7.d0) v(xdut.xr9.xc6.d1) v(xdut.xr9.xc6.d0)
-.save v(xdut.xr9.xc5.d1) v(xdut.xr9.xc5.d0) v(xdut.xr9.xc4.d1) v(xdut.xr9.xc4.d0) v(xdut.xr9.xc3.d1) v(xdut.xr9.xc3.d0) v(xdut.xr9.xc2.d1) v(xdut.xr9.xc2.d0) v(xdut.xr9.xc1.d1) v(xdut.xr9.xc1.d0) v(xdut.xr9.xc0.d1) v(xdut.xr9.xc0.d0)
-.save v(xdut.xr10.xc11.d1) v(xdut.xr10.xc11.d0) v(xdut.xr10.xc10.d1) v(xdut.xr10.xc10.d0) v(xdut.xr10.xc9.d1) v(xdut.xr10.xc9.d0) v(xdut.xr10.xc8.d1) v(xdut.xr10.xc8.d0) v(xdut.xr10.xc7.d1) v(xdut.xr10.xc7.d0) v(xdut.xr10.xc6.d1) v(xdut.xr10.xc6.d0)
-.save v(xdut.xr10.xc5.d1) v(xdut.xr10.xc5.d0) v(xdut.xr10.xc4.d1) v(xdut.xr10.xc4.d0) v(xdut.xr10.xc3.d1) v(xdut.xr10.xc3.d0) v(xdut.xr10.xc2.d1) v(xdut.xr10.xc2.d0) v(xdut.xr10.xc1.d1) v(xdut.xr10.xc1.d0) v(xdut.xr10.xc0.d1) v(xdut.xr10.xc0.d0)
-.save v(xdut.xr11.xc11.d1) v(xdut.xr11.xc11.d0) v(xdut.xr11.xc10.d1) v(xdut.xr11.xc10.d0) v(xdut.xr11.xc9.d1) v(xdut.xr11.xc9.d0) v(xdut.xr11.xc8.d1) v(xdut.xr11.xc8.d0) v(xdut.xr11.xc7.d1) v(xdut.xr11.xc7.d0) v(xdut.xr11.xc6.d1) v(xdut.xr11.xc6.d0)
-.save v(xdut.xr11.xc5.d1) v(xdut.xr11.xc5.d0) v(xdut.xr11.xc4.d1) v(xdut.xr11.xc4.d0) v(xdut.xr11.xc3.d1) v(xdut.xr11.xc3.d0) v(xdut.xr11.xc2.d1) v(xdut.xr11.xc2.d0) v(xdut.xr11.xc1.d1) v(xdut.xr11.xc1.d0) v(xdut.xr11.xc0.d1) v(xdut.xr11.xc0.d0)
-.save v(xdut.xr12.xc11.d1) v(xdut.xr12.xc11.d0) v(xdut.xr12.xc10.d1) v(xdut.xr12.xc10.d0) v(xdut.xr12.xc9.d1) v(xdut.xr12.xc9.d0) v(xdut.xr12.xc8.d1) v(xdut.xr12.xc8.d0) v(xdut.xr12.xc7.d1) v(xdut.xr12.xc7.d0) v(xdut.xr12.xc6.d1) v(xdut.xr12.xc6.d0)
-.save v(xdut.xr12.xc5.d1) v(xdut.xr12.xc5.d0) v(xdut.xr12.xc4.d1) v(xdut.xr12.xc4.d0) v(xdut.xr12.xc3.d1) v(xdut.xr12.xc3.d0) v(xdut.xr12.xc2.d1) v(xdut.xr12.xc2.d0) v(xdut.xr12.xc1.d1) v(xdut.xr12.xc1.d0) v(xdut.xr12.xc0.d1) v(xdut.xr12.xc0.d0)
-.save v(xdut.xr13.xc11.d1) v(xdut.xr13.xc11.d0) v(xdut.xr13.xc10.d1) v(xdut.xr13.xc10.d0) v(xdut.xr13.xc9.d1) v(xdut.xr13.xc9.d0) v(xdut.xr13.xc8.d1) v(xdut.xr13.xc8.d0) v(xdut.xr13.xc7.d1) v(xdut.xr13.xc7.d0) v(xdut.xr13.xc6.d1) v(xdut.xr13.xc6.d0)
-.save v(xdut.xr13.xc5.d1) v(xdut.xr13.xc5.d0) v(xdut.xr13.xc4.d1) v(xdut.xr13.xc4.d0) v(xdut.xr13.xc3.d1) v(xdut.xr13.xc3.d0) v(xdut.xr13.xc2.d1) v(xdut.xr13.xc2.d0) v(xdut.xr13.xc1.d1) v(xdut.xr13.xc1.d0) v(xdut.xr13.xc0.d1) v(xdut.xr13.xc0.d0)
-.save v(xdut.xr14.xc11.d1) v(xdut.xr14.xc11.d0) v(xdut.xr14.xc10.d1) v(xdut.xr14.xc10.d0) v(xdut.xr14.xc9.d1) v(xdut.xr14.xc9.d0) v(xdut.xr14.xc8.d1) v(xdut.xr14.xc8.d0) v(xdut.xr14.xc7.d1) v(xdut.xr14.xc7.d0) v(xdut.xr14.xc6.d1) v(xdut.xr14.xc6.d0)
-.save v(xdut.xr14.xc5.d1) v(xdut.xr14.xc5.d0) v(xdut.xr14.xc4.d1) v(xdut.xr14.xc4.d0) v(xdut.xr14.xc3.d1) v(xdut.xr14.xc3.d0) v(xdut.xr14.xc2.d1) v(xdut.xr14.xc2.d0) v(xdut.xr14.xc1.d1) v(xdut.xr14.xc1.d0) v(xdut.xr14.xc0.d1) v(xdut.xr14.xc0.d0)
-.save v(xdut.xr15.xc11.d1) v(xdut.xr15.xc11.d0) v(xdut.xr15.xc10.d1) v(xdut.xr15.xc10.d0) v(xdut.xr15.xc9.d1) v(xdut.xr15.xc9.d0) v(xdut.xr15.xc8.d1) v(xdut.xr15.xc8.d0) v(xdut.xr15.xc7.d1) v(xdut.xr15.xc7.d0) v(xdut.xr15.xc6.d1) v(xdut.xr15.xc6.d0)
-.save v(xdut.xr15.xc5.d1) v(xdut.xr15.xc5.d0) v(xdut.xr15.xc4.d1) v(xdut.xr15.xc4.d0) v(xdut.xr15.xc3.d1) v(xdut.xr15.xc3.d0) v(xdut.xr15.xc2.d1) v(xdut.xr15.xc2.d0) v(xdut.xr15.xc1.d1) v(xdut.xr15.xc1.d0) v(xdut.xr15.xc0.d1) v(xdut.xr15.xc0.d0)
 
 * The operating point of the whole array takes minutes of gmin stepping, so the run starts
 * from its initial conditions instead: every latch is preset to the complement of the bit that
@@ -193,16 +161,21 @@ run
 wrdata supply.txt v(vdd) i(vmeas_core)
 wrdata logic.txt v(vddl) i(vmeas_logic)
 
-* latches before the first wordline rises and after the last search, read by the post script
+* latches before the first wordline rises and after the last search, read by the post script;
+* the case file names them as the flat extracted row does when row_flat is set
+set sep = "."
+if row_flat = 1
+  set sep = "_"
+end
 let first = floor(mean(time lt 7n) * length(time))
 let last = length(time) - 1
 foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-    let pd1 = v(xdut.xr{$word}.xc{$bit}.d1)[first]
-    let pd0 = v(xdut.xr{$word}.xc{$bit}.d0)[first]
+    let pd1 = v(xdut.xr{$word}.xc{$bit}{$sep}d1)[first]
+    let pd0 = v(xdut.xr{$word}.xc{$bit}{$sep}d0)[first]
     echo preset $word $bit $&pd1 $&pd0
-    let vd1 = v(xdut.xr{$word}.xc{$bit}.d1)[last]
-    let vd0 = v(xdut.xr{$word}.xc{$bit}.d0)[last]
+    let vd1 = v(xdut.xr{$word}.xc{$bit}{$sep}d1)[last]
+    let vd0 = v(xdut.xr{$word}.xc{$bit}{$sep}d0)[last]
     echo latch $word $bit $&vd1 $&vd0
   end
 end

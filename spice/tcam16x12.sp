@@ -157,104 +157,11 @@ xr0 wl_0 bl1_11 bl1_10 bl1_9 bl1_8 bl1_7 bl1_6 bl1_5 bl1_4 bl1_3 bl1_2 bl1_1 bl1
 + slb_11 slb_10 slb_9 slb_8 slb_7 slb_6 slb_5 slb_4 slb_3 slb_2 slb_1 slb_0 pch_pre_b_line
 + pch_main_line lp_line match_0 vdd vss match_row
 
-* wire loads at 0.2 fF/um
+* Only the lines in the driver strips keep an estimated load, at 0.2 fF/um over the drawn
+* 10.2 um column pitch. Wordlines, bitlines, searchlines and the precharge and mode lines are
+* drawn inside the rows, whose extracted netlist carries their capacitance.
 * the control drivers sit at the corner next to bit 0, so sl_en_pre crosses all 12 columns
-cw_pch_pre_b pch_pre_b_line vss 9.6f $ 16 rows at 3 um
-cw_pch_main pch_main_line vss 9.6f $ 16 rows at 3 um
-cw_lp lp_line vss 9.6f $ 16 rows at 3 um
-cw_sl_en_pre sl_en_pre_line vss 12f $ 12 columns at 5 um
-cw_sl_en_main sl_en_main_line vss 9f $ 9 columns at 5 um
-cw_we we_line vss 12f $ 12 columns at 5 um
-
-* wordlines, 60 um across the row
-cw_wl_15 wl_15 vss 12f
-cw_wl_14 wl_14 vss 12f
-cw_wl_13 wl_13 vss 12f
-cw_wl_12 wl_12 vss 12f
-cw_wl_11 wl_11 vss 12f
-cw_wl_10 wl_10 vss 12f
-cw_wl_9 wl_9 vss 12f
-cw_wl_8 wl_8 vss 12f
-cw_wl_7 wl_7 vss 12f
-cw_wl_6 wl_6 vss 12f
-cw_wl_5 wl_5 vss 12f
-cw_wl_4 wl_4 vss 12f
-cw_wl_3 wl_3 vss 12f
-cw_wl_2 wl_2 vss 12f
-cw_wl_1 wl_1 vss 12f
-cw_wl_0 wl_0 vss 12f
-
-* searchlines and bitlines, 48 um over 16 rows
-cw_sl_11 sl_11 vss 9.6f
-cw_slb_11 slb_11 vss 9.6f
-cw_bl1_11 bl1_11 vss 9.6f
-cw_bl1b_11 bl1b_11 vss 9.6f
-cw_bl0_11 bl0_11 vss 9.6f
-cw_bl0b_11 bl0b_11 vss 9.6f
-cw_sl_10 sl_10 vss 9.6f
-cw_slb_10 slb_10 vss 9.6f
-cw_bl1_10 bl1_10 vss 9.6f
-cw_bl1b_10 bl1b_10 vss 9.6f
-cw_bl0_10 bl0_10 vss 9.6f
-cw_bl0b_10 bl0b_10 vss 9.6f
-cw_sl_9 sl_9 vss 9.6f
-cw_slb_9 slb_9 vss 9.6f
-cw_bl1_9 bl1_9 vss 9.6f
-cw_bl1b_9 bl1b_9 vss 9.6f
-cw_bl0_9 bl0_9 vss 9.6f
-cw_bl0b_9 bl0b_9 vss 9.6f
-cw_sl_8 sl_8 vss 9.6f
-cw_slb_8 slb_8 vss 9.6f
-cw_bl1_8 bl1_8 vss 9.6f
-cw_bl1b_8 bl1b_8 vss 9.6f
-cw_bl0_8 bl0_8 vss 9.6f
-cw_bl0b_8 bl0b_8 vss 9.6f
-cw_sl_7 sl_7 vss 9.6f
-cw_slb_7 slb_7 vss 9.6f
-cw_bl1_7 bl1_7 vss 9.6f
-cw_bl1b_7 bl1b_7 vss 9.6f
-cw_bl0_7 bl0_7 vss 9.6f
-cw_bl0b_7 bl0b_7 vss 9.6f
-cw_sl_6 sl_6 vss 9.6f
-cw_slb_6 slb_6 vss 9.6f
-cw_bl1_6 bl1_6 vss 9.6f
-cw_bl1b_6 bl1b_6 vss 9.6f
-cw_bl0_6 bl0_6 vss 9.6f
-cw_bl0b_6 bl0b_6 vss 9.6f
-cw_sl_5 sl_5 vss 9.6f
-cw_slb_5 slb_5 vss 9.6f
-cw_bl1_5 bl1_5 vss 9.6f
-cw_bl1b_5 bl1b_5 vss 9.6f
-cw_bl0_5 bl0_5 vss 9.6f
-cw_bl0b_5 bl0b_5 vss 9.6f
-cw_sl_4 sl_4 vss 9.6f
-cw_slb_4 slb_4 vss 9.6f
-cw_bl1_4 bl1_4 vss 9.6f
-cw_bl1b_4 bl1b_4 vss 9.6f
-cw_bl0_4 bl0_4 vss 9.6f
-cw_bl0b_4 bl0b_4 vss 9.6f
-cw_sl_3 sl_3 vss 9.6f
-cw_slb_3 slb_3 vss 9.6f
-cw_bl1_3 bl1_3 vss 9.6f
-cw_bl1b_3 bl1b_3 vss 9.6f
-cw_bl0_3 bl0_3 vss 9.6f
-cw_bl0b_3 bl0b_3 vss 9.6f
-cw_sl_2 sl_2 vss 9.6f
-cw_slb_2 slb_2 vss 9.6f
-cw_bl1_2 bl1_2 vss 9.6f
-cw_bl1b_2 bl1b_2 vss 9.6f
-cw_bl0_2 bl0_2 vss 9.6f
-cw_bl0b_2 bl0b_2 vss 9.6f
-cw_sl_1 sl_1 vss 9.6f
-cw_slb_1 slb_1 vss 9.6f
-cw_bl1_1 bl1_1 vss 9.6f
-cw_bl1b_1 bl1b_1 vss 9.6f
-cw_bl0_1 bl0_1 vss 9.6f
-cw_bl0b_1 bl0b_1 vss 9.6f
-cw_sl_0 sl_0 vss 9.6f
-cw_slb_0 slb_0 vss 9.6f
-cw_bl1_0 bl1_0 vss 9.6f
-cw_bl1b_0 bl1b_0 vss 9.6f
-cw_bl0_0 bl0_0 vss 9.6f
-cw_bl0b_0 bl0b_0 vss 9.6f
+cw_sl_en_pre sl_en_pre_line vss 24.5f $ 12 columns
+cw_sl_en_main sl_en_main_line vss 18.4f $ 9 columns
+cw_we we_line vss 24.5f $ 12 columns
 .ends

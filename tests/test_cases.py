@@ -87,6 +87,18 @@ def test_initial_conditions_oppose_the_first_write():
     assert values["v(xdut.xr9.xc8.d0)"] == "1.2"
 
 
+def test_drawn_row_names_the_flat_latch_nodes():
+    case = cases.parse("write 3 1x0000000000\n")
+    flat = cases.initial_conditions(case, "inline", flat=True)
+    assert "v(xdut.xr3.xc11_d1)=0" in flat
+    assert "xc11.d1" not in flat
+    probes = cases.latch_probes(True)
+    assert ".param row_flat=1" in probes
+    assert probes.count(".save ") == cases.WORDS
+    assert "v(xdut.xr15.xc0_d0)" in probes
+    assert "v(xdut.xr15.xc0.d0)" in cases.latch_probes(False)
+
+
 def test_main_writes_both_files(tmp_path):
     assert cases.main([TABLE, str(tmp_path / "out")]) == 0
     assert (tmp_path / "out" / "search_commands.hex").is_file()
