@@ -2,60 +2,26 @@ drawn match row, fast-mode miss and match
 .include ../spice/match_row.sp
 .param vdd=1.2
 
-* supplies
+* The row is alone here, so its drivers are transistor inverters in the deck, sized as the
+* output stages of sl_driver and ctrl_driver, and each input source is the inverted line.
+
+* supply
 vmacro vdd_source 0 {vdd}
 rmacro vdd_source vdd 0.5 $ package and grid
-vlogic vddl_source 0 {vdd}
-rlogic vddl_source vddl 0.5
 
-* stimulus through kit buffers on the logic supply
-* two fast searches in 2.5 ns phases: bit 0 missing, then exact; later edges fall after the run
-vpch_pre_b pch_pre_b_src 0 pwl(0 0 5n 0 5.05n {vdd} 8.75n {vdd} 8.8n 0 10n 0 10.05n {vdd} 13.75n {vdd} 13.8n 0 15n 0 15.05n {vdd} 23.75n {vdd} 23.8n 0 25n 0 25.05n {vdd} 33.75n {vdd} 33.8n 0 35n 0 35.05n {vdd})
-xb_pch_pre_b pch_pre_b_pin pch_pre_b_src vddl 0 sg13g2_buf_1
-vpch_main pch_main_src 0 pwl(0 0 3.75n 0 3.8n {vdd} 5n {vdd} 5.05n 0 8.75n 0 8.8n {vdd} 10n {vdd} 10.05n 0 18.75n 0 18.8n {vdd} 20n {vdd} 20.05n 0 28.75n 0 28.8n {vdd} 30n {vdd} 30.05n 0 38.75n 0 38.8n {vdd} 40n {vdd} 40.05n 0)
-xb_pch_main pch_main_pin pch_main_src vddl 0 sg13g2_buf_1
-vlp lp_src 0 pwl(0 0 12.5n 0 12.55n {vdd})
-xb_lp lp_pin lp_src vddl 0 sg13g2_buf_1
-vsl_en_pre sl_en_pre_src 0 pwl(0 0 5n 0 5.05n {vdd} 7.5n {vdd} 7.55n 0 10n 0 10.05n {vdd} 12.5n {vdd} 12.55n 0 15n 0 15.05n {vdd} 17.5n {vdd} 17.55n 0 25n 0 25.05n {vdd} 27.5n {vdd} 27.55n 0 35n 0 35.05n {vdd} 37.5n {vdd} 37.55n 0)
-xb_sl_en_pre sl_en_pre_pin sl_en_pre_src vddl 0 sg13g2_buf_1
-vsl_en_main sl_en_main_src 0 pwl(0 0 5n 0 5.05n {vdd} 7.5n {vdd} 7.55n 0 10n 0 10.05n {vdd} 12.5n {vdd} 12.55n 0 20n 0 20.05n {vdd} 22.5n {vdd} 22.55n 0 30n 0 30.05n {vdd} 32.5n {vdd} 32.55n 0 40n 0 40.05n {vdd} 42.5n {vdd} 42.55n 0)
-xb_sl_en_main sl_en_main_pin sl_en_main_src vddl 0 sg13g2_buf_1
-vkey11 key11_src 0 pwl(0 {vdd})
-xb_key11 key_11 key11_src vddl 0 sg13g2_buf_1
-vkey10 key10_src 0 pwl(0 0 22.5n 0 22.55n {vdd} 32.5n {vdd} 32.55n 0)
-xb_key10 key_10 key10_src vddl 0 sg13g2_buf_1
-vkey9 key9_src 0 pwl(0 {vdd})
-xb_key9 key_9 key9_src vddl 0 sg13g2_buf_1
-vkey8 key8_src 0 pwl(0 {vdd})
-xb_key8 key_8 key8_src vddl 0 sg13g2_buf_1
-vkey7 key7_src 0 pwl(0 0)
-xb_key7 key_7 key7_src vddl 0 sg13g2_buf_1
-vkey6 key6_src 0 pwl(0 {vdd})
-xb_key6 key_6 key6_src vddl 0 sg13g2_buf_1
-vkey5 key5_src 0 pwl(0 {vdd})
-xb_key5 key_5 key5_src vddl 0 sg13g2_buf_1
-vkey4 key4_src 0 pwl(0 0 12.5n 0 12.55n {vdd} 22.5n {vdd} 22.55n 0)
-xb_key4 key_4 key4_src vddl 0 sg13g2_buf_1
-vkey3 key3_src 0 pwl(0 0)
-xb_key3 key_3 key3_src vddl 0 sg13g2_buf_1
-vkey2 key2_src 0 pwl(0 {vdd})
-xb_key2 key_2 key2_src vddl 0 sg13g2_buf_1
-vkey1 key1_src 0 pwl(0 {vdd})
-xb_key1 key_1 key1_src vddl 0 sg13g2_buf_1
-vkey0 key0_src 0 pwl(0 0 7.5n 0 7.55n {vdd})
-xb_key0 key_0 key0_src vddl 0 sg13g2_buf_1
-
-* global line drivers
-xd_pch_pre_b pch_pre_b_pin pch_pre_b vdd 0 ctrl_driver
-xd_pch_main pch_main_pin pch_main vdd 0 ctrl_driver
-xd_lp lp_pin lp vdd 0 ctrl_driver
-xd_sl_en_pre sl_en_pre_pin sl_en_pre vdd 0 ctrl_driver
-xd_sl_en_main sl_en_main_pin sl_en_main vdd 0 ctrl_driver
+* precharge and mode lines: precharge on until 5 ns and from 8.8 to 10 ns
+vpch_pre_b pch_pre_b_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 8.75n 0 8.8n {vdd} 10n {vdd} 10.05n 0)
+xmp_pch_pre_b pch_pre_b pch_pre_b_in vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2
+xmn_pch_pre_b pch_pre_b pch_pre_b_in 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1
+vpch_main pch_main_in 0 pwl(0 {vdd} 3.75n {vdd} 3.8n 0 5n 0 5.05n {vdd} 8.75n {vdd} 8.8n 0 10n 0 10.05n {vdd})
+xmp_pch_main pch_main pch_main_in vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2
+xmn_pch_main pch_main pch_main_in 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1
+vlp lp_in 0 {vdd}
+xmp_lp lp lp_in vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2
+xmn_lp lp lp_in 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1
 cpch_pre_b pch_pre_b 0 10f $ 48 um down 16 rows
 cpch_main pch_main 0 10f $ 48 um down 16 rows
 clp lp 0 10f $ 48 um down 16 rows
-csl_en_pre sl_en_pre 0 3f $ 15 um across 3 columns
-csl_en_main sl_en_main 0 9f $ 45 um across 9 columns
 
 * precharge gating inputs of 15 other rows, one finger per row
 xmpre_load vdd pch_pre_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=15
@@ -64,19 +30,79 @@ xmmain_load_n 0 pch_main 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
 xmlp_load_p vdd lp vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=15
 xmlp_load_n 0 lp 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
 
-* searchline drivers
-xsd11 key_11 sl_en_pre sl_11 slb_11 vdd 0 sl_driver
-xsd10 key_10 sl_en_pre sl_10 slb_10 vdd 0 sl_driver
-xsd9 key_9 sl_en_pre sl_9 slb_9 vdd 0 sl_driver
-xsd8 key_8 sl_en_main sl_8 slb_8 vdd 0 sl_driver
-xsd7 key_7 sl_en_main sl_7 slb_7 vdd 0 sl_driver
-xsd6 key_6 sl_en_main sl_6 slb_6 vdd 0 sl_driver
-xsd5 key_5 sl_en_main sl_5 slb_5 vdd 0 sl_driver
-xsd4 key_4 sl_en_main sl_4 slb_4 vdd 0 sl_driver
-xsd3 key_3 sl_en_main sl_3 slb_3 vdd 0 sl_driver
-xsd2 key_2 sl_en_main sl_2 slb_2 vdd 0 sl_driver
-xsd1 key_1 sl_en_main sl_1 slb_1 vdd 0 sl_driver
-xsd0 key_0 sl_en_main sl_0 slb_0 vdd 0 sl_driver
+* searchlines: the stored route, then bit 0 missing in the first search and matching in the second
+vsl_11 sl_11_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
+xmp_sl_11 sl_11 sl_11_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_sl_11 sl_11 sl_11_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vslb_11 slb_11_in 0 {vdd}
+xmp_slb_11 slb_11 slb_11_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_slb_11 slb_11 slb_11_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vsl_10 sl_10_in 0 {vdd}
+xmp_sl_10 sl_10 sl_10_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_sl_10 sl_10 sl_10_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vslb_10 slb_10_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
+xmp_slb_10 slb_10 slb_10_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_slb_10 slb_10 slb_10_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vsl_9 sl_9_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
+xmp_sl_9 sl_9 sl_9_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_sl_9 sl_9 sl_9_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vslb_9 slb_9_in 0 {vdd}
+xmp_slb_9 slb_9 slb_9_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_slb_9 slb_9 slb_9_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vsl_8 sl_8_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
+xmp_sl_8 sl_8 sl_8_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_sl_8 sl_8 sl_8_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vslb_8 slb_8_in 0 {vdd}
+xmp_slb_8 slb_8 slb_8_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_slb_8 slb_8 slb_8_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vsl_7 sl_7_in 0 {vdd}
+xmp_sl_7 sl_7 sl_7_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_sl_7 sl_7 sl_7_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vslb_7 slb_7_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
+xmp_slb_7 slb_7 slb_7_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_slb_7 slb_7 slb_7_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vsl_6 sl_6_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
+xmp_sl_6 sl_6 sl_6_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_sl_6 sl_6 sl_6_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vslb_6 slb_6_in 0 {vdd}
+xmp_slb_6 slb_6 slb_6_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_slb_6 slb_6 slb_6_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vsl_5 sl_5_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
+xmp_sl_5 sl_5 sl_5_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_sl_5 sl_5 sl_5_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vslb_5 slb_5_in 0 {vdd}
+xmp_slb_5 slb_5 slb_5_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_slb_5 slb_5 slb_5_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vsl_4 sl_4_in 0 {vdd}
+xmp_sl_4 sl_4 sl_4_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_sl_4 sl_4 sl_4_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vslb_4 slb_4_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
+xmp_slb_4 slb_4 slb_4_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_slb_4 slb_4 slb_4_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vsl_3 sl_3_in 0 {vdd}
+xmp_sl_3 sl_3 sl_3_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_sl_3 sl_3 sl_3_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vslb_3 slb_3_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
+xmp_slb_3 slb_3 slb_3_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_slb_3 slb_3 slb_3_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vsl_2 sl_2_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
+xmp_sl_2 sl_2 sl_2_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_sl_2 sl_2 sl_2_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vslb_2 slb_2_in 0 {vdd}
+xmp_slb_2 slb_2 slb_2_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_slb_2 slb_2 slb_2_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vsl_1 sl_1_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
+xmp_sl_1 sl_1 sl_1_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_sl_1 sl_1 sl_1_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vslb_1 slb_1_in 0 {vdd}
+xmp_slb_1 slb_1 slb_1_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_slb_1 slb_1 slb_1_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vsl_0 sl_0_in 0 pwl(0 {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
+xmp_sl_0 sl_0 sl_0_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_sl_0 sl_0 sl_0_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+vslb_0 slb_0_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd})
+xmp_slb_0 slb_0 slb_0_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmn_slb_0 slb_0 slb_0_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * searchline load of 15 other rows, one finger per search device
 xmsl_11_load 0 sl_11 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
@@ -128,11 +154,12 @@ csl_0 sl_0 0 10f $ 48 um of wire
 xmslb_0_load 0 slb_0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
 cslb_0 slb_0 0 10f $ 48 um of wire
 
-* critical row, write path idle
+* the row, write path idle, and the gate that reads match
 xdut 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + sl_11 sl_10 sl_9 sl_8 sl_7 sl_6 sl_5 sl_4 sl_3 sl_2 sl_1 sl_0 slb_11 slb_10 slb_9 slb_8 slb_7 slb_6 slb_5 slb_4 slb_3 slb_2 slb_1 slb_0
 + pch_pre_b pch_main lp match vdd 0 match_row
-xb_match match_out match vddl 0 sg13g2_buf_1
+xmp_match match_out match vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmn_match match_out match 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * stored route 101101100111
 .ic v(xdut.xc11.d1)=1 v(xdut.xc11.d0)=0
@@ -147,7 +174,7 @@ xb_match match_out match vddl 0 sg13g2_buf_1
 .ic v(xdut.xc2.d1)=1 v(xdut.xc2.d0)=0
 .ic v(xdut.xc1.d1)=1 v(xdut.xc1.d0)=0
 .ic v(xdut.xc0.d1)=1 v(xdut.xc0.d0)=0
-* the same state as a first guess, which the operating point needs in some mismatch samples
+* the same state as a first guess for the operating point
 .nodeset v(xdut.xc11.d1)=1 v(xdut.xc11.d1b)=0 v(xdut.xc11.d0)=0 v(xdut.xc11.d0b)=1
 .nodeset v(xdut.xc10.d1)=0 v(xdut.xc10.d1b)=1 v(xdut.xc10.d0)=1 v(xdut.xc10.d0b)=0
 .nodeset v(xdut.xc9.d1)=1 v(xdut.xc9.d1b)=0 v(xdut.xc9.d0)=0 v(xdut.xc9.d0b)=1
@@ -162,48 +189,33 @@ xb_match match_out match vddl 0 sg13g2_buf_1
 .nodeset v(xdut.xc0.d1)=1 v(xdut.xc0.d1b)=0 v(xdut.xc0.d0)=0 v(xdut.xc0.d0b)=1
 .nodeset v(xdut.mlp)=1 v(xdut.mlm)=0 v(xdut.mlp_miss)=0 v(xdut.mlm_miss)=1 v(match)=0
 
-* sense trip, separate copy on a slow triangle
-vramp trip_in 0 pwl(0 0.3 6.3n 1 12.6n 0.3)
-xtrip trip_in trip_out vdd 0 ml_sense
-ctrip trip_out 0 2f $ a sense output load
-
 .control
 set num_threads=1
-save v(vdd_source) v(trip_in) v(trip_out) v(slb_0) v(xdut.mlp) v(xdut.mlm) v(xdut.mlp_miss) v(xdut.mlm_miss) v(match)
+save v(vdd_source) v(slb_0) v(xdut.mlp) v(xdut.mlm) v(xdut.mlp_miss) v(xdut.mlm_miss) v(match)
 tran 10p 12.6n 0 50p
 let half = v(vdd_source)[0]/2
 
-* the sense output lags the ramp near its trip, so the rising and falling crossings are averaged
-meas tran trip_up find v(trip_in) when v(trip_out)=$&half fall=1
-meas tran trip_down find v(trip_in) when v(trip_out)=$&half rise=1
-let trip = (trip_up + trip_down)/2
-
 * decisions at the end of each evaluation
-meas tran mlp_s1 find v(xdut.mlp) at=7.45n
 meas tran mlp_miss_s1 find v(xdut.mlp_miss) at=7.45n
-meas tran mlm_s1 find v(xdut.mlm) at=7.45n
 meas tran mlm_miss_s1 find v(xdut.mlm_miss) at=7.45n
 meas tran match_s1 find v(match) at=7.45n
 meas tran mlp_s2 find v(xdut.mlp) at=12.45n
-meas tran mlp_miss_s2 find v(xdut.mlp_miss) at=12.45n
 meas tran mlm_s2 find v(xdut.mlm) at=12.45n
+meas tran mlp_miss_s2 find v(xdut.mlp_miss) at=12.45n
 meas tran mlm_miss_s2 find v(xdut.mlm_miss) at=12.45n
 meas tran match_s2 find v(match) at=12.45n
 
-* single-bit miss, searchline 50% to the sense trip
+* single-bit miss, searchline at half the supply to the row's own sense output at half
 meas tran sl_fast when v(slb_0)=$&half rise=1 td=4.9n
-meas tran ml_fast when v(xdut.mlm)=$&trip fall=1 td=4.9n
+meas tran miss_fast when v(xdut.mlm_miss)=$&half rise=1 td=4.9n
 
-let match_margin = mlp_s1
-let match_margin = (match_margin + mlp_s2 - abs(match_margin - (mlp_s2)))/2
-let match_margin = (match_margin + mlm_s2 - abs(match_margin - (mlm_s2)))/2
 let wrong = (mlp_miss_s1 gt half) + (mlm_miss_s1 lt half) + (match_s1 gt half) + (mlp_miss_s2 gt half) + (mlm_miss_s2 gt half) + (match_s2 lt half)
-let miss_delay_ns = (ml_fast - sl_fast)*1e9
-let match_margin_mv = (match_margin - trip)*1e3
-let trip_mv = trip*1e3
+let miss_delay_ns = (miss_fast - sl_fast)*1e9
+let mlp_end_mv = mlp_s2*1e3
+let mlm_end_mv = mlm_s2*1e3
 echo "miss_delay_ns = $&miss_delay_ns"
-echo "match_margin_mv = $&match_margin_mv"
 echo "wrong_decisions = $&wrong"
-echo "trip_mv = $&trip_mv"
+echo "mlp_end_mv = $&mlp_end_mv"
+echo "mlm_end_mv = $&mlm_end_mv"
 .endc
 .end

@@ -25,11 +25,12 @@ ROW_TOP = 4480
 PMOS_Y = 2600
 PMOS_TOP = 2900
 
-# horizontal tracks: M3 rails along the row, M1 levels for local nets
+# horizontal tracks: M3 rails along the row, M1 levels for local nets, and the matchlines on M5
+# clear of the supply rails, where a 0.25 um gap to vss on M3 had tripled their capacitance
 WL_Y = -1750
 VSS_Y = 750
-ML_Y = 1250
-MLM_Y = 1700
+ML_Y = 1260
+MLM_FEED_Y = 3000
 VDD_Y = 2200
 BOTTOM_LEVELS = (-920, -1320)
 MIDDLE_LEVELS = (720, 1110, 1500, 1890)
@@ -43,7 +44,7 @@ top = layout.create_cell("match_row")
 
 LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
           "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-          "via3": (49, 0), "metal4": (50, 0)}
+          "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0)}
 PINS = {"metal1": (8, 2), "metal3": (30, 2), "metal4": (50, 2)}
 TEXTS = {"metal1": (8, 25), "metal3": (30, 25), "metal4": (50, 25)}
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
@@ -160,6 +161,22 @@ def to_m3(terminal, strip_info, y_track, net):
     track("metal3", y_track, net, x)
 
 
+def stack_to_m5(x, y, net, from_metal2=True):
+    if from_metal2:
+        via2(x, y)
+    box("metal3", x - 100, y - 145, x + 100, y + 575)
+    via3(x, y)
+    box("metal4", x - 100, y - 145, x + 100, y + 575)
+    square("via4", x, y, 95)
+    track("metal5", y, net, x)
+
+
+def to_m5(terminal, strip_info, y_track, net):
+    x, y = contact_via(terminal, strip_info["y"], strip_info["pmos"])
+    stub(x, y, y_track)
+    stack_to_m5(x, y_track, net)
+
+
 def gate_head(x, strip_info, side, y_head=None, x_head=None):
     """Poly from the gate to a contacted head, outside the diffusion; returns the head centre."""
     half = max(strip_info["length"] // 2, 65)
@@ -272,8 +289,8 @@ def tcam_cell(x0, bit, ml):
         gate_to_m3(strip_info["gates"][3], strip_info, WL_Y, "wl")
         to_m3(strip_info["contacts"][2], strip_info, VSS_Y, "vss")
     to_m3(compare["contacts"][2], compare, VSS_Y, "vss")
-    to_m3(compare["contacts"][0], compare, ML_Y, ml)
-    to_m3(compare["contacts"][4], compare, ML_Y, ml)
+    to_m5(compare["contacts"][0], compare, ML_Y, ml)
+    to_m5(compare["contacts"][4], compare, ML_Y, ml)
     to_m3(pull1["contacts"][1], pull1, VDD_Y, "vdd")
     to_m3(pull0["contacts"][1], pull0, VDD_Y, "vdd")
 
@@ -319,13 +336,12 @@ for position in range(12):
     bit = 11 - position
     tcam_cell(position * CELL_PITCH, bit, "mlp" if bit >= 9 else "mlm")
 
-# main segment rail joins its feed past the pre-search cells
-JOIN_X = 3 * CELL_PITCH + 150 + 510 * 0
-stub(JOIN_X, ML_Y, MLM_Y)
-via2(JOIN_X, ML_Y)
-via2(JOIN_X, MLM_Y)
-track("metal3", ML_Y, "mlm", JOIN_X)
-track("metal3", MLM_Y, "mlm", JOIN_X)
+# main segment rail joins its feed past the pre-search cells, between two bitline columns
+JOIN_X = 3 * CELL_PITCH - 300
+box("metal4", JOIN_X - 100, ML_Y - 145, JOIN_X + 100, MLM_FEED_Y + 145)
+for y in (ML_Y, MLM_FEED_Y):
+    square("via4", JOIN_X, y, 95)
+    track("metal5", y, "mlm", JOIN_X)
 
 
 def shared_stub(terminals, y_low, y_high):
@@ -351,11 +367,10 @@ def sense(x_gate, ml, miss, keeper_level, ml_rail):
     gate_on_track(upper["gates"][0], upper, MIDDLE_LEVELS[2], ml)
     gate_on_track(keeper["gates"][0], keeper, keeper_level, miss)
 
-    # the keeper drain carries the inverter input down to the segment rail
+    # the keeper drain carries the inverter input to the segment rail
     x, y = contact_via(keeper["contacts"][1], PMOS_Y, True)
-    stub(x, y, min(ml_rail, MIDDLE_LEVELS[2]))
-    via2(x, ml_rail)
-    track("metal3", ml_rail, ml, x)
+    stub(x, min(ml_rail, MIDDLE_LEVELS[2]), max(ml_rail, y))
+    stack_to_m5(x, ml_rail, ml)
     via1(x, MIDDLE_LEVELS[2])
     track("metal1", MIDDLE_LEVELS[2], ml, x)
     return keeper["contacts"][1][0]
@@ -390,7 +405,7 @@ for index, level in ((0, 0), (1, 1)):
 
 # senses, drawn alike
 sense(X_SENSE_P, "mlp", "mlp_miss", MIDDLE_LEVELS[0], ML_Y)
-sense(X_SENSE_M, "mlm", "mlm_miss", MIDDLE_LEVELS[1], MLM_Y)
+sense(X_SENSE_M, "mlm", "mlm_miss", MIDDLE_LEVELS[1], MLM_FEED_Y)
 ptap(X_SENSE_P + 1500)
 
 # low-power gating of the main precharge
@@ -429,12 +444,17 @@ to_m3(upper["contacts"][1], upper, VDD_Y, "vdd")
 upper = strip(PRECHARGE_MAIN, X_MAIN, PMOS_Y, ["vdd", "pch_main_b", "mlm"])
 gate_on_track(upper["gates"][0], upper, MIDDLE_LEVELS[3], "pch_main_b")
 to_m3(upper["contacts"][0], upper, VDD_Y, "vdd")
-to_m3(upper["contacts"][1], upper, MLM_Y, "mlm")
+to_m5(upper["contacts"][1], upper, MLM_FEED_Y, "mlm")
 
 upper = strip(PRECHARGE_PRE, X_PRE, PMOS_Y, ["vdd", "pch_pre_b", "mlp"])
 gate_column(upper["gates"][0], upper, "pch_pre_b")
 to_m3(upper["contacts"][0], upper, VDD_Y, "vdd")
-to_m3(upper["contacts"][1], upper, ML_Y, "mlp")
+# the drain's stack steps right on Metal3, clear of the pch_pre_b line above the gate
+x, y = contact_via(upper["contacts"][1], PMOS_Y, True)
+stub(x, y, ML_Y)
+via2(x, ML_Y)
+box("metal3", x - 145, ML_Y - 150, X_PRE + 700 + 145, ML_Y + 150)
+stack_to_m5(X_PRE + 700, ML_Y, "mlp", from_metal2=False)
 
 # supply rails and wordline run the whole row, so rows abut
 for y, net in ((VSS_Y, "vss"), (VDD_Y, "vdd")):
