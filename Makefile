@@ -70,7 +70,30 @@ corners: all
 mc: all
 	$(SIGNOFF) sim $(CONFIG) row --corner ss_cold --samples 40
 
-row model fill-sweep datasheet:
+# Magic DRC, Netgen LVS and capacitance extraction of the drawn row, then the searches with the
+# row in place; signoff simulates its own extraction of the same GDS
+ROW_DIR := build/row
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+ROW_LEAVES := build/netlist/tcam_cell.spice build/netlist/ml_precharge.spice build/netlist/ml_sense.spice
+
+row: all gds
+	@mkdir -p $(ROW_DIR)
+	cd $(ROW_DIR) && $(MAGIC) $(CURDIR)/layout/row_check.tcl > magic.log 2>&1
+	@grep -q "^row_check done" $(ROW_DIR)/magic.log || (echo "make row: Magic stopped, see $(ROW_DIR)/magic.log"; exit 1)
+	@grep -E "^(magic_drc_errors|row_width_um|row_height_um|row_area_um2) = " $(ROW_DIR)/magic.log
+	@grep -q "^magic_drc_errors = 0$$" $(ROW_DIR)/magic.log || (echo "make row: Magic DRC errors"; exit 1)
+	cat $(ROW_LEAVES) spice/match_row.sp > $(ROW_DIR)/match_row_schematic.spice
+	cd $(ROW_DIR) && netgen -batch lvs "match_row_lvs.spice match_row" "match_row_schematic.spice match_row" \
+		$(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl lvs.out > netgen.log 2>&1
+	@grep -q "^Final result: Circuits match uniquely" $(ROW_DIR)/lvs.out && grep -q "^Device classes match_row and match_row are equivalent" $(ROW_DIR)/lvs.out \
+		|| (echo "lvs = mismatch, see $(ROW_DIR)/lvs.out"; exit 1)
+	@echo "lvs = match"
+	$(PYTHON) -m layout.wiring $(ROW_DIR)/match_row_pex.spice
+	$(SIGNOFF) sim $(CONFIG) row --corner tt --samples 0
+	$(SIGNOFF) sim $(CONFIG) search --corner tt
+	@grep -E "^(correct_searches|fast_energy_pj|lp_energy_pj|lp_fast_ratio_pct|fast_power_mw|stored_bits_wrong|preset_bits_wrong) " $(SIM)/post.log
+
+model fill-sweep datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
 
