@@ -10,7 +10,7 @@ LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist cosim cases gds typical corners mc test row model fill-sweep datasheet clean
+.PHONY: all netlist cosim cases gds row_png typical corners mc test row model fill-sweep datasheet clean
 
 all: netlist cosim cases
 
@@ -54,6 +54,10 @@ gds: build/gds/match_row.gds
 build/gds/match_row.gds: layout/match_row.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/match_row.py
+
+# the picture of the row end in doc/, committed
+row_png: build/gds/match_row.gds
+	$(KLAYOUT) -r layout/row_png.py
 
 # benches, through the project's sign-off tool
 SIM := build/signoff/tcam.sim.search/spec/search/tt
