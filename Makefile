@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 .PHONY: all netlist cosim cases gds row_png typical corners mc test row model fill-sweep datasheet clean
 
-all: netlist cosim cases
+all: netlist cosim cases gds
 
 netlist: $(NETLISTS)
 

@@ -33,4 +33,6 @@ xmp1 match_stack mlp_miss vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ series 
 xmp2 match mlm_miss match_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ mlm_miss settles last, so it sits next to the output
 xmn1 match mlp_miss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ one miss pulls match low
 xmn2 match mlm_miss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ one miss pulls match low
+
+* no wire loads here: the benches simulate the extraction of the drawn row, layout/match_row.py
 .ends
