@@ -16,17 +16,16 @@ SENSE_N = ("nmos", "0.15u", "0.13u")
 MATCH_P = ("pmos", "0.6u", "0.13u")
 MATCH_N = ("nmos", "0.3u", "0.13u")
 
-OUTPUT = os.environ.get("MATCH_ROW_GDS", "build/gds/match_row.gds")
+OUTPUT = "build/gds/match_row.gds"
 
 # pitches and heights in nm; bit 11 sits next to the row end, bit 0 at the far end
 CELL_PITCH = 10200
 ROW_BOTTOM = -2030
 ROW_TOP = 4480
 PMOS_Y = 2600
-PMOS_TOP = 2900
 
-# horizontal tracks: M3 rails along the row, M1 levels for local nets, and the matchlines on M5
-# clear of the supply rails, where a 0.25 um gap to vss on M3 had tripled their capacitance
+# horizontal tracks: M3 rails along the row and M1 levels for local nets; the matchlines run on
+# M5, because beside the M3 supply rails their wiring capacitance was twice as large
 WL_Y = -1750
 VSS_Y = 750
 ML_Y = 1260
@@ -263,7 +262,8 @@ def ptap(x):
 
 # ternary cells: latch 1, compare stack and latch 0 in the p-substrate, latch pull-ups in the n-well
 def tcam_cell(x0, bit, ml):
-    n_pitch = device(CELL_NMOS)["pitch"]
+    # the positions below assume the 510 nm contact pitch of the cell's n-devices
+    assert device(CELL_NMOS)["pitch"] == 510
     latch1 = strip(CELL_NMOS, x0 + 150, 0, ["bl1", "wl", "d1", "d1b", "vss", "d1", "d1b", "wl", "bl1b"])
     compare = strip(CELL_NMOS, x0 + 3720, 0, ["ml", "d1", "x1", "slb", "vss", "sl", "x0", "d0", "ml"])
     for x, _ in compare["contacts"][1::2]:
@@ -271,7 +271,6 @@ def tcam_cell(x0, bit, ml):
     latch0 = strip(CELL_NMOS, x0 + 7290, 0, ["bl0", "wl", "d0", "d0b", "vss", "d0", "d0b", "wl", "bl0b"])
     pull1 = strip(CELL_PMOS, x0 + 660, PMOS_Y, ["d1", "d1b", "vdd", "d1", "d1b"])
     pull0 = strip(CELL_PMOS, x0 + 7800, PMOS_Y, ["d0", "d0b", "vdd", "d0", "d0b"])
-    assert n_pitch == 510
     local = {name: f"{name}_{bit}" for name in ("d1", "d1b", "d0", "d0b")}
     level = {"d1": 0, "d0": 0, "d1b": 1, "d0b": 1}
 
