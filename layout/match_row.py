@@ -245,6 +245,18 @@ def gate_column(gate, strip_info, net):
     column(x, y_head, net, strip_info["pmos"], strip_info["pmos"], "centre")
 
 
+def searchline(gate, strip_info, net, x_line):
+    """Gate stack whose Metal3 steps aside, so that the Metal4 line runs at x_line."""
+    x, _ = gate
+    y = gate_head(x, strip_info, "out")
+    via1(x, y, "centre")
+    box("metal2", x - 100, y - 575, x + 100, y + 145)
+    via2(x, y)
+    box("metal3", min(x, x_line) - 145, y - 125, max(x, x_line) + 145, y + 125)
+    via3(x_line, y)
+    columns[net] = x_line
+
+
 def ntap(x):
     y = PMOS_Y + 150
     box("activ", x - 180, y - 180, x + 180, y + 180)
@@ -279,8 +291,10 @@ def tcam_cell(x0, bit, ml):
     contact_column(latch1["contacts"][4], latch1, f"bl1b_{bit}")
     contact_column(latch0["contacts"][0], latch0, f"bl0_{bit}")
     contact_column(latch0["contacts"][4], latch0, f"bl0b_{bit}")
-    gate_column(compare["gates"][1], compare, f"slb_{bit}")
-    gate_column(compare["gates"][2], compare, f"sl_{bit}")
+    # searchlines 1.2 um apart and clear of the matchline stacks; side by side above their
+    # gates, sl and slb coupled 1.3 fF in every row, which each search charges
+    searchline(compare["gates"][1], compare, f"slb_{bit}", x0 + 4130)
+    searchline(compare["gates"][2], compare, f"sl_{bit}", x0 + 5350)
 
     # rails
     for strip_info in (latch1, latch0):
