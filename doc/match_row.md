@@ -18,9 +18,9 @@ The row is 135.97 um long and 6.51 um high (885.16 um2). The match gate, the two
 | Metal4 | vertical | bitlines, searchlines, `pch_pre_b`, `pch_main` and `lp`, across the whole row height |
 | Metal5 | horizontal | `mlp` and `mlm`, and the feed of `mlm` past the pre-search cells |
 
-The matchlines are on Metal5 because, on Metal3 beside the supply rails, the main segment carried 47 fF of wiring and the single-bit miss at ss_cold reached 1.53 ns at the sense output. On Metal5 the main segment carries 25 fF.
+The matchlines are on Metal5 because, on Metal3 beside the supply rails, the main segment carried 47 fF of wiring and the single-bit miss at ss_cold reached 1.53 ns at the sense output. On Metal5 the main segment carries 27 fF. The Metal4 searchlines of a cell run 1.2 um apart, stepped aside from their gates on Metal3, because side by side above the compare stack they coupled 1.3 fF in every row, which every search charges. Apart they couple 0.57 fF.
 
-Each cell holds three n-type stacks on shared diffusion (latch 1, compare stack, latch 0), with the latch pull-ups in the n-well above them. The compare stack sits between the two latches so that its data devices take `d1` and `d0` from the nearest side. Every cell has its own substrate tie and n-well tie. The two senses are translated copies of one drawing. They differ only in the level of the keeper's gate head and in the rail that the keeper drain reaches, so their trips agree (extracted output nodes 4.79 fF and 4.68 fF).
+Each cell holds three n-type stacks on shared diffusion (latch 1, compare stack, latch 0), with the latch pull-ups in the n-well above them. The compare stack sits between the two latches so that its data devices take `d1` and `d0` from the nearest side. Every cell has its own substrate tie and n-well tie. The two senses are translated copies of one drawing. They differ only in the level of the keeper's gate head and in the rail that the keeper drain reaches, so their trips agree (their output nodes carry 4.8 fF and 4.7 fF of wiring).
 
 ## Ports
 
@@ -37,20 +37,29 @@ Every port is labelled on metal in the top cell.
 
 `signoff/match_row.toml` holds the row alone. It runs the kit's KLayout DRC deck, Magic extraction with Netgen LVS against `spice/match_row.sp`, and the bench `benches/match_row.sp` on the extracted netlist at tt, ss_cold and ff_hot. Because every cell of a bench in that configuration must be drawn, the bench drives the row with inverters of kit transistors sized as the output stages of `sl_driver` and `ctrl_driver`, and times the single-bit miss to the drawn sense's own output. `make row` repeats DRC, LVS and a capacitance-only extraction with Magic and Netgen directly, prints the wiring capacitance and area, and then runs the row and search benches at tt through `signoff/tcam.toml`, where the extracted row replaces the schematic row in every bench.
 
-| Figure (extracted row) | tt | ss_cold | ff_hot | Limit |
+`signoff run signoff/match_row.toml` ends SIGNOFF PASS: no error in the kit's KLayout deck, an LVS match of all 212 devices and 79 ports, and the planted layout fault caught by LVS. The figures below come from the extracted row in that run.
+
+| Figure, row bench of `signoff/match_row.toml` | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| KLayout DRC errors | 0 | | | 0 |
-| LVS | match | | | match |
-| Single-bit miss to the sense output, row bench of this configuration (ns) | 0.574 | 1.065 | 0.393 | 1.5 |
-| Wrong sense decisions, same bench | 0 | 0 | 0 | 0 |
+| Single-bit miss, searchline to the sense output (ns) | 0.611 | 1.131 | 0.420 | 1.5 |
+| Wrong sense decisions | 0 | 0 | 0 | 0 |
+
+The row bench of `signoff/tcam.toml` (`signoff sim signoff/tcam.toml row --corner C --samples 0`) gives, on the extracted row with schematic drivers:
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
+|---|---|---|---|---|---|---|
+| Single-bit miss, searchline edge to sense trip (ns) | 0.434 | 0.737 | 0.320 | 0.595 | 0.380 | 1.5 |
+| Matching segment above its sense trip at the end of evaluation (mV) | 549 | 503 | 577 | 460 | 627 | 150 at ff_hot |
+| Precharge overlap with the rising searchlines (ps) | -24.8 | -46.2 | -18.2 | -49.4 | -14.3 | 0 |
 
 | Wiring capacitance (extracted, capacitance only) | fF |
 |---|---|
-| whole row | 283 |
-| `wl` | 35.0 |
-| `mlm` | 25.0 |
-| `mlp` | 9.8 |
-| one searchline or bitline, per row | 1.3 to 2.1 |
+| whole row | 278 |
+| `wl` | 35.2 |
+| `mlm` | 26.9 |
+| `mlp` | 10.4 |
+| one searchline, per row | 1.51 |
+| one bitline, per row | 1.26 |
 | `mlp_miss`, `mlm_miss` | 4.8, 4.7 |
 
 The macro netlist `spice/tcam16x12.sp` keeps estimated loads only on the lines that run in the driver strips (`sl_en_pre`, `sl_en_main`, `we`), at 0.2 fF/um over the drawn column pitch. Every line drawn inside the rows takes its capacitance from the extraction.
