@@ -11,14 +11,14 @@ rmacro vdd_source vdd 0.5 $ package and grid
 
 * precharge and mode lines: precharge on until 5 ns and from 8.8 to 10 ns
 vpch_pre_b pch_pre_b_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 8.75n 0 8.8n {vdd} 10n {vdd} 10.05n 0)
-xmp_pch_pre_b pch_pre_b pch_pre_b_in vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2
-xmn_pch_pre_b pch_pre_b pch_pre_b_in 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1
+xmp_pch_pre_b pch_pre_b pch_pre_b_in vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 $ output stage of ctrl_driver
+xmn_pch_pre_b pch_pre_b pch_pre_b_in 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 $ output stage of ctrl_driver
 vpch_main pch_main_in 0 pwl(0 {vdd} 3.75n {vdd} 3.8n 0 5n 0 5.05n {vdd} 8.75n {vdd} 8.8n 0 10n 0 10.05n {vdd})
-xmp_pch_main pch_main pch_main_in vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2
-xmn_pch_main pch_main pch_main_in 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1
+xmp_pch_main pch_main pch_main_in vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 $ output stage of ctrl_driver
+xmn_pch_main pch_main pch_main_in 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 $ output stage of ctrl_driver
 vlp lp_in 0 {vdd}
-xmp_lp lp lp_in vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2
-xmn_lp lp lp_in 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1
+xmp_lp lp lp_in vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 $ output stage of ctrl_driver
+xmn_lp lp lp_in 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 $ output stage of ctrl_driver
 cpch_pre_b pch_pre_b 0 10f $ 48 um down 16 rows
 cpch_main pch_main 0 10f $ 48 um down 16 rows
 clp lp 0 10f $ 48 um down 16 rows
@@ -32,77 +32,77 @@ xmlp_load_n 0 lp 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
 
 * searchlines: the stored route, then bit 0 missing in the first search and matching in the second
 vsl_11 sl_11_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
-xmp_sl_11 sl_11 sl_11_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_sl_11 sl_11 sl_11_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_sl_11 sl_11 sl_11_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_sl_11 sl_11 sl_11_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vslb_11 slb_11_in 0 {vdd}
-xmp_slb_11 slb_11 slb_11_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_slb_11 slb_11 slb_11_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_slb_11 slb_11 slb_11_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_slb_11 slb_11 slb_11_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vsl_10 sl_10_in 0 {vdd}
-xmp_sl_10 sl_10 sl_10_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_sl_10 sl_10 sl_10_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_sl_10 sl_10 sl_10_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_sl_10 sl_10 sl_10_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vslb_10 slb_10_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
-xmp_slb_10 slb_10 slb_10_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_slb_10 slb_10 slb_10_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_slb_10 slb_10 slb_10_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_slb_10 slb_10 slb_10_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vsl_9 sl_9_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
-xmp_sl_9 sl_9 sl_9_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_sl_9 sl_9 sl_9_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_sl_9 sl_9 sl_9_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_sl_9 sl_9 sl_9_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vslb_9 slb_9_in 0 {vdd}
-xmp_slb_9 slb_9 slb_9_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_slb_9 slb_9 slb_9_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_slb_9 slb_9 slb_9_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_slb_9 slb_9 slb_9_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vsl_8 sl_8_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
-xmp_sl_8 sl_8 sl_8_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_sl_8 sl_8 sl_8_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_sl_8 sl_8 sl_8_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_sl_8 sl_8 sl_8_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vslb_8 slb_8_in 0 {vdd}
-xmp_slb_8 slb_8 slb_8_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_slb_8 slb_8 slb_8_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_slb_8 slb_8 slb_8_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_slb_8 slb_8 slb_8_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vsl_7 sl_7_in 0 {vdd}
-xmp_sl_7 sl_7 sl_7_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_sl_7 sl_7 sl_7_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_sl_7 sl_7 sl_7_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_sl_7 sl_7 sl_7_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vslb_7 slb_7_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
-xmp_slb_7 slb_7 slb_7_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_slb_7 slb_7 slb_7_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_slb_7 slb_7 slb_7_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_slb_7 slb_7 slb_7_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vsl_6 sl_6_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
-xmp_sl_6 sl_6 sl_6_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_sl_6 sl_6 sl_6_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_sl_6 sl_6 sl_6_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_sl_6 sl_6 sl_6_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vslb_6 slb_6_in 0 {vdd}
-xmp_slb_6 slb_6 slb_6_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_slb_6 slb_6 slb_6_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_slb_6 slb_6 slb_6_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_slb_6 slb_6 slb_6_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vsl_5 sl_5_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
-xmp_sl_5 sl_5 sl_5_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_sl_5 sl_5 sl_5_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_sl_5 sl_5 sl_5_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_sl_5 sl_5 sl_5_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vslb_5 slb_5_in 0 {vdd}
-xmp_slb_5 slb_5 slb_5_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_slb_5 slb_5 slb_5_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_slb_5 slb_5 slb_5_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_slb_5 slb_5 slb_5_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vsl_4 sl_4_in 0 {vdd}
-xmp_sl_4 sl_4 sl_4_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_sl_4 sl_4 sl_4_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_sl_4 sl_4 sl_4_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_sl_4 sl_4 sl_4_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vslb_4 slb_4_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
-xmp_slb_4 slb_4 slb_4_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_slb_4 slb_4 slb_4_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_slb_4 slb_4 slb_4_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_slb_4 slb_4 slb_4_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vsl_3 sl_3_in 0 {vdd}
-xmp_sl_3 sl_3 sl_3_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_sl_3 sl_3 sl_3_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_sl_3 sl_3 sl_3_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_sl_3 sl_3 sl_3_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vslb_3 slb_3_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
-xmp_slb_3 slb_3 slb_3_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_slb_3 slb_3 slb_3_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_slb_3 slb_3 slb_3_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_slb_3 slb_3 slb_3_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vsl_2 sl_2_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
-xmp_sl_2 sl_2 sl_2_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_sl_2 sl_2 sl_2_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_sl_2 sl_2 sl_2_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_sl_2 sl_2 sl_2_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vslb_2 slb_2_in 0 {vdd}
-xmp_slb_2 slb_2 slb_2_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_slb_2 slb_2 slb_2_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_slb_2 slb_2 slb_2_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_slb_2 slb_2 slb_2_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vsl_1 sl_1_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
-xmp_sl_1 sl_1 sl_1_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_sl_1 sl_1 sl_1_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_sl_1 sl_1 sl_1_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_sl_1 sl_1 sl_1_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vslb_1 slb_1_in 0 {vdd}
-xmp_slb_1 slb_1 slb_1_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_slb_1 slb_1 slb_1_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_slb_1 slb_1 slb_1_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_slb_1 slb_1 slb_1_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vsl_0 sl_0_in 0 pwl(0 {vdd} 10n {vdd} 10.05n 0 12.5n 0 12.55n {vdd})
-xmp_sl_0 sl_0 sl_0_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_sl_0 sl_0 sl_0_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_sl_0 sl_0 sl_0_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_sl_0 sl_0 sl_0_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 vslb_0 slb_0_in 0 pwl(0 {vdd} 5n {vdd} 5.05n 0 7.5n 0 7.55n {vdd})
-xmp_slb_0 slb_0 slb_0_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xmn_slb_0 slb_0 slb_0_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_slb_0 slb_0 slb_0_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage of sl_driver
+xmn_slb_0 slb_0 slb_0_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 
 * searchline load of 15 other rows, one finger per search device
 xmsl_11_load 0 sl_11 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
@@ -158,8 +158,8 @@ cslb_0 slb_0 0 10f $ 48 um of wire
 xdut 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + sl_11 sl_10 sl_9 sl_8 sl_7 sl_6 sl_5 sl_4 sl_3 sl_2 sl_1 sl_0 slb_11 slb_10 slb_9 slb_8 slb_7 slb_6 slb_5 slb_4 slb_3 slb_2 slb_1 slb_0
 + pch_pre_b pch_main lp match vdd 0 match_row
-xmp_match match_out match vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xmn_match match_out match 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmp_match match_out match vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ one gate input as the match load
+xmn_match match_out match 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 $ one gate input as the match load
 
 * stored route 101101100111
 .ic v(xdut.xc11.d1)=1 v(xdut.xc11.d0)=0
