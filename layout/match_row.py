@@ -25,10 +25,12 @@ ROW_TOP = 4480
 PMOS_Y = 2600
 
 # horizontal tracks: M3 rails along the row and M1 levels for local nets; the matchlines run on
-# M5, because beside the M3 supply rails their wiring capacitance was twice as large
+# M5 straight above the compare stacks, because on M3 beside the supply rails, or reached by long
+# stubs, their wiring capacitance was two to three times as large
 WL_Y = -1750
 VSS_Y = 750
-ML_Y = 1260
+ML_Y = 150
+ML_END_Y = 1260
 MLM_FEED_Y = 3000
 VDD_Y = 2200
 BOTTOM_LEVELS = (-920, -1320)
@@ -176,6 +178,20 @@ def to_m5(terminal, strip_info, y_track, net):
     stack_to_m5(x, y_track, net)
 
 
+def ml_stack(x, net, side):
+    """Stack on an end contact of the compare stack up to the Metal5 matchline; its pads turn away
+    from the searchline beside it."""
+    via1(x, ML_Y, "up")
+    box("metal2", x - 100, ML_Y - 145, x + 100, ML_Y + 575)
+    via2(x, ML_Y)
+    low, high = (x - 400, x + 100) if side < 0 else (x - 100, x + 400)
+    for metal in ("metal3", "metal4"):
+        box(metal, low, ML_Y - 145, high, ML_Y + 145)
+    via3(x, ML_Y)
+    square("via4", x, ML_Y, 95)
+    track("metal5", ML_Y, net, x)
+
+
 def gate_head(x, strip_info, side, y_head=None, x_head=None):
     """Poly from the gate to a contacted head, outside the diffusion; returns the head centre."""
     half = max(strip_info["length"] // 2, 65)
@@ -302,8 +318,8 @@ def tcam_cell(x0, bit, ml):
         gate_to_m3(strip_info["gates"][3], strip_info, WL_Y, "wl")
         to_m3(strip_info["contacts"][2], strip_info, VSS_Y, "vss")
     to_m3(compare["contacts"][2], compare, VSS_Y, "vss")
-    to_m5(compare["contacts"][0], compare, ML_Y, ml)
-    to_m5(compare["contacts"][4], compare, ML_Y, ml)
+    ml_stack(compare["contacts"][0][0], ml, -1)
+    ml_stack(compare["contacts"][4][0], ml, 1)
     to_m3(pull1["contacts"][1], pull1, VDD_Y, "vdd")
     to_m3(pull0["contacts"][1], pull0, VDD_Y, "vdd")
 
@@ -417,7 +433,7 @@ for index, level in ((0, 0), (1, 1)):
     gate_on_track(upper["gates"][index], upper, MIDDLE_LEVELS[level], net)
 
 # senses, drawn alike
-sense(X_SENSE_P, "mlp", "mlp_miss", MIDDLE_LEVELS[0], ML_Y)
+sense(X_SENSE_P, "mlp", "mlp_miss", MIDDLE_LEVELS[0], ML_END_Y)
 sense(X_SENSE_M, "mlm", "mlm_miss", MIDDLE_LEVELS[1], MLM_FEED_Y)
 ptap(X_SENSE_P + 1500)
 
@@ -464,10 +480,15 @@ gate_column(upper["gates"][0], upper, "pch_pre_b")
 to_m3(upper["contacts"][0], upper, VDD_Y, "vdd")
 # the drain's stack steps right on Metal3, clear of the pch_pre_b line above the gate
 x, y = contact_via(upper["contacts"][1], PMOS_Y, True)
-stub(x, y, ML_Y)
-via2(x, ML_Y)
-box("metal3", x - 145, ML_Y - 150, X_PRE + 700 + 145, ML_Y + 150)
-stack_to_m5(X_PRE + 700, ML_Y, "mlp", from_metal2=False)
+stub(x, y, ML_END_Y)
+via2(x, ML_END_Y)
+box("metal3", x - 145, ML_END_Y - 150, X_PRE + 700 + 145, ML_END_Y + 150)
+stack_to_m5(X_PRE + 700, ML_END_Y, "mlp", from_metal2=False)
+
+# the pre-search rail drops to the cells' level on the same Metal4 pad
+box("metal4", X_PRE + 600, ML_Y - 145, X_PRE + 800, ML_END_Y)
+square("via4", X_PRE + 700, ML_Y, 95)
+track("metal5", ML_Y, "mlp", X_PRE + 700)
 
 # supply rails and wordline run the whole row, so rows abut
 for y, net in ((VSS_Y, "vss"), (VDD_Y, "vdd")):
