@@ -18,7 +18,7 @@ The row is 135.97 um long and 6.51 um high (885.16 um2). The match gate, the two
 | Metal4 | vertical | bitlines, searchlines, `pch_pre_b`, `pch_main` and `lp`, across the whole row height |
 | Metal5 | horizontal | `mlp` and `mlm`, and the feed of `mlm` past the pre-search cells |
 
-The matchlines are on Metal5 because, on Metal3 beside the supply rails, the main segment carried 47 fF of wiring and the single-bit miss at ss_cold reached 1.53 ns at the sense output. On Metal5 the main segment carries 27 fF. The Metal4 searchlines of a cell run 1.2 um apart, stepped aside from their gates on Metal3, because side by side above the compare stack they coupled 1.3 fF in every row, which every search charges. Apart they couple 0.57 fF.
+The matchlines are on Metal5, reached by a via stack straight above each end contact of the compare stacks. On Metal3 beside the supply rails the main segment carried 47 fF of wiring and the single-bit miss at ss_cold reached 1.53 ns at the sense output. On Metal5, reached by stubs through the channel, it carried 27 fF, and with the stacks above the contacts it carries 22.7 fF. The Metal4 searchlines of a cell run 1.2 um apart, stepped aside from their gates on Metal3, because side by side above the compare stack they coupled 1.3 fF in every row, which every search charges. Apart they couple 0.57 fF.
 
 Each cell holds three n-type stacks on shared diffusion (latch 1, compare stack, latch 0), with the latch pull-ups in the n-well above them. The compare stack sits between the two latches so that its data devices take `d1` and `d0` from the nearest side. Every cell has its own substrate tie and n-well tie. The two senses are translated copies of one drawing. They differ only in the level of the keeper's gate head and in the rail that the keeper drain reaches, so their trips agree (their output nodes carry 4.8 fF and 4.7 fF of wiring).
 
@@ -54,12 +54,12 @@ The row bench of `signoff/tcam.toml` (`signoff sim signoff/tcam.toml row --corne
 
 | Wiring capacitance (extracted, capacitance only) | fF |
 |---|---|
-| whole row | 278 |
-| `wl` | 35.2 |
-| `mlm` | 26.9 |
-| `mlp` | 10.4 |
-| one searchline, per row | 1.51 |
-| one bitline, per row | 1.26 |
+| whole row | 274 |
+| `wl` | 35.4 |
+| `mlm` | 22.7 |
+| `mlp` | 9.2 |
+| one searchline, per row | 1.42 |
+| one bitline, per row | 1.27 |
 | `mlp_miss`, `mlm_miss` | 4.8, 4.7 |
 
 The macro netlist `spice/tcam16x12.sp` keeps estimated loads only on the lines that run in the driver strips (`sl_en_pre`, `sl_en_main`, `we`), at 0.2 fF/um over the drawn column pitch. Every line drawn inside the rows takes its capacitance from the extraction.
