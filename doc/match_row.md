@@ -41,10 +41,10 @@ Every port is labelled on metal in the top cell.
 
 | Figure, row bench of `signoff/match_row.toml` | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Single-bit miss, searchline to the sense output (ns) | 0.611 | 1.131 | 0.420 | 1.5 |
+| Single-bit miss, searchline to the sense output (ns) | 0.545 | 1.011 | 0.373 | 1.5 |
 | Wrong sense decisions | 0 | 0 | 0 | 0 |
 
-The row bench of `signoff/tcam.toml` (`signoff sim signoff/tcam.toml row --corner C --samples 0`) gives, on the extracted row with schematic drivers:
+The row bench of `signoff/tcam.toml` (`signoff sim signoff/tcam.toml row --corner C --samples 0`) gave, on the extracted row with schematic drivers, before the matchline stacks moved above the compare stacks (the single-bit miss at ss_cold has since dropped to 0.634 ns):
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -67,3 +67,20 @@ The macro netlist `spice/tcam16x12.sp` keeps estimated loads only on the lines t
 ## Latch names in the search bench
 
 signoff renames an inner node `xdut.xc11.d1` of the extracted row to `xdut.xc11_d1` only where the row instance starts the path. The search bench reaches the latches through the macro (`xdut.xr0.xc11.d1`), so the case file names them itself. `make cases` writes the presets and saved nodes for the drawn row (`xc11_d1`), which `signoff/tcam.toml` simulates. A run with `signoff sim ... --schematic` needs `make -B cases ROW=schematic` first. The bench reads the latches back under the same names, and a wrong name stops the run with an initial condition on a missing node.
+
+## Searches with the drawn row
+
+`signoff sim signoff/tcam.toml search --corner tt` and `--corner ss_cold` on the extracted row gave:
+
+| Figure | tt | ss_cold | Limit |
+|---|---|---|---|
+| Correct searches, fast 200 MHz and low-power 100 MHz | 16 | 16 | 16 of 16 |
+| Correct searches, fast 250 MHz | 8 | 6 | 8 of 8 (stretch) |
+| Fast-mode energy per search (pJ) | 2.296 | 1.815 | |
+| Low-power energy per search (pJ) | 1.663 | 1.337 | |
+| Low-power over fast-mode energy, bench keys (%) | 72.4 | 73.7 | |
+| Fast-mode macro power at 200 MHz (mW) | 0.459 | 0.363 | 0.8 at tt |
+| Stored bits wrong, presets wrong | 0, 0 | 0, 0 | 0 |
+
+Each run took 36 to 38 CPU minutes with `method=gear reltol=1e-4`, against the bench's 40-minute limit.
+
