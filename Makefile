@@ -70,7 +70,7 @@ typical: all
 
 corners: all
 	$(SIGNOFF) sim $(CONFIG) search
-	$(SIGNOFF) sim $(CONFIG) row
+	$(SIGNOFF) sim $(CONFIG) row write
 
 mc: all
 	$(SIGNOFF) sim $(CONFIG) row --corner ss_cold --samples 40 -j $(JOBS) --out build/mc/row_ss_cold
