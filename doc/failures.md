@@ -37,3 +37,43 @@ The first row bench loaded each searchline with 15 separate transistors and used
 ## Icarus ran ahead of the analog solver at ss_cold
 
 The first cosimulation top applied the controller's 550 ps launch delay inside Verilog. Icarus then advanced to each delayed output on its own, and when ngspice rejected the analog time step that led there and stepped back, Icarus could not follow. At ss_cold this printed five time-reversal errors and voided the run. The launch delay is now the output delay of the d_cosim instance in the deck, which the event queue backs up with the analog solver, and the Verilog top has no delay of its own. The controller's output still reaches the `we` pin 0.64 ns after the clock edge at tt.
+
+## Full-array search over its time limit in CI
+
+At `method=gear reltol=1e-4` and a 50 ps step limit the search bench took 25 to 27.5 CPU minutes a corner on the schematic (36 when first measured), and every corner of a clean-clone CI run hit the bench's 40-minute limit. Side-by-side runs at tt, ss_cold and sf_cold showed that reltol sets the cost and the step limit matters much less: 1524 s at 1e-4, 907 s at 1e-3, 762 s with KLU added and 639 s with a 200 ps step limit, all with 16 of 16 and 8 of 8 right. The deck now sets `reltol=1e-3` itself, the configuration adds KLU, the step limit is 200 ps and the run stops at 297 ns, 2 ns after the last result. Macro energies moved by at most 0.83%. The logic-supply energy reads 4 to 16% higher at 1e-3, evenly over the run, because fewer time points fall on each buffer's current spikes. It is not macro energy and gates nothing.
+
+## A global reltol=1e-3 moved the precharge overlap
+
+With `reltol=1e-3` in the configuration the row bench's precharge overlap moved 7 to 11 ps towards its limit at every corner. Only the search deck loosens the tolerance, and the row and write benches keep 1e-4 with KLU.
+
+## Row bench keys changed on the falling edge of the searchline enable
+
+The row bench changed key bits on the edge on which `sl_en_main` fell. `sl_driver` then glitched `sl_4` to 1.14 V, and the matching main segment dipped to 0.78 V and took 5 ns to recover through the keeper. Keys now change on the falling clock edge in the middle of precharge, as `tcam_ctrl` launches them. `sl_4` stays below 2 mV and `mlm` above 1.176 V at tt.
+
+## Precharge-on pull-down slowed the precharge-off edge
+
+A 0.8 um precharge-on pull-down in the first cut of `pch_pre_driver` loaded the node whose fall sets the precharge-off edge, and cut the overlap margin at ff_hot from -27.2 to -23.1 ps. It was trimmed to 0.5 um (-27.1 ps).
+
+## Searchline path over its timing line
+
+The first cut already missed the 0.35 ns allowed from the pin to 50% of `sl` at ss_cold, with 401 ps in the main segment and 325 ps in the pre-search segment. After the driver sizing it is 394 and 333 ps on the schematic. Restoring the first-cut `sl_driver` and `sl_en_main_driver` on the drawn row gained 2 of the 8 searches at 250 MHz at ss_cold and cost 73 fJ a fast search, so the lighter drivers stay.
+
+## Matchlines on Metal3 beside the supply rails
+
+The first drawing ran the matchlines on Metal3 between the supply rails. The main segment carried 47 fF of wiring, and the single-bit miss at ss_cold reached 1.53 ns at the drawn sense's output. The matchlines now run on Metal5, reached by via stacks straight above the compare-stack contacts, and the main segment carries 22.7 fF.
+
+## Adjacent searchlines coupled on every search
+
+`sl` and `slb` of a cell first ran side by side on Metal4 above the compare stack and coupled 1.33 fF in every row, which every search charges. They now run 1.2 um apart, stepped aside from their gates on Metal3, and couple 0.57 fF.
+
+## Single-bit misses read as hits at ss_cold on the drawn row
+
+With the main segment at 27 fF of wiring, the search bench at ss_cold returned 12 of 16: the single-bit misses of word 11 (bit 8) and word 1 (bit 0) read as hits in both modes. The waveforms showed the searchline at half supply 1.2 ns after the clock edge and the main segment through the sense trip about 0.85 ns later, so `match` fell just after the capturing edge. The matchline stacks above the compare stacks (22.7 fF) give 16 of 16, while the 250 MHz searches at ss_cold still fail.
+
+## First DRC run of the drawn row
+
+The kit's KLayout deck found substrate-tie Activ and pSD under their minimum area, Metal1 under its minimum area on unconnected contacts, two overlapping poly heads that formed a contact bar, 0.12 um Activ spacing, a pSD notch and 0.045 um via end caps. All were mended in the layout script.
+
+## Row bench of the analog configuration used schematic cells
+
+In a configuration of kind analog every cell that a bench uses must be drawn, kit standard cells included. The row's own bench first used the schematic drivers and a copy of `ml_sense`. It now drives the row with inverters of kit transistors sized as the output stages of `sl_driver` and `ctrl_driver`, and times the miss to the drawn sense's own output.
