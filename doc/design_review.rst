@@ -109,10 +109,54 @@ current of a single-bit miss at sf_cold is shown by the project's own row
 miss_delay_every_corner, which runs bench ``row`` at all five corners. A reset in the
 middle of a write belongs to the controller bench, which is pending.
 
-Crossings outside the locked corners were run once on the row bench, by
-``signoff sim signoff/tcam.toml row --corner ff_hot --at vdd=1.08 --samples 0`` and the
-same at fs_hot, on the schematic. At fast n and p, 1.08 V and 100 C the single-bit miss
-took 0.245 ns, the matching segment stayed 482 mV above its trip and the precharge was
-off 42 ps ahead of the searchlines. At fast n, slow p, 1.08 V and 100 C the figures were
-0.304 ns, 527 mV and 42 ps. The write path and the full array have not been run at these
-crossings yet.
+The first cut was reviewed again from its netlists, the row bench's waveforms at tt and
+a clean-clone CI run. The findings below were fixed before the row was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Every corner's full-array search run hit the bench's 40-minute limit at about
+       240 of 300 ns in a clean-clone CI run, so the verdict was a failure, and the
+       command behind ``make typical`` stopped the same way. The deck needed 25 to 36
+       CPU minutes a corner alone.
+     - high
+     - The search deck runs at ``reltol=1e-3`` with KLU and a 200 ps step limit, and
+       stops 2 ns after its last result. The row and write benches keep ``reltol=1e-4``
+       with KLU, because the looser tolerance moved the precharge overlap towards its
+       limit.
+     - ``.ci/run`` prints its wall time and the CPU time summed over every run. Each
+       bench's time limit is at least twice its measured time (search about 12 CPU
+       minutes a corner on the drawn row against 30).
+   * - 12
+     - The row bench changed key bits on the edge on which ``sl_en_main`` fell. ``sl_4``
+       glitched to 1.1 V and a matching main segment dipped to 0.78 V, recovering through
+       the keeper for 5 ns, which the array never sees.
+     - medium
+     - Keys change on the falling clock edge in the middle of precharge, as the
+       controller launches them.
+     - Bench ``row`` at every corner, rows match_margin, sense_mismatch and the
+       project's leakage_mismatch and match_margin_mismatch. At tt ``sl_4`` now stays
+       below 2 mV and ``mlm`` above 1.176 V.
+   * - 13
+     - About 72% of a fast search's energy was paid by both modes. One control driver,
+       sized for ``sl_en_main``, drove all six global lines, and the searchline drivers
+       took about 450 fJ a search.
+     - medium
+     - Each global line has its own driver sized for its load, and ``sl_driver`` is
+       lighter. On the schematic at tt a fast search fell from 1.681 to 1.560 pJ and a
+       low-power search from 1.189 to 1.076 pJ.
+     - ``make breakdown`` (energy by block from a split copy of the search deck) and the
+       energy table in the README; bench ``search`` and bench ``row`` at every corner.
+
+The seven leaf schematics of the first cut held no wire, only devices with a net label on
+every pin. They were redrawn as circuits with symbols, and their netlists hold the same
+devices on the same nets apart from the driver sizes above.
+
+The corner crossings beyond the locked corners are in the document Corner crossings.

@@ -8,7 +8,7 @@ The search bench first solved an operating point with every latch preset through
 
 ## XSPICE tightened the truncation error of the whole array
 
-With any XSPICE device in the deck, ngspice drops `trtol` from 7 to 1 for the whole circuit. The full array then ran at about 5 to 8 s of CPU per simulated ns. The search bench sets `xtrtol=7`, which restores the analog default while the bridges and the cosimulation keep their own event timing. On the first 30 ns at tt this cut the CPU time from 5.7 to 3.7 s per simulated ns; the whole 300 ns run still takes about 30 CPU minutes a corner in CI, because the searches are busier than the start.
+With any XSPICE device in the deck, ngspice drops `trtol` from 7 to 1 for the whole circuit. The full array then ran at about 5 to 8 s of CPU per simulated ns. The search bench sets `xtrtol=7`, which restores the analog default while the bridges and the cosimulation keep their own event timing. On the first 30 ns at tt this cut the CPU time from 5.7 to 3.7 s per simulated ns. The searches are busier than the start, and the whole run still took about 30 CPU minutes a corner until its tolerance was loosened (see below).
 
 ## The cosimulation shim passes at most 32 bits per port
 
