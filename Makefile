@@ -93,10 +93,12 @@ crossings: all
 	$(CROSS) fs_hot --at temp=0 --out build/crossings/fs_1v32_0c
 	$(CROSS) fs_hot --at vdd=1.08 --at temp=0 --out build/crossings/fs_1v08_0c
 
-# search energy by block, from a copy of the search bench with one supply per group
+# search energy by block, from a copy of the search bench with one supply per group; the
+# schematic row unless ROW is given, ROW=drawn for signoff's extraction of the drawn row
 CORNER ?= tt
 breakdown: all
-	$(PYTHON) -m measure.breakdown --corner $(CORNER)
+	$(if $(filter drawn,$(if $(filter file,$(origin ROW)),schematic,$(ROW))),$(SIGNOFF) extract $(CONFIG) match_row)
+	$(PYTHON) -m measure.breakdown --corner $(CORNER) --row $(if $(filter file,$(origin ROW)),schematic,$(ROW))
 
 # the committed drawing of the cell is made here: xschem exports SVG without a display, and
 # its view leaves out the group titles at the top, so the view is widened before conversion
