@@ -65,103 +65,103 @@ xwd0 we_line wd1_0 wd0_0 bl1_0 bl1b_0 bl0_0 bl0b_0 vdd 0 write_driver
 * Bitline load of 15 other rows, one access finger per row with its wordline low. Their
 * storage nodes sit at the level opposite to the bitline's written level, so leakage fights the write.
 xmbl1_11_load bl1_11 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_11 bl1_11 0 9.6f $ 48 um of wire
+cbl1_11 bl1_11 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1b_11_load bl1b_11 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_11 bl1b_11 0 9.6f $ 48 um of wire
+cbl1b_11 bl1b_11 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0_11_load bl0_11 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_11 bl0_11 0 9.6f $ 48 um of wire
+cbl0_11 bl0_11 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0b_11_load bl0b_11 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_11 bl0b_11 0 9.6f $ 48 um of wire
+cbl0b_11 bl0b_11 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1_10_load bl1_10 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_10 bl1_10 0 9.6f $ 48 um of wire
+cbl1_10 bl1_10 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1b_10_load bl1b_10 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_10 bl1b_10 0 9.6f $ 48 um of wire
+cbl1b_10 bl1b_10 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0_10_load bl0_10 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_10 bl0_10 0 9.6f $ 48 um of wire
+cbl0_10 bl0_10 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0b_10_load bl0b_10 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_10 bl0b_10 0 9.6f $ 48 um of wire
+cbl0b_10 bl0b_10 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1_9_load bl1_9 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_9 bl1_9 0 9.6f $ 48 um of wire
+cbl1_9 bl1_9 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1b_9_load bl1b_9 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_9 bl1b_9 0 9.6f $ 48 um of wire
+cbl1b_9 bl1b_9 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0_9_load bl0_9 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_9 bl0_9 0 9.6f $ 48 um of wire
+cbl0_9 bl0_9 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0b_9_load bl0b_9 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_9 bl0b_9 0 9.6f $ 48 um of wire
+cbl0b_9 bl0b_9 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1_8_load bl1_8 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_8 bl1_8 0 9.6f $ 48 um of wire
+cbl1_8 bl1_8 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1b_8_load bl1b_8 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_8 bl1b_8 0 9.6f $ 48 um of wire
+cbl1b_8 bl1b_8 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0_8_load bl0_8 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_8 bl0_8 0 9.6f $ 48 um of wire
+cbl0_8 bl0_8 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0b_8_load bl0b_8 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_8 bl0b_8 0 9.6f $ 48 um of wire
+cbl0b_8 bl0b_8 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1_7_load bl1_7 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_7 bl1_7 0 9.6f $ 48 um of wire
+cbl1_7 bl1_7 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1b_7_load bl1b_7 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_7 bl1b_7 0 9.6f $ 48 um of wire
+cbl1b_7 bl1b_7 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0_7_load bl0_7 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_7 bl0_7 0 9.6f $ 48 um of wire
+cbl0_7 bl0_7 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0b_7_load bl0b_7 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_7 bl0b_7 0 9.6f $ 48 um of wire
+cbl0b_7 bl0b_7 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1_6_load bl1_6 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_6 bl1_6 0 9.6f $ 48 um of wire
+cbl1_6 bl1_6 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1b_6_load bl1b_6 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_6 bl1b_6 0 9.6f $ 48 um of wire
+cbl1b_6 bl1b_6 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0_6_load bl0_6 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_6 bl0_6 0 9.6f $ 48 um of wire
+cbl0_6 bl0_6 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0b_6_load bl0b_6 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_6 bl0b_6 0 9.6f $ 48 um of wire
+cbl0b_6 bl0b_6 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1_5_load bl1_5 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_5 bl1_5 0 9.6f $ 48 um of wire
+cbl1_5 bl1_5 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1b_5_load bl1b_5 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_5 bl1b_5 0 9.6f $ 48 um of wire
+cbl1b_5 bl1b_5 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0_5_load bl0_5 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_5 bl0_5 0 9.6f $ 48 um of wire
+cbl0_5 bl0_5 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0b_5_load bl0b_5 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_5 bl0b_5 0 9.6f $ 48 um of wire
+cbl0b_5 bl0b_5 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1_4_load bl1_4 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_4 bl1_4 0 9.6f $ 48 um of wire
+cbl1_4 bl1_4 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1b_4_load bl1b_4 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_4 bl1b_4 0 9.6f $ 48 um of wire
+cbl1b_4 bl1b_4 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0_4_load bl0_4 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_4 bl0_4 0 9.6f $ 48 um of wire
+cbl0_4 bl0_4 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0b_4_load bl0b_4 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_4 bl0b_4 0 9.6f $ 48 um of wire
+cbl0b_4 bl0b_4 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1_3_load bl1_3 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_3 bl1_3 0 9.6f $ 48 um of wire
+cbl1_3 bl1_3 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1b_3_load bl1b_3 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_3 bl1b_3 0 9.6f $ 48 um of wire
+cbl1b_3 bl1b_3 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0_3_load bl0_3 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_3 bl0_3 0 9.6f $ 48 um of wire
+cbl0_3 bl0_3 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0b_3_load bl0b_3 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_3 bl0b_3 0 9.6f $ 48 um of wire
+cbl0b_3 bl0b_3 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1_2_load bl1_2 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_2 bl1_2 0 9.6f $ 48 um of wire
+cbl1_2 bl1_2 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1b_2_load bl1b_2 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_2 bl1b_2 0 9.6f $ 48 um of wire
+cbl1b_2 bl1b_2 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0_2_load bl0_2 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_2 bl0_2 0 9.6f $ 48 um of wire
+cbl0_2 bl0_2 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0b_2_load bl0b_2 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_2 bl0b_2 0 9.6f $ 48 um of wire
+cbl0b_2 bl0b_2 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1_1_load bl1_1 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_1 bl1_1 0 9.6f $ 48 um of wire
+cbl1_1 bl1_1 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1b_1_load bl1b_1 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_1 bl1b_1 0 9.6f $ 48 um of wire
+cbl1b_1 bl1b_1 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0_1_load bl0_1 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_1 bl0_1 0 9.6f $ 48 um of wire
+cbl0_1 bl0_1 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0b_1_load bl0b_1 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_1 bl0b_1 0 9.6f $ 48 um of wire
+cbl0b_1 bl0b_1 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1_0_load bl1_0 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_0 bl1_0 0 9.6f $ 48 um of wire
+cbl1_0 bl1_0 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl1b_0_load bl1b_0 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_0 bl1b_0 0 9.6f $ 48 um of wire
+cbl1b_0 bl1b_0 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0_0_load bl0_0 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_0 bl0_0 0 9.6f $ 48 um of wire
+cbl0_0 bl0_0 0 19f $ 15 other drawn rows at 1.27 fF each
 xmbl0b_0_load bl0b_0 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_0 bl0b_0 0 9.6f $ 48 um of wire
+cbl0b_0 bl0b_0 0 19f $ 15 other drawn rows at 1.27 fF each
 
-* target row, search idle with its segments precharged
+* target row, search idle with its pre-search segment precharged
 xdut wl bl1_11 bl1_10 bl1_9 bl1_8 bl1_7 bl1_6 bl1_5 bl1_4 bl1_3 bl1_2 bl1_1 bl1_0
 + bl1b_11 bl1b_10 bl1b_9 bl1b_8 bl1b_7 bl1b_6 bl1b_5 bl1b_4 bl1b_3 bl1b_2 bl1b_1 bl1b_0
 + bl0_11 bl0_10 bl0_9 bl0_8 bl0_7 bl0_6 bl0_5 bl0_4 bl0_3 bl0_2 bl0_1 bl0_0
@@ -183,7 +183,10 @@ cmatch_load match 0 2f $ a buffer input
 .ic v(xdut.xc2.d1)=1 v(xdut.xc2.d0)=0
 .ic v(xdut.xc1.d1)=1 v(xdut.xc1.d0)=0
 .ic v(xdut.xc0.d1)=1 v(xdut.xc0.d0)=0
-* the same state as a first guess, which the operating point needs in some mismatch samples
+* the same state as a first guess, which the operating point needs in some mismatch samples;
+* the main segment is not precharged while pch_main is low, so its keeper loop is bistable
+.options itl1=1000
+.nodeset v(xdut.mlp)=1 v(xdut.mlp_miss)=0 v(xdut.mlm)=0 v(xdut.mlm_miss)=1 v(match)=0
 .nodeset v(xdut.xc11.d1)=1 v(xdut.xc11.d1b)=0 v(xdut.xc11.d0)=0 v(xdut.xc11.d0b)=1
 .nodeset v(xdut.xc10.d1)=0 v(xdut.xc10.d1b)=1 v(xdut.xc10.d0)=1 v(xdut.xc10.d0b)=0
 .nodeset v(xdut.xc9.d1)=1 v(xdut.xc9.d1b)=0 v(xdut.xc9.d0)=0 v(xdut.xc9.d0b)=1
@@ -217,10 +220,31 @@ let half = v(vdd_source)[0]/2
 
 * bits read back after the wordline and we have fallen
 let wrong = 0
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-  meas tran d1_{$bit} find v(xdut.xc{$bit}.d1) at=9.9n
-  meas tran d0_{$bit} find v(xdut.xc{$bit}.d0) at=9.9n
-end
+* names written out, so that they follow the extracted row's flat names
+meas tran d1_11 find v(xdut.xc11.d1) at=9.9n
+meas tran d0_11 find v(xdut.xc11.d0) at=9.9n
+meas tran d1_10 find v(xdut.xc10.d1) at=9.9n
+meas tran d0_10 find v(xdut.xc10.d0) at=9.9n
+meas tran d1_9 find v(xdut.xc9.d1) at=9.9n
+meas tran d0_9 find v(xdut.xc9.d0) at=9.9n
+meas tran d1_8 find v(xdut.xc8.d1) at=9.9n
+meas tran d0_8 find v(xdut.xc8.d0) at=9.9n
+meas tran d1_7 find v(xdut.xc7.d1) at=9.9n
+meas tran d0_7 find v(xdut.xc7.d0) at=9.9n
+meas tran d1_6 find v(xdut.xc6.d1) at=9.9n
+meas tran d0_6 find v(xdut.xc6.d0) at=9.9n
+meas tran d1_5 find v(xdut.xc5.d1) at=9.9n
+meas tran d0_5 find v(xdut.xc5.d0) at=9.9n
+meas tran d1_4 find v(xdut.xc4.d1) at=9.9n
+meas tran d0_4 find v(xdut.xc4.d0) at=9.9n
+meas tran d1_3 find v(xdut.xc3.d1) at=9.9n
+meas tran d0_3 find v(xdut.xc3.d0) at=9.9n
+meas tran d1_2 find v(xdut.xc2.d1) at=9.9n
+meas tran d0_2 find v(xdut.xc2.d0) at=9.9n
+meas tran d1_1 find v(xdut.xc1.d1) at=9.9n
+meas tran d0_1 find v(xdut.xc1.d0) at=9.9n
+meas tran d1_0 find v(xdut.xc0.d1) at=9.9n
+meas tran d0_0 find v(xdut.xc0.d0) at=9.9n
 let wrong = wrong + ((d1_11 gt half) or (d0_11 lt half))
 let wrong = wrong + ((d1_10 lt half) or (d0_10 gt half))
 let wrong = wrong + ((d1_9 gt half) or (d0_9 lt half))
@@ -238,12 +262,54 @@ let wrong = wrong + ((d1_0 gt half) or (d0_0 lt half))
 meas tran wl_up when v(wl)=$&half rise=1
 meas tran wl_down when v(wl)=$&half fall=1
 let last_flip = wl_up
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-  meas tran flip1_{$bit} when v(xdut.xc{$bit}.d1)=v(xdut.xc{$bit}.d1b) cross=1 td=3.4n
-  meas tran flip0_{$bit} when v(xdut.xc{$bit}.d0)=v(xdut.xc{$bit}.d0b) cross=1 td=3.4n
-  let last_flip = (last_flip + flip1_{$bit} + abs(last_flip - flip1_{$bit}))/2
-  let last_flip = (last_flip + flip0_{$bit} + abs(last_flip - flip0_{$bit}))/2
-end
+meas tran flip1_11 when v(xdut.xc11.d1)=v(xdut.xc11.d1b) cross=1 td=3.4n
+meas tran flip0_11 when v(xdut.xc11.d0)=v(xdut.xc11.d0b) cross=1 td=3.4n
+meas tran flip1_10 when v(xdut.xc10.d1)=v(xdut.xc10.d1b) cross=1 td=3.4n
+meas tran flip0_10 when v(xdut.xc10.d0)=v(xdut.xc10.d0b) cross=1 td=3.4n
+meas tran flip1_9 when v(xdut.xc9.d1)=v(xdut.xc9.d1b) cross=1 td=3.4n
+meas tran flip0_9 when v(xdut.xc9.d0)=v(xdut.xc9.d0b) cross=1 td=3.4n
+meas tran flip1_8 when v(xdut.xc8.d1)=v(xdut.xc8.d1b) cross=1 td=3.4n
+meas tran flip0_8 when v(xdut.xc8.d0)=v(xdut.xc8.d0b) cross=1 td=3.4n
+meas tran flip1_7 when v(xdut.xc7.d1)=v(xdut.xc7.d1b) cross=1 td=3.4n
+meas tran flip0_7 when v(xdut.xc7.d0)=v(xdut.xc7.d0b) cross=1 td=3.4n
+meas tran flip1_6 when v(xdut.xc6.d1)=v(xdut.xc6.d1b) cross=1 td=3.4n
+meas tran flip0_6 when v(xdut.xc6.d0)=v(xdut.xc6.d0b) cross=1 td=3.4n
+meas tran flip1_5 when v(xdut.xc5.d1)=v(xdut.xc5.d1b) cross=1 td=3.4n
+meas tran flip0_5 when v(xdut.xc5.d0)=v(xdut.xc5.d0b) cross=1 td=3.4n
+meas tran flip1_4 when v(xdut.xc4.d1)=v(xdut.xc4.d1b) cross=1 td=3.4n
+meas tran flip0_4 when v(xdut.xc4.d0)=v(xdut.xc4.d0b) cross=1 td=3.4n
+meas tran flip1_3 when v(xdut.xc3.d1)=v(xdut.xc3.d1b) cross=1 td=3.4n
+meas tran flip0_3 when v(xdut.xc3.d0)=v(xdut.xc3.d0b) cross=1 td=3.4n
+meas tran flip1_2 when v(xdut.xc2.d1)=v(xdut.xc2.d1b) cross=1 td=3.4n
+meas tran flip0_2 when v(xdut.xc2.d0)=v(xdut.xc2.d0b) cross=1 td=3.4n
+meas tran flip1_1 when v(xdut.xc1.d1)=v(xdut.xc1.d1b) cross=1 td=3.4n
+meas tran flip0_1 when v(xdut.xc1.d0)=v(xdut.xc1.d0b) cross=1 td=3.4n
+meas tran flip1_0 when v(xdut.xc0.d1)=v(xdut.xc0.d1b) cross=1 td=3.4n
+meas tran flip0_0 when v(xdut.xc0.d0)=v(xdut.xc0.d0b) cross=1 td=3.4n
+let last_flip = (last_flip + flip1_11 + abs(last_flip - flip1_11))/2
+let last_flip = (last_flip + flip0_11 + abs(last_flip - flip0_11))/2
+let last_flip = (last_flip + flip1_10 + abs(last_flip - flip1_10))/2
+let last_flip = (last_flip + flip0_10 + abs(last_flip - flip0_10))/2
+let last_flip = (last_flip + flip1_9 + abs(last_flip - flip1_9))/2
+let last_flip = (last_flip + flip0_9 + abs(last_flip - flip0_9))/2
+let last_flip = (last_flip + flip1_8 + abs(last_flip - flip1_8))/2
+let last_flip = (last_flip + flip0_8 + abs(last_flip - flip0_8))/2
+let last_flip = (last_flip + flip1_7 + abs(last_flip - flip1_7))/2
+let last_flip = (last_flip + flip0_7 + abs(last_flip - flip0_7))/2
+let last_flip = (last_flip + flip1_6 + abs(last_flip - flip1_6))/2
+let last_flip = (last_flip + flip0_6 + abs(last_flip - flip0_6))/2
+let last_flip = (last_flip + flip1_5 + abs(last_flip - flip1_5))/2
+let last_flip = (last_flip + flip0_5 + abs(last_flip - flip0_5))/2
+let last_flip = (last_flip + flip1_4 + abs(last_flip - flip1_4))/2
+let last_flip = (last_flip + flip0_4 + abs(last_flip - flip0_4))/2
+let last_flip = (last_flip + flip1_3 + abs(last_flip - flip1_3))/2
+let last_flip = (last_flip + flip0_3 + abs(last_flip - flip0_3))/2
+let last_flip = (last_flip + flip1_2 + abs(last_flip - flip1_2))/2
+let last_flip = (last_flip + flip0_2 + abs(last_flip - flip0_2))/2
+let last_flip = (last_flip + flip1_1 + abs(last_flip - flip1_1))/2
+let last_flip = (last_flip + flip0_1 + abs(last_flip - flip0_1))/2
+let last_flip = (last_flip + flip1_0 + abs(last_flip - flip1_0))/2
+let last_flip = (last_flip + flip0_0 + abs(last_flip - flip0_0))/2
 
 let flip_time_ns = (last_flip - wl_up)*1e9
 let write_slack_ns = (wl_down - last_flip)*1e9
