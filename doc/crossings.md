@@ -28,19 +28,19 @@ Every crossing meets the limits that the locked corners are held to: a single-bi
 
 The crossing `ss_1v08_100c` has the slowest single-bit miss of the crossings (0.672 ns, 45% of its limit), 23 ps faster than ss_cold, so the slow corner stays cold. The crossing `sf_1v08_100c` gives the smallest match margin of all corners and crossings (444 mV, three times its 150 mV floor), because hot compare stacks leak against the slow keeper at low supply. The miss is the closer of the two to its limit, which makes `ss_1v08_100c` the worst crossing.
 
-The lines were made by `make crossings JOBS=6`, which runs each of these commands once (with `-j 6`):
+The lines were made by `make crossings JOBS=6`, which runs each of these commands once:
 
 ```
-signoff sim signoff/tcam.toml row write --samples 0 -j 2 --corner ss_cold --at vdd=1.32 --out build/crossings/ss_1v32_0c
-signoff sim signoff/tcam.toml row write --samples 0 -j 2 --corner ss_cold --at temp=100 --out build/crossings/ss_1v08_100c
-signoff sim signoff/tcam.toml row write --samples 0 -j 2 --corner ff_hot --at vdd=1.08 --out build/crossings/ff_1v08_100c
-signoff sim signoff/tcam.toml row write --samples 0 -j 2 --corner ff_hot --at temp=0 --out build/crossings/ff_1v32_0c
-signoff sim signoff/tcam.toml row write --samples 0 -j 2 --corner sf_cold --at vdd=1.32 --out build/crossings/sf_1v32_0c
-signoff sim signoff/tcam.toml row write --samples 0 -j 2 --corner sf_cold --at temp=100 --out build/crossings/sf_1v08_100c
-signoff sim signoff/tcam.toml row write --samples 0 -j 2 --corner sf_cold --at vdd=1.32 --at temp=100 --out build/crossings/sf_1v32_100c
-signoff sim signoff/tcam.toml row write --samples 0 -j 2 --corner fs_hot --at vdd=1.08 --out build/crossings/fs_1v08_100c
-signoff sim signoff/tcam.toml row write --samples 0 -j 2 --corner fs_hot --at temp=0 --out build/crossings/fs_1v32_0c
-signoff sim signoff/tcam.toml row write --samples 0 -j 2 --corner fs_hot --at vdd=1.08 --at temp=0 --out build/crossings/fs_1v08_0c
+signoff sim signoff/tcam.toml row write --samples 0 -j 6 --corner ss_cold --at vdd=1.32 --out build/crossings/ss_1v32_0c
+signoff sim signoff/tcam.toml row write --samples 0 -j 6 --corner ss_cold --at temp=100 --out build/crossings/ss_1v08_100c
+signoff sim signoff/tcam.toml row write --samples 0 -j 6 --corner ff_hot --at vdd=1.08 --out build/crossings/ff_1v08_100c
+signoff sim signoff/tcam.toml row write --samples 0 -j 6 --corner ff_hot --at temp=0 --out build/crossings/ff_1v32_0c
+signoff sim signoff/tcam.toml row write --samples 0 -j 6 --corner sf_cold --at vdd=1.32 --out build/crossings/sf_1v32_0c
+signoff sim signoff/tcam.toml row write --samples 0 -j 6 --corner sf_cold --at temp=100 --out build/crossings/sf_1v08_100c
+signoff sim signoff/tcam.toml row write --samples 0 -j 6 --corner sf_cold --at vdd=1.32 --at temp=100 --out build/crossings/sf_1v32_100c
+signoff sim signoff/tcam.toml row write --samples 0 -j 6 --corner fs_hot --at vdd=1.08 --out build/crossings/fs_1v08_100c
+signoff sim signoff/tcam.toml row write --samples 0 -j 6 --corner fs_hot --at temp=0 --out build/crossings/fs_1v32_0c
+signoff sim signoff/tcam.toml row write --samples 0 -j 6 --corner fs_hot --at vdd=1.08 --at temp=0 --out build/crossings/fs_1v08_0c
 ```
 
 A crossing keeps the resistor, capacitor and bipolar corners of the locked corner that it starts from. The locked lines come from `signoff sim signoff/tcam.toml row --samples 0` and `signoff sim signoff/tcam.toml write --samples 0` on the same design. The 20 crossing runs took 386 s of CPU in all.
