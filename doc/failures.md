@@ -77,3 +77,11 @@ The kit's KLayout deck found substrate-tie Activ and pSD under their minimum are
 ## Row bench of the analog configuration used schematic cells
 
 In a configuration of kind analog every cell that a bench uses must be drawn, kit standard cells included. The row's own bench first used the schematic drivers and a copy of `ml_sense`. It now drives the row with inverters of kit transistors sized as the output stages of `sl_driver` and `ctrl_driver`, and times the miss to the drawn sense's own output.
+
+## Write bench lost its latches on the extracted row
+
+The write bench read its latches in `.control` loops as `v(xdut.xc{$bit}.d1)`. signoff renames the probes of an extracted cell only where they are written out (`xdut.xc11.d1` becomes `xdut.xc11_d1`), so every run on the drawn row stopped with "no such vector". At ss_cold and at 1.32 V on the slow corner the operating point also failed, because the main segment, not precharged while `pch_main` is low, forms a bistable loop with its keeper. The bench now names every latch in full and gives the matchlines and sense outputs a first guess with more operating-point iterations, as the row bench does. It gives 0 bits wrong at every corner, every crossing and over 40 mismatch samples at sf_cold.
+
+## Row and write benches kept the first cut's wire estimates
+
+After the row was drawn, the row bench still loaded each searchline and precharge line with 10 fF for the other 15 rows, and the write bench each bitline with 9.6 fF. The drawn rows give 1.42 fF a row on a searchline, 1.2 to 1.43 fF on the precharge and mode lines and 1.27 fF on a bitline, so the other 15 rows carry 18 to 21.5 fF. Both benches now use those figures, and the enable lines carry the same estimates as the macro netlist. The single-bit miss at ss_cold moved from 0.634 to 0.695 ns.
