@@ -30,52 +30,101 @@ The matchline of each word is split. The three most significant bits form a pre-
 
 ## Results
 
-Every figure below is from transistor-level simulation of the schematic. No layout has been drawn yet, so nothing here is extracted. All of them come from one run of `signoff run signoff/tcam.toml` in CI (`.ci/run` on a clean clone, 1,941 s of wall time on 8 cores): bench `search` for the full array with the cosimulated controller, and bench `row` for the critical row.
+The match row is drawn (`layout/match_row.py`), and its extracted netlist replaces the schematic row in every bench of `signoff/tcam.toml`. The drivers, the kit buffers on the logic supply and the controller's cosimulation stay schematic or logic. Every figure in the table comes from one run of `.ci/run` on a clean clone of commit 607164c (972 s of wall time and 7,364 s of CPU on 8 cores): bench `search` for the full array with the cosimulated controller, bench `row` for the critical row with its real drivers and the other 15 rows as load, and bench `write` for one row written over its opposite value through the real write path.
 
-| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
-|---|---|---|---|---|---|---|
-| Correct searches, fast 200 MHz and low-power 100 MHz | 16 | 16 | 16 | 16 | 16 | 16 of 16 |
-| Correct searches, fast 250 MHz | 8 | 8 | 8 | 8 | 8 | 8 of 8 (stretch) |
-| Fast-mode energy per search (pJ) | 1.673 | 1.307 | 2.156 | 1.342 | 2.075 | |
-| Low-power energy per search (pJ) | 1.185 | 0.931 | 1.551 | 0.948 | 1.479 | |
-| Low-power over fast-mode energy, bench keys (%) | 70.8 | 71.2 | 71.9 | 70.7 | 71.3 | |
-| Fast-mode macro power at 200 MHz (mW) | 0.335 | 0.261 | 0.431 | 0.268 | 0.415 | 0.8 at tt |
-| Logic-supply energy per search, fast and low-power (pJ) | 0.255, 0.157 | 0.199, 0.125 | 0.351, 0.217 | 0.203, 0.127 | 0.324, 0.197 | |
-| Stored bits wrong after writes over the opposite value | 0 | 0 | 0 | 0 | 0 | 0 |
-| Single-bit miss, searchline edge to sense trip (ns) | 0.235 | 0.395 | 0.173 | 0.316 | 0.209 | 1.5 at ss_cold |
-| Matching segment above its sense trip at the end of evaluation (mV) | 552 | 504 | 581 | 465 | 631 | 150 at ff_hot |
-| Precharge overlap with the rising searchlines (ps; negative is off first) | -38 | -68 | -27 | -64 | -27 | 0 |
+signoff's own table marks these rows "met on the schematic", because each bench also holds schematic cells (the drivers and the kit buffers). The row itself is the extracted one: every run's `cells.spice` begins with "match_row, extracted by Magic", and the probes of the row's inner nodes carry the extracted row's flat names. This wording is listed in `signoff/pending` as a tool item.
 
-Over 40 fixed-seed mismatch samples of the critical row at ss_cold there was no wrong sense decision (limit 0). The smallest decision margin was 472 mV and the single-bit miss took 0.371 to 0.456 ns.
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit | Netlist |
+|---|---|---|---|---|---|---|---|
+| Correct searches, fast 200 MHz and low-power 100 MHz | 16 | 16 | 16 | 16 | 16 | 16 of 16 | extracted row |
+| Correct searches, fast 250 MHz | 8 | 0 | 8 | 6 | 8 | 8 of 8 (stretch, unmet) | extracted row |
+| Fast-mode energy per search (pJ) | 2.171 | 1.697 | 2.809 | 1.751 | 2.706 | | extracted row |
+| Low-power energy per search (pJ) | 1.554 | 1.238 | 2.012 | 1.280 | 1.929 | | extracted row |
+| Low-power over fast-mode energy, bench keys (%) | 71.6 | 72.9 | 71.6 | 73.1 | 71.3 | | extracted row |
+| Fast-mode macro power at 200 MHz (mW) | 0.434 | 0.340 | 0.562 | 0.350 | 0.541 | 0.8 at tt | extracted row |
+| Logic-supply energy per search, fast and low-power (pJ) | 0.268, 0.166 | 0.206, 0.125 | 0.416, 0.257 | 0.222, 0.134 | 0.343, 0.211 | | schematic buffers |
+| Stored bits wrong after writes over the opposite value, full array | 0 | 0 | 0 | 0 | 0 | 0 | extracted row |
+| Bits wrong after a write through the real write path, one row | 0 | 0 | 0 | 0 | 0 | 0 | extracted row |
+| Write, wordline at half supply to the last latch flipped (ns) | 0.209 | 0.355 | 0.139 | 0.281 | 0.169 | | extracted row |
+| Single-bit miss, searchline edge to sense trip (ns) | 0.406 | 0.695 | 0.292 | 0.552 | 0.353 | 1.5 at ss_cold | extracted row |
+| Matching segment above its sense trip at the end of evaluation (mV) | 552 | 502 | 580 | 464 | 630 | 150 at ff_hot | extracted row |
+| Precharge overlap with the rising searchlines (ps; negative is off first) | -45 | -83 | -28 | -66 | -33 | 0 | extracted row |
 
-The low-power and fast-mode energies at tt are 1.185 pJ and 1.673 pJ per search, a ratio of 70.8%. This ratio is taken over the bench's own eight keys on a route-like table, where 12.5% of the words match in their pre-search segment during the low-power searches. It is not the specification's ratio, which is taken on the model over a fixed-seed random table with 25% don't-care bits. The model, its random-table bench and the model-to-transistor agreement rows are still pending.
+The 250 MHz searches miss at the cold corners. Launch, searchline, single-bit miss and sense no longer fit the 2.0 ns evaluate phase there on the drawn row, whose main segment carries 22.7 fF of wiring. That row is a stretch row, and it is listed in `signoff/pending`.
 
-Energy is the integral of the `vdd` current times its voltage over each search window, from every simulator time point, computed by `measure/energy.py`. A window runs from the start of one search to the start of the next, so the idle cycle of a mode change is charged to the search before it, and writes are charged to no search. The kit buffers that drive the macro inputs sit on a separate logic supply, whose energy is listed apart and is not macro energy.
+Over 40 fixed-seed mismatch samples of the critical row at ss_cold there was no wrong sense decision (limit 0), with the smallest decision margin at 470 mV and the single-bit miss from 0.662 to 0.797 ns. At ff_hot, 40 samples gave no wrong decision and a match margin from 546 to 604 mV. 40 samples of the write bench at sf_cold gave no bit wrong. All three sets are rows of the run above.
+
+The drawn row passes on its own in `signoff run signoff/match_row.toml`, which ends SIGNOFF PASS in the same CI run: no error in the kit's KLayout DRC deck, an LVS match of its 212 devices, and the extracted row's own bench at tt, ss_cold and ff_hot. `doc/match_row.md` describes the drawing.
+
+The low-power ratio in the table is taken over the bench's own eight keys on a route-like table, where 12.5% of the words match in their pre-search segment during the low-power searches. It is not the specification's ratio, which is taken on the model over a fixed-seed random table with 25% don't-care bits. The model, its random-table bench and the model-to-transistor agreement rows are still pending.
+
+## Energy
+
+Energy is the integral of the `vdd` current times its voltage over each search window, from every simulator time point, computed by `measure/energy.py`. A window runs from the start of one search to the start of the next, so the idle cycle of a mode change is charged to the search before it, and writes are charged to no search. The kit buffers that drive the macro inputs sit on a separate logic supply, whose energy is listed apart and is not macro energy. The search deck runs at `reltol=1e-3`, at which the logic-supply energy reads 4 to 16% above its figure at `reltol=1e-4`, while the macro energies agree within 1%.
+
+`make breakdown` splits the search deck's supply by block, each group through its own 0 V source, and integrates each over the same windows. The table gives energy per search in fJ at tt, on the bench's keys, with `method=gear reltol=1e-3 klu`. The first two columns are on the schematic row with the first cut's estimated wire loads, before and after the drivers were sized (runs `build/breakdown/before_tt` on the first cut and `build/breakdown/after_tt` after the sizing). Each global line then got its own driver, and `sl_driver` was made lighter.
+
+| Group | Fast, first cut | Fast, sized | Low-power, first cut | Low-power, sized |
+|---|---|---|---|---|
+| searchline drivers | 466.5 | 414.3 | 449.0 | 400.3 |
+| control drivers | 253.0 | 188.1 | 242.3 | 176.3 |
+| pre-search segment (precharge and sense) | 322.4 | 326.0 | 302.5 | 305.9 |
+| main segment (precharge, gating and sense) | 435.8 | 433.8 | 124.5 | 123.8 |
+| match gate | 201.5 | 196.4 | 66.0 | 65.7 |
+| wordline and write drivers and latches at rest | 1.9 | 1.5 | 4.8 | 4.3 |
+| total | 1681.0 | 1560.1 | 1189.1 | 1076.3 |
+
+The sizing reached 1.560 pJ for a fast search, short of the 1.35 pJ that was aimed at. What remains outside the row is the searchline path. Inside the row the match gate costs 196 fJ, because every word's `match` rises during precharge and falls again on a miss, and the pre-search sense costs 125 fJ, mostly in crowbar current while `mlp` falls slowly. Holding `match` low outside evaluation would save about 180 fJ in fast mode but only about 60 fJ in low-power mode.
+
+On the drawn row (`make breakdown ROW=drawn`, run `build/breakdown/drawn_tt`) the whole extracted row is one group, and each wire's capacitance to ground is charged by the driver of its net:
+
+| Group | Fast (fJ) | Low-power (fJ) |
+|---|---|---|
+| searchline drivers | 648.8 | 629.5 |
+| control drivers | 250.9 | 231.5 |
+| match rows | 1276.1 | 700.4 |
+| wordline and write drivers at rest | -4.6 | -8.1 |
+| total | 2171.3 | 1553.4 |
+
+The drawn row costs 39% more than the sized schematic. Its cells sit at a 10.2 um pitch in a 6.51 um row, against the 5 um by 3 um cell of the plan, so a searchline carries 1.42 fF of wiring in each row (23 fF over 16 rows, against 9.6 fF estimated) and the main segment 22.7 fF (9 fF estimated). The write drivers show a small negative figure because the extracted bitlines couple to the searchlines, and charge flows back into their supply. A denser cell is the next lever, for energy and for the 250 MHz searches alike.
+
+## Area
+
+The drawn row is 135.97 um by 6.51 um, 885.16 um2 (`match_row.area_um2` in the run above). Sixteen rows stacked at the row height take 14,160 um2. The drivers are not drawn. At about 5 um2 a device they would add about 3,200 um2 (12 `sl_driver`, 12 `write_driver`, 16 `wl_driver` and 6 line drivers), so the array is estimated at 17,400 um2 before the controller.
+
+## Corner crossings
+
+Outside CI the row and write benches ran on the drawn row at ten crossings of the supply and temperature ranges beyond the locked corners (`make crossings`), and the full array once at the worst of them (ss, 1.08 V, 100 C). Every limit was met at every crossing. The full array returned 16 of 16 correct searches there and 3 of 8 at 250 MHz. The table and the commands are in `doc/crossings.md`.
 
 ## Use
 
-The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice 45 with d_cosim, Icarus Verilog, xschem and `signoff` must be installed. `signoff` is the project's sign-off tool and is needed to run the benches: it supplies the kit's models, the corners and the leaf netlists, and judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice 45 with d_cosim, Icarus Verilog, xschem, KLayout, Magic, Netgen and `signoff` must be installed. `signoff` is the project's sign-off tool and is needed to run the benches: it supplies the kit's models, the corners and the leaf netlists, extracts the drawn row, and judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make typical MODE=lp         # write the table, search it, print the low-power match vectors, addresses and energy
-python3 -m pytest -q tests   # the measurement code's tests
+python3 -m pytest -q tests   # the measurement and layout code's tests
 ```
 
 The Python packages that the tests need are listed in `requirements.txt`.
 
-`make typical` (with `MODE=fast`, the default) prints the fast-mode searches instead. A full-array run takes about 30 minutes of one core.
+`make typical` (with `MODE=fast`, the default) prints the fast-mode searches instead. A full-array run takes about 12 minutes of one core.
 
 | Target | Function |
 |---|---|
 | `make netlist` | netlist the xschem leaves into `build/netlist` |
-| `make cosim`, `make cases` | compile the controller's cosimulation top, and turn the test table into the command memory and the latch presets |
+| `make cosim`, `make cases` | compile the controller's cosimulation top, and turn the test table into the command memory and the latch presets (`ROW=schematic` names the latches for a `signoff sim --schematic` run) |
+| `make gds` | draw the match row into `build/gds/match_row.gds` |
+| `make row` | Magic DRC, Netgen LVS and a capacitance-only extraction of the drawn row, then the row and search benches at tt with the row in place |
 | `make typical` | the search bench at tt |
-| `make corners` | the search and row benches at every corner |
-| `make mc` | 40 mismatch samples of the row bench at ss_cold |
-| `make test` | the measurement code's tests |
-| `make row`, `make model`, `make fill-sweep`, `make datasheet` | not built yet; each says so and exits non-zero |
+| `make corners` | the search, row and write benches at every corner |
+| `make mc` | 40 mismatch samples each of the row bench at ss_cold and ff_hot and of the write bench at sf_cold (`JOBS=2`) |
+| `make crossings` | the row and write benches at ten crossings beyond the locked corners |
+| `make breakdown` | search energy by block at `CORNER` (tt by default), on the schematic row or with `ROW=drawn` on the drawn row |
+| `make drawing`, `make row_png` | the committed pictures `doc/tcam_cell.png` and `doc/match_row.png` |
+| `make test` | the tests |
+| `make model`, `make fill-sweep`, `make datasheet` | not built yet; each says so and exits non-zero |
 
-CI (`.ci/run`) installs what it uses, builds everything from source, runs the tests, runs `signoff run signoff/tcam.toml` whole, prints `signoff/pending` and its own wall time.
+CI (`.ci/run`) installs what it uses, builds everything from source, runs the tests, runs `signoff run` whole on every configuration in `signoff/`, prints `signoff/pending` and its own wall time and CPU time.
 
 ## Macro ports
 
@@ -95,17 +144,18 @@ Each bit is stored as (d1, d0): (1,0) is one, (0,1) zero and (0,0) don't-care. T
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics: `tcam_cell`, `sl_driver`, `ml_precharge`, `ml_sense`, `write_driver`, `wl_driver`, `ctrl_driver` |
-| `spice/` | `match_row` and `tcam16x12`, hand-written SPICE with estimated wire loads |
+| `xschem/` | leaf schematics and symbols: `tcam_cell`, `sl_driver`, `ml_precharge`, `ml_sense`, `write_driver`, `wl_driver`, and the line drivers `ctrl_driver` (`we`), `pch_pre_driver`, `pch_main_driver`, `lp_driver`, `sl_en_pre_driver`, `sl_en_main_driver` |
+| `spice/` | `match_row` and `tcam16x12`, hand-written SPICE; only the lines in the driver strips keep estimated wire loads |
+| `layout/` | the KLayout script of the match row, the Magic script of `make row` and the picture script |
 | `rtl/` | the controller `tcam_ctrl` and its cosimulation top |
-| `benches/` | the plain ngspice decks `search` and `row` |
-| `measure/` | energy integration, the ternary golden model, the test-case tooling and the search bench's post script |
-| `tests/` | pytest tests; `tests/cases/` holds the search bench's route table and keys |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures met |
+| `benches/` | the plain ngspice decks `search`, `row`, `write` and the drawn row's own `match_row` |
+| `measure/` | energy integration, the energy breakdown, the ternary golden model, the test-case tooling and the search bench's post script |
+| `tests/` | pytest tests; `tests/cases/` holds the search bench's route table and keys, `tests/faults/` the planted faults |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review, the design failures met, the drawn row, the corner crossings and the pictures |
 
 ## Status
 
-The whole macro runs on transistors with the cosimulated controller at all five corners. The drawn match row, the real-number model with its random-table and agreement rows, the controller's self-checking bench and flow, and the four planted faults are not built yet. Of the corner crossings outside the locked corners, only the row bench has been run (fast n at 1.08 V and 100 C, with fast or slow p, every row met). These items are listed in `signoff/pending` with their reasons.
+The whole macro runs on transistors with the cosimulated controller at all five corners, with the drawn and extracted match row in every bench. The real-number model with its random-table and agreement rows, the controller's self-checking bench and flow, and the two planted faults that go with them are not built yet. These items are listed in `signoff/pending` with their reasons, as is the 250 MHz stretch row at the cold corners.
 
-The project's own configuration adds four rows to the specification's: stored bits after writes over the opposite value and the latch presets that make that test meaningful (bench `search`, every corner), the precharge turning off before the searchlines rise, and the single-bit miss delay at every corner rather than at ss_cold alone (bench `row`).
+The project's own configuration adds eight rows to the specification's: stored bits after writes over the opposite value and the latch presets that make that test meaningful (bench `search`, every corner), the precharge turning off before the searchlines rise and the single-bit miss at every corner (bench `row`), a write through the real write path at every corner and under mismatch at sf_cold (bench `write`), and 40 mismatch samples at ff_hot for wrong decisions and the match margin (bench `row`). Two planted faults are caught: a slipped decimal point in the `pch_pre_b` driver, which leaves the precharge on as the searchlines rise (row precharge_off_first), and a layout slip that puts the main segment's sense on the pre-search segment (LVS of the drawn row).

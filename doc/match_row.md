@@ -37,20 +37,14 @@ Every port is labelled on metal in the top cell.
 
 `signoff/match_row.toml` holds the row alone. It runs the kit's KLayout DRC deck, Magic extraction with Netgen LVS against `spice/match_row.sp`, and the bench `benches/match_row.sp` on the extracted netlist at tt, ss_cold and ff_hot. Because every cell of a bench in that configuration must be drawn, the bench drives the row with inverters of kit transistors sized as the output stages of `sl_driver` and `ctrl_driver`, and times the single-bit miss to the drawn sense's own output. `make row` repeats DRC, LVS and a capacitance-only extraction with Magic and Netgen directly, prints the wiring capacitance and area, and then runs the row and search benches at tt through `signoff/tcam.toml`, where the extracted row replaces the schematic row in every bench.
 
-`signoff run signoff/match_row.toml` ends SIGNOFF PASS: no error in the kit's KLayout deck, an LVS match of all 212 devices and 79 ports, and the planted layout fault caught by LVS. The figures below come from the extracted row in that run.
+`signoff run signoff/match_row.toml` ends SIGNOFF PASS in the clean-clone CI run of commit 607164c: no error in the kit's KLayout deck, an LVS match of all 212 devices and 79 ports, 273.7 fF of extracted wiring, and the planted layout fault caught by LVS. The figures below come from the extracted row in that run.
 
 | Figure, row bench of `signoff/match_row.toml` | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | Single-bit miss, searchline to the sense output (ns) | 0.545 | 1.011 | 0.373 | 1.5 |
 | Wrong sense decisions | 0 | 0 | 0 | 0 |
 
-The row bench of `signoff/tcam.toml` (`signoff sim signoff/tcam.toml row --corner C --samples 0`) gave, on the extracted row with schematic drivers, before the matchline stacks moved above the compare stacks (the single-bit miss at ss_cold has since dropped to 0.634 ns):
-
-| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit |
-|---|---|---|---|---|---|---|
-| Single-bit miss, searchline edge to sense trip (ns) | 0.434 | 0.737 | 0.320 | 0.595 | 0.380 | 1.5 |
-| Matching segment above its sense trip at the end of evaluation (mV) | 549 | 503 | 577 | 460 | 627 | 150 at ff_hot |
-| Precharge overlap with the rising searchlines (ps) | -24.8 | -46.2 | -18.2 | -49.4 | -14.3 | 0 |
+The row, search and write benches of `signoff/tcam.toml` on the extracted row, at every corner, are in the README's results.
 
 | Wiring capacitance (extracted, capacitance only) | fF |
 |---|---|
@@ -67,20 +61,3 @@ The macro netlist `spice/tcam16x12.sp` keeps estimated loads only on the lines t
 ## Latch names in the search bench
 
 signoff renames an inner node `xdut.xc11.d1` of the extracted row to `xdut.xc11_d1` only where the row instance starts the path. The search bench reaches the latches through the macro (`xdut.xr0.xc11.d1`), so the case file names them itself. `make cases` writes the presets and saved nodes for the drawn row (`xc11_d1`), which `signoff/tcam.toml` simulates. A run with `signoff sim ... --schematic` needs `make -B cases ROW=schematic` first. The bench reads the latches back under the same names, and a wrong name stops the run with an initial condition on a missing node.
-
-## Searches with the drawn row
-
-`signoff sim signoff/tcam.toml search --corner tt` and `--corner ss_cold` on the extracted row gave:
-
-| Figure | tt | ss_cold | Limit |
-|---|---|---|---|
-| Correct searches, fast 200 MHz and low-power 100 MHz | 16 | 16 | 16 of 16 |
-| Correct searches, fast 250 MHz | 8 | 6 | 8 of 8 (stretch) |
-| Fast-mode energy per search (pJ) | 2.296 | 1.815 | |
-| Low-power energy per search (pJ) | 1.663 | 1.337 | |
-| Low-power over fast-mode energy, bench keys (%) | 72.4 | 73.7 | |
-| Fast-mode macro power at 200 MHz (mW) | 0.459 | 0.363 | 0.8 at tt |
-| Stored bits wrong, presets wrong | 0, 0 | 0, 0 | 0 |
-
-Each run took 36 to 38 CPU minutes with `method=gear reltol=1e-4`, against the bench's 40-minute limit.
-
