@@ -90,7 +90,7 @@ The drawn row costs 39% more than the sized schematic. Its cells sit at a 10.2 u
 
 ## Area
 
-The drawn row is 135.97 um by 6.51 um, 885.16 um2 (`match_row.area_um2` in the run above). Sixteen rows stacked at the row height take 14,160 um2. The drivers are not drawn. At about 5 um2 a device they would add about 3,200 um2 (12 `sl_driver`, 12 `write_driver`, 16 `wl_driver` and 6 line drivers), so the array is estimated at 17,400 um2 before the controller.
+The drawn row is 135.97 um by 6.51 um, 885.16 um2 (`match_row.area_um2` in the run above). Sixteen rows stacked at the row height take 14,163 um2. The drivers are not drawn. At about 5 um2 a device they would add about 3,200 um2 (12 `sl_driver`, 12 `write_driver`, 16 `wl_driver` and 6 line drivers), so the array is estimated at 17,400 um2 before the controller.
 
 ## Corner crossings
 
