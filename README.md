@@ -62,7 +62,7 @@ The low-power ratio in the table is taken over the bench's own eight keys on a r
 
 Energy is the integral of the `vdd` current times its voltage over each search window, from every simulator time point, computed by `measure/energy.py`. A window runs from the start of one search to the start of the next, so the idle cycle of a mode change is charged to the search before it, and writes are charged to no search. The kit buffers that drive the macro inputs sit on a separate logic supply, whose energy is listed apart and is not macro energy. The search deck runs at `reltol=1e-3`, at which the logic-supply energy reads 4 to 16% above its figure at `reltol=1e-4`, while the macro energies agree within 1%.
 
-`make breakdown` splits the search deck's supply by block, each group through its own 0 V source, and integrates each over the same windows. The table gives energy per search in fJ at tt, on the bench's keys, with `method=gear reltol=1e-3 klu`. The first two columns are on the schematic row with the first cut's estimated wire loads, before and after the drivers were sized (runs `build/breakdown/before_tt` on the first cut and `build/breakdown/after_tt` after the sizing). Each global line then got its own driver, and `sl_driver` was made lighter.
+`make breakdown` splits the search deck's supply by block, each group through its own 0 V source, and integrates each over the same windows. The table gives energy per search in fJ at tt, on the bench's keys, with `method=gear reltol=1e-3 klu`. The first two columns are on the schematic row with the first cut's estimated wire loads, before and after the drivers were sized (runs `build/breakdown/before_tt` on the first cut, commit 26f9e10, and `build/breakdown/after_tt` after the sizing, commit 3527de6, both before the row was drawn). Each global line then got its own driver, and `sl_driver` was made lighter.
 
 | Group | Fast, first cut | Fast, sized | Low-power, first cut | Low-power, sized |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ Energy is the integral of the `vdd` current times its voltage over each search w
 
 The sizing reached 1.560 pJ for a fast search, short of the 1.35 pJ that was aimed at. What remains outside the row is the searchline path. Inside the row the match gate costs 196 fJ, because every word's `match` rises during precharge and falls again on a miss, and the pre-search sense costs 125 fJ, mostly in crowbar current while `mlp` falls slowly. Holding `match` low outside evaluation would save about 180 fJ in fast mode but only about 60 fJ in low-power mode.
 
-On the drawn row (`make breakdown ROW=drawn`, run `build/breakdown/drawn_tt`) the whole extracted row is one group, and each wire's capacitance to ground is charged by the driver of its net:
+On the drawn row (`make breakdown ROW=drawn`, run `build/breakdown/drawn_tt` at commit 77f6290, which matches the search bench's 2.171 pJ and 1.554 pJ at tt) the whole extracted row is one group, and each wire's capacitance to ground is charged by the driver of its net:
 
 | Group | Fast (fJ) | Low-power (fJ) |
 |---|---|---|
