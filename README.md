@@ -62,7 +62,7 @@ The low-power ratio in the table is taken over the bench's own eight keys on a r
 
 Energy is the integral of the `vdd` current times its voltage over each search window, from every simulator time point, computed by `measure/energy.py`. A window runs from the start of one search to the start of the next, so the idle cycle of a mode change is charged to the search before it, and writes are charged to no search. The kit buffers that drive the macro inputs sit on a separate logic supply, whose energy is listed apart and is not macro energy. The search deck runs at `reltol=1e-3`, at which the logic-supply energy reads 4 to 16% above its figure at `reltol=1e-4`, while the macro energies agree within 1%.
 
-`make breakdown` splits the search deck's supply by block, each group through its own 0 V source, and integrates each over the same windows. The table gives energy per search in fJ at tt, on the bench's keys, with `method=gear reltol=1e-3 klu`. The first two columns are on the schematic row with the first cut's estimated wire loads, before and after the drivers were sized (runs `build/breakdown/before_tt` on the first cut, commit 26f9e10, and `build/breakdown/after_tt` after the sizing, commit 3527de6, both before the row was drawn). Each global line then got its own driver, and `sl_driver` was made lighter.
+`make breakdown` splits the search deck's supply by block, each group through its own 0 V source, and integrates each over the same windows. The table gives energy per search in fJ at tt, on the bench's keys, with `method=gear reltol=1e-3 klu`. Both modes are on the schematic row with the first cut's estimated wire loads, before and after the drivers were sized (runs `build/breakdown/before_tt` on the first cut, commit 26f9e10, and `build/breakdown/after_tt` after the sizing, commit 3527de6, both before the row was drawn). Each global line then got its own driver, and `sl_driver` was made lighter.
 
 | Group | Fast, first cut | Fast, sized | Low-power, first cut | Low-power, sized |
 |---|---|---|---|---|
