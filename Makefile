@@ -96,9 +96,10 @@ crossings: all
 # search energy by block, from a copy of the search bench with one supply per group; the
 # schematic row unless ROW is given, ROW=drawn for signoff's extraction of the drawn row
 CORNER ?= tt
+BREAKDOWN_ROW = $(if $(filter file,$(origin ROW)),schematic,$(ROW))
 breakdown: all
-	$(if $(filter drawn,$(if $(filter file,$(origin ROW)),schematic,$(ROW))),$(SIGNOFF) extract $(CONFIG) match_row)
-	$(PYTHON) -m measure.breakdown --corner $(CORNER) --row $(if $(filter file,$(origin ROW)),schematic,$(ROW))
+	$(if $(filter drawn,$(BREAKDOWN_ROW)),$(SIGNOFF) extract $(CONFIG) match_row)
+	$(PYTHON) -m measure.breakdown --corner $(CORNER) --row $(BREAKDOWN_ROW)
 
 # the committed drawing of the cell is made here: xschem exports SVG without a display, and
 # its view leaves out the group titles at the top, so the view is widened before conversion

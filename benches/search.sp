@@ -150,7 +150,7 @@ xdut wl_in_15 wl_in_14 wl_in_13 wl_in_12 wl_in_11 wl_in_10 wl_in_9 wl_in_8 wl_in
 * will be written, and reset holds the controller idle while the supply settles.
 * XSPICE instances would cut trtol to 1, so it is set back to the SPICE default. The reltol
 * here overrides the configuration's 1e-4, which took twice as long. Macro energies moved by
-* less than 1% and the logic-supply energy by 6 to 16%. A 200 ps step limit ran 16% faster
+* less than 1% and the logic-supply energy by 4 to 16%. A 200 ps step limit ran 16% faster
 * than 50 ps with the same results.
 .options xtrtol=7 reltol=1e-3
 .tran 10p {tstop} 0 200p uic

@@ -17,7 +17,7 @@ import tomllib
 from pathlib import Path
 
 from measure import cases, search_post
-from measure.energy import WaveformError, energy, read_wrdata
+from measure.energy import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_OPTIONS = "method=gear reltol=1e-3 klu"
@@ -300,12 +300,9 @@ def tabulate(run_dir, row="schematic"):
         result = {}
         for mode_group, label in ((search_post.FAST_GROUP, "fast"), (search_post.LP_GROUP, "lp")):
             members = [s for s in searches if s.group == mode_group]
-            if not members:
-                raise BreakdownError(f"no searches in group {mode_group}")
             for column in columns:
-                values = [energy(wave, s.start_ps * 1e-12, s.end_ps * 1e-12, "v(vdd)", column)
-                          for s in members]
-                result[(column, label)] = sum(values) / len(values) * 1e15
+                values = search_post._window_energies(wave, ("v(vdd)", column), members)
+                result[(column, label)] = search_post._mean(values) * 1e15
     except WaveformError as error:
         raise BreakdownError(str(error)) from None
 
