@@ -173,7 +173,7 @@ ctrip trip_out 0 2f $ a sense output load
 
 .control
 set num_threads=1
-save v(vdd_source) v(pch_main_src) v(pch_pre_b_src) v(trip_in) v(trip_out) v(sl_11) v(slb_0) v(sl_4) v(pch_pre_b) v(xdut.xpch.pch_main_b) v(xdut.mlp) v(xdut.mlm) v(xdut.mlp_miss) v(xdut.mlm_miss) v(match)
+save v(vdd_source) v(sl_en_main_pin) v(pch_main_src) v(pch_pre_b_src) v(trip_in) v(trip_out) v(sl_11) v(slb_0) v(sl_4) v(pch_pre_b) v(xdut.xpch.pch_main_b) v(xdut.mlp) v(xdut.mlm) v(xdut.mlp_miss) v(xdut.mlm_miss) v(match)
 tran 10p 42.6n 0 50p
 let half = v(vdd_source)[0]/2
 let low = v(vdd_source)[0]/10
@@ -248,6 +248,14 @@ meas tran mlp_high when v(xdut.mlp)=$&high rise=1 td=33.65n
 let pch_time = mlm_high - pch_main_pin
 let pch_time = (pch_time + mlp_high - pch_pre_pin + abs(pch_time - (mlp_high - pch_pre_pin)))/2
 
+* macro pin to match output, single-bit miss in the main segment, for the controller's input delay
+meas tran pin_fast when v(sl_en_main_pin)=$&half rise=1 td=4.9n
+meas tran match_fast when v(match)=$&half fall=1 td=4.9n
+meas tran pin_lp when v(sl_en_main_pin)=$&half rise=1 td=19.9n
+meas tran match_lp when v(match)=$&half fall=1 td=19.9n
+let pin_to_match = match_fast - pin_fast
+let pin_to_match = (pin_to_match + match_lp - pin_lp + abs(pin_to_match - (match_lp - pin_lp)))/2
+
 * searchline edge
 meas tran sl_rise trig v(sl_11) val=$&low rise=1 td=4.9n targ v(sl_11) val=$&high rise=1 td=4.9n
 
@@ -281,6 +289,7 @@ let pch_overlap_ps = overlap*1e12
 let trip_mv = trip*1e3
 let precharge_ns = pch_time*1e9
 let sl_rise_ps = sl_rise*1e12
+let pin_to_match_ns = pin_to_match*1e9
 echo "miss_delay_ns = $&miss_delay_ns"
 echo "match_margin_mv = $&match_margin_mv"
 echo "wrong_decisions = $&wrong"
@@ -289,5 +298,6 @@ echo "pch_overlap_ps = $&pch_overlap_ps"
 echo "trip_mv = $&trip_mv"
 echo "precharge_ns = $&precharge_ns"
 echo "sl_rise_ps = $&sl_rise_ps"
+echo "pin_to_match_ns = $&pin_to_match_ns"
 .endc
 .end
