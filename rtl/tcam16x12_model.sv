@@ -1,0 +1,320 @@
+`timescale 1ps/1ps
+
+// Real-number model of tcam16x12. Its energies and delays come from a parameter file that
+// measure/characterise.py writes from block runs at one corner. Energy is booked when the
+// event that draws it happens, so a search window sees what the transistors would draw in it.
+module tcam16x12_model #(
+  parameter string PARAM_FILE = "model_params.txt"
+) (
+  input  logic [15:0] wl_in,
+  input  logic        we,
+  input  logic [11:0] wd1,
+  input  logic [11:0] wd0,
+  input  logic [11:0] key,
+  input  logic        sl_en_pre,
+  input  logic        sl_en_main,
+  input  logic        pch_pre_b,
+  input  logic        pch_main,
+  input  logic        lp,
+  output logic [15:0] match
+);
+
+  localparam int WORDS = 16;
+  localparam int PRE_BITS = 3;
+  localparam int MAIN_BITS = 9;
+  localparam int FAST = 0, LOW_POWER = 1;
+
+  // parameters, by mode where the transistors differ
+  real vdd;
+  real e_searchline_fj;
+  real e_key_fj;
+  real e_pch_pre_line_fj, e_pch_main_line_fj, e_sl_en_pre_line_fj, e_sl_en_main_line_fj;
+  real e_lp_line_fj;
+  real e_pre_precharge_fj [0:1];
+  real e_main_precharge_fj [0:1];
+  real e_pre_discharge_fj [0:1][1:PRE_BITS];
+  real e_main_discharge_fj [0:1][1:MAIN_BITS];
+  real e_match_rise_fj [0:1];
+  real e_match_fall_fj [0:1];
+  real p_leak_uw;
+  real t_pre_precharge_ps, t_main_precharge_ps;
+  real t_pre_evaluate_ps [1:PRE_BITS];
+  real t_main_evaluate_ps [1:MAIN_BITS];
+
+  // stored bits and segment states: 1 charged, 0 discharged, x unknown
+  logic [11:0] d1 [WORDS];
+  logic [11:0] d0 [WORDS];
+  logic [WORDS-1:0] pre_charged;
+  logic [WORDS-1:0] main_charged;
+  logic [WORDS-1:0] write_clean;
+  logic [11:0] write_d1 [WORDS];
+  logic [11:0] write_d0 [WORDS];
+
+  real energy_dynamic_fj;
+  integer missing_parameters;
+
+  // parameter file
+  task automatic load_parameters();
+    integer fd, fields, count, first_mode, last_mode;
+    string line, name, mode_name;
+    real value;
+
+    vdd = -1;
+    e_searchline_fj = -1;
+    e_key_fj = -1;
+    e_pch_pre_line_fj = -1;
+    e_pch_main_line_fj = -1;
+    e_sl_en_pre_line_fj = -1;
+    e_sl_en_main_line_fj = -1;
+    e_lp_line_fj = -1;
+    p_leak_uw = -1;
+    t_pre_precharge_ps = -1;
+    t_main_precharge_ps = -1;
+    for (int mode = 0; mode < 2; mode++) begin
+      e_pre_precharge_fj[mode] = -1;
+      e_main_precharge_fj[mode] = -1;
+      e_match_rise_fj[mode] = -1;
+      e_match_fall_fj[mode] = -1;
+      for (int k = 1; k <= PRE_BITS; k++) e_pre_discharge_fj[mode][k] = -1;
+      for (int k = 1; k <= MAIN_BITS; k++) e_main_discharge_fj[mode][k] = -1;
+    end
+    for (int k = 1; k <= PRE_BITS; k++) t_pre_evaluate_ps[k] = -1;
+    for (int k = 1; k <= MAIN_BITS; k++) t_main_evaluate_ps[k] = -1;
+
+    fd = $fopen(PARAM_FILE, "r");
+    if (fd == 0) $fatal(1, "tcam16x12_model: cannot open %s", PARAM_FILE);
+    while ($fgets(line, fd)) begin
+      if (line.len() < 2 || line[0] == "#") continue;
+      fields = $sscanf(line, "%s %s %d %f", name, mode_name, count, value);
+      if (fields != 4) $fatal(1, "tcam16x12_model: %s: unreadable line: %s", PARAM_FILE, line);
+      if (mode_name == "fast") {first_mode, last_mode} = {FAST, FAST};
+      else if (mode_name == "lp") {first_mode, last_mode} = {LOW_POWER, LOW_POWER};
+      else if (mode_name == "any") {first_mode, last_mode} = {FAST, LOW_POWER};
+      else $fatal(1, "tcam16x12_model: %s: unknown mode %s", PARAM_FILE, mode_name);
+      if (name == "vdd_v") vdd = value;
+      else if (name == "e_searchline_fj") e_searchline_fj = value;
+      else if (name == "e_key_fj") e_key_fj = value;
+      else if (name == "e_pch_pre_line_fj") e_pch_pre_line_fj = value;
+      else if (name == "e_pch_main_line_fj") e_pch_main_line_fj = value;
+      else if (name == "e_sl_en_pre_line_fj") e_sl_en_pre_line_fj = value;
+      else if (name == "e_sl_en_main_line_fj") e_sl_en_main_line_fj = value;
+      else if (name == "e_lp_line_fj") e_lp_line_fj = value;
+      else if (name == "p_leak_uw") p_leak_uw = value;
+      else if (name == "t_pre_precharge_ps") t_pre_precharge_ps = value;
+      else if (name == "t_main_precharge_ps") t_main_precharge_ps = value;
+      else if (name == "e_pre_precharge_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_pre_precharge_fj[mode] = value;
+      else if (name == "e_main_precharge_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_main_precharge_fj[mode] = value;
+      else if (name == "e_match_rise_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_match_rise_fj[mode] = value;
+      else if (name == "e_match_fall_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_match_fall_fj[mode] = value;
+      else if (name == "e_pre_discharge_fj") begin
+        if (count >= 1 && count <= PRE_BITS) for (int mode = first_mode; mode <= last_mode; mode++) e_pre_discharge_fj[mode][count] = value;
+        else $fatal(1, "tcam16x12_model: %s: count %0d out of range", PARAM_FILE, count);
+      end
+      else if (name == "e_main_discharge_fj") begin
+        if (count >= 1 && count <= MAIN_BITS) for (int mode = first_mode; mode <= last_mode; mode++) e_main_discharge_fj[mode][count] = value;
+        else $fatal(1, "tcam16x12_model: %s: count %0d out of range", PARAM_FILE, count);
+      end
+      else if (name == "t_pre_evaluate_ps") begin
+        if (count >= 1 && count <= PRE_BITS) t_pre_evaluate_ps[count] = value;
+        else $fatal(1, "tcam16x12_model: %s: count %0d out of range", PARAM_FILE, count);
+      end
+      else if (name == "t_main_evaluate_ps") begin
+        if (count >= 1 && count <= MAIN_BITS) t_main_evaluate_ps[count] = value;
+        else $fatal(1, "tcam16x12_model: %s: count %0d out of range", PARAM_FILE, count);
+      end
+      else $fatal(1, "tcam16x12_model: %s: unknown parameter %s", PARAM_FILE, name);
+    end
+    $fclose(fd);
+
+    // every entry must be there
+    missing_parameters = (vdd < 0) + (e_searchline_fj < 0) + (e_key_fj < 0) + (e_pch_pre_line_fj < 0)
+                       + (e_pch_main_line_fj < 0) + (e_sl_en_pre_line_fj < 0) + (e_sl_en_main_line_fj < 0)
+                       + (e_lp_line_fj < 0) + (p_leak_uw < 0) + (t_pre_precharge_ps < 0) + (t_main_precharge_ps < 0);
+    for (int mode = 0; mode < 2; mode++) begin
+      missing_parameters += (e_pre_precharge_fj[mode] < 0) + (e_main_precharge_fj[mode] < 0)
+                          + (e_match_rise_fj[mode] < 0) + (e_match_fall_fj[mode] < 0);
+      for (int k = 1; k <= PRE_BITS; k++) missing_parameters += (e_pre_discharge_fj[mode][k] < 0);
+      for (int k = 1; k <= MAIN_BITS; k++) missing_parameters += (e_main_discharge_fj[mode][k] < 0);
+    end
+    for (int k = 1; k <= PRE_BITS; k++) missing_parameters += (t_pre_evaluate_ps[k] < 0);
+    for (int k = 1; k <= MAIN_BITS; k++) missing_parameters += (t_main_evaluate_ps[k] < 0);
+    if (missing_parameters != 0)
+      $fatal(1, "tcam16x12_model: %s lacks %0d parameters", PARAM_FILE, missing_parameters);
+  endtask
+
+  initial begin
+    load_parameters();
+    energy_dynamic_fj = 0.0;
+    pre_charged = '0;
+    main_charged = '0;
+    write_clean = '0;
+    for (int word = 0; word < WORDS; word++) begin
+      d1[word] = 'x;
+      d0[word] = 'x;
+    end
+  end
+
+  // energy drawn from vdd since time zero, leakage included
+  function automatic real energy_fj();
+    return energy_dynamic_fj + p_leak_uw * $realtime * 1.0e-3;
+  endfunction
+
+  function automatic int mode_index();
+    return (lp === 1'b1) ? LOW_POWER : FAST;
+  endfunction
+
+  // Mismatch count of bits [last:first]: a bit conducts where d1 meets a 0 key bit or d0 a 1,
+  // so the empty code (1,1) misses every key. -1 where a stored or key bit is unknown.
+  function automatic int mismatches(input int word, input int first, input int last);
+    int count = 0;
+    for (int bit_index = first; bit_index <= last; bit_index++) begin
+      logic conducts;
+      conducts = (d1[word][bit_index] & ~key[bit_index]) | (d0[word][bit_index] & key[bit_index]);
+      if (conducts === 1'bx) return -1;
+      count += (conducts === 1'b1);
+    end
+    return count;
+  endfunction
+
+  // writes: the word takes the bitlines when its wordline falls while we is still high, and
+  // is unknown when a reset or a bitline change cuts the pulse
+  for (genvar word = 0; word < WORDS; word++) begin : write_port
+    always @(posedge wl_in[word]) begin
+      write_d1[word] = wd1;
+      write_d0[word] = wd0;
+      write_clean[word] = (we === 1'b1);
+    end
+
+    always @(wd1 or wd0 or we)
+      if (wl_in[word] !== 1'b0) write_clean[word] = 1'b0;
+
+    always @(negedge wl_in[word]) begin
+      #1;
+      if (write_clean[word] && we === 1'b1) begin
+        d1[word] = write_d1[word];
+        d0[word] = write_d0[word];
+      end else begin
+        d1[word] = 'x;
+        d0[word] = 'x;
+      end
+    end
+  end
+
+  // control lines and searchlines, booked on the edge that draws their charge
+  always @(posedge pch_pre_b) if (known(pch_pre_b)) energy_dynamic_fj += e_pch_pre_line_fj;
+  always @(posedge pch_main) if (known(pch_main)) energy_dynamic_fj += e_pch_main_line_fj;
+  always @(lp) if (known(lp)) energy_dynamic_fj += e_lp_line_fj / 2.0;
+  always @(posedge sl_en_pre)
+    if (known(sl_en_pre)) energy_dynamic_fj += e_sl_en_pre_line_fj + PRE_BITS * e_searchline_fj;
+  always @(posedge sl_en_main)
+    if (known(sl_en_main)) energy_dynamic_fj += e_sl_en_main_line_fj + MAIN_BITS * e_searchline_fj;
+
+  logic [11:0] key_before = '0;
+  always @(key) begin
+    for (int bit_index = 0; bit_index < 12; bit_index++)
+      if (key[bit_index] !== key_before[bit_index] && key[bit_index] !== 1'bx && key_before[bit_index] !== 1'bx)
+        energy_dynamic_fj += e_key_fj;
+    key_before = key;
+  end
+
+  // a transition from or to an unknown level is no edge of the transistors' lines
+  function automatic bit known(input logic level);
+    return level !== 1'bx && level !== 1'bz;
+  endfunction
+
+  // matchline segments
+  for (genvar word = 0; word < WORDS; word++) begin : row
+    logic pre_miss, main_miss;
+    assign pre_miss = ~pre_charged[word];
+    assign main_miss = ~main_charged[word];
+
+    // pre-search segment: precharged while pch_pre_b is low, evaluated while sl_en_pre is high
+    always @(pch_pre_b or sl_en_pre) begin
+      if (pch_pre_b === 1'b0 && sl_en_pre === 1'b1 && mismatches(word, 9, 11) != 0)
+        set_pre(word, 1'bx, 0);
+      else if (pch_pre_b === 1'b0)
+        precharge_pre(word);
+      else if (pch_pre_b === 1'b1 && sl_en_pre === 1'b1)
+        evaluate_pre(word);
+    end
+
+    // main segment: precharged while pch_main is high, unless lp is high and the pre-search
+    // sense reads a miss
+    always @(pch_main or lp or pre_charged[word] or sl_en_main) begin
+      if (pch_main === 1'b1 && !(lp === 1'b1 && pre_charged[word] !== 1'b1)) begin
+        if (sl_en_main === 1'b1 && mismatches(word, 0, 8) != 0)
+          set_main(word, 1'bx, 0);
+        else
+          precharge_main(word);
+      end else if (pch_main !== 1'b1 && sl_en_main === 1'b1)
+        evaluate_main(word);
+    end
+
+    assign match[word] = pre_charged[word] & main_charged[word];
+
+    // match gate output
+    logic match_before = 1'b0;
+    always @(match[word]) begin
+      if (match[word] === 1'b1 && match_before === 1'b0)
+        energy_dynamic_fj += e_match_rise_fj[mode_index()];
+      else if (match[word] === 1'b0 && match_before === 1'b1)
+        energy_dynamic_fj += e_match_fall_fj[mode_index()];
+      match_before = match[word];
+    end
+  end
+
+  task automatic set_pre(input int word, input logic state, input real energy);
+    pre_charged[word] = state;
+    energy_dynamic_fj += energy;
+  endtask
+
+  task automatic set_main(input int word, input logic state, input real energy);
+    main_charged[word] = state;
+    energy_dynamic_fj += energy;
+  endtask
+
+  task automatic precharge_pre(input int word);
+    #(t_pre_precharge_ps);
+    if (pch_pre_b === 1'b0 && pre_charged[word] !== 1'b1)
+      set_pre(word, 1'b1, e_pre_precharge_fj[mode_index()]);
+  endtask
+
+  task automatic precharge_main(input int word);
+    #(t_main_precharge_ps);
+    if (pch_main === 1'b1 && main_charged[word] !== 1'b1)
+      set_main(word, 1'b1, e_main_precharge_fj[mode_index()]);
+  endtask
+
+  // A segment with a mismatch reaches the sense trip after the delay of its count. An
+  // enable that falls first leaves the segment part-way, which the model calls unknown.
+  task automatic evaluate_pre(input int word);
+    int count;
+    count = mismatches(word, 9, 11);
+    if (count == 0 || pre_charged[word] === 1'b0) return;
+    if (count < 0) begin
+      set_pre(word, 1'bx, e_pre_discharge_fj[mode_index()][PRE_BITS]);
+      return;
+    end
+    #(t_pre_evaluate_ps[count]);
+    if (sl_en_pre === 1'b1 && pre_charged[word] !== 1'b0)
+      set_pre(word, 1'b0, (pre_charged[word] === 1'b1) ? e_pre_discharge_fj[mode_index()][count] : 0.0);
+    else if (sl_en_pre !== 1'b1)
+      set_pre(word, 1'bx, 0.0);
+  endtask
+
+  task automatic evaluate_main(input int word);
+    int count;
+    count = mismatches(word, 0, 8);
+    if (count == 0 || main_charged[word] === 1'b0) return;
+    if (count < 0) begin
+      set_main(word, 1'bx, e_main_discharge_fj[mode_index()][MAIN_BITS]);
+      return;
+    end
+    #(t_main_evaluate_ps[count]);
+    if (sl_en_main === 1'b1 && main_charged[word] !== 1'b0)
+      set_main(word, 1'b0, (main_charged[word] === 1'b1) ? e_main_discharge_fj[mode_index()][count] : 0.0);
+    else if (sl_en_main !== 1'b1)
+      set_main(word, 1'bx, 0.0);
+  endtask
+
+endmodule
