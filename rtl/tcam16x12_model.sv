@@ -4,7 +4,8 @@
 // measure/characterise.py writes from block runs at one corner. Energy is booked when the
 // event that draws it happens, so a search window sees what the transistors would draw in it.
 module tcam16x12_model #(
-  parameter string PARAM_FILE = "model_params.txt"
+  parameter PARAM_FILE = "model_params.txt",
+  parameter PRESET_FILE = ""
 ) (
   input  logic [15:0] wl_in,
   input  logic        we,
@@ -32,6 +33,9 @@ module tcam16x12_model #(
   real e_lp_line_fj;
   real e_pre_precharge_fj [0:1];
   real e_main_precharge_fj [0:1];
+  real e_main_gate_fj [0:1];
+  real e_pre_evaluate_fj [0:1];
+  real e_main_evaluate_fj [0:1];
   real e_pre_discharge_fj [0:1][1:PRE_BITS];
   real e_main_discharge_fj [0:1][1:MAIN_BITS];
   real e_match_rise_fj [0:1];
@@ -73,6 +77,9 @@ module tcam16x12_model #(
     for (int mode = 0; mode < 2; mode++) begin
       e_pre_precharge_fj[mode] = -1;
       e_main_precharge_fj[mode] = -1;
+      e_main_gate_fj[mode] = -1;
+      e_pre_evaluate_fj[mode] = -1;
+      e_main_evaluate_fj[mode] = -1;
       e_match_rise_fj[mode] = -1;
       e_match_fall_fj[mode] = -1;
       for (int k = 1; k <= PRE_BITS; k++) e_pre_discharge_fj[mode][k] = -1;
@@ -104,6 +111,9 @@ module tcam16x12_model #(
       else if (name == "t_main_precharge_ps") t_main_precharge_ps = value;
       else if (name == "e_pre_precharge_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_pre_precharge_fj[mode] = value;
       else if (name == "e_main_precharge_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_main_precharge_fj[mode] = value;
+      else if (name == "e_main_gate_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_main_gate_fj[mode] = value;
+      else if (name == "e_pre_evaluate_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_pre_evaluate_fj[mode] = value;
+      else if (name == "e_main_evaluate_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_main_evaluate_fj[mode] = value;
       else if (name == "e_match_rise_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_match_rise_fj[mode] = value;
       else if (name == "e_match_fall_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_match_fall_fj[mode] = value;
       else if (name == "e_pre_discharge_fj") begin
@@ -133,6 +143,7 @@ module tcam16x12_model #(
     for (int mode = 0; mode < 2; mode++) begin
       missing_parameters += (e_pre_precharge_fj[mode] < 0) + (e_main_precharge_fj[mode] < 0)
                           + (e_match_rise_fj[mode] < 0) + (e_match_fall_fj[mode] < 0);
+      missing_parameters += (e_main_gate_fj[mode] == -1) + (e_pre_evaluate_fj[mode] == -1) + (e_main_evaluate_fj[mode] == -1);
       for (int k = 1; k <= PRE_BITS; k++) missing_parameters += (e_pre_discharge_fj[mode][k] < 0);
       for (int k = 1; k <= MAIN_BITS; k++) missing_parameters += (e_main_discharge_fj[mode][k] < 0);
     end
@@ -152,7 +163,23 @@ module tcam16x12_model #(
       d1[word] = 'x;
       d0[word] = 'x;
     end
+    if (PRESET_FILE != "") load_preset();
   end
+
+  // a table preset in the latches, as a transistor run may start: one line per word, d1 and d0
+  task automatic load_preset();
+    integer fd, fields;
+    logic [11:0] value_d1, value_d0;
+    fd = $fopen(PRESET_FILE, "r");
+    if (fd == 0) $fatal(1, "tcam16x12_model: cannot open %s", PRESET_FILE);
+    for (int word = 0; word < WORDS; word++) begin
+      fields = $fscanf(fd, "%h %h", value_d1, value_d0);
+      if (fields != 2) $fatal(1, "tcam16x12_model: %s: no entry for word %0d", PRESET_FILE, word);
+      d1[word] = value_d1;
+      d0[word] = value_d0;
+    end
+    $fclose(fd);
+  endtask
 
   // energy drawn from vdd since time zero, leakage included
   function automatic real energy_fj();
@@ -165,38 +192,49 @@ module tcam16x12_model #(
 
   // Mismatch count of bits [last:first]: a bit conducts where d1 meets a 0 key bit or d0 a 1,
   // so the empty code (1,1) misses every key. -1 where a stored or key bit is unknown.
+  // Icarus crashes on a return from a loop whose body declares a variable, so the loop
+  // only records an unknown bit
   function automatic int mismatches(input int word, input int first, input int last);
-    int count = 0;
+    int count;
+    logic conducts;
+    logic unknown;
+    count = 0;
+    unknown = 1'b0;
     for (int bit_index = first; bit_index <= last; bit_index++) begin
-      logic conducts;
       conducts = (d1[word][bit_index] & ~key[bit_index]) | (d0[word][bit_index] & key[bit_index]);
-      if (conducts === 1'bx) return -1;
+      if (conducts === 1'bx) unknown = 1'b1;
       count += (conducts === 1'b1);
     end
-    return count;
+    return unknown ? -1 : count;
   endfunction
 
   // writes: the word takes the bitlines when its wordline falls while we is still high, and
   // is unknown when a reset or a bitline change cuts the pulse
+  logic [WORDS-1:0] write_open = '0;
+
   for (genvar word = 0; word < WORDS; word++) begin : write_port
     always @(posedge wl_in[word]) begin
       write_d1[word] = wd1;
       write_d0[word] = wd0;
-      write_clean[word] = (we === 1'b1);
+      write_clean[word] = (we === 1'b1) && (wl_in[word] === 1'b1);
+      write_open[word] = 1'b1;
     end
 
     always @(wd1 or wd0 or we)
-      if (wl_in[word] !== 1'b0) write_clean[word] = 1'b0;
+      if (write_open[word]) write_clean[word] = 1'b0;
 
     always @(negedge wl_in[word]) begin
       #1;
-      if (write_clean[word] && we === 1'b1) begin
-        d1[word] = write_d1[word];
-        d0[word] = write_d0[word];
-      end else begin
-        d1[word] = 'x;
-        d0[word] = 'x;
+      if (write_open[word]) begin
+        if (write_clean[word] && we === 1'b1 && wl_in[word] === 1'b0) begin
+          d1[word] = write_d1[word];
+          d0[word] = write_d0[word];
+        end else begin
+          d1[word] = 'x;
+          d0[word] = 'x;
+        end
       end
+      write_open[word] = 1'b0;
     end
   end
 
@@ -205,9 +243,18 @@ module tcam16x12_model #(
   always @(posedge pch_main) if (known(pch_main)) energy_dynamic_fj += e_pch_main_line_fj;
   always @(lp) if (known(lp)) energy_dynamic_fj += e_lp_line_fj / 2.0;
   always @(posedge sl_en_pre)
-    if (known(sl_en_pre)) energy_dynamic_fj += e_sl_en_pre_line_fj + PRE_BITS * e_searchline_fj;
+    if (known(sl_en_pre))
+      energy_dynamic_fj += e_sl_en_pre_line_fj + PRE_BITS * e_searchline_fj + WORDS * e_pre_evaluate_fj[mode_index()];
   always @(posedge sl_en_main)
-    if (known(sl_en_main)) energy_dynamic_fj += e_sl_en_main_line_fj + MAIN_BITS * e_searchline_fj;
+    if (known(sl_en_main))
+      energy_dynamic_fj += e_sl_en_main_line_fj + MAIN_BITS * e_searchline_fj + WORDS * e_main_evaluate_fj[mode_index()];
+
+  // the precharge gate of every row whose gate is open toggles with pch_main
+  always @(posedge pch_main)
+    if (known(pch_main))
+      for (int word = 0; word < WORDS; word++)
+        if (!(lp === 1'b1 && pre_charged[word] !== 1'b1))
+          energy_dynamic_fj += e_main_gate_fj[mode_index()];
 
   logic [11:0] key_before = '0;
   always @(key) begin

@@ -1,0 +1,557 @@
+import argparse
+import os
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from measure.energy import WaveformError, read_wrdata
+
+PHASE = 2.5e-9
+EDGE = 50e-12
+START = 5e-9
+# windows trail the clock by the kit buffer and driver delay, so each phase's events fall inside
+WINDOW_SHIFT = 0.25e-9
+WIDTH = 12
+PRE_BITS = 3
+MAIN_BITS = 9
+ARRAY_WORDS = 16
+ROWS = 4
+OTHER_ROWS = ARRAY_WORDS - ROWS
+
+# Stored words of the four simulated rows and the keys of each mode, picked so that every
+# mismatch count of the pre-search segment and counts 1, 2, 3, 5 and 9 of the main segment
+# discharge a segment alone in both modes. The last row holds don't-care bits.
+WORDS = ["100111110111", "010000010110", "101111011110", "01110xx1001x"]
+FAST_KEYS = ["010101110011", "011111110111", "100001110110", "011001110011",
+             "000101010010", "011101010011", "100000001000", "111111001100"]
+LP_KEYS = ["100001010100", "100111010111", "011000001010", "101011001110",
+           "011101110010", "100000001000", "111010011001", "010000000110"]
+
+# drawn-row wiring per row, from the extraction of the drawn row
+SEARCHLINE_FF = 1.42
+BITLINE_FF = 1.27
+PCH_PRE_FF = 1.43
+PCH_MAIN_FF = 1.20
+LP_FF = 1.26
+# driver-strip lines, as estimated in the macro netlist
+SL_EN_PRE_FF = 24.5
+SL_EN_MAIN_FF = 18.4
+WE_FF = 24.5
+
+SUPPLIES = [f"row{r}" for r in range(ROWS)] + ["sl", "pch_pre", "pch_main", "lp", "sl_en_pre", "sl_en_main", "wl", "wd"]
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Search:
+    mode: str
+    key: str
+    cycle: int
+
+
+@dataclass
+class Schedule:
+    searches: list
+    lp_rise: int
+    lp_fall: int
+    leak_cycles: tuple
+    cycles: int
+    edges: dict = field(default_factory=dict)
+
+
+def cycle_time(cycle):
+    return START + cycle * PHASE
+
+
+def build_schedule():
+    """Control edges as the controller launches them: enables and precharge turn-off on the
+    rising edge, precharge turn-on and keys on the falling edge."""
+    searches = []
+    cycle = 2
+    for key in FAST_KEYS:
+        searches.append(Search("fast", key, cycle))
+        cycle += 2
+    lp_rise = cycle
+    cycle += 1
+    for key in LP_KEYS:
+        searches.append(Search("lp", key, cycle))
+        cycle += 4
+    lp_fall = cycle
+    cycles = cycle + 5
+    schedule = Schedule(searches, lp_rise, lp_fall, (cycles - 3, cycles - 2), cycles)
+
+    edges = {name: [] for name in ["pch_pre_b", "pch_main", "sl_en_pre", "sl_en_main", "lp"]}
+    edges.update({f"key_{bit}": [] for bit in range(WIDTH)})
+    for search in searches:
+        c = search.cycle
+        for position, char in enumerate(search.key):
+            edges[f"key_{WIDTH - 1 - position}"].append((c + 0.5, int(char)))
+        if search.mode == "fast":
+            edges["pch_main"] += [(c + 0.5, 1), (c + 1, 0)]
+            edges["pch_pre_b"] += [(c + 1, 1), (c + 2.5, 0)]
+            edges["sl_en_pre"] += [(c + 1, 1), (c + 2, 0)]
+            edges["sl_en_main"] += [(c + 1, 1), (c + 2, 0)]
+        else:
+            edges["pch_pre_b"] += [(c + 1, 1), (c + 4.5, 0)]
+            edges["sl_en_pre"] += [(c + 1, 1), (c + 2, 0)]
+            edges["pch_main"] += [(c + 2.5, 1), (c + 3, 0)]
+            edges["sl_en_main"] += [(c + 3, 1), (c + 4, 0)]
+    edges["lp"] += [(lp_rise, 1), (lp_fall, 0)]
+    schedule.edges = edges
+    return schedule
+
+
+def pwl(edges):
+    points = ["0 0"]
+    level = 0
+    for cycle, new in sorted(edges):
+        if new == level:
+            continue
+        t = cycle_time(cycle)
+        points.append(f"{t:.4e} {{{level}*vdd}}")
+        points.append(f"{t + EDGE:.4e} {{{new}*vdd}}")
+        level = new
+    return "pwl(" + " ".join(points) + ")"
+
+
+def pattern_pairs(pattern):
+    pairs = []
+    for char in pattern:
+        pairs.append({"1": (1, 0), "0": (0, 1), "x": (0, 0)}[char])
+    return pairs
+
+
+def mismatches(pattern, key, first, last):
+    """Mismatching bits of positions [first, last), counted from bit 11."""
+    count = 0
+    for position in range(first, last):
+        d1, d0 = pattern_pairs(pattern)[position]
+        bit = int(key[position])
+        count += (d1 and not bit) or (d0 and bit)
+    return count
+
+
+def latch_node(row, bit, name, flat):
+    return f"xrow{row}.xc{bit}{'_' if flat else '.'}{name}"
+
+
+def deck(schedule, header, netlist, flat):
+    lines = ["characterisation slice of tcam16x12: four rows, every driver, twelve rows of load",
+             f".include {header}", f".include {netlist}", ""]
+
+    lines += ["* supplies, one ammeter per block group",
+              "vsup vdd_source 0 {vdd}", "rsup vdd_source vdd 0.5",
+              "vlogic vddl_source 0 {vdd}", "rlogic vddl_source vddl 0.5"]
+    lines += [f"vm_{name} vdd vdd_{name} 0" for name in SUPPLIES]
+
+    lines += ["", "* controls through kit buffers on the logic supply"]
+    for name in ["pch_pre_b", "pch_main", "lp", "sl_en_pre", "sl_en_main"]:
+        lines.append(f"v_{name} {name}_source 0 {pwl(schedule.edges[name])}")
+        lines.append(f"xb_{name} {name}_pin {name}_source vddl 0 sg13g2_buf_1")
+    for bit in range(WIDTH):
+        lines.append(f"v_key_{bit} key_{bit}_source 0 {pwl(schedule.edges[f'key_{bit}'])}")
+        lines.append(f"xb_key_{bit} key_{bit} key_{bit}_source vddl 0 sg13g2_buf_1")
+    lines += ["v_idle idle_source 0 0", "xb_idle idle_pin idle_source vddl 0 sg13g2_buf_1"]
+
+    lines += ["", "* line drivers and the driver-strip wiring"]
+    lines += ["xd_pch_pre_b pch_pre_b_pin pch_pre_b vdd_pch_pre 0 pch_pre_driver",
+              "xd_pch_main pch_main_pin pch_main vdd_pch_main 0 pch_main_driver",
+              "xd_lp lp_pin lp vdd_lp 0 lp_driver",
+              "xd_sl_en_pre sl_en_pre_pin sl_en_pre vdd_sl_en_pre 0 sl_en_pre_driver",
+              "xd_sl_en_main sl_en_main_pin sl_en_main vdd_sl_en_main 0 sl_en_main_driver",
+              "xd_we idle_pin we vdd_wd 0 ctrl_driver",
+              f"c_sl_en_pre sl_en_pre 0 {SL_EN_PRE_FF}f",
+              f"c_sl_en_main sl_en_main 0 {SL_EN_MAIN_FF}f",
+              f"c_we we 0 {WE_FF}f"]
+
+    lines += ["", "* gating inputs and wiring of the rows that are not simulated, one finger per row",
+              f"xm_pre_load vdd pch_pre_b vdd vdd sg13_lv_pmos w={0.3 * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",
+              f"xm_main_load_p vdd pch_main vdd vdd sg13_lv_pmos w={0.5 * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",
+              f"xm_main_load_n 0 pch_main 0 0 sg13_lv_nmos w={0.3 * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",
+              f"xm_lp_load_p vdd lp vdd vdd sg13_lv_pmos w={0.15 * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",
+              f"xm_lp_load_n 0 lp 0 0 sg13_lv_nmos w={0.3 * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",
+              f"c_pch_pre_b pch_pre_b 0 {PCH_PRE_FF * OTHER_ROWS:g}f",
+              f"c_pch_main pch_main 0 {PCH_MAIN_FF * OTHER_ROWS:g}f",
+              f"c_lp lp 0 {LP_FF * OTHER_ROWS:g}f"]
+
+    lines += ["", "* searchline drivers and the load of the other rows"]
+    for bit in range(WIDTH):
+        enable = "sl_en_pre" if bit >= MAIN_BITS else "sl_en_main"
+        lines.append(f"xsd{bit} key_{bit} {enable} sl_{bit} slb_{bit} vdd_sl 0 sl_driver")
+        for line in (f"sl_{bit}", f"slb_{bit}"):
+            lines.append(f"xm_{line}_load 0 {line} 0 0 sg13_lv_nmos w={0.3 * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}")
+            lines.append(f"c_{line} {line} 0 {SEARCHLINE_FF * OTHER_ROWS:g}f")
+
+    lines += ["", "* write path held idle: wordline drivers low, bitlines high"]
+    for bit in range(WIDTH):
+        lines.append(f"xwd{bit} we idle_pin idle_pin bl1_{bit} bl1b_{bit} bl0_{bit} bl0b_{bit} vdd_wd 0 write_driver")
+        for name in ("bl1", "bl1b", "bl0", "bl0b"):
+            lines.append(f"c_{name}_{bit} {name}_{bit} 0 {BITLINE_FF * OTHER_ROWS:g}f")
+
+    lines += ["", "* rows"]
+    bits = list(range(WIDTH - 1, -1, -1))
+    for row in range(ROWS):
+        lines.append(f"xwl{row} idle_pin wl_{row} vdd_wl 0 wl_driver")
+        ports = [f"wl_{row}"]
+        for name in ("bl1", "bl1b", "bl0", "bl0b", "sl", "slb"):
+            ports += [f"{name}_{bit}" for bit in bits]
+        ports += ["pch_pre_b", "pch_main", "lp", f"match_{row}", f"vdd_row{row}", "0"]
+        lines.append(f"xrow{row} " + " ".join(ports) + " match_row")
+        lines.append(f"xb_match{row} match_out_{row} match_{row} vddl 0 sg13g2_buf_1")
+
+    lines += ["", "* stored words"]
+    for row, pattern in enumerate(WORDS):
+        cards = []
+        for position, (d1, d0) in enumerate(pattern_pairs(pattern)):
+            bit = WIDTH - 1 - position
+            for name, level in (("d1", d1), ("d1b", 1 - d1), ("d0", d0), ("d0b", 1 - d0)):
+                cards.append(f"v({latch_node(row, bit, name, flat)})={{{level}*vdd}}")
+        lines.append(".ic " + " ".join(cards))
+
+    stop = cycle_time(schedule.cycles)
+    saved = ["v(vdd)"] + [f"i(vm_{name})" for name in SUPPLIES]
+    saved += [f"v({pin}_pin)" for pin in ("pch_pre_b", "pch_main", "sl_en_pre", "sl_en_main")]
+    for row in range(ROWS):
+        saved += [f"v(xrow{row}.mlp)", f"v(xrow{row}.mlm)", f"v(match_{row})"]
+    lines += ["", "* The slice starts from its latch presets with every other node at 0 V. Looser",
+              "* tolerances moved search energies by less than 1% in the full array.",
+              ".options reltol=1e-3",
+              f".tran 10p {stop:.4e} 0 100p uic",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "save " + " ".join(saved),
+              "run",
+              "wrdata slice.txt " + " ".join(saved),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# waveform helpers
+
+class Waves:
+    def __init__(self, path):
+        waveform = read_wrdata(path)
+        self.time = np.array(waveform.time)
+        self.columns = {name: np.array(waveform.column(name)) for name in waveform.names}
+
+    def column(self, name):
+        if name not in self.columns:
+            raise CharacteriseError(f"no column {name} in the slice run")
+        return self.columns[name]
+
+    def at(self, name, t):
+        return float(np.interp(t, self.time, self.column(name)))
+
+    def crossing(self, name, level, rising, start, end):
+        values = self.column(name)
+        inside = np.nonzero((self.time >= start) & (self.time <= end))[0]
+        for k in inside[:-1]:
+            a, b = values[k], values[k + 1]
+            if (rising and a < level <= b) or (not rising and a > level >= b):
+                return self.time[k] + (level - a) / (b - a) * (self.time[k + 1] - self.time[k])
+        return None
+
+    def cumulative_energy(self, supply):
+        power = self.column("v(vdd)") * self.column(f"i(vm_{supply})")
+        steps = 0.5 * (power[1:] + power[:-1]) * np.diff(self.time)
+        return np.concatenate(([0.0], np.cumsum(steps)))
+
+    def energy(self, cumulative, start, end):
+        return float(np.interp(end, self.time, cumulative) - np.interp(start, self.time, cumulative))
+
+
+# parameter extraction
+
+ROW_TERMS = ["pre_precharge", "main_precharge", "match_rise", "match_fall", "pre_discharge",
+             "pre_discharge_slow", "main_discharge", "main_discharge_slow", "pre_evaluate", "main_evaluate",
+             "main_gate"]
+
+
+def phase_windows(schedule):
+    """Each cycle's window with what the controller does in it."""
+    windows = {}
+    for cycle in range(2, schedule.lp_fall + 1):
+        windows[cycle] = {"mode": "lp" if schedule.lp_rise <= cycle < schedule.lp_fall else "fast",
+                          "pre_key": None, "main_key": None, "gate": False, "pch_pre": False, "pch_main": False}
+    for search in schedule.searches:
+        c = search.cycle
+        if search.mode == "fast":
+            windows[c]["gate"] = True
+            windows[c + 1]["pre_key"] = search.key
+            windows[c + 1]["main_key"] = search.key
+        else:
+            windows[c + 1]["pre_key"] = search.key
+            windows[c + 2]["gate"] = True
+            windows[c + 3]["main_key"] = search.key
+    return windows
+
+
+def fit_rows(waves, schedule, leak_w):
+    vdd = waves.at("v(vdd)", cycle_time(schedule.leak_cycles[0]))
+    half = vdd / 2
+    windows = phase_windows(schedule)
+    observations = {"fast": ([], []), "lp": ([], [])}
+    delays = {"pre_evaluate": {}, "main_evaluate": {}, "pre_precharge": [], "main_precharge": []}
+    for row in range(ROWS):
+        cumulative = waves.cumulative_energy(f"row{row}")
+        for cycle, window in windows.items():
+            start = cycle_time(cycle) + WINDOW_SHIFT
+            end = start + PHASE
+            state = {}
+            for name, node in (("pre", f"v(xrow{row}.mlp)"), ("main", f"v(xrow{row}.mlm)"), ("match", f"v(match_{row})")):
+                state[name] = (waves.at(node, start) > half, waves.at(node, end) > half)
+            terms = dict.fromkeys(ROW_TERMS, 0.0)
+            for segment, key_name, first, last in (("pre", "pre_key", 0, PRE_BITS), ("main", "main_key", PRE_BITS, WIDTH)):
+                before, after = state[segment]
+                if not before and after:
+                    terms[f"{segment}_precharge"] = 1
+                if before and not after:
+                    key = window[key_name]
+                    count = mismatches(WORDS[row], key, first, last) if key else 0
+                    if count == 0:
+                        raise CharacteriseError(f"row {row} cycle {cycle}: {segment} segment fell with no mismatch")
+                    terms[f"{segment}_discharge"] = 1
+                    terms[f"{segment}_discharge_slow"] = 1 / count
+                    if state["match"] == (True, False) and state["pre" if segment == "main" else "main"] == (True, True):
+                        pin = waves.crossing(f"v(sl_en_{segment}_pin)", half, True, start - WINDOW_SHIFT, end)
+                        fall = waves.crossing(f"v(match_{row})", half, False, start, end)
+                        if pin is not None and fall is not None:
+                            delays[f"{segment}_evaluate"].setdefault(count, []).append(fall - pin)
+            if state["match"] == (False, True):
+                terms["match_rise"] = 1
+            if state["match"] == (True, False):
+                terms["match_fall"] = 1
+            if window["pre_key"] and window["mode"] == "lp":
+                terms["pre_evaluate"] = 1
+            if window["main_key"]:
+                terms["main_evaluate"] = 1
+            if window["gate"] and (window["mode"] == "fast" or state["pre"][0]):
+                terms["main_gate"] = 1
+            # precharge delays, from a segment recharged alone with the match output rising
+            if state["match"] == (False, True):
+                for segment, pin_name, rising in (("pre", "pch_pre_b", False), ("main", "pch_main", True)):
+                    other = "main" if segment == "pre" else "pre"
+                    if terms[f"{segment}_precharge"] and not terms[f"{other}_precharge"]:
+                        pin = waves.crossing(f"v({pin_name}_pin)", half, rising, start - WINDOW_SHIFT, end)
+                        rise = waves.crossing(f"v(match_{row})", half, True, start, end)
+                        if pin is not None and rise is not None:
+                            delays[f"{segment}_precharge"].append(rise - pin)
+            measured = waves.energy(cumulative, start, end) - leak_w[f"row{row}"] * PHASE
+            matrix, values = observations[window["mode"]]
+            matrix.append([terms[name] for name in ROW_TERMS])
+            values.append(measured)
+
+    # In low-power mode a main segment is recharged only behind a pre-search match, so its
+    # recharge, the gate toggle and the match rise always come together. The match gate and
+    # the main precharge gate are the same devices in both modes, so low-power mode takes
+    # their fast-mode energies.
+    fitted = {}
+    shared = ("match_rise", "match_fall", "main_gate")
+    for mode in ("fast", "lp"):
+        matrix, values = observations[mode]
+        matrix = np.array(matrix)
+        values = np.array(values)
+        used = [k for k, name in enumerate(ROW_TERMS) if matrix[:, k].any()]
+        if mode == "fast":
+            used = [k for k in used if ROW_TERMS[k] != "pre_evaluate"]
+        else:
+            for name in shared:
+                values = values - matrix[:, ROW_TERMS.index(name)] * fitted["fast"][name]
+            used = [k for k in used if ROW_TERMS[k] not in shared]
+        solution, _, rank, _ = np.linalg.lstsq(matrix[:, used], values, rcond=None)
+        if rank < len(used):
+            raise CharacteriseError(f"{mode} mode: the slice run does not separate the row energies (rank {rank} of {len(used)})")
+        fitted[mode] = dict.fromkeys(ROW_TERMS, 0.0)
+        if mode == "lp":
+            fitted[mode].update({name: fitted["fast"][name] for name in shared})
+        for k, value in zip(used, solution):
+            fitted[mode][ROW_TERMS[k]] = value
+        for name in ("pre_precharge", "main_precharge", "match_rise", "match_fall", "pre_discharge", "main_discharge"):
+            if not matrix[:, ROW_TERMS.index(name)].any():
+                raise CharacteriseError(f"{mode} mode: the slice run never shows {name.replace('_', ' ')}")
+        residual = values - matrix[:, used] @ solution
+        fitted[mode]["rms_residual"] = float(np.sqrt(np.mean(residual ** 2)))
+    return fitted, delays
+
+
+def fit_delay(samples, bits):
+    """Delay by mismatch count: the worst measured where a count was seen, else t = a + b / count."""
+    if len(samples) < 2:
+        raise CharacteriseError(f"only {len(samples)} mismatch counts have a delay, two are needed")
+    counts = sorted(samples)
+    matrix = np.array([[1.0, 1.0 / count] for count in counts for _ in samples[count]])
+    values = np.array([value for count in counts for value in samples[count]])
+    (a, b), *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return {count: max(samples[count]) if count in samples else a + b / count for count in range(1, bits + 1)}
+
+
+def leakage(waves, schedule):
+    first, last = schedule.leak_cycles
+    start, end = cycle_time(first), cycle_time(last + 1)
+    return {name: waves.energy(waves.cumulative_energy(name), start, end) / (end - start) for name in SUPPLIES}
+
+
+def line_energies(waves, schedule, leak_w):
+    start = cycle_time(schedule.searches[0].cycle) + WINDOW_SHIFT
+    end = cycle_time(schedule.lp_fall) + WINDOW_SHIFT
+    pulses = len(schedule.searches)
+    result = {}
+    for name in ("pch_pre", "pch_main", "sl_en_pre", "sl_en_main"):
+        total = waves.energy(waves.cumulative_energy(name), start, end) - leak_w[name] * (end - start)
+        result[name] = total / pulses
+    lp_total = 0.0
+    cumulative = waves.cumulative_energy("lp")
+    for cycle in (schedule.lp_rise, schedule.lp_fall):
+        window_start = cycle_time(cycle) + WINDOW_SHIFT
+        lp_total += waves.energy(cumulative, window_start, window_start + PHASE) - leak_w["lp"] * PHASE
+    result["lp"] = lp_total
+    return result
+
+
+def searchline_energies(waves, schedule, leak_w):
+    cumulative = waves.cumulative_energy("sl")
+    matrix, values = [], []
+    previous = "0" * WIDTH
+    for index, search in enumerate(schedule.searches):
+        start = cycle_time(search.cycle) + WINDOW_SHIFT
+        end = cycle_time(search.cycle + (2 if search.mode == "fast" else 4)) + WINDOW_SHIFT
+        toggles = sum(a != b for a, b in zip(previous, search.key))
+        matrix.append([WIDTH, toggles])
+        values.append(waves.energy(cumulative, start, end) - leak_w["sl"] * (end - start))
+        previous = search.key
+    (per_line, per_toggle), *_ = np.linalg.lstsq(np.array(matrix, dtype=float), np.array(values), rcond=None)
+    return per_line, per_toggle
+
+
+def extract(waves, schedule):
+    leak_w = leakage(waves, schedule)
+    rows, delays = fit_rows(waves, schedule, leak_w)
+    lines = line_energies(waves, schedule, leak_w)
+    per_line, per_toggle = searchline_energies(waves, schedule, leak_w)
+    row_leak = sum(leak_w[f"row{r}"] for r in range(ROWS)) / ROWS
+    total_leak = (ARRAY_WORDS * row_leak + leak_w["sl"] + leak_w["pch_pre"] + leak_w["pch_main"] + leak_w["lp"]
+                  + leak_w["sl_en_pre"] + leak_w["sl_en_main"] + leak_w["wl"] * ARRAY_WORDS / ROWS + leak_w["wd"])
+    for segment in ("pre", "main"):
+        if not delays[f"{segment}_precharge"]:
+            raise CharacteriseError(f"no {segment} segment was recharged alone with its match output rising")
+    pre_delay = fit_delay(delays["pre_evaluate"], PRE_BITS)
+    main_delay = fit_delay(delays["main_evaluate"], MAIN_BITS)
+
+    fj = 1e15
+    parameters = [("vdd_v", "any", 0, waves.at("v(vdd)", cycle_time(schedule.leak_cycles[0]))),
+                  ("e_searchline_fj", "any", 0, per_line * fj),
+                  ("e_key_fj", "any", 0, per_toggle * fj),
+                  ("e_pch_pre_line_fj", "any", 0, lines["pch_pre"] * fj),
+                  ("e_pch_main_line_fj", "any", 0, lines["pch_main"] * fj),
+                  ("e_sl_en_pre_line_fj", "any", 0, lines["sl_en_pre"] * fj),
+                  ("e_sl_en_main_line_fj", "any", 0, lines["sl_en_main"] * fj),
+                  ("e_lp_line_fj", "any", 0, lines["lp"] * fj),
+                  ("p_leak_uw", "any", 0, total_leak * 1e6),
+                  ("t_pre_precharge_ps", "any", 0, max(delays["pre_precharge"]) * 1e12),
+                  ("t_main_precharge_ps", "any", 0, max(delays["main_precharge"]) * 1e12)]
+    for mode in ("fast", "lp"):
+        fit = rows[mode]
+        parameters += [("e_pre_precharge_fj", mode, 0, fit["pre_precharge"] * fj),
+                       ("e_main_precharge_fj", mode, 0, fit["main_precharge"] * fj),
+                       ("e_main_gate_fj", mode, 0, fit["main_gate"] * fj),
+                       ("e_pre_evaluate_fj", mode, 0, fit["pre_evaluate"] * fj),
+                       ("e_main_evaluate_fj", mode, 0, fit["main_evaluate"] * fj),
+                       ("e_match_rise_fj", mode, 0, fit["match_rise"] * fj),
+                       ("e_match_fall_fj", mode, 0, fit["match_fall"] * fj)]
+        parameters += [("e_pre_discharge_fj", mode, k, (fit["pre_discharge"] + fit["pre_discharge_slow"] / k) * fj)
+                       for k in range(1, PRE_BITS + 1)]
+        parameters += [("e_main_discharge_fj", mode, k, (fit["main_discharge"] + fit["main_discharge_slow"] / k) * fj)
+                       for k in range(1, MAIN_BITS + 1)]
+    parameters += [("t_pre_evaluate_ps", "any", k, pre_delay[k] * 1e12) for k in range(1, PRE_BITS + 1)]
+    parameters += [("t_main_evaluate_ps", "any", k, main_delay[k] * 1e12) for k in range(1, MAIN_BITS + 1)]
+
+    notes = {f"rms_residual_{mode}_fj": rows[mode]["rms_residual"] * fj for mode in ("fast", "lp")}
+    notes["row_leak_uw"] = row_leak * 1e6
+    return parameters, notes
+
+
+def parameter_file(parameters, corner, notes):
+    lines = [f"# tcam16x12_model parameters at {corner}, generated by measure/characterise.py from its slice run",
+             "# name mode count value"]
+    for name, value in notes.items():
+        lines.append(f"# {name} {value:.4g}")
+    for name, mode, count, value in parameters:
+        if not np.isfinite(value):
+            raise CharacteriseError(f"{name} {mode} {count} is not finite")
+        lines.append(f"{name} {mode} {count} {value:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    text = ["set num_threads=1", "set ng_nomodcheck"]
+    text += [f"osdi {pdk / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (Path(folder) / ".spiceinit").write_text("\n".join(text) + "\n")
+
+
+def run_ngspice(folder, deck_name, log_name):
+    spiceinit(folder)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with open(Path(folder) / log_name, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    text = (Path(folder) / log_name).read_text(errors="replace")
+    if result.returncode != 0 or "Error" in text.replace("no error", ""):
+        bad = [line for line in text.splitlines() if "rror" in line][:5]
+        raise CharacteriseError(f"ngspice {deck_name} failed (exit {result.returncode}): {' | '.join(bad)}")
+
+
+def characterise(folder, header, netlist, corner):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = Path(netlist).read_text()
+    flat = "xc11_d1" in netlist_text
+    schedule = build_schedule()
+    (folder / "slice.sp").write_text(deck(schedule, header, netlist, flat))
+    run_ngspice(folder, "slice.sp", "slice.log")
+    try:
+        waves = Waves(folder / "slice.txt")
+    except WaveformError as error:
+        raise CharacteriseError(str(error)) from None
+    parameters, notes = extract(waves, schedule)
+    text = parameter_file(parameters, corner, notes)
+    (folder / f"{corner}.params").write_text(text)
+    return folder / f"{corner}.params", parameters, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model parameters from a slice run of the array at one corner")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--output", help="copy the parameter file here")
+    args = parser.parse_args(argv)
+    try:
+        for name in ("dir", "header", "netlist"):
+            if not getattr(args, name):
+                raise CharacteriseError(f"--{name} not given and its SIGNOFF variable is not set")
+        path, parameters, notes = characterise(args.dir, args.header, args.netlist, args.corner)
+        if args.output:
+            Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.output).write_text(path.read_text())
+    except (CharacteriseError, OSError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for name, mode, count, value in parameters:
+        print(f"{name} {mode} {count} {value:.4g}")
+    for name, value in notes.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
