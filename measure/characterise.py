@@ -295,12 +295,33 @@ def phase_windows(schedule):
     return windows
 
 
+def lp_gating(waves, schedule, windows, half):
+    """Whether a low-power main precharge reaches a discharged main segment behind a pre-search
+    match (True) and behind a pre-search miss (False), as the slice run shows it."""
+    seen = {True: [], False: []}
+    for row in range(ROWS):
+        for cycle, window in windows.items():
+            if not (window["gate"] and window["mode"] == "lp"):
+                continue
+            start = cycle_time(cycle) + WINDOW_SHIFT
+            end = start + PHASE
+            if waves.at(f"v(xrow{row}.mlm)", start) > half:
+                continue
+            seen[waves.at(f"v(xrow{row}.mlp)", start) > half].append(waves.at(f"v(xrow{row}.mlm)", end) > half)
+    for matched, outcomes in seen.items():
+        if not outcomes:
+            raise CharacteriseError(f"no low-power precharge of a discharged main segment behind a pre-search "
+                                    f"{'match' if matched else 'miss'}")
+    return {matched: sum(outcomes) > len(outcomes) / 2 for matched, outcomes in seen.items()}
+
+
 def fit_rows(waves, schedule, leak_w):
     vdd = waves.at("v(vdd)", cycle_time(schedule.leak_cycles[0]))
     half = vdd / 2
     windows = phase_windows(schedule)
     observations = {"fast": ([], []), "lp": ([], [])}
     delays = {"pre_evaluate": {}, "main_evaluate": {}, "pre_precharge": [], "main_precharge": []}
+    lp_gate = lp_gating(waves, schedule, windows, half)
     for row in range(ROWS):
         cumulative = waves.cumulative_energy(f"row{row}")
         for cycle, window in windows.items():
@@ -334,7 +355,7 @@ def fit_rows(waves, schedule, leak_w):
                 terms["pre_evaluate"] = 1
             if window["main_key"]:
                 terms["main_evaluate"] = 1
-            if window["gate"] and (window["mode"] == "fast" or state["pre"][0]):
+            if window["gate"] and (window["mode"] == "fast" or lp_gate[state["pre"][0]]):
                 terms["main_gate"] = 1
             # precharge delays, from a segment recharged alone with the match output rising
             if state["match"] == (False, True):
@@ -380,7 +401,7 @@ def fit_rows(waves, schedule, leak_w):
                 raise CharacteriseError(f"{mode} mode: the slice run never shows {name.replace('_', ' ')}")
         residual = values - matrix[:, used] @ solution
         fitted[mode]["rms_residual"] = float(np.sqrt(np.mean(residual ** 2)))
-    return fitted, delays
+    return fitted, delays, lp_gate
 
 
 def fit_delay(samples, bits):
@@ -434,7 +455,7 @@ def searchline_energies(waves, schedule, leak_w):
 
 def extract(waves, schedule):
     leak_w = leakage(waves, schedule)
-    rows, delays = fit_rows(waves, schedule, leak_w)
+    rows, delays, lp_gate = fit_rows(waves, schedule, leak_w)
     lines = line_energies(waves, schedule, leak_w)
     per_line, per_toggle = searchline_energies(waves, schedule, leak_w)
     row_leak = sum(leak_w[f"row{r}"] for r in range(ROWS)) / ROWS
@@ -456,6 +477,8 @@ def extract(waves, schedule):
                   ("e_sl_en_main_line_fj", "any", 0, lines["sl_en_main"] * fj),
                   ("e_lp_line_fj", "any", 0, lines["lp"] * fj),
                   ("p_leak_uw", "any", 0, total_leak * 1e6),
+                  ("lp_gate_pre_match", "any", 0, float(lp_gate[True])),
+                  ("lp_gate_pre_miss", "any", 0, float(lp_gate[False])),
                   ("t_pre_precharge_ps", "any", 0, max(delays["pre_precharge"]) * 1e12),
                   ("t_main_precharge_ps", "any", 0, max(delays["main_precharge"]) * 1e12)]
     for mode in ("fast", "lp"):

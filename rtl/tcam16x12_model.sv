@@ -41,6 +41,7 @@ module tcam16x12_model #(
   real e_match_rise_fj [0:1];
   real e_match_fall_fj [0:1];
   real p_leak_uw;
+  real lp_gate_pre_match, lp_gate_pre_miss;
   real t_pre_precharge_ps, t_main_precharge_ps;
   real t_pre_evaluate_ps [1:PRE_BITS];
   real t_main_evaluate_ps [1:MAIN_BITS];
@@ -72,6 +73,8 @@ module tcam16x12_model #(
     e_sl_en_main_line_fj = -1;
     e_lp_line_fj = -1;
     p_leak_uw = -1;
+    lp_gate_pre_match = -1;
+    lp_gate_pre_miss = -1;
     t_pre_precharge_ps = -1;
     t_main_precharge_ps = -1;
     for (int mode = 0; mode < 2; mode++) begin
@@ -107,6 +110,8 @@ module tcam16x12_model #(
       else if (name == "e_sl_en_main_line_fj") e_sl_en_main_line_fj = value;
       else if (name == "e_lp_line_fj") e_lp_line_fj = value;
       else if (name == "p_leak_uw") p_leak_uw = value;
+      else if (name == "lp_gate_pre_match") lp_gate_pre_match = value;
+      else if (name == "lp_gate_pre_miss") lp_gate_pre_miss = value;
       else if (name == "t_pre_precharge_ps") t_pre_precharge_ps = value;
       else if (name == "t_main_precharge_ps") t_main_precharge_ps = value;
       else if (name == "e_pre_precharge_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_pre_precharge_fj[mode] = value;
@@ -139,7 +144,8 @@ module tcam16x12_model #(
     // every entry must be there
     missing_parameters = (vdd < 0) + (e_searchline_fj < 0) + (e_key_fj < 0) + (e_pch_pre_line_fj < 0)
                        + (e_pch_main_line_fj < 0) + (e_sl_en_pre_line_fj < 0) + (e_sl_en_main_line_fj < 0)
-                       + (e_lp_line_fj < 0) + (p_leak_uw < 0) + (t_pre_precharge_ps < 0) + (t_main_precharge_ps < 0);
+                       + (e_lp_line_fj < 0) + (p_leak_uw < 0) + (t_pre_precharge_ps < 0) + (t_main_precharge_ps < 0)
+                       + (lp_gate_pre_match < 0) + (lp_gate_pre_miss < 0);
     for (int mode = 0; mode < 2; mode++) begin
       missing_parameters += (e_pre_precharge_fj[mode] < 0) + (e_main_precharge_fj[mode] < 0)
                           + (e_match_rise_fj[mode] < 0) + (e_match_fall_fj[mode] < 0);
@@ -184,6 +190,14 @@ module tcam16x12_model #(
   // energy drawn from vdd since time zero, leakage included
   function automatic real energy_fj();
     return energy_dynamic_fj + p_leak_uw * $realtime * 1.0e-3;
+  endfunction
+
+  // In low-power mode the main precharge of a row is gated by its pre-search sense. Which
+  // sense state opens the gate is measured, not assumed, so a gate of the wrong polarity
+  // shows in the model's energy.
+  function automatic bit gate_open(input int word);
+    if (lp !== 1'b1) return 1'b1;
+    return (pre_charged[word] === 1'b1) ? (lp_gate_pre_match > 0.5) : (lp_gate_pre_miss > 0.5);
   endfunction
 
   function automatic int mode_index();
@@ -253,7 +267,7 @@ module tcam16x12_model #(
   always @(posedge pch_main)
     if (known(pch_main))
       for (int word = 0; word < WORDS; word++)
-        if (!(lp === 1'b1 && pre_charged[word] !== 1'b1))
+        if (gate_open(word))
           energy_dynamic_fj += e_main_gate_fj[mode_index()];
 
   logic [11:0] key_before = '0;
@@ -285,10 +299,9 @@ module tcam16x12_model #(
         evaluate_pre(word);
     end
 
-    // main segment: precharged while pch_main is high, unless lp is high and the pre-search
-    // sense reads a miss
+    // main segment: precharged while pch_main is high and the row's gate is open
     always @(pch_main or lp or pre_charged[word] or sl_en_main) begin
-      if (pch_main === 1'b1 && !(lp === 1'b1 && pre_charged[word] !== 1'b1)) begin
+      if (pch_main === 1'b1 && gate_open(word)) begin
         if (sl_en_main === 1'b1 && mismatches(word, 0, 8) != 0)
           set_main(word, 1'bx, 0);
         else
@@ -328,7 +341,7 @@ module tcam16x12_model #(
 
   task automatic precharge_main(input int word);
     #(t_main_precharge_ps);
-    if (pch_main === 1'b1 && main_charged[word] !== 1'b1)
+    if (pch_main === 1'b1 && gate_open(word) && main_charged[word] !== 1'b1)
       set_main(word, 1'b1, e_main_precharge_fj[mode_index()]);
   endtask
 
