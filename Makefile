@@ -10,7 +10,7 @@ LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist cosim cases gds row_png typical corners mc crossings test breakdown drawing row model fill-sweep datasheet clean
+.PHONY: all netlist cosim cases gds row_png typical corners mc crossings test breakdown drawing row model fill-sweep datasheet flow clean
 
 all: netlist cosim cases gds
 
@@ -138,6 +138,10 @@ row: all gds
 model fill-sweep datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
+
+# the controller through the stock OpenROAD flow, timed at its slow and fast corners
+flow:
+	SIGNOFF_DIR= $(PYTHON) flow/run.py
 
 clean:
 	rm -rf build

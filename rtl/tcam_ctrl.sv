@@ -149,14 +149,15 @@ module tcam_ctrl (
   assign pch_main  = main_enable && main_armed;
 
   // match capture at the end of the last phase
+  // match_sample loads on every edge, so no enable mux sits on the match path, which has
+  // the least slack in the block. Only the sample taken as the last phase ends is used.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       match_sample <= 16'd0;
       sampled      <= 1'b0;
     end else begin
-      sampled <= last_phase;
-      if (last_phase)
-        match_sample <= match;
+      sampled      <= last_phase;
+      match_sample <= match;
     end
   end
 
