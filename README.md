@@ -121,6 +121,7 @@ The Python packages that the tests need are listed in `requirements.txt`.
 | `make crossings` | the row and write benches at ten crossings beyond the locked corners |
 | `make breakdown` | search energy by block at `CORNER` (tt by default), on the schematic row or with `ROW=drawn` on the drawn row |
 | `make drawing`, `make row_png` | the committed pictures `doc/tcam_cell.png` and `doc/match_row.png` |
+| `make flow` | the controller through the stock OpenROAD flow into `build/flow`, timed after routing at the slow and fast corners (`doc/flow.md`) |
 | `make test` | the tests |
 | `make model`, `make fill-sweep`, `make datasheet` | not built yet; each says so and exits non-zero |
 
@@ -148,14 +149,15 @@ Each bit is stored as (d1, d0): (1,0) is one, (0,1) zero and (0,0) don't-care. T
 | `spice/` | `match_row` and `tcam16x12`, hand-written SPICE; only the lines in the driver strips keep estimated wire loads |
 | `layout/` | the KLayout script of the match row, the Magic script of `make row` and the picture script |
 | `rtl/` | the controller `tcam_ctrl` and its cosimulation top |
+| `flow/` | the controller's OpenROAD flow settings, its SDC and the script that runs and times it |
 | `benches/` | the plain ngspice decks `search`, `row`, `write` and the drawn row's own `match_row` |
 | `measure/` | energy integration, the energy breakdown, the ternary golden model, the test-case tooling and the search bench's post script |
 | `tests/` | pytest tests; `tests/cases/` holds the search bench's route table and keys, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review, the design failures met, the drawn row, the corner crossings and the pictures |
+| `doc/` | the design review, the design failures met, the drawn row, the corner crossings, the controller flow and the pictures |
 
 ## Status
 
-The whole macro runs on transistors with the cosimulated controller at all five corners, with the drawn and extracted match row in every bench. The real-number model with its random-table and agreement rows, the controller's self-checking bench and flow, and the two planted faults that go with them are not built yet. These items are listed in `signoff/pending` with their reasons, as is the 250 MHz stretch row at the cold corners.
+The whole macro runs on transistors with the cosimulated controller at all five corners, with the drawn and extracted match row in every bench. The controller goes through the stock OpenROAD flow at 400 MHz and meets setup and hold at the slow and fast corners with zero routing violations (`doc/flow.md`). The real-number model with its random-table and agreement rows, the controller's self-checking bench, and the two planted faults that go with them are not built yet. These items are listed in `signoff/pending` with their reasons, as is the 250 MHz stretch row at the cold corners.
 
 The project's own configuration adds eight rows to the specification's: stored bits after writes over the opposite value and the latch presets that make that test meaningful (bench `search`, every corner), the precharge turning off before the searchlines rise and the single-bit miss at every corner (bench `row`), a write through the real write path at every corner and under mismatch at sf_cold (bench `write`), and 40 mismatch samples at ff_hot for wrong decisions and the match margin (bench `row`). Two planted faults are caught: a slipped decimal point in the `pch_pre_b` driver, which leaves the precharge on as the searchlines rise (row precharge_off_first), and a layout slip that puts the main segment's sense on the pre-search segment (LVS of the drawn row).
