@@ -10,13 +10,17 @@ vlogic vddl_source 0 {vdd}
 rlogic vddl_source vddl 0.5
 
 * stimulus through kit buffers on the logic supply
+* The routed controller's precharge turn-off reaches its pins up to 0.21 ns after the
+* searchline enables at slow (flow bench, precharge_skew_ns), so the precharge pins lag here.
+* The enables themselves must release the precharge.
+.param pch_lag=0.25n
 * searches in 2.5 ns phases: fast with bit 0 missing, fast exact, low-power with bit 4 missing,
 * low-power with bit 10 missing and the main bits matching, low-power exact
 * Keys change on the falling clock edge in the middle of precharge, as the controller launches
 * them. A key edge on the falling edge of sl_en glitches the searchline driver.
-vpch_pre_b pch_pre_b_src 0 pwl(0 0 5n 0 5.05n {vdd} 8.75n {vdd} 8.8n 0 10n 0 10.05n {vdd} 13.75n {vdd} 13.8n 0 15n 0 15.05n {vdd} 23.75n {vdd} 23.8n 0 25n 0 25.05n {vdd} 33.75n {vdd} 33.8n 0 35n 0 35.05n {vdd})
+vpch_pre_b pch_pre_b_src 0 pwl(0 0 {5n+pch_lag} 0 {5.05n+pch_lag} {vdd} 8.75n {vdd} 8.8n 0 {10n+pch_lag} 0 {10.05n+pch_lag} {vdd} 13.75n {vdd} 13.8n 0 {15n+pch_lag} 0 {15.05n+pch_lag} {vdd} 23.75n {vdd} 23.8n 0 {25n+pch_lag} 0 {25.05n+pch_lag} {vdd} 33.75n {vdd} 33.8n 0 {35n+pch_lag} 0 {35.05n+pch_lag} {vdd})
 xb_pch_pre_b pch_pre_b_pin pch_pre_b_src vddl 0 sg13g2_buf_1
-vpch_main pch_main_src 0 pwl(0 0 3.75n 0 3.8n {vdd} 5n {vdd} 5.05n 0 8.75n 0 8.8n {vdd} 10n {vdd} 10.05n 0 18.75n 0 18.8n {vdd} 20n {vdd} 20.05n 0 28.75n 0 28.8n {vdd} 30n {vdd} 30.05n 0 38.75n 0 38.8n {vdd} 40n {vdd} 40.05n 0)
+vpch_main pch_main_src 0 pwl(0 0 3.75n 0 3.8n {vdd} {5n+pch_lag} {vdd} {5.05n+pch_lag} 0 8.75n 0 8.8n {vdd} {10n+pch_lag} {vdd} {10.05n+pch_lag} 0 18.75n 0 18.8n {vdd} {20n+pch_lag} {vdd} {20.05n+pch_lag} 0 28.75n 0 28.8n {vdd} {30n+pch_lag} {vdd} {30.05n+pch_lag} 0 38.75n 0 38.8n {vdd} {40n+pch_lag} {vdd} {40.05n+pch_lag} 0)
 xb_pch_main pch_main_pin pch_main_src vddl 0 sg13g2_buf_1
 vlp lp_src 0 pwl(0 0 12.5n 0 12.55n {vdd})
 xb_lp lp_pin lp_src vddl 0 sg13g2_buf_1
@@ -50,8 +54,8 @@ vkey0 key0_src 0 pwl(0 0 8.75n 0 8.8n {vdd})
 xb_key0 key_0 key0_src vddl 0 sg13g2_buf_1
 
 * global line drivers
-xd_pch_pre_b pch_pre_b_pin pch_pre_b vdd 0 pch_pre_driver
-xd_pch_main pch_main_pin pch_main vdd 0 pch_main_driver
+xd_pch_pre_b pch_pre_b_pin sl_en_pre_pin pch_pre_b vdd 0 pch_pre_driver
+xd_pch_main pch_main_pin sl_en_main_pin pch_main vdd 0 pch_main_driver
 xd_lp lp_pin lp vdd 0 lp_driver
 xd_sl_en_pre sl_en_pre_pin sl_en_pre vdd 0 sl_en_pre_driver
 xd_sl_en_main sl_en_main_pin sl_en_main vdd 0 sl_en_main_driver

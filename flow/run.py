@@ -93,7 +93,7 @@ def main():
                    work / f"timing_{tag}.log", session, work)
         found = figures(text)
         for name in ("clock_period_ns", "launch_delay_ns", "macro_launch_max_ns", "setup_slack_ns",
-                     "hold_slack_ns", "cell_count", "cell_area_um2"):
+                     "hold_slack_ns", "cell_count", "cell_area_um2", "precharge_skew_ns", "match_slack_ns"):
             if name not in found:
                 fail(f"{name} not printed at the {corner} corner, see {work / f'timing_{tag}.log'}")
         return found
@@ -111,11 +111,17 @@ def main():
     for corner, found in corners.items():
         print(f"setup_slack_{corner}_ns = {found['setup_slack_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {found['hold_slack_ns']:.4f}")
+        print(f"precharge_skew_{corner}_ns = {found['precharge_skew_ns']:.4f}")
+        print(f"match_slack_{corner}_ns = {found['match_slack_ns']:.4f}")
     slow = corners["slow"]
     print(f"launch_delay_fast_ns = {corners['fast']['launch_delay_ns']:.4f}")
     print(f"launch_delay_ns = {slow['launch_delay_ns']:.4f}")
     print(f"match_input_delay_ns = {slow['launch_delay_ns'] + PIN_TO_MATCH_NS:.4f}")
     print(f"macro_launch_max_ns = {slow['macro_launch_max_ns']:.4f}")
+    # The cosimulation captures match on its ideal clock edge, so its launch delay is the part
+    # of the evaluate cycle that the controller takes at slow: the period less the row's
+    # pin-to-match delay and the match path's slack.
+    print(f"cosim_launch_ns = {slow['clock_period_ns'] - PIN_TO_MATCH_NS - slow['match_slack_ns']:.4f}")
     print(f"cell_count = {int(slow['cell_count'])}")
     print(f"cell_area_um2 = {slow['cell_area_um2']:.1f}")
     print(f"setup_slack_ns = {min(found['setup_slack_ns'] for found in corners.values()):.4f}")

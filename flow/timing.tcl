@@ -28,6 +28,29 @@ proc launch_delay {ports} {
   return $worst
 }
 
+# arrival of one edge of a port, launched by the rising clock edge
+proc edge_arrival {port edge path_delay} {
+  set paths [find_timing_paths -rise_from [get_clocks clk] $edge [get_ports $port] -path_delay $path_delay \
+    -group_path_count 1 -endpoint_path_count 1]
+  if {[llength $paths] == 0} {
+    error "no timed path reaches $port $edge"
+  }
+  return [get_property [lindex [get_property [lindex $paths 0] points] end] arrival]
+}
+
+# Precharge must be off before a searchline rises, and the macro's own margin for that
+# assumes the pins switch together, so the skew at the pins is printed.
+set precharge_off [expr {max([edge_arrival pch_pre_b -rise_to max], [edge_arrival pch_main -fall_to max])}]
+set searchline_on [expr {min([edge_arrival sl_en_pre -rise_to min], [edge_arrival sl_en_main -rise_to min])}]
+puts [format "precharge_skew_ns = %.4f" [expr {$precharge_off - $searchline_on}]]
+
+# worst setup slack of the match capture
+set match_paths [find_timing_paths -through [get_ports {match[*]}] -path_delay max -group_path_count 1]
+if {[llength $match_paths] == 0} {
+  error "no timed path from match"
+}
+puts [format "match_slack_ns = %.4f" [get_property [lindex $match_paths 0] slack]]
+
 set macro_outputs [get_ports {wl_in[*] we wd1[*] wd0[*] key[*] sl_en_pre sl_en_main pch_pre_b pch_main lp}]
 puts [format "clock_period_ns = %.4f" [get_property [get_clocks clk] period]]
 puts [format "launch_delay_ns = %.4f" [launch_delay [get_ports {sl_en_pre sl_en_main}]]]

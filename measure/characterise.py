@@ -160,8 +160,8 @@ def deck(schedule, header, netlist, flat):
     lines += ["v_idle idle_source 0 0", "xb_idle idle_pin idle_source vddl 0 sg13g2_buf_1"]
 
     lines += ["", "* line drivers and the driver-strip wiring"]
-    lines += ["xd_pch_pre_b pch_pre_b_pin pch_pre_b vdd_pch_pre 0 pch_pre_driver",
-              "xd_pch_main pch_main_pin pch_main vdd_pch_main 0 pch_main_driver",
+    lines += ["xd_pch_pre_b pch_pre_b_pin sl_en_pre_pin pch_pre_b vdd_pch_pre 0 pch_pre_driver",
+              "xd_pch_main pch_main_pin sl_en_main_pin pch_main vdd_pch_main 0 pch_main_driver",
               "xd_lp lp_pin lp vdd_lp 0 lp_driver",
               "xd_sl_en_pre sl_en_pre_pin sl_en_pre vdd_sl_en_pre 0 sl_en_pre_driver",
               "xd_sl_en_main sl_en_main_pin sl_en_main vdd_sl_en_main 0 sl_en_main_driver",

@@ -6,8 +6,8 @@
 + match_8 match_7 match_6 match_5 match_4 match_3 match_2 match_1 match_0 vdd vss
 
 * global control lines
-xctrl_pch_pre_b pch_pre_b pch_pre_b_line vdd vss pch_pre_driver
-xctrl_pch_main pch_main pch_main_line vdd vss pch_main_driver
+xctrl_pch_pre_b pch_pre_b sl_en_pre pch_pre_b_line vdd vss pch_pre_driver
+xctrl_pch_main pch_main sl_en_main pch_main_line vdd vss pch_main_driver
 xctrl_lp lp lp_line vdd vss lp_driver
 xctrl_sl_en_pre sl_en_pre sl_en_pre_line vdd vss sl_en_pre_driver
 xctrl_sl_en_main sl_en_main sl_en_main_line vdd vss sl_en_main_driver

@@ -11,9 +11,12 @@ L 4 -100 -40 100 -40 {}
 L 4 100 -40 100 40 {}
 L 4 100 40 -100 40 {}
 L 4 -100 40 -100 -40 {}
-L 7 -120 0 -100 0 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=in dir=in}
-T {in} -95 -6 0 0 0.2 0.2 {}
+L 7 -120 -20 -100 -20 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=in dir=in}
+T {in} -95 -26 0 0 0.2 0.2 {}
+L 7 -120 20 -100 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=en dir=in}
+T {en} -95 14 0 0 0.2 0.2 {}
 L 7 120 0 100 0 {}
 B 5 117.5 -2.5 122.5 2.5 {name=out dir=out}
 T {out} 95 -6 0 1 0.2 0.2 {}
