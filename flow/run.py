@@ -18,7 +18,7 @@ CORNER_LIBS = {
 
 # sl_en_main macro pin to match output of the extracted row, single-bit miss,
 # worst of fast and low-power mode, from the row bench at ss_cold (pin_to_match_ns)
-PIN_TO_MATCH_NS = 1.7227
+PIN_TO_MATCH_NS = 1.7688
 
 # sl_en launch that the flow repairs against, before the routed one is known
 LAUNCH_ESTIMATE_NS = 0.9
