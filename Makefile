@@ -135,9 +135,24 @@ row: all gds
 	$(SIGNOFF) sim $(CONFIG) search --corner tt
 	@grep -E "^(correct_searches|fast_energy_pj|lp_energy_pj|lp_fast_ratio_pct|fast_power_mw|stored_bits_wrong|preset_bits_wrong) " $(SIM)/post.log
 
-model fill-sweep datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"
-	@exit 1
+# the real-number model at one corner: parameters from the slice run, then the model beside
+# the full array on the search bench's keys; the typical parameters are kept in model/params
+MODEL_RUN = build/model/$(CORNER)/spec/model/$(CORNER)
+
+model: all
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	@grep -E "^(fast|lp)_(energy_error_pct|model_energy_pj|transistor_energy_pj|energy_signed_error_pct) |^bench_keys|^wrong_results" $(MODEL_RUN)/command.log
+	$(if $(filter tt,$(CORNER)),mkdir -p model/params && cp $(MODEL_RUN)/slice/tt.params model/params/tt.params)
+
+# energy against table fill on the model at typical, recorded in doc/
+fill-sweep: cosim
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) -m measure.fill_sweep --params model/params/tt.params
+
+# doc/datasheet.md and its plots from the last signoff runs in build/signoff
+datasheet:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) -m measure.datasheet
 
 # controller testbench around the model; PARAMS names another parameter file
 PARAMS ?= model/params/tt.params

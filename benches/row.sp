@@ -177,8 +177,11 @@ ctrip trip_out 0 2f $ a sense output load
 
 .control
 set num_threads=1
-save v(vdd_source) v(sl_en_main_pin) v(pch_main_src) v(pch_pre_b_src) v(trip_in) v(trip_out) v(sl_11) v(slb_0) v(sl_4) v(pch_pre_b) v(xdut.xpch.pch_main_b) v(xdut.mlp) v(xdut.mlm) v(xdut.mlp_miss) v(xdut.mlm_miss) v(match)
+save v(vdd_source) v(sl_en_pre_pin) v(sl_en_main_pin) v(pch_main_src) v(pch_pre_b_src) v(trip_in) v(trip_out) v(sl_11) v(slb_0) v(sl_4) v(pch_pre_b) v(xdut.xpch.pch_main_b) v(xdut.mlp) v(xdut.mlm) v(xdut.mlp_miss) v(xdut.mlm_miss) v(match)
 tran 10p 42.6n 0 50p
+set wr_singlescale
+set wr_vecnames
+wrdata row_waves.txt v(xdut.mlp) v(xdut.mlm) v(match) v(sl_en_pre_pin) v(sl_en_main_pin)
 let half = v(vdd_source)[0]/2
 let low = v(vdd_source)[0]/10
 let off = v(vdd_source)[0]*0.7

@@ -27,11 +27,11 @@ aadc_ctl [clk rst_n] [d_clk d_rst_n] adc
 .model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
-* The cosimulation's output delay is the controller's launch delay: clock-to-output of
-* sg13g2_dfrbp_1 in the kit's slow Liberty (1.08 V, 125 C) at 0.1 ns clock slew and 7.5 fF,
-* 364 ps rising and 338 ps falling, plus 140 ps for an sg13g2_buf_2 output buffer, both
-* derated by 5%, plus 20 ps of routing. It stands until the routed flow gives its own figure.
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tcam_cosim.vvp"] delay=550p
+* The cosimulation captures match on its ideal clock edge, so its output delay is the share of
+* the evaluate cycle that the routed controller takes at slow with its 5% derate: the period
+* less the row's pin-to-match delay and the slack of the match path (flow bench, cosim_launch_ns).
+* The precharge pins may lag the searchline enables by the routed skew, which the row bench covers.
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tcam_cosim.vvp"] delay=582p
 
 * controller to macro: dac bridges, then one kit buffer per macro input on the logic supply
 actrl [d_rst_n d_clk d_match_15 d_match_14 d_match_13 d_match_12 d_match_11 d_match_10 d_match_9

@@ -422,8 +422,9 @@ def leakage(waves, schedule):
 
 
 def line_energies(waves, schedule, leak_w):
+    # the last search's precharge turns back on half a cycle after the mode changes back
     start = cycle_time(schedule.searches[0].cycle) + WINDOW_SHIFT
-    end = cycle_time(schedule.lp_fall) + WINDOW_SHIFT
+    end = cycle_time(schedule.lp_fall + 1) + WINDOW_SHIFT
     pulses = len(schedule.searches)
     result = {}
     for name in ("pch_pre", "pch_main", "sl_en_pre", "sl_en_main"):

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,8 +17,8 @@ CASE_FILE = ROOT / "tests/cases/search_table.txt"
 SEARCH_DECK = ROOT / "benches/search.sp"
 MODEL_SOURCES = ["rtl/tcam_model_top.sv", "rtl/tcam_cosim.sv", "rtl/tcam_ctrl.sv", "rtl/tcam16x12_model.sv"]
 COSIM_SOURCES = ["rtl/tcam_cosim.sv", "rtl/tcam_ctrl.sv"]
-# the transistor run ends two cycles after its last result
-SHORT_MARGIN_PS = 5000
+# the transistor run ends four cycles after its last window, two after its last result
+SHORT_MARGIN_PS = 10000
 
 
 class BenchError(Exception):
@@ -80,10 +81,19 @@ def preset_words(table):
     return "\n".join(lines) + "\n"
 
 
+def launch_ps():
+    """The controller's launch delay, as the search deck gives it to the cosimulation."""
+    found = re.findall(r"d_cosim .*\bdelay=(\d+)p", SEARCH_DECK.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{SEARCH_DECK} does not give one d_cosim delay in ps")
+    return int(found[0])
+
+
 def run_model(folder, params, case_hex, switch_ps, preset=None):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    parameters = [("PARAM_FILE", f'"{params}"'), ("CLOCK_SWITCH_PS", f"{switch_ps:.1f}")]
+    parameters = [("PARAM_FILE", f'"{params}"'), ("CLOCK_SWITCH_PS", f"{switch_ps:.1f}"),
+                  ("LAUNCH_PS", f"{launch_ps():.1f}")]
     if preset is not None:
         (folder / "preset.txt").write_text(preset_words(preset))
         parameters.append(("PRESET_FILE", f'"{folder / "preset.txt"}"'))
@@ -103,7 +113,7 @@ def model_window(table, start_ps, end_ps):
     """Energy in fJ between two rising edges, where the trace is sampled."""
     times, energies = table[:, 0], table[:, 1]
     for t in (start_ps, end_ps):
-        if not np.any(np.isclose(times, t, atol=1.0)):
+        if not np.any(np.isclose(times, t, rtol=0.0, atol=1.0)):
             raise BenchError(f"the model's energy trace has no sample at {t} ps")
     return float(np.interp(end_ps, times, energies) - np.interp(start_ps, times, energies))
 

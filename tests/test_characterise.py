@@ -383,8 +383,6 @@ def test_line_energy_is_one_pulse_with_leakage_removed(tmp_path):
     assert lines["pch_main"] == close(0, abs=1e-21)
 
 
-@pytest.mark.xfail(strict=True, reason="line_energies ends its window at lp_fall + WINDOW_SHIFT, before the last "
-                                       "low-power search's pch_pre_b fall at lp_fall + 0.5 cycle")
 def test_line_energy_holds_both_edges_of_every_pulse(tmp_path):
     schedule = build_schedule()
     waves = Waves(synthetic_slice(tmp_path / "slice.txt", schedule, pch_pre_fall_j=10e-15))

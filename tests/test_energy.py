@@ -17,12 +17,12 @@ def constant(path, current, voltage=1.2, stop=10e-9, points=101):
 
 def test_constant_power_gives_ivt(tmp_path):
     waveform = read_wrdata(constant(tmp_path / "supply.txt", 250e-6))
-    assert energy(waveform, 2e-9, 7e-9, "v(vdd)", "i(vmeas_core)") == pytest.approx(250e-6 * 1.2 * 5e-9, rel=1e-9)
+    assert energy(waveform, 2e-9, 7e-9, "v(vdd)", "i(vmeas_core)") == pytest.approx(250e-6 * 1.2 * 5e-9, rel=1e-9, abs=0)
 
 
 def test_window_edges_between_points_are_interpolated(tmp_path):
     waveform = read_wrdata(constant(tmp_path / "supply.txt", 100e-6, points=11))
-    assert energy(waveform, 1.25e-9, 3.6e-9, "v(vdd)", "i(vmeas_core)") == pytest.approx(100e-6 * 1.2 * 2.35e-9, rel=1e-9)
+    assert energy(waveform, 1.25e-9, 3.6e-9, "v(vdd)", "i(vmeas_core)") == pytest.approx(100e-6 * 1.2 * 2.35e-9, rel=1e-9, abs=0)
 
 
 def test_halved_current_is_caught(tmp_path):
@@ -30,8 +30,8 @@ def test_halved_current_is_caught(tmp_path):
     half = read_wrdata(constant(tmp_path / "half.txt", 100e-6))
     e_full = energy(full, 0, 10e-9, "v(vdd)", "i(vmeas_core)")
     e_half = energy(half, 0, 10e-9, "v(vdd)", "i(vmeas_core)")
-    assert e_full == pytest.approx(2.4e-12, rel=1e-9)
-    assert e_half == pytest.approx(e_full / 2, rel=1e-9)
+    assert e_full == pytest.approx(2.4e-12, rel=1e-9, abs=0)
+    assert e_half == pytest.approx(e_full / 2, rel=1e-9, abs=0)
 
 
 def test_ramp_uses_every_point():

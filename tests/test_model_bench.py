@@ -118,8 +118,6 @@ def test_model_window_refuses_a_time_that_is_not_sampled(start, end):
         model_window(table, start, end)
 
 
-@pytest.mark.xfail(strict=True, reason="np.isclose keeps its default rtol=1e-5 next to atol=1.0, so the "
-                                       "accepted offset grows with time (11 ps at 1 us)")
 def test_model_window_refuses_a_late_time_a_few_ps_off():
     times = np.arange(25, 1_200_025, 2500)
     table = trace(times, 0.1 * times)
