@@ -333,16 +333,26 @@ module tcam16x12_model #(
     energy_dynamic_fj += energy;
   endtask
 
+  // The precharge current flows from the gate edge, so the energy is booked there, and the
+  // segment reads charged once the delay has passed.
   task automatic precharge_pre(input int word);
+    if (pre_charged[word] === 1'b1) return;
+    energy_dynamic_fj += e_pre_precharge_fj[mode_index()];
     #(t_pre_precharge_ps);
-    if (pch_pre_b === 1'b0 && pre_charged[word] !== 1'b1)
-      set_pre(word, 1'b1, e_pre_precharge_fj[mode_index()]);
+    if (pch_pre_b === 1'b0)
+      set_pre(word, 1'b1, 0.0);
+    else
+      set_pre(word, 1'bx, 0.0);
   endtask
 
   task automatic precharge_main(input int word);
+    if (main_charged[word] === 1'b1) return;
+    energy_dynamic_fj += e_main_precharge_fj[mode_index()];
     #(t_main_precharge_ps);
-    if (pch_main === 1'b1 && gate_open(word) && main_charged[word] !== 1'b1)
-      set_main(word, 1'b1, e_main_precharge_fj[mode_index()]);
+    if (pch_main === 1'b1 && gate_open(word))
+      set_main(word, 1'b1, 0.0);
+    else
+      set_main(word, 1'bx, 0.0);
   endtask
 
   // A segment with a mismatch reaches the sense trip after the delay of its count. An
