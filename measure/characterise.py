@@ -276,6 +276,9 @@ ROW_TERMS = ["pre_precharge", "main_precharge", "match_rise", "match_fall", "pre
              "main_gate"]
 
 
+NON_NEGATIVE = ("pre_precharge", "main_precharge", "match_rise", "match_fall", "main_gate")
+
+
 def phase_windows(schedule):
     """Each cycle's window with what the controller does in it."""
     windows = {}
@@ -388,10 +391,23 @@ def fit_rows(waves, schedule, leak_w):
             for name in shared:
                 values = values - matrix[:, ROW_TERMS.index(name)] * fitted["fast"][name]
             used = [k for k in used if ROW_TERMS[k] not in shared]
-        solution, _, rank, _ = np.linalg.lstsq(matrix[:, used], values, rcond=None)
-        if rank < len(used):
-            raise CharacteriseError(f"{mode} mode: the slice run does not separate the row energies (rank {rank} of {len(used)})")
+        # An energy that can only be drawn from the supply is held at zero when the fit would
+        # make it negative, and the fit is repeated without it.
+        pinned = []
+        while True:
+            solution, _, rank, _ = np.linalg.lstsq(matrix[:, used], values, rcond=None)
+            if rank < len(used):
+                raise CharacteriseError(f"{mode} mode: the slice run does not separate the row energies "
+                                        f"(rank {rank} of {len(used)})")
+            negative = [(value, k) for k, value in zip(used, solution)
+                        if ROW_TERMS[k] in NON_NEGATIVE and value < 0]
+            if not negative:
+                break
+            worst = min(negative)[1]
+            used.remove(worst)
+            pinned.append(ROW_TERMS[worst])
         fitted[mode] = dict.fromkeys(ROW_TERMS, 0.0)
+        fitted[mode]["pinned"] = pinned
         if mode == "lp":
             fitted[mode].update({name: fitted["fast"][name] for name in shared})
         for k, value in zip(used, solution):
@@ -499,6 +515,7 @@ def extract(waves, schedule):
     parameters += [("t_main_evaluate_ps", "any", k, main_delay[k] * 1e12) for k in range(1, MAIN_BITS + 1)]
 
     notes = {f"rms_residual_{mode}_fj": rows[mode]["rms_residual"] * fj for mode in ("fast", "lp")}
+    notes.update({f"held_at_zero_{mode}": len(rows[mode]["pinned"]) for mode in ("fast", "lp")})
     notes["row_leak_uw"] = row_leak * 1e6
     return parameters, notes
 

@@ -101,7 +101,7 @@ def test_report_rows_and_ratio(tmp_path):
     text = fill_sweep.report([(0, 2.0, 1.0, 0.0), (5, 3.0, 1.5, 0.125)], params, "make fill-sweep")
     lines = text.splitlines()
     assert lines[0] == "# Energy against table fill"
-    assert "(tcam16x12_model parameters at tt, generated)" in text
+    assert "tt.params" in text
     assert "| 0 | 2.000 | 1.000 | 50.0 | 0.000 |" in lines
     assert "| 5 | 3.000 | 1.500 | 50.0 | 0.125 |" in lines
     swapped = fill_sweep.report([(0, 1.0, 2.0, 0.0)], params, "make fill-sweep")

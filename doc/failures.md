@@ -85,3 +85,31 @@ The write bench read its latches in `.control` loops as `v(xdut.xc{$bit}.d1)`. s
 ## Row and write benches kept the first cut's wire estimates
 
 After the row was drawn, the row bench still loaded each searchline and precharge line with 10 fF for the other 15 rows, and the write bench each bitline with 9.6 fF. The drawn rows give 1.42 fF a row on a searchline, 1.2 to 1.43 fF on the precharge and mode lines and 1.27 fF on a bitline, so the other 15 rows carry 18 to 21.5 fF. Both benches now use those figures, and the enable lines carry the same estimates as the macro netlist. The single-bit miss at ss_cold moved from 0.634 to 0.695 ns.
+
+## Precharge turn-off reached the pins after the searchline enables
+
+The routed controller launches `pch_pre_b` and `pch_main` through a gate that joins a rising-edge and a falling-edge register, while `sl_en_pre` and `sl_en_main` leave their registers directly. At the flow's slow corner with its 5% derate the precharge turn-off reached the pins up to 0.21 ns after the earliest searchline enable (0.09 ns at the fast corner), but the macro kept the precharge off only 28 to 83 ps ahead of the searchlines when both pins switched together. The cosimulation, which delays every controller output alike, could not show it. Each precharge driver now also takes its segment's searchline enable, so the enable itself turns the precharge off one or two stages from the pin (`pch_pre_driver` is a NOR and an inverter, `pch_main_driver` an inverter and a NOR). The row bench lags both precharge pins 0.25 ns behind the enables, and the precharge is still off 53 to 167 ps before the first searchline rises at the five corners.
+
+## The model crashed Icarus on a search over an unknown word
+
+The first controller testbench run ended in a segmentation fault of vvp as soon as a search reached a word that was never written. The model's mismatch count returned from inside a loop whose body declares a variable, and Icarus Verilog 13.0 crashes on that return, which is taken only when a bit is unknown. The variable is now declared before the loop and the loop only records the unknown bit. The testbench runs each test group as its own simulation, so a crash costs only its group.
+
+## Reset edges erased the model's preset table
+
+The model's write port took the wordlines' step from unknown to 0 at reset as the end of a write, and wrote unknowns over every word that the model bench had preset, so every search returned an unknown vector. A write now completes only where a wordline pulse opened it with a real rising edge.
+
+## An initial low reset did not reset the controller
+
+The testbench first declared `rst_n` with the value 0 and then drove it to 0 again to reset. Neither gave a falling edge, so the asynchronous reset never fired, and every output stayed unknown until the first clock edge. The reset test reported this at its first check. `rst_n` now starts high and every reset is a real falling edge.
+
+## Match path missed setup after routing
+
+On the first routed run of the controller, the `sl_en` launch at slow came out at 0.94 ns, so the match input delay was 2.67 ns, and the match path missed setup by about 0.17 ns. It spent 0.13 ns in the output buffer after the `sl_en` register, 0.11 ns in the input buffer on `match`, and 0.19 ns in the enable multiplexer in front of `match_sample`. `match_sample` now loads on every rising edge, and only the sample taken as the last phase ends is read, so the outputs keep their cycle behaviour. The flow also leaves the ports unbuffered (`DONT_BUFFER_PORTS = 1`). The half-cycle outputs `key` and `pch_*` missed by 0.24 ns while their output delays counted from the clock port, because the 0.53 ns clock tree was charged to them. They now count from the mean clock arrival at the registers.
+
+## Model energy booked a cycle late
+
+The model first booked a precharge's energy when its delay had passed, 0.7 ns after the gate edge, which falls in the next phase. Within a search the windows still agreed, but across the mode change the last fast search read 15.6% low and the first low-power search 23.2% high against the transistors. The energy is now booked at the gate edge and the state changes after the delay, and both searches agree within 7%.
+
+## The first search after power-up disagreed with the model
+
+The full array starts from its latch presets with every other node at 0 V, so each precharge gate starts on and charges its main segment before the first search, while the model starts with every main segment discharged. The first fast search then read 13.8% higher on the model. The model bench now starts the array with each main segment discharged, its sense reading a miss and its precharge gate off, as the model does.
