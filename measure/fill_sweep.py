@@ -56,10 +56,11 @@ def plot(rows, path):
     energy_axis.set_ylabel("energy per search (pJ)")
     energy_axis.set_ylim(bottom=0)
     ratio_axis = energy_axis.twinx()
-    ratio_axis.plot(fills, [100 * row[2] / row[1] for row in rows], "k:", label="ratio")
+    ratio_axis.plot(fills, [100 * row[2] / row[1] for row in rows], "k:", label="ratio (right axis)")
     ratio_axis.set_ylabel("low-power / fast (%)")
     ratio_axis.set_ylim(0, 100)
-    energy_axis.legend(loc="lower right", fontsize=8)
+    handles = energy_axis.get_legend_handles_labels()[0] + ratio_axis.get_legend_handles_labels()[0]
+    energy_axis.legend(handles=handles, loc="lower right", fontsize=8)
     energy_axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
