@@ -40,7 +40,22 @@ def short_case(case):
                 lines.append(f"search {command.key}")
         elif command.op == "clock":
             break
+    while lines and lines[-1].startswith("mode"):
+        lines.pop()
     return cases.parse("\n".join(lines) + "\n")
+
+
+def before_clock_change(case):
+    """The case up to its first clock change: the 250 MHz searches are judged on transistors only,
+    and the model reads unknown where their precharge is cut short."""
+    commands = []
+    for command in case.commands:
+        if command.op == "clock":
+            break
+        commands.append(command)
+    while commands and commands[-1].op == "mode":
+        commands.pop()
+    return cases.Case(commands)
 
 
 def preset_table(table, flat):
@@ -164,11 +179,11 @@ def run(folder, header, netlist, corner):
     _, final_table = golden.replay(full)
     short = short_case(full)
     (folder / "short.hex").write_text(cases.command_memory(short, "the search bench's fast and low-power keys"))
-    (folder / "full.hex").write_text(cases.command_memory(full, str(CASE_FILE.relative_to(ROOT))))
+    (folder / "full.hex").write_text(cases.command_memory(before_clock_change(full), str(CASE_FILE.relative_to(ROOT))))
     (folder / "short_ic.sp").write_text(preset_table(final_table, flat))
 
     # model: the search bench's own sequence, and the short one that the transistors run
-    full_log, full_trace = run_model(folder / "model_full", params, folder / "full.hex", 255000.0)
+    full_log, full_trace = run_model(folder / "model_full", params, folder / "full.hex", 1e9)
     short_log, short_trace = run_model(folder / "model_short", params, folder / "short.hex", 1e9, final_table)
 
     # transistors: the full array on the short sequence
