@@ -177,7 +177,7 @@ ctrip trip_out 0 2f $ a sense output load
 
 .control
 set num_threads=1
-save v(vdd_source) v(sl_en_pre_pin) v(sl_en_main_pin) v(pch_main_src) v(pch_pre_b_src) v(trip_in) v(trip_out) v(sl_11) v(slb_0) v(sl_4) v(pch_pre_b) v(xdut.xpch.pch_main_b) v(xdut.mlp) v(xdut.mlm) v(xdut.mlp_miss) v(xdut.mlm_miss) v(match)
+save v(vdd_source) v(sl_en_main_src) v(match_out) v(sl_en_pre_pin) v(sl_en_main_pin) v(pch_main_src) v(pch_pre_b_src) v(trip_in) v(trip_out) v(sl_11) v(slb_0) v(sl_4) v(pch_pre_b) v(xdut.xpch.pch_main_b) v(xdut.mlp) v(xdut.mlm) v(xdut.mlp_miss) v(xdut.mlm_miss) v(match)
 tran 10p 42.6n 0 50p
 set wr_singlescale
 set wr_vecnames
@@ -263,6 +263,12 @@ meas tran match_lp when v(match)=$&half fall=1 td=19.9n
 let pin_to_match = match_fast - pin_fast
 let pin_to_match = (pin_to_match + match_lp - pin_lp + abs(pin_to_match - (match_lp - pin_lp)))/2
 
+* the bench's own share of that path, as the search bench has it: the kit buffer into the
+* sl_en_main pin and the one after match, timed from the source edge's 50% point
+meas tran source_fast when v(sl_en_main_src)=$&half rise=1 td=4.9n
+meas tran captured_fast when v(match_out)=$&half fall=1 td=4.9n
+let bench_buffers = captured_fast - source_fast - (match_fast - pin_fast)
+
 * searchline edge
 meas tran sl_rise trig v(sl_11) val=$&low rise=1 td=4.9n targ v(sl_11) val=$&high rise=1 td=4.9n
 
@@ -297,6 +303,7 @@ let trip_mv = trip*1e3
 let precharge_ns = pch_time*1e9
 let sl_rise_ps = sl_rise*1e12
 let pin_to_match_ns = pin_to_match*1e9
+let bench_buffers_ns = bench_buffers*1e9
 echo "miss_delay_ns = $&miss_delay_ns"
 echo "match_margin_mv = $&match_margin_mv"
 echo "wrong_decisions = $&wrong"
@@ -306,5 +313,6 @@ echo "trip_mv = $&trip_mv"
 echo "precharge_ns = $&precharge_ns"
 echo "sl_rise_ps = $&sl_rise_ps"
 echo "pin_to_match_ns = $&pin_to_match_ns"
+echo "bench_buffers_ns = $&bench_buffers_ns"
 .endc
 .end

@@ -33,8 +33,9 @@ why. Pending items are listed in ``signoff/pending``, which CI prints.
      - ``req_clear`` writes (1,1) into bits 11..9 and (0,0) into bits 8..0. The host
        clears every entry without a route.
      - Bench ``search``: 15 routes, one cleared entry (word 9) and a key that hits
-       nothing. The controller bench with a partly filled table and the fill sweep are
-       pending, because the model and the controller bench are not built yet.
+       nothing. Bench ``controller`` with a partly filled table, cleared entries and
+       unwritten words (row controller_bench). ``make fill-sweep`` from 0 to 16 routes
+       (doc/fill_sweep.md).
    * - 3
      - Precharge turned on while the searchlines of the last evaluation were still
        falling, adding 0.07 to 0.45 pJ a search in fast mode only.
@@ -44,8 +45,8 @@ why. Pending items are listed in ``signoff/pending``, which CI prints.
        precharge gates one stage ahead of the searchlines.
      - Bench ``row`` prints ``pch_overlap_ps`` at every corner, held below zero by the
        project's own row precharge_off_first; bench ``search`` measures energy at every
-       corner. The row model_energy_fast is pending with the
-       model.
+       corner, and bench ``model`` holds the model to it in both modes (rows
+       model_energy_fast and model_energy_lp).
    * - 4
      - The global control lines had no driver inside the macro, so their energy never
        reached the ``vdd`` integral.
@@ -53,7 +54,8 @@ why. Pending items are listed in ``signoff/pending``, which CI prints.
      - ``ctrl_driver`` buffers on ``vdd`` inside ``tcam16x12`` for every global line.
        Every macro input is driven by a kit buffer on a separate logic supply.
      - Bench ``search`` prints ``logic_fast_energy_pj`` and ``logic_lp_energy_pj``
-       beside the macro energy. The model rows are pending with the model.
+       beside the macro energy. Bench ``model`` books the line drivers from their own
+       supplies in the slice run and agrees with the array in both modes.
    * - 5
      - Bridge defaults (1 ns delays and edges, 1 V high level) broke a 2.5 ns evaluate
        phase at 1.2 V.
@@ -76,13 +78,16 @@ why. Pending items are listed in ``signoff/pending``, which CI prints.
      - medium
      - ``match`` is captured on the sampling edge and encoded into ``rsp_*`` one cycle
        later.
-     - Row controller_setup_slack in the flow, pending until the flow is built.
+     - Row controller_setup_slack in bench ``flow``, with the match input delay set from
+       the routed launch of ``sl_en`` and the row's pin-to-match delay.
    * - 8
      - CI time sat at its 30-minute aim with no margin.
      - medium
      - The 250 MHz searches run in the same deck as the binding searches; planted
        faults aim at the row bench and the model-only ratio row.
-     - ``.ci/run`` prints its wall time.
+     - ``.ci/run`` prints its wall time and summed CPU time. The model bench runs a short
+       full-array sequence with the table preset, and the planted circuit fault for the
+       model aims at the typical-only ratio row.
    * - 9
      - No bench overwrote a latch that held the opposite value, so a cell too weak to
        flip at sf_cold would pass every search row from a metastable start.
@@ -99,15 +104,17 @@ why. Pending items are listed in ``signoff/pending``, which CI prints.
        fail in silicon at 200 MHz.
      - medium
      - The d_cosim instance of the search bench delays every controller output by the
-       slow-corner launch delay of a kit register and output buffer with a 5% derate and
-       a routing allowance, 550 ps.
-     - Bench ``search`` at ss_cold. The flow's ``match`` input delay (launch delay of
-       ``sl_en_*`` plus the measured pin-to-``match`` delay) is pending with the flow.
+       share of the evaluate cycle that the routed controller takes at slow, 582 ps
+       (first 550 ps, from a kit register and buffer before the flow was built).
+     - Bench ``search`` at ss_cold. Bench ``flow`` sets the ``match`` input delay to the
+       routed slow-corner launch of ``sl_en_*`` plus the row bench's pin-to-``match``
+       delay at ss_cold, and prints ``cosim_launch_ns``.
 
 The first review left two points to the designers. The keeper's strength against the
 current of a single-bit miss at sf_cold is shown by the project's own row
 miss_delay_every_corner, which runs bench ``row`` at all five corners. A reset in the
-middle of a write belongs to the controller bench, which is pending.
+middle of a write and of a search is in bench ``controller``, whose reset test fails on
+any unknown output after reset.
 
 The first cut was reviewed again from its netlists, the row bench's waveforms at tt and
 a clean-clone CI run. The findings below were fixed before the row was drawn.
@@ -161,3 +168,36 @@ every pin. They were redrawn as circuits with symbols, and their netlists hold t
 devices on the same nets apart from the driver sizes above.
 
 The corner crossings beyond the locked corners are in the document Corner crossings.
+
+The controller's routed timing and the model were reviewed once they ran, from the flow's
+timing reports and the model bench's search-by-search log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The routed controller's precharge turn-off reached its pins up to 0.21 ns after
+       the earliest searchline enable at the flow's slow corner with a 5% derate, while
+       the macro kept the precharge off only 28 to 83 ps ahead of the searchlines with
+       the pins switching together. The cosimulation delays every output alike and
+       could not show it.
+     - high
+     - ``pch_pre_driver`` and ``pch_main_driver`` also take their segment's searchline
+       enable, so the enable releases the precharge one or two stages from the pin.
+     - Bench ``row`` lags both precharge pins 0.25 ns behind the enables at every
+       corner (row precharge_off_first). Bench ``flow`` prints ``precharge_skew_ns``
+       at both of its corners.
+   * - 15
+     - The model booked a precharge's energy when its delay had passed, in the next
+       phase, so the searches on either side of a mode change read 15.6% low and 23.2%
+       high against the array, while the mean of each mode agreed.
+     - medium
+     - The model books the energy at the gate edge and changes the segment's state after
+       the delay.
+     - Bench ``model`` prints every search's error at every corner.

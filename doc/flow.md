@@ -30,13 +30,13 @@ After the tree is built, the flow loses `SDC_FILE`, so `flow/post_cts.tcl` reads
 | `sl_en_pre`, `sl_en_main`, `pch_pre_b`, `pch_main`, `lp` | output 0.35 | mean clock arrival | `ctrl_driver` and searchline driver, pin to 50% of the searchline at slow, 1.08 V, 0 C |
 | `key[*]` | output 0.35 | mean clock arrival | the same drivers, so the key is settled before sl_en rises |
 | `wl_in[*]`, `we`, `wd1[*]`, `wd0[*]` | output 0.35 | mean clock arrival | the write takes three cycles with the bitlines set a cycle ahead of the wordline, so the same budget is sound |
-| `match[*]` | input, max: routed sl_en launch + 1.7227 | clock port | valid one row delay after the searchline enables reach the macro |
+| `match[*]` | input, max: routed sl_en launch + 1.7688 | clock port | valid one row delay after the searchline enables reach the macro |
 | `match[*]` | input, min: 1.25 | clock port | match cannot change before the precharge turns on at the falling edge after capture |
 | `mode_lp`, `req_*` | input 0.5 | mean clock arrival | host logic, 20% of the period |
 | `req_ready`, `rsp_*` | output 0.5 | mean clock arrival | host logic, 20% of the period |
 | `rst_n` | input 0.5 | mean clock arrival | taken as released by a host register on `clk`, so recovery and removal are timed instead of cut |
 
-The match delay is the only one that changes from run to run. The 1.7227 ns is the row bench's `pin_to_match_ns` at ss_cold (`signoff sim signoff/tcam.toml row --corner ss_cold`): the `sl_en_main` macro pin at 50% to the row's match output at 50% for a single-bit miss, the worst of fast and low-power mode, on the extracted row. The launch is the latest arrival at `sl_en_pre` or `sl_en_main`, from the clock edge at the `clk` port, on the routed design with its extracted parasitics and the derate. Because the launch is only known after routing, the flow repairs against an estimate of 0.9 ns, and each corner is then timed twice: once for its launch, and once with the match delay set from it. The slow corner takes its own launch, as the row delay requires. The fast corner also takes its own launch and keeps the slow row delay, so that its clock tree is compared with itself and not with the slow one.
+The match delay is the only one that changes from run to run. The 1.7688 ns is the row bench's `pin_to_match_ns` at ss_cold (`signoff sim signoff/tcam.toml row --corner ss_cold`): the `sl_en_main` macro pin at 50% to the row's match output at 50% for a single-bit miss, the worst of fast and low-power mode, on the extracted row. The launch is the latest arrival at `sl_en_pre` or `sl_en_main`, from the clock edge at the `clk` port, on the routed design with its extracted parasitics and the derate. Because the launch is only known after routing, the flow repairs against an estimate of 0.9 ns, and each corner is then timed twice: once for its launch, and once with the match delay set from it. The slow corner takes its own launch, as the row delay requires. The fast corner also takes its own launch and keeps the slow row delay, so that its clock tree is compared with itself and not with the slow one.
 
 ## Printed figures
 
@@ -49,7 +49,10 @@ The match delay is the only one that changes from run to run. The 1.7227 ns is t
 | `derate_pct` | the smaller of the early and the late derate in the SDC |
 | `route_violations` | the detailed router's last violation count in its log |
 | `launch_delay_ns` | routed slow-corner launch of `sl_en_pre` and `sl_en_main` (`launch_delay_fast_ns` at fast) |
-| `match_input_delay_ns` | slow-corner match input delay, launch plus 1.7227 ns |
+| `match_input_delay_ns` | slow-corner match input delay, launch plus 1.7688 ns |
+| `match_slack_slow_ns`, `match_slack_fast_ns` | setup slack of the match capture at each corner |
+| `precharge_skew_slow_ns`, `precharge_skew_fast_ns` | latest precharge turn-off (`pch_pre_b` rising, `pch_main` falling) less the earliest `sl_en` rise at the pins, both launched by the rising edge |
+| `cosim_launch_ns` | the share of the evaluate cycle that the controller takes at slow: the period less 1.7688 ns and the match path's slack |
 | `macro_launch_max_ns` | latest clock-edge-to-pin delay over every macro input at slow, from the falling edge for outputs that it launches |
 | `cell_count`, `cell_area_um2` | placed cells and their area, fill left out |
 
