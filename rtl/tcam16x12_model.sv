@@ -265,7 +265,7 @@ module tcam16x12_model #(
 
   // the precharge gate of every row whose gate is open toggles with pch_main
   always @(posedge pch_main)
-    if (known(pch_main))
+    if (known(pch_main) && sl_en_main !== 1'b1)
       for (int word = 0; word < WORDS; word++)
         if (gate_open(word))
           energy_dynamic_fj += e_main_gate_fj[mode_index()];
@@ -289,25 +289,20 @@ module tcam16x12_model #(
     assign pre_miss = ~pre_charged[word];
     assign main_miss = ~main_charged[word];
 
-    // pre-search segment: precharged while pch_pre_b is low, evaluated while sl_en_pre is high
+    // The precharge drivers take the searchline enables, so an enable releases its segment's
+    // precharge whatever the precharge pin does.
     always @(pch_pre_b or sl_en_pre) begin
-      if (pch_pre_b === 1'b0 && sl_en_pre === 1'b1 && mismatches(word, 9, 11) != 0)
-        set_pre(word, 1'bx, 0);
+      if (sl_en_pre === 1'b1)
+        evaluate_pre(word);
       else if (pch_pre_b === 1'b0)
         precharge_pre(word);
-      else if (pch_pre_b === 1'b1 && sl_en_pre === 1'b1)
-        evaluate_pre(word);
     end
 
-    // main segment: precharged while pch_main is high and the row's gate is open
     always @(pch_main or lp or pre_charged[word] or sl_en_main) begin
-      if (pch_main === 1'b1 && gate_open(word)) begin
-        if (sl_en_main === 1'b1 && mismatches(word, 0, 8) != 0)
-          set_main(word, 1'bx, 0);
-        else
-          precharge_main(word);
-      end else if (pch_main !== 1'b1 && sl_en_main === 1'b1)
+      if (sl_en_main === 1'b1)
         evaluate_main(word);
+      else if (pch_main === 1'b1 && gate_open(word))
+        precharge_main(word);
     end
 
     assign match[word] = pre_charged[word] & main_charged[word];
@@ -339,7 +334,7 @@ module tcam16x12_model #(
     if (pre_charged[word] === 1'b1) return;
     energy_dynamic_fj += e_pre_precharge_fj[mode_index()];
     #(t_pre_precharge_ps);
-    if (pch_pre_b === 1'b0)
+    if (pch_pre_b === 1'b0 && sl_en_pre !== 1'b1)
       set_pre(word, 1'b1, 0.0);
     else
       set_pre(word, 1'bx, 0.0);
@@ -349,7 +344,7 @@ module tcam16x12_model #(
     if (main_charged[word] === 1'b1) return;
     energy_dynamic_fj += e_main_precharge_fj[mode_index()];
     #(t_main_precharge_ps);
-    if (pch_main === 1'b1 && gate_open(word))
+    if (pch_main === 1'b1 && sl_en_main !== 1'b1 && gate_open(word))
       set_main(word, 1'b1, 0.0);
     else
       set_main(word, 1'bx, 0.0);
