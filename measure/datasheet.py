@@ -14,7 +14,7 @@ CORNER_TEXT = {
     "sf_cold": "slow n fast p, 1.08 V, 0 C",
     "fs_hot": "fast n slow p, 1.32 V, 100 C",
 }
-FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$")
+FIGURE = re.compile(r"^(\w+) = ([-+]?[0-9.]+(?:e[-+]?\d+)?)\s*$")
 
 
 class DatasheetError(Exception):
@@ -98,7 +98,7 @@ def commit():
     return result.stdout.strip() or "unknown"
 
 
-def write(runs, doc_dir, pending_path):
+def write(runs, doc_dir, pending_path, label=None):
     doc_dir = Path(doc_dir)
     report = runs.report
     status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
@@ -119,7 +119,7 @@ def write(runs, doc_dir, pending_path):
         raise DatasheetError("doc/fill_sweep.md not found; run make fill-sweep first")
     fill_rows = [line for line in fill.read_text().splitlines() if re.match(r"\| \d+ \|", line)]
     pending = [line for line in Path(pending_path).read_text().splitlines() if line and not line.startswith("#")]
-    label = commit()
+    label = label or commit()
 
     lines = [
         "# TCAM16x12 datasheet",
@@ -130,9 +130,9 @@ def write(runs, doc_dir, pending_path):
         "extracts it, with schematic drivers around it), the real-number model, or the routed controller.",
         "",
         "The macro is a 16-word by 12-bit ternary CAM for a longest-prefix-match route table, built from "
-        "1.2 V sg13_lv devices of IHP SG13G2. Each word stores a value and a care bit per bit, so a bit "
-        "stores one, zero or don't-care, and the lowest matching address is returned, so a table sorted by "
-        "prefix length gives the longest match. Each matchline is split into a 3-bit pre-search segment "
+        "1.2 V sg13_lv devices of IHP SG13G2. Every bit of a word holds one, zero or don't-care, and a "
+        "search returns the match vector and the lowest matching address, so a table sorted by prefix "
+        "length, longest first, gives the longest match. Each matchline is split into a 3-bit pre-search segment "
         "(bits 11 to 9) and a 9-bit main segment. In fast mode both segments are precharged and evaluated "
         "together. In low-power mode the main segment of a word is precharged only where its pre-search "
         "segment matched, which saves the energy of most main segments.",
@@ -180,14 +180,25 @@ def write(runs, doc_dir, pending_path):
         "eight keys in each mode) and from the model bench (the model against the full array on the same "
         "keys, the table preset).",
         "",
-        table(["Corner", "Fast pJ", "Low-power pJ", "Ratio %", "Fast power at 200 MHz, mW", "Model error fast %", "Model error low-power %"],
+        table(["Corner", "Fast pJ", "Low-power pJ", "Ratio %", "Fast, 200 MHz, mW", "Low-power, 100 MHz, mW",
+               "Model error fast %", "Model error low-power %"],
               [[f"{corner} ({CORNER_TEXT[corner]})",
                 f"{need(search[corner], 'fast_energy_pj', 'search bench'):.3f}",
                 f"{need(search[corner], 'lp_energy_pj', 'search bench'):.3f}",
                 f"{need(search[corner], 'lp_fast_ratio_pct', 'search bench'):.1f}",
                 f"{need(search[corner], 'fast_power_mw', 'search bench'):.3f}",
+                f"{need(search[corner], 'lp_energy_pj', 'search bench') * 0.1:.3f}",
                 f"{need(model[corner], 'fast_energy_signed_error_pct', 'model bench'):+.1f}",
                 f"{need(model[corner], 'lp_energy_signed_error_pct', 'model bench'):+.1f}"] for corner in CORNERS]),
+        "",
+        ("Every search of the search bench at 200 and 100 MHz returned the right match vector and address "
+         "at every corner." if all(need(search[corner], "correct_searches", "search bench") == 16 for corner in CORNERS)
+         else "Some searches of the search bench at 200 and 100 MHz returned a wrong answer.")
+        + " The searches at 250 MHz (stretch) are eight fast searches of their own:",
+        "",
+        table(["Corner", "Correct, 200 and 100 MHz", "Correct at 250 MHz"],
+              [[corner, f"{need(search[corner], 'correct_searches', 'search bench'):.0f} of 16",
+                f"{need(search[corner], 'correct_searches_250mhz', 'search bench'):.0f} of 8"] for corner in CORNERS]),
         "",
         "On the fixed-seed random table (seed 1: 16 entries, a quarter of all bits don't-care; seed 2: "
         "32 keys), the model at typical gives "
@@ -277,9 +288,10 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/signoff")
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--commit", help="the commit that the runs were made at (default: git describe)")
     args = parser.parse_args(argv)
     try:
-        write(Runs(args.runs), args.doc, args.pending)
+        write(Runs(args.runs), args.doc, args.pending, args.commit)
     except (DatasheetError, OSError, StopIteration) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
