@@ -28,35 +28,65 @@ The matchline of each word is split. The three most significant bits form a pre-
    +-------------------------------------------------------------+
 ```
 
+The precharge drivers also take the searchline enables, so each enable turns its segment's precharge off itself, whatever the skew of the controller's outputs. A real-number SystemVerilog model of the macro, characterised at each corner from a slice of the array, gives the energy of any table and key sequence, and is held to the full array within 15% at every corner.
+
 ## Results
 
-The match row is drawn (`layout/match_row.py`), and its extracted netlist replaces the schematic row in every bench of `signoff/tcam.toml`. The drivers, the kit buffers on the logic supply and the controller's cosimulation stay schematic or logic. Every figure in the table comes from one run of `.ci/run` on a clean clone of commit 607164c (972 s of wall time and 7,364 s of CPU on 8 cores): bench `search` for the full array with the cosimulated controller, bench `row` for the critical row with its real drivers and the other 15 rows as load, and bench `write` for one row written over its opposite value through the real write path.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 54fd9bb with an empty HOME, on 8 cores: 1,099 s of wall time and 7,379 s of CPU. Both configurations ended SIGNOFF PASS: `signoff run signoff/tcam.toml` (every row of the specification and the project's own rows, and three planted faults caught) and `signoff run signoff/match_row.toml` (the drawn row: no KLayout DRC error, an LVS match of its 212 devices, its own bench at tt, ss_cold and ff_hot, and the layout fault caught). `doc/datasheet.md` was written from the same runs by `make datasheet`.
 
-signoff's own table marks these rows "met on the schematic", because each bench also holds schematic cells (the drivers and the kit buffers). The row itself is the extracted one: every run's `cells.spice` begins with "match_row, extracted by Magic", and the probes of the row's inner nodes carry the extracted row's flat names. This wording is listed in `signoff/pending` as a tool item.
+The match row is drawn (`layout/match_row.py`), and its extracted netlist replaces the schematic row in every bench. The drivers and the kit buffers on the logic supply stay schematic, and the controller is cosimulated. signoff's own table marks such rows "met on the schematic", because each bench also holds schematic cells, although every run's `cells.spice` begins with "match_row, extracted by Magic". This wording is listed in `signoff/pending` as a tool item.
 
-| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Limit | Netlist |
-|---|---|---|---|---|---|---|---|
-| Correct searches, fast 200 MHz and low-power 100 MHz | 16 | 16 | 16 | 16 | 16 | 16 of 16 | extracted row |
-| Correct searches, fast 250 MHz | 8 | 0 | 8 | 6 | 8 | 8 of 8 (stretch, unmet) | extracted row |
-| Fast-mode energy per search (pJ) | 2.171 | 1.697 | 2.809 | 1.751 | 2.706 | | extracted row |
-| Low-power energy per search (pJ) | 1.554 | 1.238 | 2.012 | 1.280 | 1.929 | | extracted row |
-| Low-power over fast-mode energy, bench keys (%) | 71.6 | 72.9 | 71.6 | 73.1 | 71.3 | | extracted row |
-| Fast-mode macro power at 200 MHz (mW) | 0.434 | 0.340 | 0.562 | 0.350 | 0.541 | 0.8 at tt | extracted row |
-| Logic-supply energy per search, fast and low-power (pJ) | 0.268, 0.166 | 0.206, 0.125 | 0.416, 0.257 | 0.222, 0.134 | 0.343, 0.211 | | schematic buffers |
-| Stored bits wrong after writes over the opposite value, full array | 0 | 0 | 0 | 0 | 0 | 0 | extracted row |
-| Bits wrong after a write through the real write path, one row | 0 | 0 | 0 | 0 | 0 | 0 | extracted row |
-| Write, wordline at half supply to the last latch flipped (ns) | 0.209 | 0.355 | 0.139 | 0.281 | 0.169 | | extracted row |
-| Single-bit miss, searchline edge to sense trip (ns) | 0.406 | 0.695 | 0.292 | 0.552 | 0.353 | 1.5 at ss_cold | extracted row |
-| Matching segment above its sense trip at the end of evaluation (mV) | 552 | 502 | 580 | 464 | 630 | 150 at ff_hot | extracted row |
-| Precharge overlap with the rising searchlines (ps; negative is off first) | -45 | -83 | -28 | -66 | -33 | 0 | extracted row |
+| Binding row | Figure | Where | Limit | Source |
+|---|---|---|---|---|
+| search_typical | 16 of 16 | tt | 16 | bench `search`, extracted row |
+| search_every_corner | 16 of 16 | every corner | 16 | bench `search`, extracted row |
+| miss_delay | 0.695 ns | ss_cold | at most 1.5 ns | bench `row`, extracted row |
+| match_margin | 580 mV | ff_hot | at least 150 mV | bench `row`, extracted row |
+| sense_mismatch | 0 wrong decisions | ss_cold, 40 samples | 0 | bench `row`, extracted row |
+| lp_energy_ratio | 67.7% | tt | at most 75% | bench `random_table`, model |
+| fast_power | 0.444 mW | tt | at most 0.8 mW | bench `search`, extracted row |
+| model_energy_fast | 1.28% worst (tt) | every corner | at most 15% | bench `model`, model against the extracted row |
+| model_energy_lp | 3.64% worst (ss_cold) | every corner | at most 15% | bench `model`, model against the extracted row |
+| controller_bench | 0 failures of 6,340 checks | logic | 0 | bench `controller`, Icarus |
+| controller_setup_slack | 0.075 ns | slow and fast, 5% derate | at least 0 | bench `flow`, routed |
+| controller_hold_slack | 0.180 ns | slow and fast, 5% derate | at least 0 | bench `flow`, routed |
+| controller_period | 2.5 ns | | at most 2.5 ns | bench `flow` |
+| controller_derate | 5% | | at least 5% | bench `flow` |
+| controller_violations | 0 | | 0 | bench `flow`, routed |
 
-The 250 MHz searches miss at the cold corners. Launch, searchline, single-bit miss and sense no longer fit the 2.0 ns evaluate phase there on the drawn row, whose main segment carries 22.7 fF of wiring. That row is a stretch row, and it is listed in `signoff/pending`.
+The stretch rows are unmet: the low-power ratio on the random table is 67.7% against 65%, and at 250 MHz 6 of the 8 fast searches are right at ss_cold (8 of 8 at the other four corners). Both stand in `signoff/pending`.
 
-Over 40 fixed-seed mismatch samples of the critical row at ss_cold there was no wrong sense decision (limit 0), with the smallest decision margin at 470 mV and the single-bit miss from 0.662 to 0.797 ns. At ff_hot, 40 samples gave no wrong decision and a match margin from 546 to 604 mV. 40 samples of the write bench at sf_cold gave no bit wrong. All three sets are rows of the run above.
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist |
+|---|---|---|---|---|---|---|
+| Correct searches, fast 200 MHz and low-power 100 MHz | 16 | 16 | 16 | 16 | 16 | extracted row |
+| Correct searches, fast 250 MHz | 8 | 6 | 8 | 8 | 8 | extracted row |
+| Fast-mode energy per search (pJ) | 2.218 | 1.735 | 2.821 | 1.776 | 2.746 | extracted row |
+| Low-power energy per search (pJ) | 1.580 | 1.262 | 2.021 | 1.276 | 1.964 | extracted row |
+| Low-power over fast-mode energy, bench keys (%) | 71.2 | 72.7 | 71.7 | 71.9 | 71.5 | extracted row |
+| Fast-mode macro power at 200 MHz (mW) | 0.444 | 0.347 | 0.564 | 0.355 | 0.549 | extracted row |
+| Model against the array, fast and low-power (%) | -1.3, -2.8 | +0.1, -3.6 | -0.8, -1.9 | -0.6, -3.4 | -1.2, -3.1 | model, extracted row |
+| Logic-supply energy per search, fast and low-power (pJ) | 0.296, 0.187 | 0.224, 0.143 | 0.427, 0.291 | 0.228, 0.148 | 0.402, 0.258 | schematic buffers |
+| Stored bits wrong after writes over the opposite value, full array | 0 | 0 | 0 | 0 | 0 | extracted row |
+| Bits wrong after a write through the real write path, one row | 0 | 0 | 0 | 0 | 0 | extracted row |
+| Write, wordline at half supply to the last latch flipped (ns) | 0.209 | 0.355 | 0.139 | 0.281 | 0.169 | extracted row |
+| Single-bit miss, searchline edge to sense trip (ns) | 0.406 | 0.695 | 0.289 | 0.553 | 0.351 | extracted row |
+| Matching segment above its sense trip at the end of evaluation (mV) | 552 | 502 | 580 | 464 | 630 | extracted row |
+| Precharge off before the first searchline rises, precharge pins 0.25 ns late (ps) | 90 | 167 | 53 | 123 | 67 | extracted row |
+| Macro pin `sl_en_main` to `match`, single-bit miss (ns) | 0.991 | 1.769 | 0.679 | 1.353 | 0.834 | extracted row |
 
-The drawn row passes on its own in `signoff run signoff/match_row.toml`, which ends SIGNOFF PASS in the same CI run: no error in the kit's KLayout DRC deck, an LVS match of its 212 devices, and the extracted row's own bench at tt, ss_cold and ff_hot. `doc/match_row.md` describes the drawing.
+Over 40 fixed-seed mismatch samples of the critical row at ss_cold there was no wrong sense decision, with the smallest decision margin at 477 mV and the single-bit miss from 0.655 to 0.799 ns. At ff_hot, 40 samples gave no wrong decision and a match margin from 564 to 609 mV. 40 samples of the write bench at sf_cold gave no bit wrong.
 
-The low-power ratio in the table is taken over the bench's own eight keys on a route-like table, where 12.5% of the words match in their pre-search segment during the low-power searches. It is not the specification's ratio, which is taken on the model over a fixed-seed random table with 25% don't-care bits. The model, its random-table bench and the model-to-transistor agreement rows are still pending.
+The low-power ratio in the table is taken over the bench's own eight keys on a route-like table, where 12.5% of the words match in their pre-search segment during the low-power searches. The specification's ratio is taken on the model over the fixed-seed random table (seed 1: 16 entries with a quarter of all bits don't-care; seed 2: 32 keys), where 26.6% of the words match in their pre-search segment: 2.434 pJ fast and 1.647 pJ low-power, 67.7%. `doc/fill_sweep.md` gives the same on the model from an empty table to a full one (`make fill-sweep`). With few routes both modes pay mostly the searchlines and the control lines, so the ratio rises to 94% for an empty table.
+
+## Model
+
+`rtl/tcam16x12_model.sv` is the real-number model (`doc/model.md`). Bench `model` characterises it at its own corner from a slice run of four extracted rows with every driver (about one CPU minute), runs it over the search bench's writes and keys, and runs the full array on the same fast and low-power keys with the table preset in the latches (about six CPU minutes). The model's mean energy per search agrees with the array within 1.3% in fast mode and 3.6% in low-power mode at every corner. Single searches differ by up to 10.3%, the most around the mode change: the last fast search, whose window holds the idle cycle, and the first low-power search, which finds the main segments as the fast searches left them. The low-power gate of each main precharge is read from the slice run, not assumed, so the planted fault that inverts the mode line (`tests/faults/lp_line_inverted.patch`) raises the model's random-table ratio above 75% and is caught by lp_energy_ratio.
+
+## Controller
+
+`tcam_ctrl` passes its self-checking testbench around the model (`doc/controller.md`): writes, clears and searches in both modes, back-to-back searches, mode changes, a partly filled table, 384 random searches, and resets in the middle of a write and of a search, after which every output must be 0 or 1. The planted fault that makes the priority encoder return the highest match (`tests/faults/priority_highest.patch`) is caught by controller_bench.
+
+The stock OpenROAD flow (`doc/flow.md`) routes it at 400 MHz in 499 cells with no violation. The `match` input delay is the routed slow-corner launch of `sl_en` (0.855 ns) plus the row's pin-to-`match` delay at ss_cold (1.769 ns), and the match path keeps 0.149 ns of slack at slow with a 5% derate. The routed precharge turn-off reaches its pins up to 0.212 ns after the searchline enables, which the gated precharge drivers absorb. The cosimulation's output delay is the controller's share of the evaluate cycle, 582 ps, less the 244 ps that the search bench's own bridge and kit buffers take: 338 ps.
 
 ## Energy
 
@@ -90,22 +120,22 @@ The drawn row costs 39% more than the sized schematic. Its cells sit at a 10.2 u
 
 ## Area
 
-The drawn row is 135.97 um by 6.51 um, 885.16 um2 (`match_row.area_um2` in the run above). Sixteen rows stacked at the row height take 14,163 um2. The drivers are not drawn. At about 5 um2 a device they would add about 3,200 um2 (12 `sl_driver`, 12 `write_driver`, 16 `wl_driver` and 6 line drivers), so the array is estimated at 17,400 um2 before the controller.
+The drawn row is 135.97 um by 6.51 um, 885.16 um2 (`match_row.area_um2` in the run of `signoff run signoff/match_row.toml` above). Sixteen rows stacked at the row height take 14,163 um2. The drivers are not drawn. At about 5 um2 a device they would add about 3,200 um2 (12 `sl_driver`, 12 `write_driver`, 16 `wl_driver` and 6 line drivers), so the array is estimated at 17,400 um2 before the controller.
 
 ## Corner crossings
 
-Outside CI the row and write benches ran on the drawn row at ten crossings of the supply and temperature ranges beyond the locked corners (`make crossings`), and the full array once at the worst of them (ss, 1.08 V, 100 C). Every limit was met at every crossing. The full array returned 16 of 16 correct searches there and 3 of 8 at 250 MHz. The table and the commands are in `doc/crossings.md`.
+Outside CI the row and write benches ran on the drawn row at ten crossings of the supply and temperature ranges beyond the locked corners (`make crossings`), and the full array once at the worst of them (ss, 1.08 V, 100 C). The table and the commands are in `doc/crossings.md`.
 
 ## Use
 
-The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice 45 with d_cosim, Icarus Verilog, xschem, KLayout, Magic, Netgen and `signoff` must be installed. `signoff` is the project's sign-off tool and is needed to run the benches: it supplies the kit's models, the corners and the leaf netlists, extracts the drawn row, and judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The kit (IHP SG13G2 under `$PDK_ROOT`), ngspice 45 with d_cosim, Icarus Verilog, xschem, KLayout, Magic, Netgen, OpenROAD with its flow scripts and `signoff` must be installed. `signoff` is the project's sign-off tool and is needed to run the benches: it supplies the kit's models, the corners and the leaf netlists, extracts the drawn row, and judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make typical MODE=lp         # write the table, search it, print the low-power match vectors, addresses and energy
 python3 -m pytest -q tests   # the measurement and layout code's tests
 ```
 
-The Python packages that the tests need are listed in `requirements.txt`.
+The Python packages that the tests need are listed in `requirements.txt`. `make fill-sweep` and `make datasheet` install matplotlib for their plots.
 
 `make typical` (with `MODE=fast`, the default) prints the fast-mode searches instead. A full-array run takes about 12 minutes of one core.
 
@@ -119,13 +149,16 @@ The Python packages that the tests need are listed in `requirements.txt`.
 | `make corners` | the search, row and write benches at every corner |
 | `make mc` | 40 mismatch samples each of the row bench at ss_cold and ff_hot and of the write bench at sf_cold (`JOBS=2`) |
 | `make crossings` | the row and write benches at ten crossings beyond the locked corners |
+| `make model` | the model bench at `CORNER` (tt by default): characterise, run the model and the full array on the same keys, print the errors; at tt it keeps the parameters in `model/params/tt.params` |
+| `make fill-sweep` | energy per search in both modes against table fill, on the model at tt, into `doc/fill_sweep.md` and `doc/fill_sweep.png` |
+| `make datasheet` | `doc/datasheet.md` and `doc/matchline.png` from the last `signoff run` of both configurations |
+| `make controller` | the controller's self-checking testbench around the model (`doc/controller.md`) |
+| `make flow` | the controller through the stock OpenROAD flow into `build/flow`, timed after routing at the slow and fast corners (`doc/flow.md`) |
 | `make breakdown` | search energy by block at `CORNER` (tt by default), on the schematic row or with `ROW=drawn` on the drawn row |
 | `make drawing`, `make row_png` | the committed pictures `doc/tcam_cell.png` and `doc/match_row.png` |
-| `make flow` | the controller through the stock OpenROAD flow into `build/flow`, timed after routing at the slow and fast corners (`doc/flow.md`) |
 | `make test` | the tests |
-| `make model`, `make fill-sweep`, `make datasheet` | not built yet; each says so and exits non-zero |
 
-CI (`.ci/run`) installs what it uses, builds everything from source, runs the tests, runs `signoff run` whole on every configuration in `signoff/`, prints `signoff/pending` and its own wall time and CPU time.
+CI (`.ci/run`) installs what it uses, builds everything from source, runs the tests, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` and its own wall time and CPU time.
 
 ## Macro ports
 
@@ -135,7 +168,7 @@ CI (`.ci/run`) installs what it uses, builds everything from source, runs the te
 | `wl_in[15:0]` | in | decoded wordline request |
 | `we`, `wd1[11:0]`, `wd0[11:0]` | in | write enable and the two stored bits of each column |
 | `key[11:0]` | in | search key, bit 11 most significant |
-| `sl_en_pre`, `sl_en_main` | in | searchline enables for bits 11..9 and 8..0 |
+| `sl_en_pre`, `sl_en_main` | in | searchline enables for bits 11..9 and 8..0; each also turns its segment's precharge off |
 | `pch_pre_b`, `pch_main`, `lp` | in | precharge controls and mode |
 | `match[15:0]` | out | high where both segments of a word match |
 
@@ -148,16 +181,17 @@ Each bit is stored as (d1, d0): (1,0) is one, (0,1) zero and (0,0) don't-care. T
 | `xschem/` | leaf schematics and symbols: `tcam_cell`, `sl_driver`, `ml_precharge`, `ml_sense`, `write_driver`, `wl_driver`, and the line drivers `ctrl_driver` (`we`), `pch_pre_driver`, `pch_main_driver`, `lp_driver`, `sl_en_pre_driver`, `sl_en_main_driver` |
 | `spice/` | `match_row` and `tcam16x12`, hand-written SPICE; only the lines in the driver strips keep estimated wire loads |
 | `layout/` | the KLayout script of the match row, the Magic script of `make row` and the picture script |
-| `rtl/` | the controller `tcam_ctrl` and its cosimulation top |
+| `rtl/` | the controller `tcam_ctrl`, its cosimulation top, the real-number model `tcam16x12_model` and the top that runs the model in place of the transistors |
+| `model/params/` | the model's parameters at tt, generated by `make model` |
 | `flow/` | the controller's OpenROAD flow settings, its SDC and the script that runs and times it |
-| `benches/` | the plain ngspice decks `search`, `row`, `write` and the drawn row's own `match_row` |
-| `measure/` | energy integration, the energy breakdown, the ternary golden model, the test-case tooling and the search bench's post script |
+| `benches/` | the plain ngspice decks `search`, `row`, `write` and the drawn row's own `match_row`, and the controller's testbench with its runner |
+| `measure/` | energy integration, the energy breakdown, the ternary golden model, the test-case tooling, the search bench's post script, the model's characterisation, the model, random-table and fill-sweep benches and the datasheet writer |
 | `tests/` | pytest tests; `tests/cases/` holds the search bench's route table and keys, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review, the design failures met, the drawn row, the corner crossings, the controller flow and the pictures |
+| `doc/` | the datasheet, the model, the controller testbench and flow, the drawn row, the design review, the design failures met, the corner crossings, the fill sweep and the pictures |
 
 ## Status
 
-The whole macro runs on transistors with the cosimulated controller at all five corners, with the drawn and extracted match row in every bench. The controller goes through the stock OpenROAD flow at 400 MHz and meets setup and hold at the slow and fast corners with zero routing violations (`doc/flow.md`). The real-number model with its random-table and agreement rows, the controller's self-checking bench, and the two planted faults that go with them are not built yet. These items are listed in `signoff/pending` with their reasons, as is the 250 MHz stretch row at the cold corners.
+Every row of the specification is met, with the two stretch rows unmet and listed. The whole macro runs on transistors with the cosimulated controller at all five corners, with the drawn and extracted match row in every bench, and the model agrees with it at every corner. The controller passes its testbench and goes through the stock OpenROAD flow with no violation and positive slack at both corners. The drivers, the full array and the controller are not drawn yet.
 
-The project's own configuration adds eight rows to the specification's: stored bits after writes over the opposite value and the latch presets that make that test meaningful (bench `search`, every corner), the precharge turning off before the searchlines rise and the single-bit miss at every corner (bench `row`), a write through the real write path at every corner and under mismatch at sf_cold (bench `write`), and 40 mismatch samples at ff_hot for wrong decisions and the match margin (bench `row`). Two planted faults are caught: a slipped decimal point in the `pch_pre_b` driver, which leaves the precharge on as the searchlines rise (row precharge_off_first), and a layout slip that puts the main segment's sense on the pre-search segment (LVS of the drawn row).
+The project's own configuration adds eight rows to the specification's: stored bits after writes over the opposite value and the latch presets that make that test meaningful (bench `search`, every corner), the precharge turning off before the searchlines rise and the single-bit miss at every corner (bench `row`), a write through the real write path at every corner and under mismatch at sf_cold (bench `write`), and 40 mismatch samples at ff_hot for wrong decisions and the match margin (bench `row`). Four planted faults are caught: a slipped decimal point in the `pch_pre_b` driver, which leaves the precharge on as the searchlines rise (row precharge_off_first); an `lp` driver drawn as a single stage, which inverts the mode line (row lp_energy_ratio, on the model); a priority encoder that favours the highest address (row controller_bench); and a layout slip that puts the main segment's sense on the pre-search segment (LVS of the drawn row).

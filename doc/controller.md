@@ -52,7 +52,7 @@ The planted fault `tests/faults/priority_highest.patch` reverses the loop of the
 
 ## Result
 
-`signoff sim signoff/tcam.toml controller` was run at commit ddf20dd with `TCAM_PARAMS` naming a provisional typical-corner parameter file, because `model/params/tt.params` is not yet in the repository. It took 1.6 s.
+In the clean-clone run of `.ci/run` at commit 54fd9bb, bench `controller` (with `model/params/tt.params`) passed every check:
 
 | Group | Searches | Checks | Failed |
 |---|---|---|---|
@@ -61,8 +61,6 @@ The planted fault `tests/faults/priority_highest.patch` reverses the loop of the
 | `modes` | 32 | 501 | 0 |
 | `random` | 384 | 3090 | 0 |
 | `resets` | 78 | 988 | 0 |
-| `unknown` | stopped | | 1 |
+| `unknown` | 14 | 402 | 0 |
 
-The runner printed `failures = 1` and exited 1, so the row `controller_bench` has no value and stays open. Group `unknown` stops with a segmentation fault of vvp (Icarus Verilog 13.0) at its first search. The fault is in the model's mismatch count (function `mismatches` of `tcam16x12_model`), which returns from inside a loop whose body declares a variable. vvp crashes on that return, which is taken only when a stored or key bit is unknown, so only searches that reach an unknown word are affected. With the declaration moved out of the loop in a scratch copy, all six groups passed, 6,340 checks over 580 searches without a failure.
-
-With the planted fault applied to a scratch clone of the same commit, the runner reported 33 failures, 32 of them wrong `rsp_addr` values and one for group `unknown`. With the model's loop also corrected, signoff reported `failures = 32` and the row missed.
+With the planted fault applied, the same run's fault check read `failures = 32`, every one a wrong `rsp_addr` where two or more words match, so the row `controller_bench` caught it.

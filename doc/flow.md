@@ -60,27 +60,34 @@ The script stops with a non-zero exit when the flow or a timing session fails, o
 
 ## Results
 
-The figures below are from `signoff sim signoff/tcam.toml flow` on commit a9ee504. Every controller row is met.
+The figures below are from bench `flow` in the clean-clone run of `.ci/run` at commit 54fd9bb. Every controller row is met.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Setup slack (ns) | 0.083 | 0.469 |
-| Hold slack (ns) | 0.426 | 0.179 |
-| sl_en launch (ns) | 0.862 | 0.370 |
-| Match input delay (ns) | 2.584 | 2.092 |
+| Setup slack (ns) | 0.075 | 0.465 |
+| Hold slack (ns) | 0.424 | 0.180 |
+| Match path setup slack (ns) | 0.149 | 0.496 |
+| sl_en launch (ns) | 0.855 | 0.365 |
+| Match input delay (ns) | 2.623 | 2.134 |
+| Precharge skew at the pins (ns) | 0.212 | 0.090 |
 
 | Figure | Value |
 |---|---|
-| `setup_slack_ns` | 0.0833 |
-| `hold_slack_ns` | 0.1792 |
+| `setup_slack_ns` | 0.0748 |
+| `hold_slack_ns` | 0.1802 |
 | `clock_period_ns` | 2.5 |
 | `derate_pct` | 5 |
 | `route_violations` | 0 |
-| `macro_launch_max_ns` | 1.0561 (`pch_pre_b`, from the falling edge) |
+| `macro_launch_max_ns` | 1.0544 (`pch_pre_b`, from the falling edge) |
+| `cosim_launch_ns` | 0.5819 |
 | `cell_count` | 499 |
-| `cell_area_um2` | 10579.8 |
+| `cell_area_um2` | 10603.4 |
 
-The worst setup slack at slow is the recovery of `rst_n` into the falling-edge `key` registers, which have half a period. The match path has 0.192 ns of setup slack at slow: the port drives the `match_sample` register directly, and the capture clock arrives 0.48 ns after the edge, which offsets most of the launch. The worst hold slack is between the state registers at fast.
+The worst setup slack at slow is the recovery of `rst_n` into the falling-edge `key` registers, which have half a period. The worst hold slack is between the state registers at fast.
+
+The precharge skew is the reason why each precharge driver of the macro also takes its segment's searchline enable: the turn-off of `pch_pre_b` and `pch_main` passes through the gate that joins their two registers and reaches the pins later than `sl_en`, and the macro alone kept its precharge off only 28 to 83 ps ahead of the searchlines. The row bench lags its precharge pins 0.25 ns behind the enables at every corner.
+
+`cosim_launch_ns` is what the search bench's cosimulation must leave of the evaluate cycle to match this routed timing. The bench's own dac bridge and kit buffers take 244 ps of it at ss_cold, so its d_cosim delay is 338 ps.
 
 ## Match path
 
