@@ -104,8 +104,9 @@ why. Pending items are listed in ``signoff/pending``, which CI prints.
        fail in silicon at 200 MHz.
      - medium
      - The d_cosim instance of the search bench delays every controller output by the
-       share of the evaluate cycle that the routed controller takes at slow, 582 ps
-       (first 550 ps, from a kit register and buffer before the flow was built).
+       share of the evaluate cycle that the routed controller takes at slow (582 ps),
+       less what the bench's own dac bridge and kit buffers take (244 ps at ss_cold):
+       338 ps. Before the flow was built it was 550 ps, from a kit register and buffer.
      - Bench ``search`` at ss_cold. Bench ``flow`` sets the ``match`` input delay to the
        routed slow-corner launch of ``sl_en_*`` plus the row bench's pin-to-``match``
        delay at ss_cold, and prints ``cosim_launch_ns``.
