@@ -80,7 +80,7 @@ The low-power ratio in the table is taken over the bench's own eight keys on a r
 
 ## Model
 
-`rtl/tcam16x12_model.sv` is the real-number model (`doc/model.md`). Bench `model` characterises it at its own corner from a slice run of four extracted rows with every driver (about one CPU minute), runs it over the search bench's writes and keys, and runs the full array on the same fast and low-power keys with the table preset in the latches (about six CPU minutes). The model's mean energy per search agrees with the array within 1.3% in fast mode and 3.6% in low-power mode at every corner. Single searches differ by up to 10.3%, the most around the mode change: the last fast search, whose window holds the idle cycle, and the first low-power search, which finds the main segments as the fast searches left them. The low-power gate of each main precharge is read from the slice run, not assumed, so the planted fault that inverts the mode line (`tests/faults/lp_line_inverted.patch`) raises the model's random-table ratio above 75% and is caught by lp_energy_ratio.
+`rtl/tcam16x12_model.sv` is the real-number model (`doc/model.md`). Bench `model` characterises it at its own corner from a slice run of four extracted rows with every driver, runs it over the search bench's writes and keys, and runs the full array on the same fast and low-power keys with the table preset in the latches, in about 7 CPU minutes at tt, most of it in the full array. The model's mean energy per search agrees with the array within 1.3% in fast mode and 3.6% in low-power mode at every corner. Single searches differ by up to 10.3%, the most around the mode change: the last fast search, whose window holds the idle cycle, and the first low-power search, which finds the main segments as the fast searches left them. The low-power gate of each main precharge is read from the slice run, not assumed, so the planted fault that inverts the mode line (`tests/faults/lp_line_inverted.patch`) raises the model's random-table ratio above 75% and is caught by lp_energy_ratio.
 
 ## Controller
 
