@@ -106,17 +106,17 @@ Energy is the integral of the `vdd` current times its voltage over each search w
 
 The sizing reached 1.560 pJ for a fast search, short of the 1.35 pJ that was aimed at. What remains outside the row is the searchline path. Inside the row the match gate costs 196 fJ, because every word's `match` rises during precharge and falls again on a miss, and the pre-search sense costs 125 fJ, mostly in crowbar current while `mlp` falls slowly. Holding `match` low outside evaluation would save about 180 fJ in fast mode but only about 60 fJ in low-power mode.
 
-On the drawn row (`make breakdown ROW=drawn`, run `build/breakdown/drawn_tt` at commit 77f6290, which matches the search bench's 2.171 pJ and 1.554 pJ at tt) the whole extracted row is one group, and each wire's capacitance to ground is charged by the driver of its net:
+On the drawn row (`make breakdown ROW=drawn`, run `build/breakdown/drawn_tt` on the design of commit 54fd9bb, 9.7 CPU minutes, which matches the search bench's 2.218 pJ and 1.580 pJ at tt) the whole extracted row is one group, and each wire's capacitance to ground is charged by the driver of its net:
 
 | Group | Fast (fJ) | Low-power (fJ) |
 |---|---|---|
-| searchline drivers | 648.8 | 629.5 |
-| control drivers | 250.9 | 231.5 |
-| match rows | 1276.1 | 700.4 |
-| wordline and write drivers at rest | -4.6 | -8.1 |
-| total | 2171.3 | 1553.4 |
+| searchline drivers | 643.9 | 620.6 |
+| control drivers | 267.8 | 247.2 |
+| match rows | 1308.8 | 717.2 |
+| wordline and write drivers at rest | -2.4 | -4.7 |
+| total | 2218.0 | 1580.3 |
 
-The drawn row costs 39% more than the sized schematic. Its cells sit at a 10.2 um pitch in a 6.51 um row, against the 5 um by 3 um cell of the plan, so a searchline carries 1.42 fF of wiring in each row (23 fF over 16 rows, against 9.6 fF estimated) and the main segment 22.7 fF (9 fF estimated). The write drivers show a small negative figure because the extracted bitlines couple to the searchlines, and charge flows back into their supply. A denser cell is the next lever, for energy and for the 250 MHz searches alike.
+The drawn row costs 42% more than the sized schematic. Against the same breakdown before the precharge drivers took the searchline enables and the cosimulation took the routed launch (2171.3 and 1553.4 fJ at commit 77f6290), the control drivers draw 17 fJ more and the rows 33 fJ more in a fast search. Its cells sit at a 10.2 um pitch in a 6.51 um row, against the 5 um by 3 um cell of the plan, so a searchline carries 1.42 fF of wiring in each row (23 fF over 16 rows, against 9.6 fF estimated) and the main segment 22.7 fF (9 fF estimated). The write drivers show a small negative figure because the extracted bitlines couple to the searchlines, and charge flows back into their supply. A denser cell is the next lever, for energy and for the 250 MHz searches alike.
 
 ## Area
 
