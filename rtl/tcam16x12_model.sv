@@ -56,7 +56,16 @@ module tcam16x12_model #(
   logic [11:0] write_d0 [WORDS];
 
   real energy_dynamic_fj;
-  integer missing_parameters;
+  integer missing_parameters, negative_parameters;
+
+  // an entry not yet read holds NaN
+  function automatic real unset();
+    return $bitstoreal(64'h7ff8_0000_0000_0000);
+  endfunction
+
+  function automatic int missing(input real value);
+    return value != value;
+  endfunction
 
   // parameter file
   task automatic load_parameters();
@@ -64,32 +73,32 @@ module tcam16x12_model #(
     string line, name, mode_name;
     real value;
 
-    vdd = -1;
-    e_searchline_fj = -1;
-    e_key_fj = -1;
-    e_pch_pre_line_fj = -1;
-    e_pch_main_line_fj = -1;
-    e_sl_en_pre_line_fj = -1;
-    e_sl_en_main_line_fj = -1;
-    e_lp_line_fj = -1;
-    p_leak_uw = -1;
-    lp_gate_pre_match = -1;
-    lp_gate_pre_miss = -1;
-    t_pre_precharge_ps = -1;
-    t_main_precharge_ps = -1;
+    vdd = unset();
+    e_searchline_fj = unset();
+    e_key_fj = unset();
+    e_pch_pre_line_fj = unset();
+    e_pch_main_line_fj = unset();
+    e_sl_en_pre_line_fj = unset();
+    e_sl_en_main_line_fj = unset();
+    e_lp_line_fj = unset();
+    p_leak_uw = unset();
+    lp_gate_pre_match = unset();
+    lp_gate_pre_miss = unset();
+    t_pre_precharge_ps = unset();
+    t_main_precharge_ps = unset();
     for (int mode = 0; mode < 2; mode++) begin
-      e_pre_precharge_fj[mode] = -1;
-      e_main_precharge_fj[mode] = -1;
-      e_main_gate_fj[mode] = -1;
-      e_pre_evaluate_fj[mode] = -1;
-      e_main_evaluate_fj[mode] = -1;
-      e_match_rise_fj[mode] = -1;
-      e_match_fall_fj[mode] = -1;
-      for (int k = 1; k <= PRE_BITS; k++) e_pre_discharge_fj[mode][k] = -1;
-      for (int k = 1; k <= MAIN_BITS; k++) e_main_discharge_fj[mode][k] = -1;
+      e_pre_precharge_fj[mode] = unset();
+      e_main_precharge_fj[mode] = unset();
+      e_main_gate_fj[mode] = unset();
+      e_pre_evaluate_fj[mode] = unset();
+      e_main_evaluate_fj[mode] = unset();
+      e_match_rise_fj[mode] = unset();
+      e_match_fall_fj[mode] = unset();
+      for (int k = 1; k <= PRE_BITS; k++) e_pre_discharge_fj[mode][k] = unset();
+      for (int k = 1; k <= MAIN_BITS; k++) e_main_discharge_fj[mode][k] = unset();
     end
-    for (int k = 1; k <= PRE_BITS; k++) t_pre_evaluate_ps[k] = -1;
-    for (int k = 1; k <= MAIN_BITS; k++) t_main_evaluate_ps[k] = -1;
+    for (int k = 1; k <= PRE_BITS; k++) t_pre_evaluate_ps[k] = unset();
+    for (int k = 1; k <= MAIN_BITS; k++) t_main_evaluate_ps[k] = unset();
 
     fd = $fopen(PARAM_FILE, "r");
     if (fd == 0) $fatal(1, "tcam16x12_model: cannot open %s", PARAM_FILE);
@@ -97,10 +106,10 @@ module tcam16x12_model #(
       if (line.len() < 2 || line[0] == "#") continue;
       fields = $sscanf(line, "%s %s %d %f", name, mode_name, count, value);
       if (fields != 4) $fatal(1, "tcam16x12_model: %s: unreadable line: %s", PARAM_FILE, line);
-      if (mode_name == "fast") {first_mode, last_mode} = {FAST, FAST};
-      else if (mode_name == "lp") {first_mode, last_mode} = {LOW_POWER, LOW_POWER};
-      else if (mode_name == "any") {first_mode, last_mode} = {FAST, LOW_POWER};
-      else $fatal(1, "tcam16x12_model: %s: unknown mode %s", PARAM_FILE, mode_name);
+      first_mode = (mode_name == "lp") ? LOW_POWER : FAST;
+      last_mode = (mode_name == "fast") ? FAST : LOW_POWER;
+      if (mode_name != "fast" && mode_name != "lp" && mode_name != "any")
+        $fatal(1, "tcam16x12_model: %s: unknown mode %s", PARAM_FILE, mode_name);
       if (name == "vdd_v") vdd = value;
       else if (name == "e_searchline_fj") e_searchline_fj = value;
       else if (name == "e_key_fj") e_key_fj = value;
@@ -141,20 +150,33 @@ module tcam16x12_model #(
     end
     $fclose(fd);
 
-    // every entry must be there
-    missing_parameters = (vdd < 0) + (e_searchline_fj < 0) + (e_key_fj < 0) + (e_pch_pre_line_fj < 0)
-                       + (e_pch_main_line_fj < 0) + (e_sl_en_pre_line_fj < 0) + (e_sl_en_main_line_fj < 0)
-                       + (e_lp_line_fj < 0) + (p_leak_uw < 0) + (t_pre_precharge_ps < 0) + (t_main_precharge_ps < 0)
-                       + (lp_gate_pre_match < 0) + (lp_gate_pre_miss < 0);
+    // every entry must be there, and every energy but an evaluation's share must be drawn
+    missing_parameters = missing(vdd) + missing(e_searchline_fj) + missing(e_key_fj) + missing(e_pch_pre_line_fj)
+                       + missing(e_pch_main_line_fj) + missing(e_sl_en_pre_line_fj) + missing(e_sl_en_main_line_fj)
+                       + missing(e_lp_line_fj) + missing(p_leak_uw) + missing(t_pre_precharge_ps)
+                       + missing(t_main_precharge_ps) + missing(lp_gate_pre_match) + missing(lp_gate_pre_miss);
+    negative_parameters = (e_searchline_fj < 0) + (e_key_fj < 0) + (e_pch_pre_line_fj < 0) + (e_pch_main_line_fj < 0)
+                        + (e_sl_en_pre_line_fj < 0) + (e_sl_en_main_line_fj < 0) + (e_lp_line_fj < 0) + (p_leak_uw < 0);
     for (int mode = 0; mode < 2; mode++) begin
-      missing_parameters += (e_pre_precharge_fj[mode] < 0) + (e_main_precharge_fj[mode] < 0)
-                          + (e_match_rise_fj[mode] < 0) + (e_match_fall_fj[mode] < 0);
-      missing_parameters += (e_main_gate_fj[mode] == -1) + (e_pre_evaluate_fj[mode] == -1) + (e_main_evaluate_fj[mode] == -1);
-      for (int k = 1; k <= PRE_BITS; k++) missing_parameters += (e_pre_discharge_fj[mode][k] < 0);
-      for (int k = 1; k <= MAIN_BITS; k++) missing_parameters += (e_main_discharge_fj[mode][k] < 0);
+      missing_parameters += missing(e_pre_precharge_fj[mode]) + missing(e_main_precharge_fj[mode])
+                          + missing(e_main_gate_fj[mode]) + missing(e_pre_evaluate_fj[mode])
+                          + missing(e_main_evaluate_fj[mode]) + missing(e_match_rise_fj[mode])
+                          + missing(e_match_fall_fj[mode]);
+      negative_parameters += (e_pre_precharge_fj[mode] < 0) + (e_main_precharge_fj[mode] < 0)
+                           + (e_main_gate_fj[mode] < 0) + (e_match_rise_fj[mode] < 0) + (e_match_fall_fj[mode] < 0);
+      for (int k = 1; k <= PRE_BITS; k++) begin
+        missing_parameters += missing(e_pre_discharge_fj[mode][k]);
+        negative_parameters += (e_pre_discharge_fj[mode][k] < 0);
+      end
+      for (int k = 1; k <= MAIN_BITS; k++) begin
+        missing_parameters += missing(e_main_discharge_fj[mode][k]);
+        negative_parameters += (e_main_discharge_fj[mode][k] < 0);
+      end
     end
-    for (int k = 1; k <= PRE_BITS; k++) missing_parameters += (t_pre_evaluate_ps[k] < 0);
-    for (int k = 1; k <= MAIN_BITS; k++) missing_parameters += (t_main_evaluate_ps[k] < 0);
+    for (int k = 1; k <= PRE_BITS; k++) missing_parameters += missing(t_pre_evaluate_ps[k]);
+    for (int k = 1; k <= MAIN_BITS; k++) missing_parameters += missing(t_main_evaluate_ps[k]);
+    if (negative_parameters != 0)
+      $fatal(1, "tcam16x12_model: %s holds %0d negative energies", PARAM_FILE, negative_parameters);
     if (missing_parameters != 0)
       $fatal(1, "tcam16x12_model: %s lacks %0d parameters", PARAM_FILE, missing_parameters);
   endtask

@@ -225,6 +225,14 @@ def test_model_stops_on_a_missing_parameter(tmp_path, dropped):
 
 
 @needs_icarus
+def test_model_stops_on_a_negative_precharge_energy_but_takes_a_negative_evaluation_share(tmp_path):
+    with pytest.raises(BenchError, match="negative energies"):
+        run_tiny(tmp_path / "precharge", model_parameters(e_main_precharge_fj=-6.0))
+    log, _ = run_tiny(tmp_path / "evaluate", model_parameters(e_main_evaluate_fj=-0.5))
+    assert len(log) > 0
+
+
+@needs_icarus
 def test_model_stops_on_an_unknown_parameter(tmp_path):
     with pytest.raises(BenchError, match="unknown parameter"):
         run_tiny(tmp_path, model_parameters() + [("e_spare_fj", "any", 0, 1.0)])
