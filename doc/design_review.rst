@@ -141,8 +141,8 @@ a clean-clone CI run. The findings below were fixed before the row was drawn.
        limit.
      - ``.ci/run`` prints its wall time and the CPU time summed over every run. Each
        bench's time limit is at least twice its measured time. In the clean-clone run of
-       commit 607164c on 8 cores a search run took about 14 minutes of wall time against
-       its 40-minute limit, and the whole run 972 s and 7,364 CPU seconds.
+       commit ff50309 on 8 cores, with the model, random-table, controller and flow
+       benches added, the whole run took 1,312 s and 8,737 CPU seconds.
    * - 12
      - The row bench changed key bits on the edge on which ``sl_en_main`` fell. ``sl_4``
        glitched to 1.1 V and a matching main segment dipped to 0.78 V, recovering through

@@ -32,7 +32,7 @@ The precharge drivers also take the searchline enables, so each enable turns its
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 54fd9bb with an empty HOME, on 8 cores: 1,099 s of wall time and 7,379 s of CPU. Both configurations ended SIGNOFF PASS: `signoff run signoff/tcam.toml` (every row of the specification and the project's own rows, and three planted faults caught) and `signoff run signoff/match_row.toml` (the drawn row: no KLayout DRC error, an LVS match of its 212 devices, its own bench at tt, ss_cold and ff_hot, and the layout fault caught). `doc/datasheet.md` was written from the same runs by `make datasheet`.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit ff50309 with an empty HOME, on 8 cores: 1,312 s of wall time and 8,737 s of CPU (146 CPU minutes). An earlier clean-clone run of commit 54fd9bb, whose later commits changed the model's parameter checks and documents only, gave the same figures in 1,099 s and 7,379 s of CPU. Both configurations ended SIGNOFF PASS: `signoff run signoff/tcam.toml` (every row of the specification and the project's own rows, and three planted faults caught) and `signoff run signoff/match_row.toml` (the drawn row: no KLayout DRC error, an LVS match of its 212 devices, its own bench at tt, ss_cold and ff_hot, and the layout fault caught). `doc/datasheet.md` was written from the same runs by `make datasheet`.
 
 The match row is drawn (`layout/match_row.py`), and its extracted netlist replaces the schematic row in every bench. The drivers and the kit buffers on the logic supply stay schematic, and the controller is cosimulated. signoff's own table marks such rows "met on the schematic", because each bench also holds schematic cells, although every run's `cells.spice` begins with "match_row, extracted by Magic". This wording is listed in `signoff/pending` as a tool item.
 
@@ -106,7 +106,7 @@ Energy is the integral of the `vdd` current times its voltage over each search w
 
 The sizing reached 1.560 pJ for a fast search, short of the 1.35 pJ that was aimed at. What remains outside the row is the searchline path. Inside the row the match gate costs 196 fJ, because every word's `match` rises during precharge and falls again on a miss, and the pre-search sense costs 125 fJ, mostly in crowbar current while `mlp` falls slowly. Holding `match` low outside evaluation would save about 180 fJ in fast mode but only about 60 fJ in low-power mode.
 
-On the drawn row (`make breakdown ROW=drawn`, run `build/breakdown/drawn_tt` on the design of commit 54fd9bb, 9.7 CPU minutes, which matches the search bench's 2.218 pJ and 1.580 pJ at tt) the whole extracted row is one group, and each wire's capacitance to ground is charged by the driver of its net:
+On the drawn row (`make breakdown ROW=drawn`, run `build/breakdown/drawn_tt` on the circuits of commit ff50309, 9.7 CPU minutes, which matches the search bench's 2.218 pJ and 1.580 pJ at tt) the whole extracted row is one group, and each wire's capacitance to ground is charged by the driver of its net:
 
 | Group | Fast (fJ) | Low-power (fJ) |
 |---|---|---|

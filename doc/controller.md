@@ -52,7 +52,7 @@ The planted fault `tests/faults/priority_highest.patch` reverses the loop of the
 
 ## Result
 
-In the clean-clone run of `.ci/run` at commit 54fd9bb, bench `controller` (with `model/params/tt.params`) passed every check:
+In the clean-clone run of `.ci/run` at commit ff50309, bench `controller` (with `model/params/tt.params`) passed every check:
 
 | Group | Searches | Checks | Failed |
 |---|---|---|---|

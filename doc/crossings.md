@@ -2,7 +2,7 @@
 
 The locked corners pair slow devices with 1.08 V and 0 C, and fast devices with 1.32 V and 100 C, and run sf and fs at those same two ends. The specification's ranges (1.08 to 1.32 V, 0 to 100 C, five process corners) also allow the crossings listed here. They are run outside CI with the two shortest benches that hold every block: bench `row` for the match row with its precharge, senses, searchline drivers and control drivers, and bench `write` for the wordline driver, the write drivers and the latches under 16 rows of bitline load. `make crossings` reruns them all.
 
-These runs were made on the design with the gated precharge drivers, after the clean-clone CI run of commit 54fd9bb, whose row and write benches give the locked lines. Every figure here is on the extracted row (`make gds`, extracted by Magic inside `signoff sim`) with the schematic drivers. The `signoff sim` output says "met on the schematic" whenever a bench also holds schematic cells, but each run's `cells.spice` starts with "match_row, extracted by Magic".
+These runs were made on the design with the gated precharge drivers, with the circuits of commit ff50309, whose clean-clone CI run gives the locked lines from its row and write benches. Every figure here is on the extracted row (`make gds`, extracted by Magic inside `signoff sim`) with the schematic drivers. The `signoff sim` output says "met on the schematic" whenever a bench also holds schematic cells, but each run's `cells.spice` starts with "match_row, extracted by Magic".
 
 ## Row and write benches
 

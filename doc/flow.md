@@ -60,7 +60,7 @@ The script stops with a non-zero exit when the flow or a timing session fails, o
 
 ## Results
 
-The figures below are from bench `flow` in the clean-clone run of `.ci/run` at commit 54fd9bb. Every controller row is met.
+The figures below are from bench `flow` in the clean-clone run of `.ci/run` at commit ff50309. Every controller row is met.
 
 | Figure | Slow | Fast |
 |---|---|---|
