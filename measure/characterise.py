@@ -130,8 +130,9 @@ def pattern_pairs(pattern):
 def mismatches(pattern, key, first, last):
     """Mismatching bits of positions [first, last), counted from bit 11."""
     count = 0
+    pairs = pattern_pairs(pattern)
     for position in range(first, last):
-        d1, d0 = pattern_pairs(pattern)[position]
+        d1, d0 = pairs[position]
         bit = int(key[position])
         count += (d1 and not bit) or (d0 and bit)
     return count
@@ -568,12 +569,16 @@ def characterise(folder, header, netlist, corner):
     return folder / f"{corner}.params", parameters, notes
 
 
+def signoff_arguments(parser):
+    """The run folder, corner header, cell netlist and corner that signoff gives a command bench."""
+    for name in ("dir", "header", "netlist"):
+        parser.add_argument(f"--{name}", default=os.environ.get(f"SIGNOFF_{name.upper()}"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model parameters from a slice run of the array at one corner")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    signoff_arguments(parser)
     parser.add_argument("--output", help="copy the parameter file here")
     args = parser.parse_args(argv)
     try:

@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -8,9 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from measure import cases, golden
-from measure.characterise import CharacteriseError, characterise, run_ngspice
+from measure.characterise import CharacteriseError, characterise, run_ngspice, signoff_arguments
 from measure.energy import WaveformError, energy, read_wrdata
-from measure.search_post import PostError, read_log
+from measure.search_post import PostError, read_log, result_correct
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE_FILE = ROOT / "tests/cases/search_table.txt"
@@ -164,7 +163,7 @@ def check_results(searches, table, label):
     for search in searches:
         vector, address = table.search(search.key)
         _, hit, addr, got = search.result
-        if got != vector or bool(hit) != (address is not None) or (hit and addr != address):
+        if not result_correct(search.result, vector, address):
             wrong.append(f"{label} search {search.index} key {search.key}: got {got:04x} addr {addr} hit {hit}, "
                          f"expected {vector:04x} addr {address}")
     return wrong
@@ -240,10 +239,7 @@ def run(folder, header, netlist, corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="characterise the model at one corner and hold it to the full array")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    signoff_arguments(parser)
     args = parser.parse_args(argv)
     try:
         for name in ("dir", "header", "netlist"):

@@ -1,11 +1,10 @@
 import argparse
-import os
 import random
 import sys
 from pathlib import Path
 
 from measure import cases, golden
-from measure.characterise import CharacteriseError, characterise
+from measure.characterise import CharacteriseError, characterise, signoff_arguments
 from measure.model_bench import BenchError, check_results, mean, model_window, run_model
 from measure.search_post import PostError
 
@@ -59,10 +58,7 @@ def run_case(folder, params, text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="low-power ratio of the fixed-seed random table, on the model")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    signoff_arguments(parser)
     parser.add_argument("--params", help="a parameter file to use instead of characterising")
     args = parser.parse_args(argv)
     try:

@@ -168,6 +168,13 @@ def preset_bits_wrong(first_writes, presets, supply):
     return wrong
 
 
+def result_correct(result, vector, address):
+    """A search result against the golden model: the match vector, the hit and the lowest address."""
+    _, hit, addr, got = result
+    got_address = addr if hit else None
+    return bool(hit) == (got != 0) and got == vector and got_address == address
+
+
 def _window_energies(waveform, columns, searches):
     return [energy(waveform, s.start_ps * 1e-12, s.end_ps * 1e-12, *columns) for s in searches]
 
@@ -217,8 +224,7 @@ def evaluate(run_dir, case_path):
     for search, (vector, address, _), value in zip(searches, expected, macro_energy):
         _, hit, addr, got = search.result
         got_address = addr if hit else None
-        consistent = bool(hit) == (got != 0)
-        ok = consistent and got == vector and got_address == address
+        ok = result_correct(search.result, vector, address)
         correct[search.index] = ok
         lines.append(f"search {search.index} {search.mode} key {search.key} match {got:04x} "
                      f"addr {'-' if got_address is None else got_address} hit {hit} "

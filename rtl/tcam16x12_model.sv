@@ -307,10 +307,6 @@ module tcam16x12_model #(
 
   // matchline segments
   for (genvar word = 0; word < WORDS; word++) begin : row
-    logic pre_miss, main_miss;
-    assign pre_miss = ~pre_charged[word];
-    assign main_miss = ~main_charged[word];
-
     // The precharge drivers take the searchline enables, so an enable releases its segment's
     // precharge whatever the precharge pin does.
     always @(pch_pre_b or sl_en_pre) begin
