@@ -32,7 +32,7 @@ The precharge drivers also take the searchline enables, so each enable turns its
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit ff50309 with an empty HOME, on 8 cores: 1,312 s of wall time and 8,737 s of CPU (146 CPU minutes). An earlier clean-clone run of commit 54fd9bb, whose later commits changed the model's parameter checks and documents only, gave the same figures in 1,099 s and 7,379 s of CPU. Both configurations ended SIGNOFF PASS: `signoff run signoff/tcam.toml` (every row of the specification and the project's own rows, and three planted faults caught) and `signoff run signoff/match_row.toml` (the drawn row: no KLayout DRC error, an LVS match of its 212 devices, its own bench at tt, ss_cold and ff_hot, and the layout fault caught). `doc/datasheet.md` was written from the same runs by `make datasheet`.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit ff50309 with an empty HOME, on 8 cores: 1,312 s of wall time and 8,737 s of CPU (146 CPU minutes). An earlier clean-clone run of commit 54fd9bb, whose later commits changed the model's parameter checks and documents only, gave the same figures in 1,099 s and 7,379 s of CPU. A later clean-clone run of commit 4f09985, whose changes after ff50309 share one result check and one set of bench arguments among the command benches and touch no circuit or model equation, gave the same figures in 1,108 s and 7,511 s of CPU. Both configurations ended SIGNOFF PASS: `signoff run signoff/tcam.toml` (every row of the specification and the project's own rows, and three planted faults caught) and `signoff run signoff/match_row.toml` (the drawn row: no KLayout DRC error, an LVS match of its 212 devices, its own bench at tt, ss_cold and ff_hot, and the layout fault caught). `doc/datasheet.md` was written from the same runs by `make datasheet`.
 
 The match row is drawn (`layout/match_row.py`), and its extracted netlist replaces the schematic row in every bench. The drivers and the kit buffers on the logic supply stay schematic, and the controller is cosimulated. signoff's own table marks such rows "met on the schematic", because each bench also holds schematic cells, although every run's `cells.spice` begins with "match_row, extracted by Magic". This wording is listed in `signoff/pending` as a tool item.
 
