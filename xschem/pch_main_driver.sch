@@ -35,8 +35,10 @@ N 420 90 420 200 {}
 N 580 90 580 200 {}
 T {input stage} -120 -320 0 0 0.3 0.3 {}
 T {line stage: NOR} 320 -320 0 0 0.3 0.3 {}
-T {minimum, the precharge-on
-edge is not critical} 20 -120 0 0 0.2 0.2 {}
+T {M1 0.8 um as in the one-input
+driver, M2 minimum: M6 turns the
+line off when the pin is late, and
+the precharge-on edge is not critical} 20 -150 0 0 0.2 0.2 {}
 T {series pull-up for 16 gating
 NANDs and 48 um (28 fF), each
 twice the old inverter's 1.6 um} 460 -230 0 0 0.2 0.2 {}
