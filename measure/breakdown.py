@@ -16,7 +16,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from measure import cases, search_post
+from measure import cases, kit, search_post
 from measure.energy import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -183,21 +183,12 @@ def corner(name):
 
 
 def header(corner_entry, options):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    models = kit / "libs.tech" / "ngspice" / "models"
+    models = kit.KIT / "libs.tech" / "ngspice" / "models"
     lines = [f".lib {models / lib} mos_{corner_entry['process']}" for lib in PROCESS_LIBS]
-    lines.append(f".include {kit / 'libs.ref' / 'sg13g2_stdcell' / 'spice' / 'sg13g2_stdcell.spice'}")
+    lines.append(f".include {kit.KIT / 'libs.ref' / 'sg13g2_stdcell' / 'spice' / 'sg13g2_stdcell.spice'}")
     lines.append(f".options {options}")
     lines.append(f".temp {corner_entry['temp']}")
     return lines
-
-
-def spiceinit():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    osdi = kit / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
-    return "\n".join(lines) + "\n"
 
 
 def make_deck(corner_name, options, row="schematic"):
@@ -262,7 +253,7 @@ def make_deck(corner_name, options, row="schematic"):
         raise BreakdownError("benches/search.sp has no vmeas_core source, no run or tran command "
                              "or no search_ic.sp include")
     return {"run.sp": "\n".join(deck) + "\n", "cells.spice": "\n".join(cells),
-            "search_ic.sp": case_files(row), ".spiceinit": spiceinit(), "row.txt": row + "\n"}
+            "search_ic.sp": case_files(row), ".spiceinit": kit.spiceinit(("set norefvalue", "set numdgt=10")), "row.txt": row + "\n"}
 
 
 def write_deck(run_dir, corner_name, options, row):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import cases, kit
 from measure.energy import WaveformError, read_wrdata
 
 PHASE = 2.5e-9
@@ -120,26 +121,15 @@ def pwl(edges):
     return "pwl(" + " ".join(points) + ")"
 
 
-def pattern_pairs(pattern):
-    pairs = []
-    for char in pattern:
-        pairs.append({"1": (1, 0), "0": (0, 1), "x": (0, 0)}[char])
-    return pairs
-
-
 def mismatches(pattern, key, first, last):
     """Mismatching bits of positions [first, last), counted from bit 11."""
     count = 0
-    pairs = pattern_pairs(pattern)
+    pairs = cases.encode_pattern(pattern)
     for position in range(first, last):
         d1, d0 = pairs[position]
         bit = int(key[position])
         count += (d1 and not bit) or (d0 and bit)
     return count
-
-
-def latch_node(row, bit, name, flat):
-    return f"xrow{row}.xc{bit}{'_' if flat else '.'}{name}"
 
 
 def deck(schedule, header, netlist, flat):
@@ -208,11 +198,7 @@ def deck(schedule, header, netlist, flat):
 
     lines += ["", "* stored words"]
     for row, pattern in enumerate(WORDS):
-        cards = []
-        for position, (d1, d0) in enumerate(pattern_pairs(pattern)):
-            bit = WIDTH - 1 - position
-            for name, level in (("d1", d1), ("d1b", 1 - d1), ("d0", d0), ("d0b", 1 - d0)):
-                cards.append(f"v({latch_node(row, bit, name, flat)})={{{level}*vdd}}")
+        cards = cases.latch_cards(f"xrow{row}", cases.encode_pattern(pattern), flat, ("{0*vdd}", "{1*vdd}"))
         lines.append(".ic " + " ".join(cards))
 
     stop = cycle_time(schedule.cycles)
@@ -533,15 +519,8 @@ def parameter_file(parameters, corner, notes):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(folder):
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    text = ["set num_threads=1", "set ng_nomodcheck"]
-    text += [f"osdi {pdk / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (Path(folder) / ".spiceinit").write_text("\n".join(text) + "\n")
-
-
 def run_ngspice(folder, deck_name, log_name):
-    spiceinit(folder)
+    (Path(folder) / ".spiceinit").write_text(kit.spiceinit())
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with open(Path(folder) / log_name, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
@@ -555,7 +534,7 @@ def characterise(folder, header, netlist, corner):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = Path(netlist).read_text()
-    flat = "xc11_d1" in netlist_text
+    flat = cases.row_is_flat(netlist_text)
     schedule = build_schedule()
     (folder / "slice.sp").write_text(deck(schedule, header, netlist, flat))
     run_ngspice(folder, "slice.sp", "slice.log")

@@ -68,11 +68,7 @@ def preset_table(table, flat):
     for word, entry in enumerate(table.entries):
         if entry is None:
             continue
-        cards = []
-        for position, (d1, d0) in enumerate(entry):
-            bit = cases.WIDTH - 1 - position
-            for name, level in (("d1", d1), ("d1b", 1 - d1), ("d0", d0), ("d0b", 1 - d0)):
-                cards.append(f"v({cases.latch_node(word, bit, name, flat)})={cases.HIGH_VOLTS if level else 0}")
+        cards = cases.latch_cards(f"xdut.xr{word}", entry, flat)
         lines.append(".ic " + cards[0])
         lines += ["+ " + card for card in cards[1:]]
     return "\n".join(lines) + "\n" + cases.latch_probes(flat)
@@ -172,7 +168,7 @@ def check_results(searches, table, label):
 def run(folder, header, netlist, corner):
     folder = Path(folder)
     params, _, notes = characterise(folder / "slice", header, netlist, corner)
-    flat = "xc11_d1" in Path(netlist).read_text()
+    flat = cases.row_is_flat(Path(netlist).read_text())
 
     full = cases.read(CASE_FILE)
     _, final_table = golden.replay(full)
