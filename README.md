@@ -32,7 +32,7 @@ The precharge drivers also take the searchline enables, so each enable turns its
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit ff50309 with an empty HOME, on 8 cores: 1,312 s of wall time and 8,737 s of CPU (146 CPU minutes). An earlier clean-clone run of commit 54fd9bb, whose later commits changed the model's parameter checks and documents only, gave the same figures in 1,099 s and 7,379 s of CPU. A later clean-clone run of commit 4f09985, whose changes after ff50309 share one result check and one set of bench arguments among the command benches and touch no circuit or model equation, gave the same figures in 1,108 s and 7,511 s of CPU. Both configurations ended SIGNOFF PASS: `signoff run signoff/tcam.toml` (every row of the specification and the project's own rows, and three planted faults caught) and `signoff run signoff/match_row.toml` (the drawn row: no KLayout DRC error, an LVS match of its 212 devices, its own bench at tt, ss_cold and ff_hot, and the layout fault caught). `doc/datasheet.md` was written from the same runs by `make datasheet`.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit ff50309 with an empty HOME, on 8 cores: 1,312 s of wall time and 8,737 s of CPU (146 CPU minutes). An earlier clean-clone run of commit 54fd9bb, whose later commits changed the model's parameter checks and documents only, gave the same figures in 1,099 s and 7,379 s of CPU. A later clean-clone run of commit 4f09985, whose changes after ff50309 share one result check and one set of bench arguments among the command benches and touch no circuit or model equation, gave the same figures in 1,108 s and 7,511 s of CPU. The last clean-clone run, of commit a7ad1ef, which shares the latch presets and the ngspice start file among the measure scripts with every generated deck unchanged, gave the same figures again in 1,045 s and 7,029 s of CPU. Both configurations ended SIGNOFF PASS: `signoff run signoff/tcam.toml` (every row of the specification and the project's own rows, and three planted faults caught) and `signoff run signoff/match_row.toml` (the drawn row: no KLayout DRC error, an LVS match of its 212 devices, its own bench at tt, ss_cold and ff_hot, and the layout fault caught). `doc/datasheet.md` was written from the same runs by `make datasheet`.
 
 The match row is drawn (`layout/match_row.py`), and its extracted netlist replaces the schematic row in every bench. The drivers and the kit buffers on the logic supply stay schematic, and the controller is cosimulated. signoff's own table marks such rows "met on the schematic", because each bench also holds schematic cells, although every run's `cells.spice` begins with "match_row, extracted by Magic". This wording is listed in `signoff/pending` as a tool item.
 
@@ -80,7 +80,7 @@ The low-power ratio in the table is taken over the bench's own eight keys on a r
 
 ## Model
 
-`rtl/tcam16x12_model.sv` is the real-number model (`doc/model.md`). Bench `model` characterises it at its own corner from a slice run of four extracted rows with every driver, runs it over the search bench's writes and keys, and runs the full array on the same fast and low-power keys with the table preset in the latches, in about 7 CPU minutes at tt, most of it in the full array. The model's mean energy per search agrees with the array within 1.3% in fast mode and 3.6% in low-power mode at every corner. Single searches differ by up to 10.3%, the most around the mode change: the last fast search, whose window holds the idle cycle, and the first low-power search, which finds the main segments as the fast searches left them. The low-power gate of each main precharge is read from the slice run, not assumed, so the planted fault that inverts the mode line (`tests/faults/lp_line_inverted.patch`) raises the model's random-table ratio above 75% and is caught by lp_energy_ratio.
+`rtl/tcam16x12_model.sv` is the real-number model (`doc/model.md`). Bench `model` characterises it at its own corner from a slice run of four extracted rows with every driver, runs it over the search bench's writes and keys, and runs the full array on the same fast and low-power keys with the table preset in the latches, in about 7 CPU minutes at tt, most of it in the full array. The model's mean energy per search agrees with the array within 1.3% in fast mode and 3.6% in low-power mode at every corner. Single searches differ by up to 12.3% (the clean-clone run of commit a7ad1ef, whose model bench gave the same means). The first fast search reads 11.2 to 12.3% high on the model at every corner, a difference not traced yet. Next come the searches around the mode change: the last fast search, whose window holds the idle cycle, reads up to 6.9% low, and the first low-power search, which finds the main segments as the fast searches left them, from 10.3% low at ss_cold to 3.4% high at ff_hot. The low-power gate of each main precharge is read from the slice run, not assumed, so the planted fault that inverts the mode line (`tests/faults/lp_line_inverted.patch`) raises the model's random-table ratio above 75% and is caught by lp_energy_ratio.
 
 ## Controller
 

@@ -108,8 +108,8 @@ On the first routed run of the controller, the `sl_en` launch at slow came out a
 
 ## Model energy booked a cycle late
 
-The model first booked a precharge's energy when its delay had passed, 0.7 ns after the gate edge, which falls in the next phase. Within a search the windows still agreed, but across the mode change the last fast search read 15.6% low and the first low-power search 23.2% high against the transistors. The energy is now booked at the gate edge and the state changes after the delay, and both searches agree within 7%.
+The model first booked a precharge's energy when its delay had passed, 0.7 ns after the gate edge, which falls in the next phase. Within a search the windows still agreed, but across the mode change the last fast search read 15.6% low and the first low-power search 23.2% high against the transistors. The energy is now booked at the gate edge and the state changes after the delay. In the clean-clone run of commit a7ad1ef the last fast search reads from 6.9% low to 0.6% high and the first low-power search from 10.3% low (ss_cold) to 3.4% high across the five corners.
 
 ## The first search after power-up disagreed with the model
 
-The full array starts from its latch presets with every other node at 0 V, so each precharge gate starts on and charges its main segment before the first search, while the model starts with every main segment discharged. The first fast search then read 13.8% higher on the model. The model bench now starts the array with each main segment discharged, its sense reading a miss and its precharge gate off, as the model does.
+The full array starts from its latch presets with every other node at 0 V, so each precharge gate starts on and charges its main segment before the first search, while the model starts with every main segment discharged. The first fast search then read 13.8% higher on the model. The model bench now starts the array with each main segment discharged, its sense reading a miss and its precharge gate off, as the model does. That fix was not enough: in the clean-clone run of commit a7ad1ef the first fast search still reads 11.2 to 12.3% high on the model at the five corners, while the means of each mode agree within 1.3% and 3.6%. Its cause is not traced yet.
