@@ -156,13 +156,13 @@ C {lab_pin.sym} 120 140 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 120 1 1 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 100 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 -40 0 0 {name=l18 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -360 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -360 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -360 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 -260 0 1 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -260 0 1 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -260 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 160 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 260 0 1 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 260 0 1 {name=M16 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 260 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 -310 0 1 {name=l23 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 920 210 0 1 {name=l24 sig_type=std_logic lab=x0}
