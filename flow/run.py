@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parent
@@ -16,9 +17,8 @@ CORNER_LIBS = {
     "fast": LIB_DIR / "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 
-# sl_en_main macro pin to match output of the extracted row, single-bit miss,
-# worst of fast and low-power mode, from the row bench at ss_cold (pin_to_match_ns)
-PIN_TO_MATCH_NS = 1.7688
+CONFIG = ROOT / "signoff/tcam.toml"
+CONSTRAINT_ROW = "pin_to_match_constraint"
 
 # sl_en launch that the flow repairs against, before the routed one is known
 LAUNCH_ESTIMATE_NS = 0.9
@@ -27,6 +27,19 @@ LAUNCH_ESTIMATE_NS = 0.9
 def fail(message):
     print(f"flow: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def pin_to_match_ns(config=CONFIG):
+    """Row delay of the match constraint: the limit of the project row that holds the row bench's
+    pin_to_match_ns, so that the row and the constraint cannot drift apart."""
+    try:
+        specs = tomllib.loads(Path(config).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        fail(f"cannot read {config}: {error}")
+    rows = [spec for spec in specs if spec.get("name") == CONSTRAINT_ROW]
+    if len(rows) != 1 or rows[0].get("figure") != "row.pin_to_match_ns" or "max" not in rows[0]:
+        fail(f"{config} must hold one row {CONSTRAINT_ROW} with a max on row.pin_to_match_ns")
+    return float(rows[0]["max"])
 
 
 def figures(text):
@@ -64,9 +77,11 @@ def main():
     if env.get("TERM", "dumb") == "dumb":
         env["TERM"] = "xterm"
     env["NUM_CORES"] = "4"
+    row_delay = pin_to_match_ns()
+    print(f"row_delay_ns = {row_delay:.4f}")
 
     # flow
-    env["MATCH_INPUT_DELAY_NS"] = f"{LAUNCH_ESTIMATE_NS + PIN_TO_MATCH_NS:.4f}"
+    env["MATCH_INPUT_DELAY_NS"] = f"{LAUNCH_ESTIMATE_NS + row_delay:.4f}"
     start = time.time()
     run(["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={SOURCE / 'config.mk'}",
          f"WORK_HOME={work}"], work / "flow.log", env, work)
@@ -104,8 +119,8 @@ def main():
     # slow one, and keeps the slow row delay.
     corners = {}
     for corner in CORNER_LIBS:
-        launch = sta(corner, LAUNCH_ESTIMATE_NS + PIN_TO_MATCH_NS, f"{corner}_launch")["launch_delay_ns"]
-        corners[corner] = sta(corner, launch + PIN_TO_MATCH_NS, corner)
+        launch = sta(corner, LAUNCH_ESTIMATE_NS + row_delay, f"{corner}_launch")["launch_delay_ns"]
+        corners[corner] = sta(corner, launch + row_delay, corner)
         corners[corner]["launch_delay_ns"] = launch
 
     for corner, found in corners.items():
@@ -116,12 +131,12 @@ def main():
     slow = corners["slow"]
     print(f"launch_delay_fast_ns = {corners['fast']['launch_delay_ns']:.4f}")
     print(f"launch_delay_ns = {slow['launch_delay_ns']:.4f}")
-    print(f"match_input_delay_ns = {slow['launch_delay_ns'] + PIN_TO_MATCH_NS:.4f}")
+    print(f"match_input_delay_ns = {slow['launch_delay_ns'] + row_delay:.4f}")
     print(f"macro_launch_max_ns = {slow['macro_launch_max_ns']:.4f}")
     # The cosimulation captures match on its ideal clock edge, so its launch delay is the part
     # of the evaluate cycle that the controller takes at slow: the period less the row's
     # pin-to-match delay and the match path's slack.
-    print(f"cosim_launch_ns = {slow['clock_period_ns'] - PIN_TO_MATCH_NS - slow['match_slack_ns']:.4f}")
+    print(f"cosim_launch_ns = {slow['clock_period_ns'] - row_delay - slow['match_slack_ns']:.4f}")
     print(f"cell_count = {int(slow['cell_count'])}")
     print(f"cell_area_um2 = {slow['cell_area_um2']:.1f}")
     print(f"setup_slack_ns = {min(found['setup_slack_ns'] for found in corners.values()):.4f}")

@@ -36,7 +36,7 @@ After the tree is built, the flow loses `SDC_FILE`, so `flow/post_cts.tcl` reads
 | `req_ready`, `rsp_*` | output 0.5 | mean clock arrival | host logic, 20% of the period |
 | `rst_n` | input 0.5 | mean clock arrival | taken as released by a host register on `clk`, so recovery and removal are timed instead of cut |
 
-The match delay is the only one that changes from run to run. The 1.7688 ns is the row bench's `pin_to_match_ns` at ss_cold (`signoff sim signoff/tcam.toml row --corner ss_cold`): the `sl_en_main` macro pin at 50% to the row's match output at 50% for a single-bit miss, the worst of fast and low-power mode, on the extracted row. The launch is the latest arrival at `sl_en_pre` or `sl_en_main`, from the clock edge at the `clk` port, on the routed design with its extracted parasitics and the derate. Because the launch is only known after routing, the flow repairs against an estimate of 0.9 ns, and each corner is then timed twice: once for its launch, and once with the match delay set from it. The slow corner takes its own launch, as the row delay requires. The fast corner also takes its own launch and keeps the slow row delay, so that its clock tree is compared with itself and not with the slow one.
+The match delay is the only one that changes from run to run. Its row delay is not written in the flow. `flow/run.py` reads it from the limit of the project row `pin_to_match_constraint` in `signoff/tcam.toml`, which holds the row bench's `pin_to_match_ns` at every corner: the `sl_en_main` macro pin at 50% to the row's match output at 50% for a single-bit miss, the worst of fast and low-power mode, on the extracted row. A redrawn row that is slower than the constraint therefore fails that row until the limit, and with it the constraint, is raised and the flow is run again. The flow prints the number it used as `row_delay_ns`. The launch is the latest arrival at `sl_en_pre` or `sl_en_main`, from the clock edge at the `clk` port, on the routed design with its extracted parasitics and the derate. Because the launch is only known after routing, the flow repairs against an estimate of 0.9 ns, and each corner is then timed twice: once for its launch, and once with the match delay set from it. The slow corner takes its own launch, as the row delay requires. The fast corner also takes its own launch and keeps the slow row delay, so that its clock tree is compared with itself and not with the slow one.
 
 ## Printed figures
 
