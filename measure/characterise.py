@@ -75,9 +75,13 @@ def build_schedule():
     rising edge, precharge turn-on and keys on the falling edge."""
     searches = []
     cycle = 2
-    for key in FAST_KEYS:
+    for index, key in enumerate(FAST_KEYS):
         searches.append(Search("fast", key, cycle))
         cycle += 2
+        # An idle cycle after every second search leaves the searchlines' fall in a window
+        # without the next search's precharge, so the row fit can tell the two apart.
+        if index % 2 == 1 and index < len(FAST_KEYS) - 1:
+            cycle += 1
     lp_rise = cycle
     cycle += 1
     for key in LP_KEYS:
@@ -260,7 +264,7 @@ class Waves:
 
 ROW_TERMS = ["pre_precharge", "main_precharge", "match_rise", "match_fall", "pre_discharge",
              "pre_discharge_slow", "main_discharge", "main_discharge_slow", "pre_evaluate", "main_evaluate",
-             "main_gate"]
+             "pre_release", "main_release", "main_gate"]
 
 
 NON_NEGATIVE = ("pre_precharge", "main_precharge", "match_rise", "match_fall", "main_gate")
@@ -271,17 +275,22 @@ def phase_windows(schedule):
     windows = {}
     for cycle in range(2, schedule.lp_fall + 1):
         windows[cycle] = {"mode": "lp" if schedule.lp_rise <= cycle < schedule.lp_fall else "fast",
-                          "pre_key": None, "main_key": None, "gate": False, "pch_pre": False, "pch_main": False}
+                          "pre_key": None, "main_key": None, "gate": False, "pch_pre": False, "pch_main": False,
+                          "pre_release": False, "main_release": False}
     for search in schedule.searches:
         c = search.cycle
         if search.mode == "fast":
             windows[c]["gate"] = True
             windows[c + 1]["pre_key"] = search.key
             windows[c + 1]["main_key"] = search.key
+            windows[c + 2]["pre_release"] = True
+            windows[c + 2]["main_release"] = True
         else:
             windows[c + 1]["pre_key"] = search.key
             windows[c + 2]["gate"] = True
+            windows[c + 2]["pre_release"] = True
             windows[c + 3]["main_key"] = search.key
+            windows[c + 4]["main_release"] = True
     return windows
 
 
@@ -345,6 +354,9 @@ def fit_rows(waves, schedule, leak_w):
                 terms["pre_evaluate"] = 1
             if window["main_key"]:
                 terms["main_evaluate"] = 1
+            for segment in ("pre", "main"):
+                if window[f"{segment}_release"]:
+                    terms[f"{segment}_release"] = 1
             if window["gate"] and (window["mode"] == "fast" or lp_gate[state["pre"][0]]):
                 terms["main_gate"] = 1
             # precharge delays, from a segment recharged alone with the match output rising
@@ -373,7 +385,7 @@ def fit_rows(waves, schedule, leak_w):
         values = np.array(values)
         used = [k for k, name in enumerate(ROW_TERMS) if matrix[:, k].any()]
         if mode == "fast":
-            used = [k for k in used if ROW_TERMS[k] != "pre_evaluate"]
+            used = [k for k in used if ROW_TERMS[k] not in ("pre_evaluate", "pre_release")]
         else:
             for name in shared:
                 values = values - matrix[:, ROW_TERMS.index(name)] * fitted["fast"][name]
@@ -424,15 +436,66 @@ def leakage(waves, schedule):
     return {name: waves.energy(waves.cumulative_energy(name), start, end) / (end - start) for name in SUPPLIES}
 
 
+def transitions(edges):
+    """Cycle and direction (True for rising) of every change of level in an edge list that starts low."""
+    level = 0
+    found = []
+    for cycle, new in sorted(edges):
+        if new != level:
+            found.append((cycle, new == 1))
+            level = new
+    return found
+
+
+def edge_windows(schedule):
+    """Starts, in cycles, of the half-cycle windows from the first search to the cycle after the
+    mode changes back. Every control edge falls on a window's start."""
+    first = schedule.searches[0].cycle
+    return [first + k / 2 for k in range(2 * (schedule.lp_fall + 1 - first) + 1)]
+
+
+def count_at(found, start, rising):
+    return sum(1 for cycle, direction in found if direction == rising and abs(cycle - start) < 1e-9)
+
+
+def fit_edges(waves, supplies, leak_w, windows, counts):
+    """Energy of each kind of event, fitted over half-cycle windows that open as the pins change,
+    so the energy that an edge draws falls in the window that it opens."""
+    cumulative = sum(waves.cumulative_energy(name) for name in supplies)
+    leak = sum(leak_w[name] for name in supplies) * PHASE / 2
+    matrix, values = [], []
+    for start in windows:
+        matrix.append(counts(start))
+        values.append(waves.energy(cumulative, cycle_time(start), cycle_time(start) + PHASE / 2) - leak)
+    matrix = np.array(matrix, dtype=float)
+    solution, _, rank, _ = np.linalg.lstsq(matrix, np.array(values), rcond=None)
+    if rank < matrix.shape[1]:
+        raise CharacteriseError(f"the slice run does not separate the edges of {', '.join(supplies)}")
+    return solution
+
+
 def line_energies(waves, schedule, leak_w):
-    # the last search's precharge turns back on half a cycle after the mode changes back
-    start = cycle_time(schedule.searches[0].cycle) + WINDOW_SHIFT
-    end = cycle_time(schedule.lp_fall + 1) + WINDOW_SHIFT
-    pulses = len(schedule.searches)
+    """Energy of one pulse of each control line, and the share of it drawn on the falling edge."""
+    windows = edge_windows(schedule)
+    found = {pin: transitions(schedule.edges[pin]) for pin in ("pch_pre_b", "pch_main", "sl_en_pre", "sl_en_main")}
     result = {}
-    for name in ("pch_pre", "pch_main", "sl_en_pre", "sl_en_main"):
-        total = waves.energy(waves.cumulative_energy(name), start, end) - leak_w[name] * (end - start)
-        result[name] = total / pulses
+    for name in ("sl_en_pre", "sl_en_main"):
+        rise, fall = fit_edges(waves, [name], leak_w, windows,
+                               lambda start: [count_at(found[name], start, True), count_at(found[name], start, False)])
+        result[name] = rise + fall
+        result[f"{name}_fall"] = fall
+
+    # A precharge driver also draws as its searchline enable falls. That share is booked with the
+    # enable's fall, because the two never change on the same edge.
+    for name, pin, enable in (("pch_pre", "pch_pre_b", "sl_en_pre"), ("pch_main", "pch_main", "sl_en_main")):
+        rise, fall, released = fit_edges(waves, [name], leak_w, windows,
+                                         lambda start: [count_at(found[pin], start, True),
+                                                        count_at(found[pin], start, False),
+                                                        count_at(found[enable], start, False)])
+        result[name] = rise + fall
+        result[f"{name}_fall"] = fall
+        result[enable] += released
+        result[f"{enable}_fall"] += released
     lp_total = 0.0
     cumulative = waves.cumulative_energy("lp")
     for cycle in (schedule.lp_rise, schedule.lp_fall):
@@ -443,25 +506,26 @@ def line_energies(waves, schedule, leak_w):
 
 
 def searchline_energies(waves, schedule, leak_w):
-    cumulative = waves.cumulative_energy("sl")
-    matrix, values = [], []
-    previous = "0" * WIDTH
-    for index, search in enumerate(schedule.searches):
-        start = cycle_time(search.cycle) + WINDOW_SHIFT
-        end = cycle_time(search.cycle + (2 if search.mode == "fast" else 4)) + WINDOW_SHIFT
-        toggles = sum(a != b for a, b in zip(previous, search.key))
-        matrix.append([WIDTH, toggles])
-        values.append(waves.energy(cumulative, start, end) - leak_w["sl"] * (end - start))
-        previous = search.key
-    (per_line, per_toggle), *_ = np.linalg.lstsq(np.array(matrix, dtype=float), np.array(values), rcond=None)
-    return per_line, per_toggle
+    """Energy of one searchline pulse, its share drawn as the enable falls, and one key bit's toggle."""
+    pre = transitions(schedule.edges["sl_en_pre"])
+    main = transitions(schedule.edges["sl_en_main"])
+    keys = [transitions(schedule.edges[f"key_{bit}"]) for bit in range(WIDTH)]
+
+    def counts(start):
+        rises = PRE_BITS * count_at(pre, start, True) + MAIN_BITS * count_at(main, start, True)
+        falls = PRE_BITS * count_at(pre, start, False) + MAIN_BITS * count_at(main, start, False)
+        toggles = sum(count_at(found, start, True) + count_at(found, start, False) for found in keys)
+        return [rises, falls, toggles]
+
+    rise, fall, per_toggle = fit_edges(waves, ["sl"], leak_w, edge_windows(schedule), counts)
+    return rise + fall, fall, per_toggle
 
 
 def extract(waves, schedule):
     leak_w = leakage(waves, schedule)
     rows, delays, lp_gate = fit_rows(waves, schedule, leak_w)
     lines = line_energies(waves, schedule, leak_w)
-    per_line, per_toggle = searchline_energies(waves, schedule, leak_w)
+    per_line, per_line_fall, per_toggle = searchline_energies(waves, schedule, leak_w)
     row_leak = sum(leak_w[f"row{r}"] for r in range(ROWS)) / ROWS
     total_leak = (ARRAY_WORDS * row_leak + leak_w["sl"] + leak_w["pch_pre"] + leak_w["pch_main"] + leak_w["lp"]
                   + leak_w["sl_en_pre"] + leak_w["sl_en_main"] + leak_w["wl"] * ARRAY_WORDS / ROWS + leak_w["wd"])
@@ -474,11 +538,16 @@ def extract(waves, schedule):
     fj = 1e15
     parameters = [("vdd_v", "any", 0, waves.at("v(vdd)", cycle_time(schedule.leak_cycles[0]))),
                   ("e_searchline_fj", "any", 0, per_line * fj),
+                  ("e_searchline_fall_fj", "any", 0, per_line_fall * fj),
                   ("e_key_fj", "any", 0, per_toggle * fj),
                   ("e_pch_pre_line_fj", "any", 0, lines["pch_pre"] * fj),
                   ("e_pch_main_line_fj", "any", 0, lines["pch_main"] * fj),
                   ("e_sl_en_pre_line_fj", "any", 0, lines["sl_en_pre"] * fj),
                   ("e_sl_en_main_line_fj", "any", 0, lines["sl_en_main"] * fj),
+                  ("e_pch_pre_line_fall_fj", "any", 0, lines["pch_pre_fall"] * fj),
+                  ("e_pch_main_line_fall_fj", "any", 0, lines["pch_main_fall"] * fj),
+                  ("e_sl_en_pre_line_fall_fj", "any", 0, lines["sl_en_pre_fall"] * fj),
+                  ("e_sl_en_main_line_fall_fj", "any", 0, lines["sl_en_main_fall"] * fj),
                   ("e_lp_line_fj", "any", 0, lines["lp"] * fj),
                   ("p_leak_uw", "any", 0, total_leak * 1e6),
                   ("lp_gate_pre_match", "any", 0, float(lp_gate[True])),
@@ -492,6 +561,8 @@ def extract(waves, schedule):
                        ("e_main_gate_fj", mode, 0, fit["main_gate"] * fj),
                        ("e_pre_evaluate_fj", mode, 0, fit["pre_evaluate"] * fj),
                        ("e_main_evaluate_fj", mode, 0, fit["main_evaluate"] * fj),
+                       ("e_pre_release_fj", mode, 0, fit["pre_release"] * fj),
+                       ("e_main_release_fj", mode, 0, fit["main_release"] * fj),
                        ("e_match_rise_fj", mode, 0, fit["match_rise"] * fj),
                        ("e_match_fall_fj", mode, 0, fit["match_fall"] * fj)]
         parameters += [("e_pre_discharge_fj", mode, k, (fit["pre_discharge"] + fit["pre_discharge_slow"] / k) * fj)

@@ -27,15 +27,18 @@ module tcam16x12_model #(
 
   // parameters, by mode where the transistors differ
   real vdd;
-  real e_searchline_fj;
+  real e_searchline_fj, e_searchline_fall_fj;
   real e_key_fj;
   real e_pch_pre_line_fj, e_pch_main_line_fj, e_sl_en_pre_line_fj, e_sl_en_main_line_fj;
+  real e_pch_pre_line_fall_fj, e_pch_main_line_fall_fj, e_sl_en_pre_line_fall_fj, e_sl_en_main_line_fall_fj;
   real e_lp_line_fj;
   real e_pre_precharge_fj [0:1];
   real e_main_precharge_fj [0:1];
   real e_main_gate_fj [0:1];
   real e_pre_evaluate_fj [0:1];
   real e_main_evaluate_fj [0:1];
+  real e_pre_release_fj [0:1];
+  real e_main_release_fj [0:1];
   real e_pre_discharge_fj [0:1][1:PRE_BITS];
   real e_main_discharge_fj [0:1][1:MAIN_BITS];
   real e_match_rise_fj [0:1];
@@ -67,6 +70,11 @@ module tcam16x12_model #(
     return value != value;
   endfunction
 
+  // a pulse's share on either edge is drawn from the supply
+  function automatic int split_negative(input real pulse, input real fall);
+    return (fall < 0) + (pulse - fall < 0);
+  endfunction
+
   // parameter file
   task automatic load_parameters();
     integer fd, fields, count, first_mode, last_mode;
@@ -75,11 +83,16 @@ module tcam16x12_model #(
 
     vdd = unset();
     e_searchline_fj = unset();
+    e_searchline_fall_fj = unset();
     e_key_fj = unset();
     e_pch_pre_line_fj = unset();
     e_pch_main_line_fj = unset();
     e_sl_en_pre_line_fj = unset();
     e_sl_en_main_line_fj = unset();
+    e_pch_pre_line_fall_fj = unset();
+    e_pch_main_line_fall_fj = unset();
+    e_sl_en_pre_line_fall_fj = unset();
+    e_sl_en_main_line_fall_fj = unset();
     e_lp_line_fj = unset();
     p_leak_uw = unset();
     lp_gate_pre_match = unset();
@@ -92,6 +105,8 @@ module tcam16x12_model #(
       e_main_gate_fj[mode] = unset();
       e_pre_evaluate_fj[mode] = unset();
       e_main_evaluate_fj[mode] = unset();
+      e_pre_release_fj[mode] = unset();
+      e_main_release_fj[mode] = unset();
       e_match_rise_fj[mode] = unset();
       e_match_fall_fj[mode] = unset();
       for (int k = 1; k <= PRE_BITS; k++) e_pre_discharge_fj[mode][k] = unset();
@@ -112,11 +127,16 @@ module tcam16x12_model #(
         $fatal(1, "tcam16x12_model: %s: unknown mode %s", PARAM_FILE, mode_name);
       if (name == "vdd_v") vdd = value;
       else if (name == "e_searchline_fj") e_searchline_fj = value;
+      else if (name == "e_searchline_fall_fj") e_searchline_fall_fj = value;
       else if (name == "e_key_fj") e_key_fj = value;
       else if (name == "e_pch_pre_line_fj") e_pch_pre_line_fj = value;
       else if (name == "e_pch_main_line_fj") e_pch_main_line_fj = value;
       else if (name == "e_sl_en_pre_line_fj") e_sl_en_pre_line_fj = value;
       else if (name == "e_sl_en_main_line_fj") e_sl_en_main_line_fj = value;
+      else if (name == "e_pch_pre_line_fall_fj") e_pch_pre_line_fall_fj = value;
+      else if (name == "e_pch_main_line_fall_fj") e_pch_main_line_fall_fj = value;
+      else if (name == "e_sl_en_pre_line_fall_fj") e_sl_en_pre_line_fall_fj = value;
+      else if (name == "e_sl_en_main_line_fall_fj") e_sl_en_main_line_fall_fj = value;
       else if (name == "e_lp_line_fj") e_lp_line_fj = value;
       else if (name == "p_leak_uw") p_leak_uw = value;
       else if (name == "lp_gate_pre_match") lp_gate_pre_match = value;
@@ -128,6 +148,8 @@ module tcam16x12_model #(
       else if (name == "e_main_gate_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_main_gate_fj[mode] = value;
       else if (name == "e_pre_evaluate_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_pre_evaluate_fj[mode] = value;
       else if (name == "e_main_evaluate_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_main_evaluate_fj[mode] = value;
+      else if (name == "e_pre_release_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_pre_release_fj[mode] = value;
+      else if (name == "e_main_release_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_main_release_fj[mode] = value;
       else if (name == "e_match_rise_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_match_rise_fj[mode] = value;
       else if (name == "e_match_fall_fj") for (int mode = first_mode; mode <= last_mode; mode++) e_match_fall_fj[mode] = value;
       else if (name == "e_pre_discharge_fj") begin
@@ -150,17 +172,25 @@ module tcam16x12_model #(
     end
     $fclose(fd);
 
-    // every entry must be there, and every energy but an evaluation's share must be drawn
+    // every entry must be there, and every energy but a word's share of a searchline edge must be drawn
     missing_parameters = missing(vdd) + missing(e_searchline_fj) + missing(e_key_fj) + missing(e_pch_pre_line_fj)
                        + missing(e_pch_main_line_fj) + missing(e_sl_en_pre_line_fj) + missing(e_sl_en_main_line_fj)
                        + missing(e_lp_line_fj) + missing(p_leak_uw) + missing(t_pre_precharge_ps)
-                       + missing(t_main_precharge_ps) + missing(lp_gate_pre_match) + missing(lp_gate_pre_miss);
+                       + missing(t_main_precharge_ps) + missing(lp_gate_pre_match) + missing(lp_gate_pre_miss)
+                       + missing(e_searchline_fall_fj) + missing(e_pch_pre_line_fall_fj) + missing(e_pch_main_line_fall_fj)
+                       + missing(e_sl_en_pre_line_fall_fj) + missing(e_sl_en_main_line_fall_fj);
     negative_parameters = (e_searchline_fj < 0) + (e_key_fj < 0) + (e_pch_pre_line_fj < 0) + (e_pch_main_line_fj < 0)
-                        + (e_sl_en_pre_line_fj < 0) + (e_sl_en_main_line_fj < 0) + (e_lp_line_fj < 0) + (p_leak_uw < 0);
+                        + (e_sl_en_pre_line_fj < 0) + (e_sl_en_main_line_fj < 0) + (e_lp_line_fj < 0) + (p_leak_uw < 0)
+                        + split_negative(e_searchline_fj, e_searchline_fall_fj)
+                        + split_negative(e_pch_pre_line_fj, e_pch_pre_line_fall_fj)
+                        + split_negative(e_pch_main_line_fj, e_pch_main_line_fall_fj)
+                        + split_negative(e_sl_en_pre_line_fj, e_sl_en_pre_line_fall_fj)
+                        + split_negative(e_sl_en_main_line_fj, e_sl_en_main_line_fall_fj);
     for (int mode = 0; mode < 2; mode++) begin
       missing_parameters += missing(e_pre_precharge_fj[mode]) + missing(e_main_precharge_fj[mode])
                           + missing(e_main_gate_fj[mode]) + missing(e_pre_evaluate_fj[mode])
                           + missing(e_main_evaluate_fj[mode]) + missing(e_match_rise_fj[mode])
+                          + missing(e_pre_release_fj[mode]) + missing(e_main_release_fj[mode])
                           + missing(e_match_fall_fj[mode]);
       negative_parameters += (e_pre_precharge_fj[mode] < 0) + (e_main_precharge_fj[mode] < 0)
                            + (e_main_gate_fj[mode] < 0) + (e_match_rise_fj[mode] < 0) + (e_match_fall_fj[mode] < 0);
@@ -194,7 +224,9 @@ module tcam16x12_model #(
     if (PRESET_FILE != "") load_preset();
   end
 
-  // a table preset in the latches, as a transistor run may start: one line per word, d1 and d0
+  // A table preset in the latches, as a transistor run may start: one line per word, d1 and d0.
+  // The run starts with every main segment charged, because its keeper holds a charged segment
+  // while the supply comes up, and a discharged one floats and is lifted part-way.
   task automatic load_preset();
     integer fd, fields;
     logic [11:0] value_d1, value_d0;
@@ -207,6 +239,7 @@ module tcam16x12_model #(
       d0[word] = value_d0;
     end
     $fclose(fd);
+    main_charged = '1;
   endtask
 
   // energy drawn from vdd since time zero, leakage included
@@ -274,16 +307,48 @@ module tcam16x12_model #(
     end
   end
 
-  // control lines and searchlines, booked on the edge that draws their charge
-  always @(posedge pch_pre_b) if (known(pch_pre_b)) energy_dynamic_fj += e_pch_pre_line_fj;
-  always @(posedge pch_main) if (known(pch_main)) energy_dynamic_fj += e_pch_main_line_fj;
+  // Control lines and searchlines draw on both edges, and each share is booked on its own edge,
+  // because a fast search's enables and pch_pre_b fall in the next search's window. A word's
+  // share of a searchline edge (its segments' coupling) is booked with the enable too.
+  logic pch_pre_b_before = 1'bx, pch_main_before = 1'bx, sl_en_pre_before = 1'bx, sl_en_main_before = 1'bx;
+
+  function automatic real edge_share(input logic previous, input logic level, input real pulse, input real fall);
+    if (previous === 1'b0 && level === 1'b1) return pulse - fall;
+    if (previous === 1'b1 && level === 1'b0) return fall;
+    return 0.0;
+  endfunction
+
+  always @(pch_pre_b) begin
+    energy_dynamic_fj += edge_share(pch_pre_b_before, pch_pre_b, e_pch_pre_line_fj, e_pch_pre_line_fall_fj);
+    pch_pre_b_before = pch_pre_b;
+  end
+
+  always @(pch_main) begin
+    energy_dynamic_fj += edge_share(pch_main_before, pch_main, e_pch_main_line_fj, e_pch_main_line_fall_fj);
+    pch_main_before = pch_main;
+  end
+
+  always @(sl_en_pre) begin
+    energy_dynamic_fj += edge_share(sl_en_pre_before, sl_en_pre, e_sl_en_pre_line_fj, e_sl_en_pre_line_fall_fj)
+                       + PRE_BITS * edge_share(sl_en_pre_before, sl_en_pre, e_searchline_fj, e_searchline_fall_fj);
+    if (sl_en_pre_before === 1'b0 && sl_en_pre === 1'b1)
+      energy_dynamic_fj += WORDS * e_pre_evaluate_fj[mode_index()];
+    if (sl_en_pre_before === 1'b1 && sl_en_pre === 1'b0)
+      energy_dynamic_fj += WORDS * e_pre_release_fj[mode_index()];
+    sl_en_pre_before = sl_en_pre;
+  end
+
+  always @(sl_en_main) begin
+    energy_dynamic_fj += edge_share(sl_en_main_before, sl_en_main, e_sl_en_main_line_fj, e_sl_en_main_line_fall_fj)
+                       + MAIN_BITS * edge_share(sl_en_main_before, sl_en_main, e_searchline_fj, e_searchline_fall_fj);
+    if (sl_en_main_before === 1'b0 && sl_en_main === 1'b1)
+      energy_dynamic_fj += WORDS * e_main_evaluate_fj[mode_index()];
+    if (sl_en_main_before === 1'b1 && sl_en_main === 1'b0)
+      energy_dynamic_fj += WORDS * e_main_release_fj[mode_index()];
+    sl_en_main_before = sl_en_main;
+  end
+
   always @(lp) if (known(lp)) energy_dynamic_fj += e_lp_line_fj / 2.0;
-  always @(posedge sl_en_pre)
-    if (known(sl_en_pre))
-      energy_dynamic_fj += e_sl_en_pre_line_fj + PRE_BITS * e_searchline_fj + WORDS * e_pre_evaluate_fj[mode_index()];
-  always @(posedge sl_en_main)
-    if (known(sl_en_main))
-      energy_dynamic_fj += e_sl_en_main_line_fj + MAIN_BITS * e_searchline_fj + WORDS * e_main_evaluate_fj[mode_index()];
 
   // the precharge gate of every row whose gate is open toggles with pch_main
   always @(posedge pch_main)

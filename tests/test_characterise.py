@@ -6,8 +6,9 @@ import pytest
 
 from measure import characterise
 from measure.characterise import (CharacteriseError, PHASE, START, SUPPLIES, WINDOW_SHIFT, WIDTH, Waves,
-                                  build_schedule, cycle_time, fit_delay, leakage, line_energies, mismatches,
-                                  parameter_file, pwl, searchline_energies)
+                                  build_schedule, count_at, cycle_time, edge_windows, fit_delay, fit_edges,
+                                  leakage, line_energies, mismatches, parameter_file, pwl, searchline_energies,
+                                  transitions)
 from measure.energy import WaveformError
 
 
@@ -315,6 +316,7 @@ def test_garbled_slice_file_raises(tmp_path):
 VDD = 1.2
 LEAK_A = {name: (k + 1) * 1e-7 for k, name in enumerate(SUPPLIES)}
 SEARCHLINE_J = 4e-15
+SEARCHLINE_FALL_J = 0.6e-15
 TOGGLE_J = 1.5e-15
 PCH_PRE_J = 30e-15
 LP_RISE_J = 50e-15
@@ -329,13 +331,23 @@ def triangle(start_cycle, energy, width=0.2):
     return [(t0, 0.0), (t0 + half, peak), (t0 + 2 * half, 0.0)]
 
 
-def synthetic_slice(path, schedule, pch_pre_fall_j=0.0):
+def synthetic_slice(path, schedule, pch_pre_fall_j=0.0, pch_main_release_j=0.0):
     pulses = {name: [] for name in SUPPLIES}
-    previous = "0" * WIDTH
-    for search in schedule.searches:
-        toggles = sum(a != b for a, b in zip(previous, search.key))
-        previous = search.key
-        pulses["sl"].append(triangle(search.cycle + 1.3, WIDTH * SEARCHLINE_J + toggles * TOGGLE_J))
+
+    # each searchline draws on both edges of its enable, each key bit as it changes
+    for enable, lines in (("sl_en_pre", 3), ("sl_en_main", 9)):
+        for cycle, rising in transitions(schedule.edges[enable]):
+            energy = lines * ((SEARCHLINE_J - SEARCHLINE_FALL_J) if rising else SEARCHLINE_FALL_J)
+            pulses["sl"].append(triangle(cycle + 0.1, energy))
+    for bit in range(WIDTH):
+        for cycle, _ in transitions(schedule.edges[f"key_{bit}"]):
+            pulses["sl"].append(triangle(cycle + 0.1, TOGGLE_J))
+
+    # the pch_main driver draws a little as its enable falls
+    if pch_main_release_j:
+        for cycle, rising in transitions(schedule.edges["sl_en_main"]):
+            if not rising:
+                pulses["pch_main"].append(triangle(cycle + 0.1, pch_main_release_j))
 
     # the pch_pre driver draws on both edges, a buffer delay after each
     for cycle, level in schedule.edges["pch_pre_b"]:
@@ -390,12 +402,68 @@ def test_line_energy_holds_both_edges_of_every_pulse(tmp_path):
     assert lines["pch_pre"] == close(PCH_PRE_J + 10e-15, rel=1e-6)
 
 
-def test_searchline_fit_separates_lines_from_toggles(tmp_path):
+def test_line_energy_splits_each_pulse_by_edge(tmp_path):
+    schedule = build_schedule()
+    waves = Waves(synthetic_slice(tmp_path / "slice.txt", schedule, pch_pre_fall_j=10e-15))
+    lines = line_energies(waves, schedule, leakage(waves, schedule))
+    assert lines["pch_pre_fall"] == close(10e-15, rel=1e-6)
+    assert lines["pch_main_fall"] == close(0, abs=1e-21)
+
+
+def test_precharge_driver_share_on_the_enable_fall_goes_to_the_enable(tmp_path):
+    schedule = build_schedule()
+    quiet = line_energies(*with_leakage(tmp_path / "quiet", schedule))
+    released = line_energies(*with_leakage(tmp_path / "released", schedule, pch_main_release_j=5e-15))
+    assert released["pch_main"] == close(quiet["pch_main"], abs=1e-21)
+    assert released["sl_en_main"] - quiet["sl_en_main"] == close(5e-15, rel=1e-6)
+    assert released["sl_en_main_fall"] - quiet["sl_en_main_fall"] == close(5e-15, rel=1e-6)
+    assert released["sl_en_pre"] == close(quiet["sl_en_pre"], abs=1e-21)
+
+
+def with_leakage(path, schedule, **pulses):
+    path.mkdir()
+    waves = Waves(synthetic_slice(path / "slice.txt", schedule, **pulses))
+    return waves, schedule, leakage(waves, schedule)
+
+
+def test_searchline_fit_separates_both_edges_from_toggles(tmp_path):
     schedule = build_schedule()
     waves = Waves(synthetic_slice(tmp_path / "slice.txt", schedule))
-    per_line, per_toggle = searchline_energies(waves, schedule, leakage(waves, schedule))
+    per_line, per_line_fall, per_toggle = searchline_energies(waves, schedule, leakage(waves, schedule))
     assert per_line == close(SEARCHLINE_J, rel=1e-6)
+    assert per_line_fall == close(SEARCHLINE_FALL_J, rel=1e-6)
     assert per_toggle == close(TOGGLE_J, rel=1e-6)
+
+
+def test_transitions_skip_repeated_levels_in_either_order():
+    edges = [(2, 1), (2.5, 1), (3, 0), (4, 0), (5.5, 1)]
+    assert transitions(edges) == [(2, True), (3, False), (5.5, True)]
+    assert transitions(list(reversed(edges))) == transitions(edges)
+    assert transitions([(1, 0), (2, 0)]) == []
+
+
+def test_count_at_takes_only_the_window_start():
+    found = [(2, True), (3, False), (3.5, True)]
+    assert (count_at(found, 3, True), count_at(found, 3, False), count_at(found, 3.5, True)) == (0, 1, 1)
+    assert count_at(found, 2.5, True) == 0
+
+
+def test_every_control_edge_opens_an_edge_window():
+    schedule = build_schedule()
+    starts = edge_windows(schedule)
+    for name in ("pch_pre_b", "pch_main", "sl_en_pre", "sl_en_main"):
+        for cycle, _ in transitions(schedule.edges[name]):
+            assert any(abs(cycle - start) < 1e-9 for start in starts), (name, cycle)
+
+
+def test_edge_fit_refuses_terms_that_it_cannot_separate(tmp_path):
+    schedule = build_schedule()
+    waves = Waves(synthetic_slice(tmp_path / "slice.txt", schedule))
+    leak_w = leakage(waves, schedule)
+    found = transitions(schedule.edges["sl_en_pre"])
+    with pytest.raises(CharacteriseError):
+        fit_edges(waves, ["sl"], leak_w, edge_windows(schedule),
+                  lambda start: [count_at(found, start, True), 3 * count_at(found, start, True)])
 
 
 def test_window_shift_keeps_the_synthetic_pulses_inside():

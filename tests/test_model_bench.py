@@ -15,10 +15,13 @@ def model_parameters(**changes):
     """A complete parameter set of plausible values, any entry replaced by name."""
     shared = {"vdd_v": 1.2, "e_searchline_fj": 5.0, "e_key_fj": 1.5, "e_pch_pre_line_fj": 20.0,
               "e_pch_main_line_fj": 18.0, "e_sl_en_pre_line_fj": 30.0, "e_sl_en_main_line_fj": 25.0,
+              "e_searchline_fall_fj": 0.5, "e_pch_pre_line_fall_fj": 4.0, "e_pch_main_line_fall_fj": 2.0,
+              "e_sl_en_pre_line_fall_fj": 3.0, "e_sl_en_main_line_fall_fj": 3.5,
               "e_lp_line_fj": 15.0, "p_leak_uw": 2.0, "lp_gate_pre_match": 1.0, "lp_gate_pre_miss": 0.0,
               "t_pre_precharge_ps": 150.0, "t_main_precharge_ps": 180.0}
     by_mode = {"e_pre_precharge_fj": 4.0, "e_main_precharge_fj": 6.0, "e_main_gate_fj": 0.8,
-               "e_pre_evaluate_fj": 0.3, "e_main_evaluate_fj": 0.5, "e_match_rise_fj": 2.0, "e_match_fall_fj": 2.2}
+               "e_pre_evaluate_fj": 0.3, "e_main_evaluate_fj": 0.5, "e_pre_release_fj": 0.2, "e_main_release_fj": 0.4,
+               "e_match_rise_fj": 2.0, "e_match_fall_fj": 2.2}
     shared.update({name: value for name, value in changes.items() if name in shared})
     by_mode.update({name: value for name, value in changes.items() if name in by_mode})
     parameters = [(name, "any", 0, value) for name, value in shared.items()]
@@ -92,9 +95,9 @@ def test_preset_words_refuse_an_unwritten_word():
 def test_preset_table_sets_each_latch_to_its_written_value():
     table = table_of("write 3 1x0000000001\n")
     text = model_bench.preset_table(table, True)
-    assert "v(xdut.xr3.xc11_d1)=1.2" in text and "v(xdut.xr3.xc11_d0)=0" in text
+    assert "v(xdut.xr3.xc11_d1)={vdd}" in text and "v(xdut.xr3.xc11_d0)=0" in text
     assert "v(xdut.xr3.xc10_d1)=0" in text and "v(xdut.xr3.xc10_d0)=0" in text
-    assert "v(xdut.xr3.xc0_d1)=1.2" in text and "v(xdut.xr3.xc0_d0)=0" in text
+    assert "v(xdut.xr3.xc0_d1)={vdd}" in text and "v(xdut.xr3.xc0_d0)=0" in text
     assert "xr0.xc11_d1)=" not in text.split("* latch nodes")[0]
 
 
@@ -236,3 +239,62 @@ def test_model_stops_on_a_negative_precharge_energy_but_takes_a_negative_evaluat
 def test_model_stops_on_an_unknown_parameter(tmp_path):
     with pytest.raises(BenchError, match="unknown parameter"):
         run_tiny(tmp_path, model_parameters() + [("e_spare_fj", "any", 0, 1.0)])
+
+
+@needs_icarus
+def test_searchline_fall_share_moves_to_the_window_of_the_enable_fall(tmp_path):
+    # A fast search's enables fall as the next search starts, so the first search loses the
+    # fall share and the search that holds the idle cycle before the mode change gains it.
+    rise_only_log, rise_only = run_tiny(tmp_path / "rise", model_parameters(e_searchline_fall_fj=0.0))
+    split_log, split = run_tiny(tmp_path / "split", model_parameters(e_searchline_fall_fj=2.0))
+    moved = [model_window(split, s.start_ps, s.end_ps) - model_window(rise_only, s.start_ps, s.end_ps)
+             for s in split_log]
+    assert moved[0] == pytest.approx(-12 * 2.0, abs=1e-3)
+    assert moved[1] == pytest.approx(12 * 2.0, abs=1e-3)
+    assert rise_only[-1, 1] == pytest.approx(split[-1, 1], abs=1e-3)
+
+
+@needs_icarus
+@pytest.mark.parametrize("name, pulse, fall", [("e_searchline", 5.0, 6.0), ("e_pch_main_line", 18.0, -1.0)])
+def test_model_stops_on_an_edge_share_outside_its_pulse(tmp_path, name, pulse, fall):
+    with pytest.raises(BenchError, match="negative energies"):
+        run_tiny(tmp_path, model_parameters(**{f"{name}_fj": pulse, f"{name}_fall_fj": fall}))
+
+
+@needs_icarus
+def test_preset_run_starts_with_every_main_segment_charged(tmp_path):
+    text = "mode fast\nsearch 101101100111\nsearch 011011111111\n"
+    table = table_of(TINY_CASE)
+    cheap_log, cheap = run_tiny(tmp_path / "cheap", model_parameters(e_main_precharge_fj=6.0), text, preset=table)
+    dear_log, dear = run_tiny(tmp_path / "dear", model_parameters(e_main_precharge_fj=16.0), text, preset=table)
+    first = cheap_log[0]
+    assert model_window(dear, first.start_ps, first.end_ps) == pytest.approx(
+        model_window(cheap, first.start_ps, first.end_ps), abs=1e-3)
+    # of the main segments only word 1's falls in the first search, on its bit 8
+    second = cheap_log[1]
+    assert model_window(dear, second.start_ps, second.end_ps) - model_window(cheap, second.start_ps, second.end_ps) \
+        == pytest.approx(10.0, abs=1e-3)
+
+
+# per-search table rows
+
+def test_search_row_gives_the_signed_error_of_the_model():
+    search = Search(3, 0, "fast", 22536, "011010101010")
+    assert model_bench.search_row("tt", search, 2000.0, 2100.0) == "| tt | 3 | fast | 011010101010 | 2000.0 | 2100.0 | +5.00 |"
+    assert model_bench.search_row("ss_cold", search, 2100.0, 2000.0).endswith("| 2100.0 | 2000.0 | -4.76 |")
+
+
+@pytest.mark.parametrize("array_fj", [0.0, -12.0, float("nan")])
+def test_search_row_refuses_an_array_energy_that_is_not_drawn(array_fj):
+    with pytest.raises(BenchError):
+        model_bench.search_row("tt", Search(0, 0, "lp", 50036, "010011101001"), array_fj, 1200.0)
+
+
+@needs_icarus
+def test_release_share_is_booked_as_the_main_enable_falls(tmp_path):
+    quiet_log, quiet = run_tiny(tmp_path / "quiet", model_parameters(e_main_release_fj=0.0))
+    _, released = run_tiny(tmp_path / "released", model_parameters(e_main_release_fj=2.0))
+    first = quiet_log[0]
+    assert model_window(released, first.start_ps, first.end_ps) == pytest.approx(
+        model_window(quiet, first.start_ps, first.end_ps), abs=1e-3)
+    assert released[-1, 1] - quiet[-1, 1] == pytest.approx(16 * 2.0 * len(quiet_log), abs=1e-3)
