@@ -496,12 +496,13 @@ def line_energies(waves, schedule, leak_w):
         result[f"{name}_fall"] = fall
         result[enable] += released
         result[f"{enable}_fall"] += released
-    lp_total = 0.0
     cumulative = waves.cumulative_energy("lp")
+    shares = []
     for cycle in (schedule.lp_rise, schedule.lp_fall):
         window_start = cycle_time(cycle) + WINDOW_SHIFT
-        lp_total += waves.energy(cumulative, window_start, window_start + PHASE) - leak_w["lp"] * PHASE
-    result["lp"] = lp_total
+        shares.append(waves.energy(cumulative, window_start, window_start + PHASE) - leak_w["lp"] * PHASE)
+    result["lp"] = sum(shares)
+    result["lp_fall"] = shares[1]
     return result
 
 
@@ -549,6 +550,7 @@ def extract(waves, schedule):
                   ("e_sl_en_pre_line_fall_fj", "any", 0, lines["sl_en_pre_fall"] * fj),
                   ("e_sl_en_main_line_fall_fj", "any", 0, lines["sl_en_main_fall"] * fj),
                   ("e_lp_line_fj", "any", 0, lines["lp"] * fj),
+                  ("e_lp_line_fall_fj", "any", 0, lines["lp_fall"] * fj),
                   ("p_leak_uw", "any", 0, total_leak * 1e6),
                   ("lp_gate_pre_match", "any", 0, float(lp_gate[True])),
                   ("lp_gate_pre_miss", "any", 0, float(lp_gate[False])),

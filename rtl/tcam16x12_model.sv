@@ -31,7 +31,7 @@ module tcam16x12_model #(
   real e_key_fj;
   real e_pch_pre_line_fj, e_pch_main_line_fj, e_sl_en_pre_line_fj, e_sl_en_main_line_fj;
   real e_pch_pre_line_fall_fj, e_pch_main_line_fall_fj, e_sl_en_pre_line_fall_fj, e_sl_en_main_line_fall_fj;
-  real e_lp_line_fj;
+  real e_lp_line_fj, e_lp_line_fall_fj;
   real e_pre_precharge_fj [0:1];
   real e_main_precharge_fj [0:1];
   real e_main_gate_fj [0:1];
@@ -94,6 +94,7 @@ module tcam16x12_model #(
     e_sl_en_pre_line_fall_fj = unset();
     e_sl_en_main_line_fall_fj = unset();
     e_lp_line_fj = unset();
+    e_lp_line_fall_fj = unset();
     p_leak_uw = unset();
     lp_gate_pre_match = unset();
     lp_gate_pre_miss = unset();
@@ -138,6 +139,7 @@ module tcam16x12_model #(
       else if (name == "e_sl_en_pre_line_fall_fj") e_sl_en_pre_line_fall_fj = value;
       else if (name == "e_sl_en_main_line_fall_fj") e_sl_en_main_line_fall_fj = value;
       else if (name == "e_lp_line_fj") e_lp_line_fj = value;
+      else if (name == "e_lp_line_fall_fj") e_lp_line_fall_fj = value;
       else if (name == "p_leak_uw") p_leak_uw = value;
       else if (name == "lp_gate_pre_match") lp_gate_pre_match = value;
       else if (name == "lp_gate_pre_miss") lp_gate_pre_miss = value;
@@ -178,14 +180,16 @@ module tcam16x12_model #(
                        + missing(e_lp_line_fj) + missing(p_leak_uw) + missing(t_pre_precharge_ps)
                        + missing(t_main_precharge_ps) + missing(lp_gate_pre_match) + missing(lp_gate_pre_miss)
                        + missing(e_searchline_fall_fj) + missing(e_pch_pre_line_fall_fj) + missing(e_pch_main_line_fall_fj)
-                       + missing(e_sl_en_pre_line_fall_fj) + missing(e_sl_en_main_line_fall_fj);
+                       + missing(e_sl_en_pre_line_fall_fj) + missing(e_sl_en_main_line_fall_fj)
+                       + missing(e_lp_line_fall_fj);
     negative_parameters = (e_searchline_fj < 0) + (e_key_fj < 0) + (e_pch_pre_line_fj < 0) + (e_pch_main_line_fj < 0)
                         + (e_sl_en_pre_line_fj < 0) + (e_sl_en_main_line_fj < 0) + (e_lp_line_fj < 0) + (p_leak_uw < 0)
                         + split_negative(e_searchline_fj, e_searchline_fall_fj)
                         + split_negative(e_pch_pre_line_fj, e_pch_pre_line_fall_fj)
                         + split_negative(e_pch_main_line_fj, e_pch_main_line_fall_fj)
                         + split_negative(e_sl_en_pre_line_fj, e_sl_en_pre_line_fall_fj)
-                        + split_negative(e_sl_en_main_line_fj, e_sl_en_main_line_fall_fj);
+                        + split_negative(e_sl_en_main_line_fj, e_sl_en_main_line_fall_fj)
+                        + split_negative(e_lp_line_fj, e_lp_line_fall_fj);
     for (int mode = 0; mode < 2; mode++) begin
       missing_parameters += missing(e_pre_precharge_fj[mode]) + missing(e_main_precharge_fj[mode])
                           + missing(e_main_gate_fj[mode]) + missing(e_pre_evaluate_fj[mode])
@@ -311,6 +315,7 @@ module tcam16x12_model #(
   // because a fast search's enables and pch_pre_b fall in the next search's window. A word's
   // share of a searchline edge (its segments' coupling) is booked with the enable too.
   logic pch_pre_b_before = 1'bx, pch_main_before = 1'bx, sl_en_pre_before = 1'bx, sl_en_main_before = 1'bx;
+  logic lp_before = 1'bx;
 
   function automatic real edge_share(input logic previous, input logic level, input real pulse, input real fall);
     if (previous === 1'b0 && level === 1'b1) return pulse - fall;
@@ -348,7 +353,10 @@ module tcam16x12_model #(
     sl_en_main_before = sl_en_main;
   end
 
-  always @(lp) if (known(lp)) energy_dynamic_fj += e_lp_line_fj / 2.0;
+  always @(lp) begin
+    energy_dynamic_fj += edge_share(lp_before, lp, e_lp_line_fj, e_lp_line_fall_fj);
+    lp_before = lp;
+  end
 
   // the precharge gate of every row whose gate is open toggles with pch_main
   always @(posedge pch_main)

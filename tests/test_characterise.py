@@ -392,6 +392,7 @@ def test_line_energy_is_one_pulse_with_leakage_removed(tmp_path):
     lines = line_energies(waves, schedule, leakage(waves, schedule))
     assert lines["pch_pre"] == close(PCH_PRE_J, rel=1e-6)
     assert lines["lp"] == close(LP_RISE_J + LP_FALL_J, rel=1e-6)
+    assert lines["lp_fall"] == close(LP_FALL_J, rel=1e-6)
     assert lines["pch_main"] == close(0, abs=1e-21)
 
 

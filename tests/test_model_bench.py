@@ -16,7 +16,7 @@ def model_parameters(**changes):
     shared = {"vdd_v": 1.2, "e_searchline_fj": 5.0, "e_key_fj": 1.5, "e_pch_pre_line_fj": 20.0,
               "e_pch_main_line_fj": 18.0, "e_sl_en_pre_line_fj": 30.0, "e_sl_en_main_line_fj": 25.0,
               "e_searchline_fall_fj": 0.5, "e_pch_pre_line_fall_fj": 4.0, "e_pch_main_line_fall_fj": 2.0,
-              "e_sl_en_pre_line_fall_fj": 3.0, "e_sl_en_main_line_fall_fj": 3.5,
+              "e_sl_en_pre_line_fall_fj": 3.0, "e_sl_en_main_line_fall_fj": 3.5, "e_lp_line_fall_fj": 5.0,
               "e_lp_line_fj": 15.0, "p_leak_uw": 2.0, "lp_gate_pre_match": 1.0, "lp_gate_pre_miss": 0.0,
               "t_pre_precharge_ps": 150.0, "t_main_precharge_ps": 180.0}
     by_mode = {"e_pre_precharge_fj": 4.0, "e_main_precharge_fj": 6.0, "e_main_gate_fj": 0.8,
@@ -255,7 +255,8 @@ def test_searchline_fall_share_moves_to_the_window_of_the_enable_fall(tmp_path):
 
 
 @needs_icarus
-@pytest.mark.parametrize("name, pulse, fall", [("e_searchline", 5.0, 6.0), ("e_pch_main_line", 18.0, -1.0)])
+@pytest.mark.parametrize("name, pulse, fall", [("e_searchline", 5.0, 6.0), ("e_pch_main_line", 18.0, -1.0),
+                                              ("e_lp_line", 15.0, 16.0)])
 def test_model_stops_on_an_edge_share_outside_its_pulse(tmp_path, name, pulse, fall):
     with pytest.raises(BenchError, match="negative energies"):
         run_tiny(tmp_path, model_parameters(**{f"{name}_fj": pulse, f"{name}_fall_fj": fall}))
@@ -298,3 +299,13 @@ def test_release_share_is_booked_as_the_main_enable_falls(tmp_path):
     assert model_window(released, first.start_ps, first.end_ps) == pytest.approx(
         model_window(quiet, first.start_ps, first.end_ps), abs=1e-3)
     assert released[-1, 1] - quiet[-1, 1] == pytest.approx(16 * 2.0 * len(quiet_log), abs=1e-3)
+
+
+@needs_icarus
+def test_mode_line_rise_share_is_booked_where_low_power_mode_starts(tmp_path):
+    even_log, even = run_tiny(tmp_path / "even", model_parameters(e_lp_line_fj=15.0, e_lp_line_fall_fj=7.5))
+    _, rising = run_tiny(tmp_path / "rising", model_parameters(e_lp_line_fj=15.0, e_lp_line_fall_fj=0.0))
+    last_fast, first_lp = even_log[1], even_log[2]
+    moved = [model_window(rising, s.start_ps, s.end_ps) - model_window(even, s.start_ps, s.end_ps)
+             for s in (last_fast, first_lp)]
+    assert sum(moved) == pytest.approx(7.5, abs=1e-3)
