@@ -112,4 +112,15 @@ The model first booked a precharge's energy when its delay had passed, 0.7 ns af
 
 ## The first search after power-up disagreed with the model
 
-The full array starts from its latch presets with every other node at 0 V, so each precharge gate starts on and charges its main segment before the first search, while the model starts with every main segment discharged. The first fast search then read 13.8% higher on the model. The model bench now starts the array with each main segment discharged, its sense reading a miss and its precharge gate off, as the model does. That fix was not enough: in the clean-clone run of commit a7ad1ef the first fast search still reads 11.2 to 12.3% high on the model at the five corners, while the means of each mode agree within 1.3% and 3.6%. Its cause is not traced yet.
+The full array starts from its latch presets with every other node at 0 V, so each precharge gate starts on and charges its main segment before the first search, while the model starts with every main segment discharged. The first fast search then read 13.8% higher on the model. The model bench now starts the array with each main segment discharged, its sense reading a miss and its precharge gate off, as the model does. That fix was not enough: in the clean-clone run of commit a7ad1ef the first fast search still read 11.2 to 12.3% high on the model at the five corners, while the means of each mode agreed within 1.3% and 3.6%. The next section gives the cause.
+
+## First search and mode change: line energy on the wrong edge, main segments lifted at the start
+
+A copy of the model bench's full-array deck at tt with a 0 V source on each block group (each line driver, the searchline drivers, the write drivers and each of the 16 rows) and probes on every matchline segment, sense output, precharge gate and line showed two causes for the first fast search, which read 2028 fJ on the model against 1820 fJ on the array at commit 69ae216.
+
+- The model booked each control line's and searchline's whole pulse on its rising edge. The drivers also draw as their pins fall, and a fast search's enables and `pch_pre_b` fall after the next search has started. The first search of the run held no earlier fall while the model booked one (searchline drivers 589 fJ against about 640 fJ in the later searches, the four line drivers 35 fJ less), and the last fast search, whose window holds the idle cycle, held two.
+- Each main segment, preset to 0 V, was lifted to 0.21 to 0.35 V within 5 ps as the supply and the idle nodes came up from 0 V, and it floats until precharged. The first precharge of the array therefore cost about 7 fJ a row less than the model's full one. A preset of the supply node alone still left the segments at 0.2 to 0.28 V.
+
+The slice run now gives every line its falling-edge share from half-cycle windows that open on the control edges, and each word's share as the searchlines fall, and the model books each share on its own edge. The mode line's rise and fall are split in the same way, because its driver draws nearly all of the pulse as the line rises. The model bench starts the array with every main segment charged, which its keeper holds while the supply comes up, and a preset model starts the same way. In the runs of commit 45346b1 the first fast search reads from 2.8% to 1.1% low at the five corners, against 11.4% high at tt before, and the means of each mode agree within 1.7%.
+
+The first low-power search still reads 10.2% low at ss_cold and 5.6% low at sf_cold, and the last fast search 4.3% high at ss_cold. In the same group-by-group run at ss_cold, the pre-search segments that the last fast search discharged are recharged from `pch_pre_b` falling at 49.1 ns until about 50.3 ns, and about 70 fJ of that falls after the first low-power search opens at 50.0 ns, while the model books the whole recharge at the gate edge, in the last fast search's window. Only at the mode change does a window boundary come within a precharge's duration of a gate edge (0.9 ns, against 1.5 ns within a group), and the cold corners precharge slowest. This is left open.
