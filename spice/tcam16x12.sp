@@ -157,11 +157,9 @@ xr0 wl_0 bl1_11 bl1_10 bl1_9 bl1_8 bl1_7 bl1_6 bl1_5 bl1_4 bl1_3 bl1_2 bl1_1 bl1
 + slb_11 slb_10 slb_9 slb_8 slb_7 slb_6 slb_5 slb_4 slb_3 slb_2 slb_1 slb_0 pch_pre_b_line
 + pch_main_line lp_line match_0 vdd vss match_row
 
-* Only the lines in the driver strips keep an estimated load, at 0.2 fF/um over the drawn
-* 10.2 um column pitch. Wordlines, bitlines, searchlines and the precharge and mode lines are
-* drawn inside the rows, whose extracted netlist carries their capacitance.
-* the control drivers sit at the corner next to bit 0, so sl_en_pre crosses all 12 columns
-cw_sl_en_pre sl_en_pre_line vss 24.5f $ 12 columns
-cw_sl_en_main sl_en_main_line vss 18.4f $ 9 columns
-cw_we we_line vss 24.5f $ 12 columns
+* Only the lines in the driver strips keep an estimated load, 0.2 fF/um over 12 columns at the
+* 4.8 um pitch. The column peripheries abut, so each enable runs through all 12 of them.
+cw_sl_en_pre sl_en_pre_line vss 11.5f $ 57.6 um
+cw_sl_en_main sl_en_main_line vss 11.5f $ 57.6 um
+cw_we we_line vss 11.5f $ 57.6 um
 .ends
