@@ -66,11 +66,11 @@ csl_en_pre sl_en_pre 0 11.5f $ as in the macro, 12 columns of 4.8 um
 csl_en_main sl_en_main 0 11.5f $ as in the macro, 12 columns of 4.8 um
 
 * precharge gating inputs of 15 other rows, one finger per row
-xmpre_load vdd pch_pre_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=15
-xmmain_load_p vdd pch_main vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=15
-xmmain_load_n 0 pch_main 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-xmlp_load_p vdd lp vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=15
-xmlp_load_n 0 lp 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+xmpre_load vdd pch_pre_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=15 $ ml_precharge M1, 0.2 um
+xmmain_load_p vdd pch_main vdd vdd sg13_lv_pmos w=3u l=0.13u ng=15 $ ml_precharge M6, 0.2 um
+xmmain_load_n 0 pch_main 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15 $ ml_precharge M8, 0.15 um
+xmlp_load_p vdd lp vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=15 $ ml_precharge M2, 0.15 um
+xmlp_load_n 0 lp 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ ml_precharge M4, 0.3 um
 
 * searchline drivers
 xsd11 key_11 sl_en_pre sl_11 slb_11 vdd 0 sl_driver

@@ -29,8 +29,8 @@ xsp mlp mlp_miss vdd vss ml_sense
 xsm mlm mlm_miss vdd vss ml_sense
 
 * match gate
-xmp1 match_stack mlp_miss vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ series pull-up, twice the pull-down for a balanced match edge
-xmp2 match mlm_miss match_stack vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 $ mlm_miss settles last, so it sits next to the output
+xmp1 match_stack mlp_miss vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ match rises in precharge, long before capture, so the pull-up is light
+xmp2 match mlm_miss match_stack vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ mlm_miss settles last, so it sits next to the output
 xmn1 match mlp_miss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ one miss pulls match low
 xmn2 match mlm_miss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 $ one miss pulls match low
 

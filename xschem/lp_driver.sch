@@ -33,8 +33,8 @@ T {line stage} 300 -220 0 0 0.3 0.3 {}
 T {minimum, lp is static
 during a search} 50 -82 0 0 0.2 0.2 {}
 T {minimum} 50 38 0 0 0.2 0.2 {}
-T {16 gating inputs and 48 um
-(21 fF), mode changes only} 450 -82 0 0 0.2 0.2 {}
+T {16 gating inputs and 61 um
+(22 fF), mode changes only} 450 -82 0 0 0.2 0.2 {}
 T {2:1} 450 38 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -40 -60 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 1 {name=l1 sig_type=std_logic lab=vdd}

@@ -62,8 +62,9 @@ N 180 140 680 140 {}
 N 180 90 180 140 {}
 N 680 90 680 140 {}
 T {pre-search precharge} 840 -600 0 0 0.3 0.3 {}
-T {charges about 9 fF of mlp
-well inside 1.0 ns at ss_cold} 970 -450 0 0 0.2 0.2 {}
+T {charges about 7 fF of mlp
+within 0.9 ns at ss_cold;
+narrow for a light pch_pre_b} 970 -450 0 0 0.2 0.2 {}
 T {main precharge gating} 0 -340 0 0 0.3 0.3 {}
 T {minimum, keeps the
 pre-search sense
@@ -72,19 +73,22 @@ T {minimum, lp is static
 during a search} 200 -250 0 0 0.2 0.2 {}
 T {series pair} 230 -62 0 0 0.2 0.2 {}
 T {series pair} 230 38 0 0 0.2 0.2 {}
-T {holds the main precharge
-off after a pre-search miss} 340 -250 0 0 0.2 0.2 {}
+T {minimum: holds the main
+precharge off after a
+pre-search miss, at the
+level that M6 set} 340 -250 0 0 0.2 0.2 {}
 T {turns the main precharge
 off one gate after
 pch_main falls, ahead
-of the searchlines} 700 -280 0 0 0.2 0.2 {}
+of the searchlines; light
+for the pch_main line} 700 -280 0 0 0.2 0.2 {}
 T {series pair} 730 -62 0 0 0.2 0.2 {}
 T {series pair} 730 38 0 0 0.2 0.2 {}
 T {main precharge} 860 -340 0 0 0.3 0.3 {}
-T {charges about 20 fF of
-mlm inside 1.0 ns at
+T {charges about 16 fF of
+mlm within 0.9 ns at
 ss_cold, pin included} 970 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -420 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -420 0 0 {name=M1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -420 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -160 0 1 {name=l2 sig_type=std_logic lab=vdd}
@@ -95,11 +99,11 @@ C {lab_pin.sym} 180 -40 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 60 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 60 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 10 0 1 {name=l6 sig_type=std_logic lab=lp_stack}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -160 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -160 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -160 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -160 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -160 0 0 {name=M6 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -160 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 -40 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -40 0 0 {name=M8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -40 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 60 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 60 0 1 {name=l10 sig_type=std_logic lab=vss}

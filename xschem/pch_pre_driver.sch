@@ -35,28 +35,28 @@ N 140 90 140 200 {}
 N 420 90 420 200 {}
 T {input stage: NOR} -120 -320 0 0 0.3 0.3 {}
 T {line stage} 320 -320 0 0 0.3 0.3 {}
-T {series pull-up, twice the
-old inverter's 0.6 um} 90 -190 0 0 0.2 0.2 {}
+T {series pull-up, sets only
+the precharge-on edge} 90 -190 0 0 0.2 0.2 {}
 T {either input pulls mid low,
 so sl_en_pre alone turns
 the precharge off} 160 130 0 0 0.2 0.2 {}
 T {sets the precharge-off
-edge: 16 gates and 48 um
-(16 fF), ahead of sl} 530 -110 0 0 0.2 0.2 {}
+edge: 16 gates and 61 um
+(about 17 fF), ahead of sl} 530 -110 0 0 0.2 0.2 {}
 T {precharge on, mlp high
-within 0.75 ns at ss_cold} 530 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -40 -160 0 0 {name=M1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+within 0.9 ns at ss_cold} 530 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 -160 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -160 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -40 -60 0 0 {name=M5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 -60 0 0 {name=M5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -60 -60 0 0 {name=l3 sig_type=std_logic lab=en}
 C {sg13g2_pr/sg13_lv_nmos.sym} -40 60 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 60 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 60 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 140 60 0 1 {name=l5 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M3 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -60 0 1 {name=l6 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M4 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 60 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 240 0 0 0 {name=l20 sig_type=std_logic lab=mid}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=in}

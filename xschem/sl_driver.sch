@@ -93,12 +93,14 @@ T {minimum, as M3} -120 -230 0 0 0.2 0.2 {}
 T {minimum, restores slx
 only in predischarge} 200 -230 0 0 0.2 0.2 {}
 T {series pair, slx falls
-in about 60 ps at tt} 230 -62 0 0 0.2 0.2 {}
-T {en switches last,
-so it sits at the rail} 230 38 0 0 0.2 0.2 {}
-T {sl rises in about 130 ps
-at tt into 16 compare
-gates and 10 fF of wire} 470 -182 0 0 0.2 0.2 {}
+in about 50 ps at tt} 230 -62 0 0 0.2 0.2 {}
+T {en switches last, so it
+sits at the rail; narrow
+for a light sl_en line} 230 38 0 0 0.2 0.2 {}
+T {sl reaches half supply
+about 110 ps after slx at tt,
+into 16 search gates and
+11 fF of wire} 470 -182 0 0 0.2 0.2 {}
 T {predischarge has
 half a phase} 470 38 0 0 0.2 0.2 {}
 T {slb gate} 0 180 0 0 0.3 0.3 {}
@@ -115,13 +117,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M4 l=0.13u w=0.15u ng=1 m=1 mode
 C {lab_pin.sym} 20 -160 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -160 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -160 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -40 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -40 0 0 {name=M5 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -40 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 60 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 60 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 60 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -160 0 0 {name=M7 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -160 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -160 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M8 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 60 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 270 -100 0 0 {name=l7 sig_type=std_logic lab=slx}
 C {lab_pin.sym} 180 10 0 1 {name=l8 sig_type=std_logic lab=sl_stack}
@@ -129,13 +131,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 mode
 C {lab_pin.sym} 20 320 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 320 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 320 0 1 {name=l10 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 440 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 440 0 0 {name=M11 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 440 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 540 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 540 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 540 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=M13 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 320 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 540 0 0 {name=M14 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 540 0 0 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 540 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 270 380 0 0 {name=l15 sig_type=std_logic lab=slbx}
 C {lab_pin.sym} 180 490 0 1 {name=l16 sig_type=std_logic lab=slb_stack}

@@ -32,18 +32,20 @@ T {input stage} -100 -220 0 0 0.3 0.3 {}
 T {line stage} 300 -220 0 0 0.3 0.3 {}
 T {about one gate seen
 from the kit buffer} 50 -82 0 0 0.2 0.2 {}
-T {2:1} 50 38 0 0 0.2 0.2 {}
+T {mid falls for the
+rising edge} 50 38 0 0 0.2 0.2 {}
 T {9 searchline drivers and
-45 um (20 fF)} 450 -82 0 0 0.2 0.2 {}
+57.6 um (11.5 fF); on the
+pin-to-match path} 450 -82 0 0 0.2 0.2 {}
 T {predischarge edge
 has half a phase} 450 38 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -40 -60 0 0 {name=M1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 -60 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 60 0 0 {name=M2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 60 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 60 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -60 0 0 {name=M3 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -60 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 60 0 0 {name=M4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 60 0 0 {name=M4 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 60 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 140 0 0 0 {name=l5 sig_type=std_logic lab=mid}
 C {ipin.sym} -240 0 0 0 {name=p1 lab=in}
