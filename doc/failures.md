@@ -113,3 +113,11 @@ The model first booked a precharge's energy when its delay had passed, 0.7 ns af
 ## The first search after power-up disagreed with the model
 
 The full array starts from its latch presets with every other node at 0 V, so each precharge gate starts on and charges its main segment before the first search, while the model starts with every main segment discharged. The first fast search then read 13.8% higher on the model. The model bench now starts the array with each main segment discharged, its sense reading a miss and its precharge gate off, as the model does. That fix was not enough: in the clean-clone run of commit a7ad1ef the first fast search still reads 11.2 to 12.3% high on the model at the five corners, while the means of each mode agree within 1.3% and 3.6%. Its cause is not traced yet.
+
+## Pre-search sense energy was its output load, not crowbar current
+
+The pre-search sense was thought to draw about 125 fJ of a fast search in crowbar current while `mlp` falls slowly. Its devices were put on separate supply ammeters in a copy of the row bench at tt, on the schematic row with the Revision B wiring budgets as capacitors, with a single-bit miss in the pre-search segment. During the evaluation the inverter's pull-down passed no net charge to ground (-0.69 fJ) and the keeper drew none from the supply (-0.27 fJ), and during the precharge the pull-up drew none (-1.11 fJ). The low-power gating gate in `ml_precharge` drew -0.10 fJ in a low-power evaluation. The energy was the 7.95 fJ that the pull-up spent charging `mlp_miss` on each miss, about 5.5 fF made up of the 0.15 um by 1.0 um keeper gate, the drain of the 1.0 um pull-up and the gates of the match gate and the gating gate. The keeper is now a short device, whose gate is all that `mlp_miss` sees, in series with a long device whose gate is held at `vss`. Its strength is unchanged, since the single-bit miss at tt moved by less than 1 ps. The inverter's pull-up went from 1.0 to 0.6 um and the match gate's pull-ups from 0.6 to 0.3 um, because `match` rises during precharge, long before capture. Both senses changed alike. The charge per miss fell to 4.81 fJ, and the energy breakdown of the search bench on the same row gave 73.1 fJ for the pre-search sense of a fast search, against 103.1 fJ before.
+
+## Precharge-off margin fell with the lighter gating NAND
+
+The second round of driver sizing narrowed the `pch_main` input of each row's gating NAND (`ml_precharge` M6) from 0.3 to 0.2 um, to lighten the `pch_main` line, and the enable pull-down of `pch_main_driver` (its M6) from 1.4 to 1.2 um. `pch_main_b` then rose later, and the row bench on the schematic row with the Revision B wiring budgets showed the main precharge off only 18 ps before the first searchline started to rise at ff_hot, against 39 ps after the first round. The driver's enable pull-down, which turns the line off one stage from the `sl_en_main` pin, is now 1.6 um. It loads only the pin and adds a little drain to the line, and the margin at ff_hot came back to 33 ps, then to 46 ps once the bench's gating loads of the other rows followed the new sizes.
