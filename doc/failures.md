@@ -121,3 +121,15 @@ The pre-search sense was thought to draw about 125 fJ of a fast search in crowba
 ## Precharge-off margin fell with the lighter gating NAND
 
 The second round of driver sizing narrowed the `pch_main` input of each row's gating NAND (`ml_precharge` M6) from 0.3 to 0.2 um, to lighten the `pch_main` line, and the enable pull-down of `pch_main_driver` (its M6) from 1.4 to 1.2 um. `pch_main_b` then rose later, and the row bench on the schematic row with the Revision B wiring budgets showed the main precharge off only 18 ps before the first searchline started to rise at ff_hot, against 39 ps after the first round. The driver's enable pull-down, which turns the line off one stage from the `sl_en_main` pin, is now 1.6 um. It loads only the pin and adds a little drain to the line, and the margin at ff_hot came back to 33 ps, then to 46 ps once the bench's gating loads of the other rows followed the new sizes.
+
+## A replica release of `match` did not close at 250 MHz
+
+Every missing word's `match` rises during precharge and falls again when its sense trips. On the search bench's keys this costs 98.8 fJ of a fast search and 33.3 fJ of a low-power search at tt (energy breakdown of the schematic row with the Revision B wiring budgets as capacitors, commit bd563c0). Holding `match` low until a replica segment with a fixed single-bit miss has tripped was tried in a copy of the row bench. The row's own sense in its single-bit miss stood in for the replica's sense, and a two-stage driver (0.4 um input stage, 2.0 and 0.8 um line stage) carried the release over 16 rows of match-gate inputs and 12.2 fF of wiring. The release reached half supply 1.440 ns after the `sl_en_main` pin at ss_cold, and a hit's `match` then needs another 0.155 ns, so a hit would reach `match` about 1.60 ns after the pin before any margin for the replica to trip after the slowest real miss. Over 40 mismatch samples at ss_cold the single-bit miss spread from 0.481 to 0.642 ns, so that margin is at least 0.11 ns, and the 250 MHz searches need about 1.3 ns. The release driver and line alone drew 49 fJ a search at tt in both modes. With about 28 fJ more for the replica segment's own precharge and sense (a 16 fF segment), the release saves at most about 10 fJ of a fast search and adds about 48 fJ to a low-power one. The release is not built and the glitch stays.
+
+| Corner | Release after the pin (ns) | Hit's `match` after the release (ns) | Release driver and line (fJ) |
+|---|---|---|---|
+| tt | 0.830 | 0.095 | 49.3 |
+| ss_cold | 1.440 | 0.155 | 38.4 |
+| ff_hot | 0.587 | 0.068 | 62.7 |
+| sf_cold | 1.084 | 0.106 | 39.5 |
+| fs_hot | 0.722 | 0.092 | 60.5 |
