@@ -1,519 +1,580 @@
 import os
 import pya
 
-# device sizes, as in spice/match_row.sp and its leaves
-CELL_NMOS = ("nmos", "0.3u", "0.13u")
-CELL_PMOS = ("pmos", "0.15u", "0.2u")
-PRECHARGE_PRE = ("pmos", "0.3u", "0.13u")
-PRECHARGE_GATE_P = ("pmos", "0.15u", "0.13u")
-PRECHARGE_GATE_N = ("nmos", "0.3u", "0.13u")
-PRECHARGE_MAIN_DRIVE_P = ("pmos", "0.5u", "0.13u")
-PRECHARGE_MAIN_DRIVE_N = ("nmos", "0.3u", "0.13u")
-PRECHARGE_MAIN = ("pmos", "0.8u", "0.13u")
-SENSE_KEEPER = ("pmos", "0.15u", "1.0u")
-SENSE_P = ("pmos", "1.0u", "0.13u")
-SENSE_N = ("nmos", "0.15u", "0.13u")
-MATCH_P = ("pmos", "0.6u", "0.13u")
-MATCH_N = ("nmos", "0.3u", "0.13u")
-
 OUTPUT = "build/gds/match_row.gds"
 
-# pitches and heights in nm; bit 11 sits next to the row end, bit 0 at the far end
-CELL_PITCH = 10200
-ROW_BOTTOM = -2030
-ROW_TOP = 4480
-PMOS_Y = 2600
+# every length in nm; the devices are drawn shapes, sized as spice/match_row.sp and its leaves
+CELL_PITCH = 4300
+ROW_HEIGHT = 3770
+TIE_WIDTH = 1100
+END_MARGIN = 300
 
-# horizontal tracks: M3 rails along the row and M1 levels for local nets; the matchlines run on
-# M5 straight above the compare stacks, because on M3 beside the supply rails, or reached by long
-# stubs, their wiring capacitance was two to three times as large
-WL_Y = -1750
-VSS_Y = 750
-ML_Y = 150
-ML_END_Y = 1260
-MLM_FEED_Y = 3000
-VDD_Y = 2200
-BOTTOM_LEVELS = (-920, -1320)
-MIDDLE_LEVELS = (720, 1110, 1500, 1890)
-TOP_LEVELS = (3800, 4200)
-NMOS_HEAD = -400
-PMOS_HEAD = 400
+# horizontal levels of the cell, from the vss rail at the bottom edge to the vdd rail at the top
+RAIL = 160
+SEARCH_HEAD_Y = 490
+COMPARE_Y = 860
+DATA_HEAD_Y = 1260
+BITLINE_Y = 1400
+WL_POLY = (1590, 1720)
+VSS_JOG_Y = 1810
+LATCH_N_Y = 2230
+TRACK_A_Y = 2600
+TRACK_B_Y = 2940
+LATCH_P_Y = 3310
+NWELL_BOTTOM = 2850
+PSD_BOTTOM = 2930
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("match_row")
+# metal3 lines along the row
+ML_Y = 1160
+WL_Y = 1655
+FEED_Y = 2065
 
 LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
           "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-          "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0)}
-PINS = {"metal1": (8, 2), "metal3": (30, 2), "metal4": (50, 2)}
-TEXTS = {"metal1": (8, 25), "metal3": (30, 25), "metal4": (50, 25)}
+          "via3": (49, 0), "metal4": (50, 0)}
+PINS = {"metal1": (8, 2), "metal2": (10, 2), "metal3": (30, 2), "metal4": (50, 2)}
+TEXTS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25)}
+
+layout = pya.Layout()
+layout.dbu = 0.001
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
 
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+class Drawing:
+    """Boxes into one layout cell, optionally mirrored about a vertical axis as well."""
+
+    def __init__(self, cell, mirror_x=None):
+        self.cell = cell
+        self.mirror_x = mirror_x
+
+    def box(self, name, x1, y1, x2, y2):
+        shapes = self.cell.shapes(layer[name])
+        shapes.insert(pya.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        if self.mirror_x is not None:
+            m = 2 * self.mirror_x
+            shapes.insert(pya.Box(min(m - x1, m - x2), min(y1, y2), max(m - x1, m - x2), max(y1, y2)))
+
+    def square(self, name, x, y, half):
+        self.box(name, x - half, y - half, x + half, y + half)
+
+    def contact(self, x, y):
+        self.square("cont", x, y, 80)
+
+    def head(self, x, y, cover="across"):
+        """Contacted poly head; the metal1 cover runs along the row unless it is to run up or down."""
+        self.square("gatpoly", x, y, 150)
+        self.contact(x, y)
+        if cover == "across":
+            self.box("metal1", x - 130, y - 80, x + 130, y + 80)
+        elif cover == "along":
+            self.box("metal1", x - 80, y - 130, x + 80, y + 130)
+
+    def via(self, level, x, y):
+        self.square(f"via{level}", x, y, 95)
+
+    def stack(self, x, y, top):
+        """Vias from metal1 up to metal `top` on one spot, each pad at its minimum area."""
+        self.square("metal1", x, y, 150)
+        for level in range(1, top):
+            self.via(level, x, y)
+            if level + 1 < top:
+                self.square(f"metal{level + 1}", x, y, 190)
 
 
-def square(name, x, y, half):
-    box(name, x - half, y - half, x + half, y + half)
+# ternary cell: latch 1 on the left half, latch 0 its mirror image on the right, and the
+# compare stack split at the cell edges, so that neighbours share each matchline contact
+tcam = layout.create_cell("tcam_cell")
+half = Drawing(tcam, mirror_x=CELL_PITCH // 2)
+CENTRE = CELL_PITCH // 2
+
+# latch: storage nodes d1 (left) and d1b (right) on the n strip, each with its access device
+# on a leg that hangs down to the bitline contact below the wordline poly
+D1_X, VSS_X, D1B_X = 610, 1250, 1890
+GATE_D1B_X, GATE_D1_X = 930, 1570
+n_bottom, n_top = LATCH_N_Y - 150, LATCH_N_Y + 150
+half.box("activ", D1_X - 150, n_bottom, D1B_X + 150, n_top)
+for x in (D1_X, D1B_X):
+    half.box("activ", x - 150, BITLINE_Y - 150, x + 150, n_bottom)
+for x in (D1_X, VSS_X, D1B_X):
+    half.contact(x, LATCH_N_Y)
+    half.contact(x, LATCH_P_Y)
+    half.box("activ", x - 150, LATCH_P_Y - 150, x + 150, LATCH_P_Y + 150)
+half.box("activ", D1_X + 150, LATCH_P_Y - 75, D1B_X - 150, LATCH_P_Y + 75)
+for x in (D1_X, D1B_X):
+    half.contact(x, BITLINE_Y)
+
+# gates: 0.13 um over the n strip, 0.2 um over the pull-ups
+p_top = LATCH_P_Y + 75 + 180
+for x in (GATE_D1B_X, GATE_D1_X):
+    half.box("gatpoly", x - 65, n_bottom - 180, x + 65, n_top + 180)
+    half.box("gatpoly", x - 100, n_top + 180, x + 100, p_top)
+half.box("gatpoly", 0, WL_POLY[0], CENTRE, WL_POLY[1])
+
+# cross-coupling: d1 on track A to the head of its gate, d1b on track B
+half.head(1500, TRACK_A_Y)
+half.head(1000, TRACK_B_Y)
+half.box("metal1", D1_X - 80, TRACK_A_Y - 80, 1630, TRACK_A_Y + 80)
+half.box("metal1", 870, TRACK_B_Y - 80, D1B_X + 80, TRACK_B_Y + 80)
+half.box("metal1", D1_X - 80, LATCH_N_Y - 80, D1_X + 80, LATCH_P_Y + 80)
+half.box("metal1", D1B_X - 80, LATCH_N_Y - 130, D1B_X + 80, LATCH_P_Y + 80)
+for x in (D1_X, D1B_X):
+    half.box("metal1", x - 130, LATCH_P_Y - 80, x + 130, LATCH_P_Y + 80)
+
+# supplies: vdd straight up; the latch vss steps aside round the bitline pad to reach the rail
+half.box("metal1", 0, 0, CENTRE, RAIL)
+half.box("metal1", 0, ROW_HEIGHT - RAIL, CENTRE, ROW_HEIGHT)
+half.box("metal1", VSS_X - 130, LATCH_P_Y - 80, VSS_X + 130, LATCH_P_Y + 80)
+half.box("metal1", VSS_X - 80, LATCH_P_Y, VSS_X + 80, ROW_HEIGHT)
+VSS_LINE_X = 1520
+half.box("metal1", VSS_X - 130, LATCH_N_Y - 80, VSS_X + 130, LATCH_N_Y + 80)
+half.box("metal1", VSS_X - 80, VSS_JOG_Y - 80, VSS_X + 80, LATCH_N_Y)
+half.box("metal1", VSS_X - 80, VSS_JOG_Y - 80, VSS_LINE_X + 80, VSS_JOG_Y + 80)
+half.box("metal1", VSS_LINE_X - 80, 0, VSS_LINE_X + 80, VSS_JOG_Y + 80)
+
+# bitlines on metal2; bl1 steps right on metal1, clear of the data link
+BL1_X = 1130
+half.box("metal1", D1_X - 80, BITLINE_Y - 145, BL1_X + 105, BITLINE_Y + 145)
+# taller than the via needs, for the minimum metal1 area
+half.box("metal1", D1B_X - 105, BITLINE_Y - 215, D1B_X + 105, BITLINE_Y + 215)
+for x in (BL1_X, D1B_X):
+    half.via(1, x, BITLINE_Y)
+    half.box("metal2", x - 100, 0, x + 100, ROW_HEIGHT)
+
+# compare stack: ml | d1 | x1 | slb | vss, 0.15 um wide, its pads for the contacts
+half.box("activ", -150, COMPARE_Y - 150, 150, COMPARE_Y + 150)
+half.box("activ", 150, COMPARE_Y - 75, 1030, COMPARE_Y + 75)
+half.box("activ", 1030, COMPARE_Y - 150, 1330, COMPARE_Y + 150)
+COMPARE_VSS_X = 1180
+half.contact(0, COMPARE_Y)
+half.contact(COMPARE_VSS_X, COMPARE_Y)
+gate_low, gate_high = COMPARE_Y - 255, COMPARE_Y + 255
+half.box("gatpoly", 220, gate_low, 350, gate_high)
+half.box("gatpoly", 570, gate_low, 700, gate_high)
+half.box("metal1", 1050, COMPARE_Y - 80, VSS_LINE_X + 80, COMPARE_Y + 80)
+
+# data gate: head above the stack, linked on metal1 past the bitline pad to the d1 node
+DATA_HEAD_X = 240
+half.box("gatpoly", 90, gate_high - 5, 390, DATA_HEAD_Y + 150)
+half.head(DATA_HEAD_X, DATA_HEAD_Y, cover=None)
+half.box("metal1", DATA_HEAD_X - 80, DATA_HEAD_Y - 130, DATA_HEAD_X + 80, LATCH_N_Y + 80)
+half.box("metal1", DATA_HEAD_X - 80, LATCH_N_Y - 80, D1_X + 130, LATCH_N_Y + 80)
+
+# search gate: head below the stack, stacked up to its metal4 line
+SEARCH_X = 720
+half.box("gatpoly", 570, SEARCH_HEAD_Y, 700, gate_low + 5)
+half.square("gatpoly", SEARCH_X, SEARCH_HEAD_Y, 150)
+half.contact(SEARCH_X, SEARCH_HEAD_Y)
+half.square("metal1", SEARCH_X, SEARCH_HEAD_Y, 150)
+for level in (1, 2, 3):
+    half.via(level, SEARCH_X, SEARCH_HEAD_Y)
+for metal in ("metal2", "metal3"):
+    half.box(metal, SEARCH_X - 100, 130, SEARCH_X + 100, 850)
+half.box("metal4", SEARCH_X - 100, 0, SEARCH_X + 100, ROW_HEIGHT)
+
+# matchline contact at the cell edge, up to the metal3 line above the stack
+half.box("metal1", -130, 515, 130, COMPARE_Y + 80)
+half.via(1, 0, 660)
+half.box("metal2", -100, 515, 100, ML_Y + 145)
+half.via(2, 0, ML_Y)
+half.box("metal3", -145, ML_Y - 100, CENTRE, ML_Y + 100)
+
+# wordline strap, connected to the poly in the tie columns
+half.box("metal3", 0, WL_Y - 100, CENTRE, WL_Y + 100)
+
+# wells
+half.box("nwell", 0, NWELL_BOTTOM, CENTRE, ROW_HEIGHT)
+half.box("psd", 0, PSD_BOTTOM, CENTRE, ROW_HEIGHT)
+
+
+# tie columns: substrate tie at the vss rail, n-well tie at the vdd rail, and the wordline
+# poly strapped to its metal3 line
+def tie_column(cell, x0, ml_through, feed_jog):
+    d = Drawing(cell)
+    middle = x0 + TIE_WIDTH // 2
+    d.box("metal1", x0, 0, x0 + TIE_WIDTH, RAIL)
+    d.box("metal1", x0, ROW_HEIGHT - RAIL, x0 + TIE_WIDTH, ROW_HEIGHT)
+    d.box("nwell", x0, NWELL_BOTTOM, x0 + TIE_WIDTH, ROW_HEIGHT)
+    d.box("gatpoly", x0, WL_POLY[0], x0 + TIE_WIDTH, WL_POLY[1])
+    d.box("metal3", x0, WL_Y - 100, x0 + TIE_WIDTH, WL_Y + 100)
+
+    # substrate tie, low enough to keep its implant clear of the matchline pads
+    d.box("activ", middle - 170, 130, middle + 170, 490)
+    d.box("psd", middle - 250, 0, middle + 250, 520)
+    d.contact(middle, 310)
+    d.box("metal1", middle - 80, 0, middle + 80, 440)
+
+    # n-well tie
+    d.box("activ", middle - 150, 3110, middle + 150, 3520)
+    d.contact(middle, 3315)
+    d.box("metal1", middle - 80, 3185, middle + 80, ROW_HEIGHT)
+
+    # wordline strap
+    strap_x = x0 + 250
+    d.head(strap_x, WL_Y)
+    d.square("metal1", strap_x, WL_Y, 150)
+    d.via(1, strap_x, WL_Y)
+    d.box("metal2", strap_x - 100, WL_Y - 145, strap_x + 100, WL_Y + 575)
+    d.via(2, strap_x, WL_Y)
+
+    if ml_through:
+        d.box("metal3", x0, ML_Y - 100, x0 + TIE_WIDTH, ML_Y + 100)
+    if feed_jog:
+        # the main segment leaves the matchline level here for its feed past the pre-search cells
+        jog_x = x0 + 675
+        d.box("metal3", jog_x - 145, ML_Y - 100, x0 + TIE_WIDTH, ML_Y + 100)
+        d.box("metal2", jog_x - 100, ML_Y - 145, jog_x + 100, FEED_Y + 145)
+        d.via(2, jog_x, ML_Y)
+        d.via(2, jog_x, FEED_Y)
+        return jog_x
+    return None
+
+
+# row end: the senses, the match gate and the precharge, drawn next to bit 11 with their own
+# n-well; n devices sit on the lower line, p devices rest on the upper one, and the channel
+# between them carries four metal1 tracks
+END_N_Y = 680
+END_P_BOTTOM = 2450
+END_NWELL_BOTTOM = 2000
+END_PSD_BOTTOM = 2150
+TRACKS = (1090, 1460, 1800, 2140)
+STACK_Y = 3200
+BLOCK_GAP = 400
+
+MATCH_P = (600, 130)      # series pull-up, twice the pull-down for a balanced match edge
+MATCH_N = (300, 130)      # one miss pulls match low
+SENSE_P = (1000, 130)     # skewed inverter, high trip
+SENSE_N = (150, 130)
+SENSE_KEEPER = (150, 1000)
+LP_GATE_P = (150, 130)
+LP_GATE_N = (300, 130)
+MAIN_GATE_P = (500, 130)
+MAIN_GATE_N = (300, 130)
+PRECHARGE_MAIN = (800, 130)
+PRECHARGE_PRE = (300, 130)
+
+
+def contact_rows(y, width):
+    """Contact centres across a diffusion of the given width; one for the narrow devices."""
+    count = max(1, (width - 140 + 180) // 340)
+    first = y + width // 2 - (count - 1) * 170
+    return [first + 340 * index for index in range(count)]
+
+
+def diffusion(d, terminals, gates, y, width):
+    """Devices in series along x. terminals: (x, contacted); gates: (x, length). Narrow devices
+    get 0.3 um pads at their contacts. Returns the contact rows."""
+    left, right = terminals[0][0] - 150, terminals[-1][0] + 150
+    d.box("activ", left, y, right, y + width)
+    middle = y + width // 2
+    rows = contact_rows(y, width) if width >= 300 else [middle]
+    for x, contacted in terminals:
+        if not contacted:
+            continue
+        if width < 300:
+            d.box("activ", x - 150, middle - 150, x + 150, middle + 150)
+        for row in rows:
+            d.contact(x, row)
+        if len(rows) == 1:
+            d.box("metal1", x - 130, rows[0] - 80, x + 130, rows[0] + 80)
+        else:
+            d.box("metal1", x - 80, rows[0] - 130, x + 80, rows[-1] + 130)
+    for x, length in gates:
+        d.box("gatpoly", x - length // 2, y - 180, x + length // 2, y + width + 180)
+    return rows
+
+
+def down_to_vss(d, x, y):
+    d.box("metal1", x - 130, y - 80, x + 130, y + 80)
+    d.box("metal1", x - 80, 0, x + 80, y)
+
+
+def up_to_vdd(d, x, y_low):
+    d.box("metal1", x - 80, y_low, x + 80, ROW_HEIGHT)
+
+
+def track_head(d, x, gate_x, track, length=130):
+    """Head on a channel track, joined to a vertical gate by a short poly neck."""
+    d.box("gatpoly", min(x, gate_x) - length // 2, track - 65, max(x, gate_x) + length // 2, track + 65)
+    d.head(x, track)
+
+
+def via12_pad(d, x, y, shape="tall"):
+    """Via from metal1 to metal2 on a metal1 pad of the minimum area, tall or wide."""
+    if shape == "tall":
+        d.box("metal1", x - 105, y - 215, x + 105, y + 215)
+    elif shape == "wide":
+        d.box("metal1", x - 160, y - 145, x + 160, y + 145)
+    elif shape == "low":
+        d.box("metal1", x - 105, y - 285, x + 105, y + 145)
+    else:
+        # on a metal1 track, which gives the area
+        d.box("metal1", x - 145, y - 105, x + 145, y + 105)
+    d.via(1, x, y)
+
+
+def metal2_stub(d, x, y1, y2):
+    """Metal2 between two vias, at least long enough for the minimum area."""
+    low, high = min(y1, y2) - 145, max(y1, y2) + 145
+    if high - low < 720:
+        low = high - 720
+    d.box("metal2", x - 100, low, x + 100, high)
+
+
+def control_stack(d, x, y, net, narrow=False):
+    """Head pad up to a vertical metal4 control line that crosses the whole row."""
+    if narrow:
+        d.box("metal1", x - 105, y - 215, x + 105, y + 215)
+    else:
+        d.square("metal1", x, y, 150)
+    for level in (1, 2, 3):
+        d.via(level, x, y)
+    for metal in ("metal2", "metal3"):
+        d.box(metal, x - 360, y - 100, x + 360, y + 100)
+    d.box("metal4", x - 100, 0, x + 100, ROW_HEIGHT)
+    return (net, x)
+
+
+def sense(d, x0, ml_track, keeper_track, ml_line_y):
+    """Skewed inverter with its keeper; x0 is the output column, drawn as metal1 from the n drain
+    to the p drain. Returns the x of its right edge."""
+    n_width, _ = SENSE_N
+    p_width, _ = SENSE_P
+    keeper_width, keeper_length = SENSE_KEEPER
+    gate_x = x0 + 285
+    diffusion(d, [(x0, True), (x0 + 570, True)], [], END_N_Y - n_width // 2, n_width)
+    rows = diffusion(d, [(x0, True), (x0 + 570, True)], [], END_P_BOTTOM, p_width)
+    d.box("gatpoly", gate_x - 65, END_N_Y - n_width // 2 - 180, gate_x + 65, END_P_BOTTOM + p_width + 180)
+
+    # keeper: its source is the inverter's vdd contact, its channel runs off the wide diffusion
+    keeper_left = x0 + 720
+    keeper_gate = keeper_left + 70 + keeper_length // 2
+    ml_x = keeper_left + 140 + keeper_length + 150
+    d.box("activ", keeper_left, END_P_BOTTOM, ml_x - 150, END_P_BOTTOM + keeper_width)
+    keeper_middle = END_P_BOTTOM + keeper_width // 2
+    d.box("activ", ml_x - 150, keeper_middle - 150, ml_x + 150, keeper_middle + 150)
+    d.contact(ml_x, keeper_middle)
+    d.box("gatpoly", keeper_left + 70, END_P_BOTTOM - 180, keeper_left + 70 + keeper_length,
+          END_P_BOTTOM + keeper_width + 180)
+
+    # output, keeper gate and supplies
+    out_top = rows[-1] + 130
+    d.box("metal1", x0 - 80, END_N_Y - 80, x0 + 80, out_top)
+    keeper_head = keeper_gate
+    d.box("gatpoly", keeper_head - 65, keeper_track, keeper_head + 65, END_P_BOTTOM - 180)
+    d.head(keeper_head, keeper_track)
+    d.box("metal1", x0 - 80, keeper_track - 80, keeper_head + 130, keeper_track + 80)
+    down_to_vss(d, x0 + 570, END_N_Y)
+    up_to_vdd(d, x0 + 570, rows[0] - 130)
+
+    # input: a head beside the gate and the keeper drain, both down or up to the segment's line
+    head_x = x0 + 500
+    track_head(d, head_x, gate_x, ml_track)
+    d.box("metal1", head_x - 215, ml_track - 105, head_x + 215, ml_track + 105)
+    d.via(1, head_x, ml_track)
+    metal2_stub(d, head_x, ml_track, ml_line_y)
+    d.via(2, head_x, ml_line_y)
+    d.box("metal1", ml_x - 130, keeper_middle - 80, ml_x + 130, keeper_middle + 80)
+    d.box("metal1", ml_x - 105, 2455, ml_x + 105, 2885)
+    d.via(1, ml_x, 2600)
+    d.box("metal2", ml_x - 100, min(2600, ml_line_y) - 145, ml_x + 100, max(2600, ml_line_y) + 145)
+    d.via(2, ml_x, ml_line_y)
+    return ml_x + 150, head_x, ml_x
+
+
+def match_gate(d, x0, mlp_miss_track, mlm_miss_track):
+    """Nand of the two sense outputs; match is joined on metal2 and labelled there."""
+    n_width, n_length = MATCH_N
+    p_width, p_length = MATCH_P
+    xs = (x0, x0 + 510, x0 + 1020)
+    diffusion(d, [(xs[0], True), (xs[1], True), (xs[2], True)], [], END_N_Y - n_width // 2, n_width)
+    rows = diffusion(d, [(xs[0], True), (xs[1], False), (xs[2], True)], [], END_P_BOTTOM, p_width)
+    for gate_x in (x0 + 255, x0 + 765):
+        d.box("gatpoly", gate_x - n_length // 2, END_N_Y - n_width // 2 - 180, gate_x + n_length // 2,
+              END_P_BOTTOM + p_width + 180)
+    d.head(x0 + 255, mlp_miss_track)
+    d.head(x0 + 765, mlm_miss_track)
+    down_to_vss(d, xs[1], END_N_Y)
+    up_to_vdd(d, xs[0], rows[0] - 130)
+    for x in (xs[0], xs[2]):
+        via12_pad(d, x, END_N_Y, "wide")
+    d.box("metal2", xs[0] - 145, END_N_Y - 100, xs[2] + 145, END_N_Y + 100)
+    via12_pad(d, xs[2], rows[0], "wide")
+    d.box("metal2", xs[2] - 100, END_N_Y - 100, xs[2] + 100, rows[0] + 145)
+    return xs[2] + 150, xs[2]
+
+
+def nand(d, x0, n_size, p_size, pitch, output_to, first_gate_head, second_gate_track, first_gate_net):
+    """Two-input nand: the first gate is a control line from metal4, the second a channel track.
+    The n drain (left) and p drain (middle) meet on output_to: ("metal1", track) or ("metal2", y)."""
+    n_width, length = n_size
+    p_width, _ = p_size
+    xs = (x0, x0 + pitch, x0 + 2 * pitch)
+    first, second = x0 + pitch // 2, x0 + 3 * pitch // 2
+    diffusion(d, [(xs[0], True), (xs[1], False), (xs[2], True)], [], END_N_Y - n_width // 2, n_width)
+    rows = diffusion(d, [(xs[0], True), (xs[1], True), (xs[2], True)], [], END_P_BOTTOM, p_width)
+    p_top = END_P_BOTTOM + p_width
+    for gate_x in (first, second):
+        d.box("gatpoly", gate_x - length // 2, END_N_Y - n_width // 2 - 180, gate_x + length // 2, p_top + 180)
+    down_to_vss(d, xs[2], END_N_Y)
+    for x in (xs[0], xs[2]):
+        up_to_vdd(d, x, rows[0] - 130)
+
+    # control line: head above the p devices, between the vdd line and the end of the second gate
+    head_x = x0 + 370
+    d.box("gatpoly", first - length // 2, p_top + 180, first + length // 2, STACK_Y)
+    d.box("gatpoly", first - length // 2, STACK_Y - 65, head_x, STACK_Y + 65)
+    d.square("gatpoly", head_x, STACK_Y, 150)
+    d.contact(head_x, STACK_Y)
+    line = control_stack(d, head_x, STACK_Y, first_gate_net, narrow=True)
+
+    # second input on a channel track
+    d.head(second, second_gate_track)
+
+    # output
+    layer_name, level = output_to
+    # the via sits below the p contact, clear of the control line's pad above
+    p_row = rows[0] - 100
+    via12_pad(d, xs[1], p_row, "low")
+    if layer_name == "metal1":
+        d.box("metal1", xs[0] - 80, END_N_Y, xs[0] + 80, level + 80)
+        d.box("metal1", xs[0] - 80, level - 80, xs[1] + 105, level + 80)
+        via12_pad(d, xs[1], level, "track")
+        d.box("metal2", xs[1] - 100, level - 145, xs[1] + 100, p_row + 145)
+    else:
+        via12_pad(d, xs[0], END_N_Y, "wide")
+        d.box("metal2", xs[0] - 100, END_N_Y - 145, xs[0] + 100, level + 100)
+        d.box("metal2", xs[0] - 100, level - 100, xs[1] + 100, level + 100)
+        d.box("metal2", xs[1] - 100, level - 100, xs[1] + 100, p_row + 145)
+    return xs[2] + 150, line
+
+
+def precharge(d, x0, size, gate_head, drain_line_y):
+    """One p device, vdd on the left and the segment on the right. gate_head is ("track", y, x)
+    for a channel head or ("stack", net) for a control line above the device."""
+    width, length = size
+    gate_x, drain_x = x0 + 255, x0 + 510
+    rows = diffusion(d, [(x0, True), (drain_x, True)], [(gate_x, length)], END_P_BOTTOM, width)
+    up_to_vdd(d, x0, rows[0] - 130)
+    p_top = END_P_BOTTOM + width
+    line = None
+    if gate_head[0] == "track":
+        _, track = gate_head
+        d.box("gatpoly", gate_x - length // 2, track, gate_x + length // 2, END_P_BOTTOM - 180)
+        d.head(gate_x, track)
+        d.square("metal1", gate_x, track, 150)
+        d.via(1, gate_x, track)
+    else:
+        head_x = x0 + 410
+        d.box("gatpoly", gate_x - length // 2, p_top + 180, gate_x + length // 2, STACK_Y)
+        d.box("gatpoly", gate_x - length // 2, STACK_Y - 65, head_x, STACK_Y + 65)
+        d.square("gatpoly", head_x, STACK_Y, 150)
+        d.contact(head_x, STACK_Y)
+        line = control_stack(d, head_x, STACK_Y, gate_head[1])
+
+    # drain to its segment's metal3 line
+    via12_pad(d, drain_x, rows[0])
+    d.box("metal2", drain_x - 100, min(rows[0], drain_line_y) - 145, drain_x + 100, max(rows[0], drain_line_y) + 145)
+    d.via(2, drain_x, drain_line_y)
+    return drain_x + 150, line, gate_x
+
+
+def row_end(cell):
+    """Blocks from the left edge towards bit 11; returns the row's left edge and the metal4 lines."""
+    d = Drawing(cell)
+    lines = []
+    x = 0
+
+    # sense of the main segment, then the match gate, then the sense of the pre-search segment
+    x0 = x + 470
+    # its input head sits lower than the track, so that its via pad keeps clear of the output track
+    right, mlm_head, mlm_keeper = sense(d, x0, TRACKS[2] - 50, TRACKS[3], FEED_Y)
+    mlm_miss_from = x0
+    x0 = right + BLOCK_GAP + 150
+    right, match_x = match_gate(d, x0, TRACKS[1], TRACKS[3])
+    d.box("metal1", mlm_miss_from, TRACKS[3] - 80, x0 + 765 + 130, TRACKS[3] + 80)
+    mlp_miss_from = x0 + 255 - 130
+    x0 = right + BLOCK_GAP + 150
+    right, mlp_head, mlp_keeper = sense(d, x0, TRACKS[0], TRACKS[1], ML_Y)
+
+    # low-power gating, then the nand that drives the main precharge
+    x0 = right + BLOCK_GAP + 150
+    lp_x0 = x0
+    right, line = nand(d, x0, LP_GATE_N, LP_GATE_P, 570, ("metal1", TRACKS[0]), None, TRACKS[1], "lp")
+    lines.append(line)
+    d.box("metal1", mlp_miss_from, TRACKS[1] - 80, x0 + 855 + 130, TRACKS[1] + 80)
+    gate_lp_from = x0
+    x0 = right + BLOCK_GAP + 150
+    right, line = nand(d, x0, MAIN_GATE_N, MAIN_GATE_P, 510, ("metal2", TRACKS[1]), None, TRACKS[0], "pch_main")
+    lines.append(line)
+    d.box("metal1", gate_lp_from - 80, TRACKS[0] - 80, x0 + 765 + 130, TRACKS[0] + 80)
+    pch_main_b_from = x0
+
+    # main precharge from pch_main_b, then the pre-search precharge from its control line
+    x0 = right + BLOCK_GAP + 150
+    right, _, gate_x = precharge(d, x0, PRECHARGE_MAIN, ("track", TRACKS[1]), FEED_Y)
+    d.box("metal2", pch_main_b_from - 100, TRACKS[1] - 100, gate_x + 145, TRACKS[1] + 100)
+    x0 = right + BLOCK_GAP + 150
+    right, line, _ = precharge(d, x0, PRECHARGE_PRE, ("stack", "pch_pre_b"), ML_Y)
+    lines.append(line)
+    width = right + 350
+
+    # segment lines into the row end
+    d.box("metal3", mlm_head - 145, FEED_Y - 100, width, FEED_Y + 100)
+    d.box("metal3", mlp_head - 145, ML_Y - 100, width, ML_Y + 100)
+    d.box("metal1", 0, 0, width, RAIL)
+    d.box("metal1", 0, ROW_HEIGHT - RAIL, width, ROW_HEIGHT)
+    d.box("nwell", 0, END_NWELL_BOTTOM, width, ROW_HEIGHT)
+    d.box("psd", 0, END_PSD_BOTTOM, width - 100, ROW_HEIGHT)
+    return width, lines, match_x
+
+
+# the row: row end, tie column, bits 11 to 9 on mlp, tie column, bits 8 to 4, tie column, bits 3 to 0
+top = layout.create_cell("match_row")
+end_width, control_lines, match_x = row_end(top)
+x = end_width
+tie_column(top, x, ml_through=True, feed_jog=False)
+x += TIE_WIDTH
+cells = {}
+groups = ((11, 10, 9), (8, 7, 6, 5, 4), (3, 2, 1, 0))
+for group_index, group in enumerate(groups):
+    if group_index:
+        jog_x = tie_column(top, x, ml_through=group_index == 2, feed_jog=group_index == 1)
+        if group_index == 1:
+            feed_end = jog_x
+        x += TIE_WIDTH
+    for position, bit in enumerate(group):
+        # neighbours are mirror images, sharing the matchline contact on their common edge
+        if position % 2:
+            trans = pya.Trans(pya.Trans.M90, x + CELL_PITCH, 0)
+        else:
+            trans = pya.Trans(x, 0)
+        top.insert(pya.CellInstArray(tcam.cell_index(), trans))
+        cells[bit] = x
+        x += CELL_PITCH
+row_right = x + END_MARGIN
+Drawing(top).box("metal3", end_width, FEED_Y - 100, feed_end + 145, FEED_Y + 100)
 
 
 def label(metal, text, x1, y1, x2, y2):
-    pin = layout.layer(*PINS[metal])
-    top.shapes(pin).insert(pya.Box(x1, y1, x2, y2))
+    top.shapes(layout.layer(*PINS[metal])).insert(pya.Box(x1, y1, x2, y2))
     top.shapes(layout.layer(*TEXTS[metal])).insert(pya.Text(text, pya.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
 
 
-# kit devices, one PCell variant per size
-devices = {}
-
-
-def device(size):
-    if size not in devices:
-        kind, width, length = size
-        cell = layout.create_cell(kind, "SG13_dev", {"w": width, "l": length, "ng": "1"})
-        contacts = sorted({(shape.box.left + shape.box.right) // 2 for shape in cell.shapes(layer["cont"]).each()})
-        gate = next(cell.shapes(layer["gatpoly"]).each()).box
-        activ = cell.bbox_per_layer(layer["activ"])
-        devices[size] = dict(cell=cell, left=contacts[0], pitch=contacts[-1] - contacts[0],
-                             gate=(gate.left + gate.right) // 2 - contacts[0], length=gate.width(),
-                             height=activ.height(), poly=(gate.bottom, gate.top))
-    return devices[size]
-
-
-def strip(size, x, y, nets):
-    """Devices in series on one diffusion, left contact at x, Activ bottom at y; nets alternate contact, gate."""
-    info = device(size)
-    count = len(nets) // 2
-    for index in range(count):
-        top.insert(pya.CellInstArray(info["cell"].cell_index(), pya.Trans(x + index * info["pitch"] - info["left"], y)))
-    contacts = [(x + index * info["pitch"], nets[2 * index]) for index in range(count + 1)]
-    gates = [(x + index * info["pitch"] + info["gate"], nets[2 * index + 1]) for index in range(count)]
-    return dict(contacts=contacts, gates=gates, y=y, top=y + info["height"], length=info["length"], poly=info["poly"],
-                pmos=size[0] == "pmos")
-
-
-# vias and wires
-def via1(x, y, pad="track"):
-    """A via on a track needs no pad of its own; a contact or head gets one of the minimum area."""
-    square("via1", x, y, 95)
-    if pad != "track":
-        low, high = {"centre": (215, 215), "up": (145, 285), "down": (285, 145)}[pad]
-        box("metal1", x - 105, y - low, x + 105, y + high)
-
-
-def via2(x, y):
-    square("via2", x, y, 95)
-
-
-def via3(x, y):
-    square("via3", x, y, 95)
-
-
-def stub(x, y_from, y_to, x_to=None):
-    """Metal2 from a via at (x, y_from) to a track at y_to, at least the minimum area long."""
-    low, high = min(y_from, y_to) - 145, max(y_from, y_to) + 145
-    if high - low < 720:
-        if y_to < y_from:
-            low = high - 720
-        else:
-            high = low + 720
-    box("metal2", x - 100, low, x + 100, high)
-    if x_to is not None:
-        box("metal2", min(x, x_to) - 100, y_to - 145, max(x, x_to) + 100, y_to + 145)
-
-
-tracks = {}
-
-
-def track(metal, y, net, x):
-    tracks.setdefault((metal, y, net), []).append(x)
-
-
-def draw_tracks():
-    for (metal, y, net), xs in tracks.items():
-        half = 105 if metal == "metal1" else (150 if net in ("vdd", "vss", "wl") else 100)
-        low, high = min(xs) - 145, max(xs) + 145
-        minimum = 430 if metal == "metal1" else 720
-        if high - low < minimum:
-            high = low + minimum
-        box(metal, low, y - half, high, y + half)
-
-
-def contact_via(terminal, y_device, pmos):
-    x, _ = terminal
-    y = y_device + 150
-    via1(x, y, "down" if pmos else "up")
-    return x, y
-
-
-def to_m1(terminal, strip_info, y_track, net):
-    x, y = contact_via(terminal, strip_info["y"], strip_info["pmos"])
-    stub(x, y, y_track)
-    via1(x, y_track)
-    track("metal1", y_track, net, x)
-
-
-def to_m3(terminal, strip_info, y_track, net):
-    x, y = contact_via(terminal, strip_info["y"], strip_info["pmos"])
-    stub(x, y, y_track)
-    via2(x, y_track)
-    track("metal3", y_track, net, x)
-
-
-def stack_to_m5(x, y, net, from_metal2=True):
-    if from_metal2:
-        via2(x, y)
-    box("metal3", x - 100, y - 145, x + 100, y + 575)
-    via3(x, y)
-    box("metal4", x - 100, y - 145, x + 100, y + 575)
-    square("via4", x, y, 95)
-    track("metal5", y, net, x)
-
-
-def to_m5(terminal, strip_info, y_track, net):
-    x, y = contact_via(terminal, strip_info["y"], strip_info["pmos"])
-    stub(x, y, y_track)
-    stack_to_m5(x, y_track, net)
-
-
-def ml_stack(x, net, side):
-    """Stack on an end contact of the compare stack up to the Metal5 matchline; its pads turn away
-    from the searchline beside it."""
-    via1(x, ML_Y, "up")
-    box("metal2", x - 100, ML_Y - 145, x + 100, ML_Y + 575)
-    via2(x, ML_Y)
-    low, high = (x - 400, x + 100) if side < 0 else (x - 100, x + 400)
-    for metal in ("metal3", "metal4"):
-        box(metal, low, ML_Y - 145, high, ML_Y + 145)
-    via3(x, ML_Y)
-    square("via4", x, ML_Y, 95)
-    track("metal5", ML_Y, net, x)
-
-
-def gate_head(x, strip_info, side, y_head=None, x_head=None):
-    """Poly from the gate to a contacted head, outside the diffusion; returns the head centre."""
-    half = max(strip_info["length"] // 2, 65)
-    if side == "out":
-        if strip_info["pmos"]:
-            y_head = strip_info["top"] + PMOS_HEAD
-        else:
-            y_head = strip_info["y"] + NMOS_HEAD
-    edge = strip_info["y"] + (strip_info["poly"][0] if y_head < strip_info["y"] else strip_info["poly"][1])
-    box("gatpoly", x - half, edge, x + half, y_head)
-    x = x if x_head is None else x_head
-    box("gatpoly", x - max(half, 150), y_head - 150, x + max(half, 150), y_head + 150)
-    square("cont", x, y_head, 80)
-    return y_head
-
-
-def gate_to_m1(gate, strip_info, y_track, net):
-    x, _ = gate
-    y_head = gate_head(x, strip_info, "out")
-    via1(x, y_head, "centre")
-    stub(x, y_head, y_track)
-    via1(x, y_track)
-    track("metal1", y_track, net, x)
-
-
-def gate_to_m3(gate, strip_info, y_track, net):
-    x, _ = gate
-    y_head = gate_head(x, strip_info, "out")
-    via1(x, y_head, "centre")
-    stub(x, y_head, y_track)
-    via2(x, y_track)
-    track("metal3", y_track, net, x)
-
-
-def gate_on_track(gate, strip_info, y_track, net, x_head=None):
-    """Head placed on a Metal1 track of the channel between the wells."""
-    x, _ = gate
-    gate_head(x, strip_info, "in", y_track, x_head)
-    x = x if x_head is None else x_head
-    box("metal1", x - 150, y_track - 105, x + 150, y_track + 105)
-    track("metal1", y_track, net, x)
-
-
-columns = {}
-
-
-def column(x, y, net, metal2_up, metal3_up, pad):
-    """Stack from a Metal1 pad up to a vertical Metal4 line that crosses the row."""
-    via1(x, y, pad)
-    for metal, upward in (("metal2", metal2_up), ("metal3", metal3_up)):
-        low, high = (y - 145, y + 575) if upward else (y - 575, y + 145)
-        box(metal, x - 100, low, x + 100, high)
-    via2(x, y)
-    via3(x, y)
-    columns[net] = x
-
-
-def contact_column(terminal, strip_info, net):
-    # the Metal3 pad turns down, away from the vss rail
-    x, y = terminal[0], strip_info["y"] + 150
-    column(x, y, net, True, False, "up")
-
-
-def gate_column(gate, strip_info, net):
-    x, _ = gate
-    y_head = gate_head(x, strip_info, "out")
-    column(x, y_head, net, strip_info["pmos"], strip_info["pmos"], "centre")
-
-
-def searchline(gate, strip_info, net, x_line):
-    """Gate stack whose Metal3 steps aside, so that the Metal4 line runs at x_line."""
-    x, _ = gate
-    y = gate_head(x, strip_info, "out")
-    via1(x, y, "centre")
-    box("metal2", x - 100, y - 575, x + 100, y + 145)
-    via2(x, y)
-    box("metal3", min(x, x_line) - 145, y - 125, max(x, x_line) + 145, y + 125)
-    via3(x_line, y)
-    columns[net] = x_line
-
-
-def ntap(x):
-    y = PMOS_Y + 150
-    box("activ", x - 180, y - 180, x + 180, y + 180)
-    square("cont", x, y, 80)
-    to_m3((x, "vdd"), dict(y=PMOS_Y, pmos=True), VDD_Y, "vdd")
-
-
-def ptap(x):
-    # taller than the devices beside it, for the minimum Activ and pSD areas
-    box("activ", x - 150, -60, x + 150, 360)
-    box("psd", x - 180, -200, x + 180, 500)
-    square("cont", x, 150, 80)
-    to_m3((x, "vss"), dict(y=0, pmos=False), VSS_Y, "vss")
-
-
-# ternary cells: latch 1, compare stack and latch 0 in the p-substrate, latch pull-ups in the n-well
-def tcam_cell(x0, bit, ml):
-    # the positions below assume the 510 nm contact pitch of the cell's n-devices
-    assert device(CELL_NMOS)["pitch"] == 510
-    latch1 = strip(CELL_NMOS, x0 + 150, 0, ["bl1", "wl", "d1", "d1b", "vss", "d1", "d1b", "wl", "bl1b"])
-    compare = strip(CELL_NMOS, x0 + 3720, 0, ["ml", "d1", "x1", "slb", "vss", "sl", "x0", "d0", "ml"])
-    for x, _ in compare["contacts"][1::2]:
-        box("metal1", x - 105, 5, x + 105, 435)
-    latch0 = strip(CELL_NMOS, x0 + 7290, 0, ["bl0", "wl", "d0", "d0b", "vss", "d0", "d0b", "wl", "bl0b"])
-    pull1 = strip(CELL_PMOS, x0 + 660, PMOS_Y, ["d1", "d1b", "vdd", "d1", "d1b"])
-    pull0 = strip(CELL_PMOS, x0 + 7800, PMOS_Y, ["d0", "d0b", "vdd", "d0", "d0b"])
-    local = {name: f"{name}_{bit}" for name in ("d1", "d1b", "d0", "d0b")}
-    level = {"d1": 0, "d0": 0, "d1b": 1, "d0b": 1}
-
-    # bit and search lines
-    contact_column(latch1["contacts"][0], latch1, f"bl1_{bit}")
-    contact_column(latch1["contacts"][4], latch1, f"bl1b_{bit}")
-    contact_column(latch0["contacts"][0], latch0, f"bl0_{bit}")
-    contact_column(latch0["contacts"][4], latch0, f"bl0b_{bit}")
-    # searchlines 1.2 um apart and clear of the matchline stacks; side by side above their
-    # gates, sl and slb coupled 1.3 fF in every row, which each search charges
-    searchline(compare["gates"][1], compare, f"slb_{bit}", x0 + 4130)
-    searchline(compare["gates"][2], compare, f"sl_{bit}", x0 + 5350)
-
-    # rails
-    for strip_info in (latch1, latch0):
-        gate_to_m3(strip_info["gates"][0], strip_info, WL_Y, "wl")
-        gate_to_m3(strip_info["gates"][3], strip_info, WL_Y, "wl")
-        to_m3(strip_info["contacts"][2], strip_info, VSS_Y, "vss")
-    to_m3(compare["contacts"][2], compare, VSS_Y, "vss")
-    ml_stack(compare["contacts"][0][0], ml, -1)
-    ml_stack(compare["contacts"][4][0], ml, 1)
-    to_m3(pull1["contacts"][1], pull1, VDD_Y, "vdd")
-    to_m3(pull0["contacts"][1], pull0, VDD_Y, "vdd")
-
-    # storage nodes: a shared stub where the pull-up drain sits above the pull-down drain
-    for name, nstrip, pstrip in (("d1", latch1, pull1), ("d0", latch0, pull0)):
-        x, y = contact_via(nstrip["contacts"][1], 0, False)
-        contact_via(pstrip["contacts"][0], PMOS_Y, True)
-        stub(x, y, PMOS_Y + 150)
-        via1(x, MIDDLE_LEVELS[0])
-        track("metal1", MIDDLE_LEVELS[0], local[name], x)
-    for name, nstrip, pstrip in (("d1b", latch1, pull1), ("d0b", latch0, pull0)):
-        y_track = MIDDLE_LEVELS[1]
-        x_n, y_n = contact_via(nstrip["contacts"][3], 0, False)
-        x_p, y_p = contact_via(pstrip["contacts"][2], PMOS_Y, True)
-        stub(x_n, y_n, y_track)
-        stub(x_p, y_p, y_track, x_to=x_n)
-        via1(x_n, y_track)
-        track("metal1", y_track, local[name], x_n)
-
-    # gates of the storage nodes
-    for gate, strip_info in ((latch1["gates"][1], latch1), (latch1["gates"][2], latch1), (compare["gates"][0], compare),
-                             (compare["gates"][3], compare), (latch0["gates"][1], latch0), (latch0["gates"][2], latch0)):
-        gate_to_m1(gate, strip_info, BOTTOM_LEVELS[level[gate[1]]], local[gate[1]])
-    for strip_info in (pull1, pull0):
-        for gate in strip_info["gates"]:
-            gate_to_m1(gate, strip_info, TOP_LEVELS[level[gate[1]]], local[gate[1]])
-
-    # links between the three channels
-    for name, x in (("d1", x0 + 2700), ("d1b", x0 + 3210), ("d0", x0 + 6270), ("d0b", x0 + 6780)):
-        bottom, top_level = BOTTOM_LEVELS[level[name]], TOP_LEVELS[level[name]]
-        middle = MIDDLE_LEVELS[level[name]]
-        stub(x, bottom, top_level)
-        for y in (bottom, middle, top_level):
-            via1(x, y)
-            track("metal1", y, local[name], x)
-
-    # well ties
-    ptap(x0 + 9840)
-    ntap(x0 + 4230)
-
-
-for position in range(12):
-    bit = 11 - position
-    tcam_cell(position * CELL_PITCH, bit, "mlp" if bit >= 9 else "mlm")
-
-# main segment rail joins its feed past the pre-search cells, between two bitline columns
-JOIN_X = 3 * CELL_PITCH - 300
-box("metal4", JOIN_X - 100, ML_Y - 145, JOIN_X + 100, MLM_FEED_Y + 145)
-for y in (ML_Y, MLM_FEED_Y):
-    square("via4", JOIN_X, y, 95)
-    track("metal5", y, "mlm", JOIN_X)
-
-
-def shared_stub(terminals, y_low, y_high):
-    """One Metal2 strap for contacts of one net that sit almost above each other."""
-    xs = [x for x, _ in terminals]
-    box("metal2", min(xs) - 100, y_low - 145, max(xs) + 100, y_high + 145)
-
-
-def sense(x_gate, ml, miss, keeper_level, ml_rail):
-    """Skewed inverter with its gate poly run across the channel, keeper to the right."""
-    lower = strip(SENSE_N, x_gate - 285, 0, [miss, ml, "vss"])
-    upper = strip(SENSE_P, x_gate - 255, PMOS_Y, [miss, ml, "vdd"])
-    keeper = strip(SENSE_KEEPER, x_gate + 765, PMOS_Y, ["vdd", miss, ml])
-    x_n, y_n = contact_via(lower["contacts"][0], 0, False)
-    x_p, y_p = contact_via(upper["contacts"][0], PMOS_Y, True)
-    shared_stub([lower["contacts"][0], upper["contacts"][0]], y_n, y_p)
-    via1((x_n + x_p) // 2, MIDDLE_LEVELS[1 if miss == "mlm_miss" else 0])
-    track("metal1", MIDDLE_LEVELS[1 if miss == "mlm_miss" else 0], miss, (x_n + x_p) // 2)
-    to_m3(lower["contacts"][1], lower, VSS_Y, "vss")
-    to_m3(upper["contacts"][1], upper, VDD_Y, "vdd")
-    to_m3(keeper["contacts"][0], keeper, VDD_Y, "vdd")
-    gate_on_track(lower["gates"][0], lower, MIDDLE_LEVELS[2], ml)
-    gate_on_track(upper["gates"][0], upper, MIDDLE_LEVELS[2], ml)
-    gate_on_track(keeper["gates"][0], keeper, keeper_level, miss)
-
-    # the keeper drain carries the inverter input to the segment rail
-    x, y = contact_via(keeper["contacts"][1], PMOS_Y, True)
-    stub(x, min(ml_rail, MIDDLE_LEVELS[2]), max(ml_rail, y))
-    stack_to_m5(x, ml_rail, ml)
-    via1(x, MIDDLE_LEVELS[2])
-    track("metal1", MIDDLE_LEVELS[2], ml, x)
-    return keeper["contacts"][1][0]
-
-
-# row end: match gate, the two senses, precharge
-X_PRE = -1000
-X_MAIN = X_PRE - 1020
-X_DRIVE = X_MAIN - 1530
-X_GATE_LP = X_DRIVE - 1620
-X_SENSE_M = X_GATE_LP - 2800
-X_SENSE_P = X_SENSE_M - 3000
-X_MATCH = X_SENSE_P - 2000
-ROW_LEFT = X_MATCH - 600
-ROW_RIGHT = 12 * CELL_PITCH
-
-# match gate, a nand of the two sense outputs with the gates run straight across
-lower = strip(MATCH_N, X_MATCH, 0, ["match", "mlp_miss", "vss", "mlm_miss", "match"])
-upper = strip(MATCH_P, X_MATCH, PMOS_Y, ["vdd", "mlp_miss", "match_stack", "mlm_miss", "match"])
-to_m1(lower["contacts"][0], lower, MIDDLE_LEVELS[2], "match")
-to_m3(lower["contacts"][1], lower, VSS_Y, "vss")
-to_m3(upper["contacts"][0], upper, VDD_Y, "vdd")
-x, y = contact_via(lower["contacts"][2], 0, False)
-contact_via(upper["contacts"][2], PMOS_Y, True)
-stub(x, y, PMOS_Y + 150)
-via1(x, MIDDLE_LEVELS[2])
-track("metal1", MIDDLE_LEVELS[2], "match", x)
-for index, level in ((0, 0), (1, 1)):
-    net = lower["gates"][index][1]
-    gate_on_track(lower["gates"][index], lower, MIDDLE_LEVELS[level], net)
-    gate_on_track(upper["gates"][index], upper, MIDDLE_LEVELS[level], net)
-
-# senses, drawn alike
-sense(X_SENSE_P, "mlp", "mlp_miss", MIDDLE_LEVELS[0], ML_END_Y)
-sense(X_SENSE_M, "mlm", "mlm_miss", MIDDLE_LEVELS[1], MLM_FEED_Y)
-ptap(X_SENSE_P + 1500)
-
-# low-power gating of the main precharge
-lower = strip(PRECHARGE_GATE_N, X_GATE_LP, 0, ["gate_lp", "lp", "lp_stack", "mlp_miss", "vss"])
-box("metal1", lower["contacts"][1][0] - 105, 5, lower["contacts"][1][0] + 105, 435)
-upper = strip(PRECHARGE_GATE_P, X_GATE_LP - 30, PMOS_Y, ["gate_lp", "lp", "vdd", "mlp_miss", "gate_lp"])
-gate_column(lower["gates"][0], lower, "lp")
-gate_column(upper["gates"][0], upper, "lp")
-gate_on_track(lower["gates"][1], lower, MIDDLE_LEVELS[0], "mlp_miss")
-gate_on_track(upper["gates"][1], upper, MIDDLE_LEVELS[0], "mlp_miss", lower["gates"][1][0])
-x_n, y_n = contact_via(lower["contacts"][0], 0, False)
-x_p, y_p = contact_via(upper["contacts"][0], PMOS_Y, True)
-shared_stub([lower["contacts"][0], upper["contacts"][0]], y_n, y_p)
-via1(x_n, MIDDLE_LEVELS[2])
-track("metal1", MIDDLE_LEVELS[2], "gate_lp", x_n)
-to_m1(upper["contacts"][2], upper, MIDDLE_LEVELS[2], "gate_lp")
-to_m3(lower["contacts"][2], lower, VSS_Y, "vss")
-to_m3(upper["contacts"][1], upper, VDD_Y, "vdd")
-
-lower = strip(PRECHARGE_MAIN_DRIVE_N, X_DRIVE, 0, ["pch_main_b", "pch_main", "main_stack", "gate_lp", "vss"])
-box("metal1", lower["contacts"][1][0] - 105, 5, lower["contacts"][1][0] + 105, 435)
-upper = strip(PRECHARGE_MAIN_DRIVE_P, X_DRIVE, PMOS_Y, ["pch_main_b", "pch_main", "vdd", "gate_lp", "pch_main_b"])
-gate_column(lower["gates"][0], lower, "pch_main")
-gate_column(upper["gates"][0], upper, "pch_main")
-gate_on_track(lower["gates"][1], lower, MIDDLE_LEVELS[2], "gate_lp")
-gate_on_track(upper["gates"][1], upper, MIDDLE_LEVELS[2], "gate_lp")
-x, y = contact_via(lower["contacts"][0], 0, False)
-contact_via(upper["contacts"][0], PMOS_Y, True)
-stub(x, y, PMOS_Y + 150)
-via1(x, MIDDLE_LEVELS[3])
-track("metal1", MIDDLE_LEVELS[3], "pch_main_b", x)
-to_m1(upper["contacts"][2], upper, MIDDLE_LEVELS[3], "pch_main_b")
-to_m3(lower["contacts"][2], lower, VSS_Y, "vss")
-to_m3(upper["contacts"][1], upper, VDD_Y, "vdd")
-
-upper = strip(PRECHARGE_MAIN, X_MAIN, PMOS_Y, ["vdd", "pch_main_b", "mlm"])
-gate_on_track(upper["gates"][0], upper, MIDDLE_LEVELS[3], "pch_main_b")
-to_m3(upper["contacts"][0], upper, VDD_Y, "vdd")
-to_m5(upper["contacts"][1], upper, MLM_FEED_Y, "mlm")
-
-upper = strip(PRECHARGE_PRE, X_PRE, PMOS_Y, ["vdd", "pch_pre_b", "mlp"])
-gate_column(upper["gates"][0], upper, "pch_pre_b")
-to_m3(upper["contacts"][0], upper, VDD_Y, "vdd")
-# the drain's stack steps right on Metal3, clear of the pch_pre_b line above the gate
-x, y = contact_via(upper["contacts"][1], PMOS_Y, True)
-stub(x, y, ML_END_Y)
-via2(x, ML_END_Y)
-box("metal3", x - 145, ML_END_Y - 150, X_PRE + 700 + 145, ML_END_Y + 150)
-stack_to_m5(X_PRE + 700, ML_END_Y, "mlp", from_metal2=False)
-
-# the pre-search rail drops to the cells' level on the same Metal4 pad
-box("metal4", X_PRE + 600, ML_Y - 145, X_PRE + 800, ML_END_Y)
-square("via4", X_PRE + 700, ML_Y, 95)
-track("metal5", ML_Y, "mlp", X_PRE + 700)
-
-# supply rails and wordline run the whole row, so rows abut
-for y, net in ((VSS_Y, "vss"), (VDD_Y, "vdd")):
-    track("metal3", y, net, ROW_LEFT + 145)
-    track("metal3", y, net, ROW_RIGHT - 145)
-track("metal3", WL_Y, "wl", ROW_RIGHT - 145)
-draw_tracks()
-
-box("nwell", ROW_LEFT, PMOS_Y - 310, ROW_RIGHT, PMOS_Y + 1310)
-
-# one implant over the row-end p-devices, whose own implants would sit too close
-box("psd", X_MATCH - 330, PMOS_Y - 300, X_PRE + 840, PMOS_Y + 1300)
-
-# vertical lines cross the whole row height, so rows stack
-for net, x in columns.items():
-    box("metal4", x - 100, ROW_BOTTOM, x + 100, ROW_TOP)
-    label("metal4", net, x - 100, ROW_TOP - 400, x + 100, ROW_TOP)
-
-# ports
-label("metal3", "wl", ROW_RIGHT - 600, WL_Y - 150, ROW_RIGHT, WL_Y + 150)
-label("metal3", "vdd", ROW_RIGHT - 600, VDD_Y - 150, ROW_RIGHT, VDD_Y + 150)
-label("metal3", "vss", ROW_RIGHT - 600, VSS_Y - 150, ROW_RIGHT, VSS_Y + 150)
-x_match = X_MATCH
-label("metal1", "match", x_match - 145, MIDDLE_LEVELS[2] - 105, x_match + 145, MIDDLE_LEVELS[2] + 105)
+# ports: the vertical lines at the top edge, the rails and the wordline at the right edge
+for bit, x0 in cells.items():
+    for name, offset in (("bl1", BL1_X), ("bl1b", D1B_X), ("bl0b", CELL_PITCH - D1B_X), ("bl0", CELL_PITCH - BL1_X)):
+        label("metal2", f"{name}_{bit}", x0 + offset - 100, ROW_HEIGHT - 400, x0 + offset + 100, ROW_HEIGHT)
+    for name, offset in (("slb", SEARCH_X), ("sl", CELL_PITCH - SEARCH_X)):
+        label("metal4", f"{name}_{bit}", x0 + offset - 100, ROW_HEIGHT - 400, x0 + offset + 100, ROW_HEIGHT)
+for net, x0 in control_lines:
+    label("metal4", net, x0 - 100, ROW_HEIGHT - 400, x0 + 100, ROW_HEIGHT)
+right_cell = cells[0] + CELL_PITCH
+label("metal3", "wl", right_cell - 600, WL_Y - 100, right_cell, WL_Y + 100)
+label("metal1", "vdd", right_cell - 600, ROW_HEIGHT - RAIL, right_cell, ROW_HEIGHT)
+label("metal1", "vss", right_cell - 600, 0, right_cell, RAIL)
+label("metal2", "match", match_x - 100, END_N_Y + 200, match_x + 100, END_N_Y + 600)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
-print(f"match_row: {(ROW_RIGHT - ROW_LEFT) / 1000:.3f} um by {(ROW_TOP - ROW_BOTTOM) / 1000:.3f} um, written to {OUTPUT}")
+print(f"match_row: {row_right / 1000:.3f} um by {ROW_HEIGHT / 1000:.3f} um, tcam_cell {CELL_PITCH / 1000:.3f} um "
+      f"by {ROW_HEIGHT / 1000:.3f} um, written to {OUTPUT}")
