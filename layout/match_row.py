@@ -334,6 +334,10 @@ def control_stack(d, x, y, net, narrow=False):
     return (net, x)
 
 
+# vias onto the segments' metal3 lines in the row end; each line runs from its leftmost via to the cells
+segment_vias = {ML_Y: [], FEED_Y: []}
+
+
 def sense(d, x0, ml_track, keeper_track, ml_line_y):
     """Skewed inverter with its keeper; x0 is the output column, drawn as metal1 from the n drain
     to the p drain. Returns the x of its right edge."""
@@ -373,12 +377,14 @@ def sense(d, x0, ml_track, keeper_track, ml_line_y):
     d.via(1, head_x, ml_track)
     metal2_stub(d, head_x, ml_track, ml_line_y)
     d.via(2, head_x, ml_line_y)
+    segment_vias[ml_line_y].append(head_x)
     d.box("metal1", ml_x - 130, keeper_middle - 80, ml_x + 130, keeper_middle + 80)
     d.box("metal1", ml_x - 105, 2455, ml_x + 105, 2885)
     d.via(1, ml_x, 2600)
     d.box("metal2", ml_x - 100, min(2600, ml_line_y) - 145, ml_x + 100, max(2600, ml_line_y) + 145)
     d.via(2, ml_x, ml_line_y)
-    return ml_x + 150, head_x, ml_x
+    segment_vias[ml_line_y].append(ml_x)
+    return ml_x + 150
 
 
 def match_gate(d, x0, mlp_miss_track, mlm_miss_track):
@@ -475,6 +481,7 @@ def precharge(d, x0, size, gate_head, drain_line_y):
     via12_pad(d, drain_x, rows[0])
     d.box("metal2", drain_x - 100, min(rows[0], drain_line_y) - 145, drain_x + 100, max(rows[0], drain_line_y) + 145)
     d.via(2, drain_x, drain_line_y)
+    segment_vias[drain_line_y].append(drain_x)
     return drain_x + 150, line, gate_x
 
 
@@ -487,14 +494,14 @@ def row_end(cell):
     # sense of the main segment, then the match gate, then the sense of the pre-search segment
     x0 = x + 470
     # its input head sits lower than the track, so that its via pad keeps clear of the output track
-    right, mlm_head, mlm_keeper = sense(d, x0, TRACKS[2] - 50, TRACKS[3], FEED_Y)
+    right = sense(d, x0, TRACKS[2] - 50, TRACKS[3], FEED_Y)
     mlm_miss_from = x0
     x0 = right + BLOCK_GAP + 150
     right, match_x = match_gate(d, x0, TRACKS[1], TRACKS[3])
     d.box("metal1", mlm_miss_from, TRACKS[3] - 80, x0 + 765 + 130, TRACKS[3] + 80)
     mlp_miss_from = x0 + 255 - 130
     x0 = right + BLOCK_GAP + 150
-    right, mlp_head, mlp_keeper = sense(d, x0, TRACKS[0], TRACKS[1], ML_Y)
+    right = sense(d, x0, TRACKS[0], TRACKS[1], ML_Y)
 
     # low-power gating, then the nand that drives the main precharge
     x0 = right + BLOCK_GAP + 150
@@ -519,8 +526,8 @@ def row_end(cell):
     width = right + 350
 
     # segment lines into the row end
-    d.box("metal3", mlm_head - 145, FEED_Y - 100, width, FEED_Y + 100)
-    d.box("metal3", mlp_head - 145, ML_Y - 100, width, ML_Y + 100)
+    for y, xs in segment_vias.items():
+        d.box("metal3", min(xs) - 145, y - 100, width, y + 100)
     d.box("metal1", 0, 0, width, RAIL)
     d.box("metal1", 0, ROW_HEIGHT - RAIL, width, ROW_HEIGHT)
     d.box("nwell", 0, END_NWELL_BOTTOM, width, ROW_HEIGHT)
