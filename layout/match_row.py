@@ -26,7 +26,7 @@ PSD_BOTTOM = 2930
 
 # metal3 lines along the row
 ML_Y = 1160
-WL_Y = 1655
+WL_Y = 3400
 FEED_Y = 2065
 
 LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -131,11 +131,10 @@ half.box("metal1", VSS_X - 80, VSS_JOG_Y - 80, VSS_X + 80, LATCH_N_Y)
 half.box("metal1", VSS_X - 80, VSS_JOG_Y - 80, VSS_LINE_X + 80, VSS_JOG_Y + 80)
 half.box("metal1", VSS_LINE_X - 80, 0, VSS_LINE_X + 80, VSS_JOG_Y + 80)
 
-# bitlines on metal2; bl1 steps right on metal1, clear of the data link
-BL1_X = 1130
-half.box("metal1", D1_X - 80, BITLINE_Y - 145, BL1_X + 105, BITLINE_Y + 145)
-# taller than the via needs, for the minimum metal1 area
-half.box("metal1", D1B_X - 105, BITLINE_Y - 215, D1B_X + 105, BITLINE_Y + 215)
+# bitlines on metal2, straight above their contacts; the pads are tall for the minimum metal1 area
+BL1_X = D1_X
+for x in (BL1_X, D1B_X):
+    half.box("metal1", x - 105, BITLINE_Y - 215, x + 105, BITLINE_Y + 215)
 for x in (BL1_X, D1B_X):
     half.via(1, x, BITLINE_Y)
     half.box("metal2", x - 100, 0, x + 100, ROW_HEIGHT)
@@ -159,16 +158,18 @@ half.head(DATA_HEAD_X, DATA_HEAD_Y, cover=None)
 half.box("metal1", DATA_HEAD_X - 80, DATA_HEAD_Y - 130, DATA_HEAD_X + 80, LATCH_N_Y + 80)
 half.box("metal1", DATA_HEAD_X - 80, LATCH_N_Y - 80, D1_X + 130, LATCH_N_Y + 80)
 
-# search gate: head below the stack, stacked up to its metal4 line
-SEARCH_X = 720
+# search gate: head below the stack, then a step on metal1 to its stack, so that the stack's pads
+# keep away from the bitlines and the matchline
+SEARCH_HEAD_X = 720
+SEARCH_X = 1110
 half.box("gatpoly", 570, SEARCH_HEAD_Y, 700, gate_low + 5)
-half.square("gatpoly", SEARCH_X, SEARCH_HEAD_Y, 150)
-half.contact(SEARCH_X, SEARCH_HEAD_Y)
-half.square("metal1", SEARCH_X, SEARCH_HEAD_Y, 150)
+half.head(SEARCH_HEAD_X, SEARCH_HEAD_Y)
+half.box("metal1", SEARCH_HEAD_X, SEARCH_HEAD_Y - 80, SEARCH_X + 105, SEARCH_HEAD_Y + 80)
+half.box("metal1", SEARCH_X - 145, SEARCH_HEAD_Y - 105, SEARCH_X + 145, SEARCH_HEAD_Y + 105)
 for level in (1, 2, 3):
     half.via(level, SEARCH_X, SEARCH_HEAD_Y)
 for metal in ("metal2", "metal3"):
-    half.box(metal, SEARCH_X - 100, 130, SEARCH_X + 100, 850)
+    half.square(metal, SEARCH_X, SEARCH_HEAD_Y, 190)
 half.box("metal4", SEARCH_X - 100, 0, SEARCH_X + 100, ROW_HEIGHT)
 
 # matchline contact at the cell edge, up to the metal3 line above the stack
@@ -178,24 +179,21 @@ half.box("metal2", -100, 515, 100, ML_Y + 145)
 half.via(2, 0, ML_Y)
 half.box("metal3", -145, ML_Y - 100, CENTRE, ML_Y + 100)
 
-# wordline strap, connected to the poly in the tie columns
-half.box("metal3", 0, WL_Y - 100, CENTRE, WL_Y + 100)
-
 # wells
 half.box("nwell", 0, NWELL_BOTTOM, CENTRE, ROW_HEIGHT)
 half.box("psd", 0, PSD_BOTTOM, CENTRE, ROW_HEIGHT)
 
 
-# tie columns: substrate tie at the vss rail, n-well tie at the vdd rail, and the wordline
-# poly strapped to its metal3 line
-def tie_column(cell, x0, ml_through, feed_jog):
+# tie columns: substrate tie at the vss rail, n-well tie at the vdd rail; the wordline poly runs
+# through and is strapped to its metal3 line where that line runs
+def tie_column(cell, x0, width, strap_x=None, ml_through=True, jog=None):
+    """jog = (x, y_low): a metal2 step of the main segment between y_low and the top track."""
     d = Drawing(cell)
-    middle = x0 + TIE_WIDTH // 2
-    d.box("metal1", x0, 0, x0 + TIE_WIDTH, RAIL)
-    d.box("metal1", x0, ROW_HEIGHT - RAIL, x0 + TIE_WIDTH, ROW_HEIGHT)
-    d.box("nwell", x0, NWELL_BOTTOM, x0 + TIE_WIDTH, ROW_HEIGHT)
-    d.box("gatpoly", x0, WL_POLY[0], x0 + TIE_WIDTH, WL_POLY[1])
-    d.box("metal3", x0, WL_Y - 100, x0 + TIE_WIDTH, WL_Y + 100)
+    middle = x0 + width // 2
+    d.box("metal1", x0, 0, x0 + width, RAIL)
+    d.box("metal1", x0, ROW_HEIGHT - RAIL, x0 + width, ROW_HEIGHT)
+    d.box("nwell", x0, NWELL_BOTTOM, x0 + width, ROW_HEIGHT)
+    d.box("gatpoly", x0, WL_POLY[0], x0 + width, WL_POLY[1])
 
     # substrate tie, low enough to keep its implant clear of the matchline pads
     d.box("activ", middle - 170, 130, middle + 170, 490)
@@ -208,24 +206,22 @@ def tie_column(cell, x0, ml_through, feed_jog):
     d.contact(middle, 3315)
     d.box("metal1", middle - 80, 3185, middle + 80, ROW_HEIGHT)
 
-    # wordline strap
-    strap_x = x0 + 250
-    d.head(strap_x, WL_Y)
-    d.square("metal1", strap_x, WL_Y, 150)
-    d.via(1, strap_x, WL_Y)
-    d.box("metal2", strap_x - 100, WL_Y - 145, strap_x + 100, WL_Y + 575)
-    d.via(2, strap_x, WL_Y)
-
+    if strap_x is not None:
+        x = x0 + strap_x
+        poly_y = (WL_POLY[0] + WL_POLY[1]) // 2
+        d.head(x, poly_y)
+        d.square("metal1", x, poly_y, 150)
+        d.via(1, x, poly_y)
+        d.box("metal2", x - 100, poly_y - 145, x + 100, WL_Y + 145)
+        d.via(2, x, WL_Y)
     if ml_through:
-        d.box("metal3", x0, ML_Y - 100, x0 + TIE_WIDTH, ML_Y + 100)
-    if feed_jog:
-        # the main segment leaves the matchline level here for its feed past the pre-search cells
-        jog_x = x0 + 675
-        d.box("metal3", jog_x - 145, ML_Y - 100, x0 + TIE_WIDTH, ML_Y + 100)
-        d.box("metal2", jog_x - 100, ML_Y - 145, jog_x + 100, FEED_Y + 145)
-        d.via(2, jog_x, ML_Y)
-        d.via(2, jog_x, FEED_Y)
-        return jog_x
+        d.box("metal3", x0, ML_Y - 100, x0 + width, ML_Y + 100)
+    if jog is not None:
+        x, y_low = x0 + jog[0], jog[1]
+        d.box("metal2", x - 100, y_low - 145, x + 100, WL_Y + 145)
+        d.via(2, x, y_low)
+        d.via(2, x, WL_Y)
+        return x
     return None
 
 
@@ -464,11 +460,14 @@ def precharge(d, x0, size, gate_head, drain_line_y):
     p_top = END_P_BOTTOM + width
     line = None
     if gate_head[0] == "track":
+        # the head steps left, so that its metal2 keeps clear of the drain's stub
         _, track = gate_head
+        head_x = x0 + 55
         d.box("gatpoly", gate_x - length // 2, track, gate_x + length // 2, END_P_BOTTOM - 180)
-        d.head(gate_x, track)
-        d.square("metal1", gate_x, track, 150)
-        d.via(1, gate_x, track)
+        track_head(d, head_x, gate_x, track, length)
+        d.square("metal1", head_x, track, 150)
+        d.via(1, head_x, track)
+        gate_x = head_x
     else:
         head_x = x0 + 410
         d.box("gatpoly", gate_x - length // 2, p_top + 180, gate_x + length // 2, STACK_Y)
@@ -491,7 +490,7 @@ def row_end(cell):
     lines = []
     x = 0
 
-    # sense of the main segment, then the match gate, then the sense of the pre-search segment
+    # sense of the main segment, then the match gate
     x0 = x + 470
     # its input head sits lower than the track, so that its via pad keeps clear of the output track
     right = sense(d, x0, TRACKS[2] - 50, TRACKS[3], FEED_Y)
@@ -499,27 +498,26 @@ def row_end(cell):
     x0 = right + BLOCK_GAP + 150
     right, match_x = match_gate(d, x0, TRACKS[1], TRACKS[3])
     d.box("metal1", mlm_miss_from, TRACKS[3] - 80, x0 + 765 + 130, TRACKS[3] + 80)
-    mlp_miss_from = x0 + 255 - 130
-    x0 = right + BLOCK_GAP + 150
-    right = sense(d, x0, TRACKS[0], TRACKS[1], ML_Y)
+    mlp_miss_to = x0 + 255 - 130
 
     # low-power gating, then the nand that drives the main precharge
     x0 = right + BLOCK_GAP + 150
-    lp_x0 = x0
     right, line = nand(d, x0, LP_GATE_N, LP_GATE_P, 570, ("metal1", TRACKS[0]), None, TRACKS[1], "lp")
     lines.append(line)
-    d.box("metal1", mlp_miss_from, TRACKS[1] - 80, x0 + 855 + 130, TRACKS[1] + 80)
     gate_lp_from = x0
     x0 = right + BLOCK_GAP + 150
-    right, line = nand(d, x0, MAIN_GATE_N, MAIN_GATE_P, 510, ("metal2", TRACKS[1]), None, TRACKS[0], "pch_main")
+    right, line = nand(d, x0, MAIN_GATE_N, MAIN_GATE_P, 510, ("metal2", TRACKS[3]), None, TRACKS[0], "pch_main")
     lines.append(line)
     d.box("metal1", gate_lp_from - 80, TRACKS[0] - 80, x0 + 765 + 130, TRACKS[0] + 80)
     pch_main_b_from = x0
 
-    # main precharge from pch_main_b, then the pre-search precharge from its control line
+    # main precharge, then the pre-search sense and precharge next to bit 11, which keeps mlp short
     x0 = right + BLOCK_GAP + 150
-    right, _, gate_x = precharge(d, x0, PRECHARGE_MAIN, ("track", TRACKS[1]), FEED_Y)
-    d.box("metal2", pch_main_b_from - 100, TRACKS[1] - 100, gate_x + 145, TRACKS[1] + 100)
+    right, _, gate_x = precharge(d, x0, PRECHARGE_MAIN, ("track", TRACKS[3]), FEED_Y)
+    d.box("metal2", pch_main_b_from - 100, TRACKS[3] - 100, gate_x + 145, TRACKS[3] + 100)
+    x0 = right + BLOCK_GAP + 150
+    right = sense(d, x0, TRACKS[0], TRACKS[1], ML_Y)
+    d.box("metal1", mlp_miss_to, TRACKS[1] - 80, x0, TRACKS[1] + 80)
     x0 = right + BLOCK_GAP + 150
     right, line, _ = precharge(d, x0, PRECHARGE_PRE, ("stack", "pch_pre_b"), ML_Y)
     lines.append(line)
@@ -535,19 +533,27 @@ def row_end(cell):
     return width, lines, match_x
 
 
-# the row: row end, tie column, bits 11 to 9 on mlp, tie column, bits 8 to 4, tie column, bits 3 to 0
+# the row: row end, tie column, bits 11 to 9 on mlp, tie column, bits 8 to 4, tie column, bits 3 to 0.
+# The main segment runs on the top metal3 track past bits 11 to 9, so the wordline is strapped
+# from the second tie column on and reaches bits 11 to 9 through its poly.
+SPLIT_TIE_WIDTH = 1300
 top = layout.create_cell("match_row")
+row = Drawing(top)
 end_width, control_lines, match_x = row_end(top)
 x = end_width
-tie_column(top, x, ml_through=True, feed_jog=False)
+feed_start = tie_column(top, x, TIE_WIDTH, jog=(550, FEED_Y))
+row.box("metal3", end_width, FEED_Y - 100, feed_start + 145, FEED_Y + 100)
 x += TIE_WIDTH
 cells = {}
-groups = ((11, 10, 9), (8, 7, 6, 5, 4), (3, 2, 1, 0))
-for group_index, group in enumerate(groups):
-    if group_index:
-        jog_x = tie_column(top, x, ml_through=group_index == 2, feed_jog=group_index == 1)
-        if group_index == 1:
-            feed_end = jog_x
+for group_index, group in enumerate(((11, 10, 9), (8, 7, 6, 5, 4), (3, 2, 1, 0))):
+    if group_index == 1:
+        feed_end = tie_column(top, x, SPLIT_TIE_WIDTH, strap_x=1000, ml_through=False, jog=(500, ML_Y))
+        row.box("metal3", feed_start - 145, WL_Y - 100, feed_end + 145, WL_Y + 100)
+        row.box("metal3", feed_end - 145, ML_Y - 100, x + SPLIT_TIE_WIDTH, ML_Y + 100)
+        wl_start = x + 1000 - 145
+        x += SPLIT_TIE_WIDTH
+    elif group_index == 2:
+        tie_column(top, x, TIE_WIDTH, strap_x=250)
         x += TIE_WIDTH
     for position, bit in enumerate(group):
         # neighbours are mirror images, sharing the matchline contact on their common edge
@@ -556,26 +562,28 @@ for group_index, group in enumerate(groups):
         else:
             trans = pya.Trans(x, 0)
         top.insert(pya.CellInstArray(tcam.cell_index(), trans))
-        cells[bit] = x
+        cells[bit] = (x, position % 2 == 1)
         x += CELL_PITCH
+row.box("metal3", wl_start, WL_Y - 100, x, WL_Y + 100)
 row_right = x + END_MARGIN
-Drawing(top).box("metal3", end_width, FEED_Y - 100, feed_end + 145, FEED_Y + 100)
-
 
 def label(metal, text, x1, y1, x2, y2):
     top.shapes(layout.layer(*PINS[metal])).insert(pya.Box(x1, y1, x2, y2))
     top.shapes(layout.layer(*TEXTS[metal])).insert(pya.Text(text, pya.Trans((x1 + x2) // 2, (y1 + y2) // 2)))
 
 
-# ports: the vertical lines at the top edge, the rails and the wordline at the right edge
-for bit, x0 in cells.items():
-    for name, offset in (("bl1", BL1_X), ("bl1b", D1B_X), ("bl0b", CELL_PITCH - D1B_X), ("bl0", CELL_PITCH - BL1_X)):
-        label("metal2", f"{name}_{bit}", x0 + offset - 100, ROW_HEIGHT - 400, x0 + offset + 100, ROW_HEIGHT)
-    for name, offset in (("slb", SEARCH_X), ("sl", CELL_PITCH - SEARCH_X)):
-        label("metal4", f"{name}_{bit}", x0 + offset - 100, ROW_HEIGHT - 400, x0 + offset + 100, ROW_HEIGHT)
+# ports: the vertical lines at the top edge, the rails and the wordline at the right edge. A
+# mirrored cell has latch 1 and slb on its right half.
+for bit, (x0, mirrored) in cells.items():
+    lines = (("bl1", BL1_X), ("bl1b", D1B_X), ("bl0b", CELL_PITCH - D1B_X), ("bl0", CELL_PITCH - BL1_X),
+             ("slb", SEARCH_X), ("sl", CELL_PITCH - SEARCH_X))
+    for name, offset in lines:
+        x = x0 + (CELL_PITCH - offset if mirrored else offset)
+        metal = "metal4" if name.startswith("sl") else "metal2"
+        label(metal, f"{name}_{bit}", x - 100, ROW_HEIGHT - 400, x + 100, ROW_HEIGHT)
 for net, x0 in control_lines:
     label("metal4", net, x0 - 100, ROW_HEIGHT - 400, x0 + 100, ROW_HEIGHT)
-right_cell = cells[0] + CELL_PITCH
+right_cell = cells[0][0] + CELL_PITCH
 label("metal3", "wl", right_cell - 600, WL_Y - 100, right_cell, WL_Y + 100)
 label("metal1", "vdd", right_cell - 600, ROW_HEIGHT - RAIL, right_cell, ROW_HEIGHT)
 label("metal1", "vss", right_cell - 600, 0, right_cell, RAIL)
