@@ -516,7 +516,7 @@ def row_end(cell):
     right, _, gate_x = precharge(d, x0, PRECHARGE_MAIN, ("track", TRACKS[3]), FEED_Y)
     d.box("metal2", pch_main_b_from - 100, TRACKS[3] - 100, gate_x + 145, TRACKS[3] + 100)
     x0 = right + BLOCK_GAP + 150
-    right = sense(d, x0, TRACKS[0], TRACKS[1], ML_Y)
+    right = sense(d, x0, TRACKS[0] - 40, TRACKS[1], ML_Y)
     d.box("metal1", mlp_miss_to, TRACKS[1] - 80, x0, TRACKS[1] + 80)
     x0 = right + BLOCK_GAP + 150
     right, line, _ = precharge(d, x0, PRECHARGE_PRE, ("stack", "pch_pre_b"), ML_Y)
@@ -536,21 +536,21 @@ def row_end(cell):
 # the row: row end, tie column, bits 11 to 9 on mlp, tie column, bits 8 to 4, tie column, bits 3 to 0.
 # The main segment runs on the top metal3 track past bits 11 to 9, so the wordline is strapped
 # from the second tie column on and reaches bits 11 to 9 through its poly.
-SPLIT_TIE_WIDTH = 1300
+SPLIT_TIE_WIDTH = 1500
 top = layout.create_cell("match_row")
 row = Drawing(top)
 end_width, control_lines, match_x = row_end(top)
 x = end_width
-feed_start = tie_column(top, x, TIE_WIDTH, jog=(550, FEED_Y))
+feed_start = tie_column(top, x, TIE_WIDTH, jog=(300, FEED_Y))
 row.box("metal3", end_width, FEED_Y - 100, feed_start + 145, FEED_Y + 100)
 x += TIE_WIDTH
 cells = {}
 for group_index, group in enumerate(((11, 10, 9), (8, 7, 6, 5, 4), (3, 2, 1, 0))):
     if group_index == 1:
-        feed_end = tie_column(top, x, SPLIT_TIE_WIDTH, strap_x=1000, ml_through=False, jog=(500, ML_Y))
+        feed_end = tie_column(top, x, SPLIT_TIE_WIDTH, strap_x=1200, ml_through=False, jog=(700, ML_Y))
         row.box("metal3", feed_start - 145, WL_Y - 100, feed_end + 145, WL_Y + 100)
         row.box("metal3", feed_end - 145, ML_Y - 100, x + SPLIT_TIE_WIDTH, ML_Y + 100)
-        wl_start = x + 1000 - 145
+        wl_start = x + 1200 - 145
         x += SPLIT_TIE_WIDTH
     elif group_index == 2:
         tie_column(top, x, TIE_WIDTH, strap_x=250)
