@@ -332,6 +332,7 @@ def control_stack(d, x, y, net, narrow=False):
 
 # vias onto the segments' metal3 lines in the row end; each line runs from its leftmost via to the cells
 segment_vias = {ML_Y: [], FEED_Y: []}
+inner_labels = {}
 
 
 def sense(d, x0, ml_track, keeper_track, ml_line_y):
@@ -498,6 +499,8 @@ def row_end(cell):
     x0 = right + BLOCK_GAP + 150
     right, match_x = match_gate(d, x0, TRACKS[1], TRACKS[3])
     d.box("metal1", mlm_miss_from, TRACKS[3] - 80, x0 + 765 + 130, TRACKS[3] + 80)
+    inner_labels["mlm_miss"] = x0 + 765
+    inner_labels["mlp_miss"] = x0 + 255
     mlp_miss_to = x0 + 255 - 130
 
     # low-power gating, then the nand that drives the main precharge
@@ -588,6 +591,12 @@ label("metal3", "wl", right_cell - 600, WL_Y - 100, right_cell, WL_Y + 100)
 label("metal1", "vdd", right_cell - 600, ROW_HEIGHT - RAIL, right_cell, ROW_HEIGHT)
 label("metal1", "vss", right_cell - 600, 0, right_cell, RAIL)
 label("metal2", "match", match_x - 100, END_N_Y + 200, match_x + 100, END_N_Y + 600)
+
+# names of inner nets for Magic's own extraction; text only, since they are no ports
+for metal, net, x, y in (("metal3", "mlp", cells[11][0] + CENTRE, ML_Y), ("metal3", "mlm", cells[10][0] + CENTRE, WL_Y),
+                         ("metal1", "mlp_miss", inner_labels["mlp_miss"], TRACKS[1]),
+                         ("metal1", "mlm_miss", inner_labels["mlm_miss"], TRACKS[3])):
+    top.shapes(layout.layer(*TEXTS[metal])).insert(pya.Text(net, pya.Trans(x, y)))
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)

@@ -2,7 +2,10 @@ import re
 import sys
 
 UNITS = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "": 1e15}
-PORTS = ("wl", "sl_0", "slb_0", "bl1_0", "pch_main", "match")
+
+# ports, and the inner nets that the layout names with text for Magic
+NETS = ("wl", "sl_0", "slb_0", "bl1_0", "bl1b_0", "pch_pre_b", "pch_main", "lp", "match",
+        "mlp", "mlm", "mlp_miss", "mlm_miss")
 
 
 def capacitors(text):
@@ -19,6 +22,11 @@ def capacitors(text):
     return found
 
 
+def net_wiring(found, net):
+    """Every capacitor that touches the net, to ground and to other nets."""
+    return sum(value for a, b, value in found if net in (a, b))
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: wiring.py NETLIST", file=sys.stderr)
@@ -31,9 +39,16 @@ def main(argv):
     if not found:
         print(f"Error: {argv[1]} holds no capacitor", file=sys.stderr)
         return 1
+
+    # a net that lost its label would read as zero, so it stops the run instead
+    nodes = {node for a, b, _ in found for node in (a, b)}
+    missing = [net for net in NETS if net not in nodes]
+    if missing:
+        print(f"Error: {argv[1]} names no {', '.join(missing)}", file=sys.stderr)
+        return 1
     print(f"row_wiring_ff = {sum(value for _, _, value in found):.1f}")
-    for port in PORTS:
-        print(f"row_wiring_{port}_ff = {sum(value for a, b, value in found if port in (a, b)):.2f}")
+    for net in NETS:
+        print(f"row_wiring_{net}_ff = {net_wiring(found, net):.2f}")
     return 0
 
 

@@ -13,6 +13,12 @@ C3 sl_0 vss 0.001p
 """
 
 
+def full_netlist(extra=""):
+    """Every reported net with 1 fF to vss, mlm 2 fF more to mlp."""
+    lines = [f"C{index} {net} vss 1f" for index, net in enumerate(wiring.NETS)]
+    return "\n".join(lines + ["C99 mlm mlp 2f", extra]) + "\n"
+
+
 def test_sums_every_unit():
     found = wiring.capacitors(NETLIST)
     assert len(found) == 4
@@ -21,8 +27,25 @@ def test_sums_every_unit():
 
 def test_port_share(capsys):
     found = wiring.capacitors(NETLIST)
-    assert sum(value for a, b, value in found if "wl" in (a, b)) == pytest.approx(3.0)
-    assert sum(value for a, b, value in found if "sl_0" in (a, b)) == pytest.approx(1.5)
+    assert wiring.net_wiring(found, "wl") == pytest.approx(3.0)
+    assert wiring.net_wiring(found, "sl_0") == pytest.approx(1.5)
+
+
+def test_inner_segments_printed(tmp_path, capsys):
+    path = tmp_path / "pex.spice"
+    path.write_text(full_netlist())
+    assert wiring.main(["wiring.py", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["row_wiring_mlm_ff"]) == pytest.approx(3.0)
+    assert float(printed["row_wiring_mlp_ff"]) == pytest.approx(3.0)
+    assert float(printed["row_wiring_wl_ff"]) == pytest.approx(1.0)
+
+
+def test_unlabelled_segment_fails(tmp_path, capsys):
+    path = tmp_path / "pex.spice"
+    path.write_text(full_netlist().replace("mlm ", "a_12_34# "))
+    assert wiring.main(["wiring.py", str(path)]) == 1
+    assert "mlm" in capsys.readouterr().err
 
 
 def test_garbled_value_fails():
