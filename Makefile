@@ -10,7 +10,7 @@ LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist cosim cases gds row_png typical corners mc crossings test breakdown drawing row model fill-sweep datasheet controller flow clean
+.PHONY: all netlist cosim cases gds row_png cell_png typical corners mc crossings test breakdown drawing row model fill-sweep datasheet controller flow clean
 
 all: netlist cosim cases gds
 
@@ -55,9 +55,12 @@ build/gds/match_row.gds: layout/match_row.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/match_row.py
 
-# the picture of the row end in doc/, committed
+# the pictures of the row end and of the cell in doc/, committed
 row_png: build/gds/match_row.gds
 	$(KLAYOUT) -r layout/row_png.py
+
+cell_png: build/gds/match_row.gds
+	$(KLAYOUT) -r layout/cell_png.py
 
 # benches, through the project's sign-off tool
 SIM := build/signoff/tcam.sim.search/spec/search/tt

@@ -19,9 +19,9 @@ xmn_pch_main pch_main pch_main_in 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 $ output 
 vlp lp_in 0 {vdd}
 xmp_lp lp lp_in vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 $ output stage of ctrl_driver
 xmn_lp lp lp_in 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 $ output stage of ctrl_driver
-cpch_pre_b pch_pre_b 0 10f $ 48 um down 16 rows
-cpch_main pch_main 0 10f $ 48 um down 16 rows
-clp lp 0 10f $ 48 um down 16 rows
+cpch_pre_b pch_pre_b 0 13f $ 15 rows at 0.84 fF, the drawn row's extracted wiring
+cpch_main pch_main 0 15f $ 15 rows at 1.00 fF, the drawn row's extracted wiring
+clp lp 0 15f $ 15 rows at 0.98 fF, the drawn row's extracted wiring
 
 * precharge gating inputs of 15 other rows, one finger per row
 xmpre_load vdd pch_pre_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=15
@@ -105,54 +105,54 @@ xmp_slb_0 slb_0 slb_0_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ output stage
 xmn_slb_0 slb_0 slb_0_in 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 $ output stage of sl_driver
 
 * searchline load of 15 other rows, one finger per search device
-xmsl_11_load 0 sl_11 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-csl_11 sl_11 0 10f $ 48 um of wire
-xmslb_11_load 0 slb_11 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-cslb_11 slb_11 0 10f $ 48 um of wire
-xmsl_10_load 0 sl_10 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-csl_10 sl_10 0 10f $ 48 um of wire
-xmslb_10_load 0 slb_10 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-cslb_10 slb_10 0 10f $ 48 um of wire
-xmsl_9_load 0 sl_9 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-csl_9 sl_9 0 10f $ 48 um of wire
-xmslb_9_load 0 slb_9 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-cslb_9 slb_9 0 10f $ 48 um of wire
-xmsl_8_load 0 sl_8 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-csl_8 sl_8 0 10f $ 48 um of wire
-xmslb_8_load 0 slb_8 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-cslb_8 slb_8 0 10f $ 48 um of wire
-xmsl_7_load 0 sl_7 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-csl_7 sl_7 0 10f $ 48 um of wire
-xmslb_7_load 0 slb_7 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-cslb_7 slb_7 0 10f $ 48 um of wire
-xmsl_6_load 0 sl_6 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-csl_6 sl_6 0 10f $ 48 um of wire
-xmslb_6_load 0 slb_6 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-cslb_6 slb_6 0 10f $ 48 um of wire
-xmsl_5_load 0 sl_5 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-csl_5 sl_5 0 10f $ 48 um of wire
-xmslb_5_load 0 slb_5 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-cslb_5 slb_5 0 10f $ 48 um of wire
-xmsl_4_load 0 sl_4 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-csl_4 sl_4 0 10f $ 48 um of wire
-xmslb_4_load 0 slb_4 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-cslb_4 slb_4 0 10f $ 48 um of wire
-xmsl_3_load 0 sl_3 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-csl_3 sl_3 0 10f $ 48 um of wire
-xmslb_3_load 0 slb_3 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-cslb_3 slb_3 0 10f $ 48 um of wire
-xmsl_2_load 0 sl_2 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-csl_2 sl_2 0 10f $ 48 um of wire
-xmslb_2_load 0 slb_2 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-cslb_2 slb_2 0 10f $ 48 um of wire
-xmsl_1_load 0 sl_1 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-csl_1 sl_1 0 10f $ 48 um of wire
-xmslb_1_load 0 slb_1 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-cslb_1 slb_1 0 10f $ 48 um of wire
-xmsl_0_load 0 sl_0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-csl_0 sl_0 0 10f $ 48 um of wire
-xmslb_0_load 0 slb_0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-cslb_0 slb_0 0 10f $ 48 um of wire
+xmsl_11_load 0 sl_11 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+csl_11 sl_11 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmslb_11_load 0 slb_11 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+cslb_11 slb_11 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmsl_10_load 0 sl_10 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+csl_10 sl_10 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmslb_10_load 0 slb_10 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+cslb_10 slb_10 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmsl_9_load 0 sl_9 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+csl_9 sl_9 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmslb_9_load 0 slb_9 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+cslb_9 slb_9 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmsl_8_load 0 sl_8 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+csl_8 sl_8 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmslb_8_load 0 slb_8 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+cslb_8 slb_8 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmsl_7_load 0 sl_7 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+csl_7 sl_7 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmslb_7_load 0 slb_7 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+cslb_7 slb_7 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmsl_6_load 0 sl_6 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+csl_6 sl_6 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmslb_6_load 0 slb_6 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+cslb_6 slb_6 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmsl_5_load 0 sl_5 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+csl_5 sl_5 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmslb_5_load 0 slb_5 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+cslb_5 slb_5 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmsl_4_load 0 sl_4 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+csl_4 sl_4 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmslb_4_load 0 slb_4 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+cslb_4 slb_4 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmsl_3_load 0 sl_3 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+csl_3 sl_3 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmslb_3_load 0 slb_3 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+cslb_3 slb_3 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmsl_2_load 0 sl_2 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+csl_2 sl_2 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmslb_2_load 0 slb_2 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+cslb_2 slb_2 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmsl_1_load 0 sl_1 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+csl_1 sl_1 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmslb_1_load 0 slb_1 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+cslb_1 slb_1 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmsl_0_load 0 sl_0 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+csl_0 sl_0 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
+xmslb_0_load 0 slb_0 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+cslb_0 slb_0 0 14f $ 15 rows at 0.93 fF, the drawn row's extracted wiring
 
 * the row, write path idle, and the gate that reads match
 xdut 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd

@@ -3,8 +3,8 @@ import pya
 
 GDS = "build/gds/match_row.gds"
 PNG = "doc/match_row.png"
-# the row end and the first two cells; the other ten repeat the second
-WINDOW = pya.DBox(-13.6, -2.05, 20.4, 4.5)
+# the row end, the first tie column and bits 11 and 10; the other cells repeat these two
+WINDOW = pya.DBox(-0.1, -0.05, 23.2, 3.82)
 
 view = pya.LayoutView()
 view.load_layout(GDS, True)
@@ -17,5 +17,5 @@ for layer in view.each_layer():
     if layer.source_layer in (51, 63, 40):
         layer.visible = False
 view.zoom_box(WINDOW)
-view.save_image(PNG, 1400, 270)
+view.save_image(PNG, 1400, 230)
 print(f"wrote {PNG}")
