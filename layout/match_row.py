@@ -7,7 +7,6 @@ OUTPUT = "build/gds/match_row.gds"
 CELL_PITCH = 4300
 ROW_HEIGHT = 3770
 TIE_WIDTH = 1100
-END_MARGIN = 300
 
 # horizontal levels of the cell, from the vss rail at the bottom edge to the vdd rail at the top
 RAIL = 160
@@ -568,7 +567,6 @@ for group_index, group in enumerate(((11, 10, 9), (8, 7, 6, 5, 4), (3, 2, 1, 0))
         cells[bit] = (x, position % 2 == 1)
         x += CELL_PITCH
 row.box("metal3", wl_start, WL_Y - 100, x, WL_Y + 100)
-row_right = x + END_MARGIN
 
 def label(metal, text, x1, y1, x2, y2):
     top.shapes(layout.layer(*PINS[metal])).insert(pya.Box(x1, y1, x2, y2))
@@ -600,5 +598,6 @@ for metal, net, x, y in (("metal3", "mlp", cells[11][0] + CENTRE, ML_Y), ("metal
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
-print(f"match_row: {row_right / 1000:.3f} um by {ROW_HEIGHT / 1000:.3f} um, tcam_cell {CELL_PITCH / 1000:.3f} um "
+box = top.bbox()
+print(f"match_row: {box.width() / 1000:.3f} um by {box.height() / 1000:.3f} um, tcam_cell {CELL_PITCH / 1000:.3f} um "
       f"by {ROW_HEIGHT / 1000:.3f} um, written to {OUTPUT}")
