@@ -1,62 +1,87 @@
 # Drawn match row
 
-`match_row` is drawn by `layout/match_row.py`, a KLayout script that places the kit's `sg13_lv_nmos` and `sg13_lv_pmos` PCells (library SG13_dev) and draws every wire as plain shapes. `make gds` writes `build/gds/match_row.gds`. The device sizes are constants at the top of the script and follow `spice/match_row.sp` and its leaves, which are also the schematic for LVS.
+`match_row` is drawn by `layout/match_row.py`, a KLayout script that writes every device and wire as plain shapes. `make gds` writes `build/gds/match_row.gds`. The ternary cell is drawn once as its own layout cell, `tcam_cell`, and placed twelve times. The device sizes follow `spice/match_row.sp` and its leaves, which are also the schematic for LVS.
 
-![Row end and the first two cells](match_row.png)
+![tcam_cell](tcam_cell_layout.png)
 
-The picture shows the row end and bits 11 and 10 (`make row_png`). The other ten cells repeat bit 10.
+The cell picture (`make cell_png`) shows latch 1 on the left half and latch 0, its mirror image, on the right. The schematic is `tcam_cell.png`.
+
+![Row end, first tie column and bits 11 and 10](match_row.png)
+
+The row picture (`make row_png`) shows the row end, the first tie column and bits 11 and 10. The other cells repeat these two.
+
+## Cell
+
+The cell is 4.30 um along the row and 3.77 um across it (16.2 um2). From the bottom edge up it holds the vss rail, the compare stack, the access devices, the pull-downs, two cross-coupling tracks and the pull-ups in the n-well, with the vdd rail on the top edge. Each latch has one n strip with its storage nodes at the ends and vss in the middle, and one p strip above it that shares its gates. The access devices hang below the storage nodes on short legs that cross a horizontal wordline poly, so one poly line gates all 48 access devices of a row. The leg length is set by the wordline poly, which must clear the end caps of the latch gates.
+
+The compare stack of each latch (`ml`, data device, `x1`, search device, `vss`) runs from the cell edge inwards, so that two neighbouring cells meet on one matchline contact and one via stack. Neighbours are placed as mirror images for this. Because the cell is symmetric, a mirrored copy has latch 1 and `slb` on its right half. The data gate is contacted above the stack and reaches its storage node on metal1 past the bitline contact. The search gate is contacted below the stack and steps along metal1 to its via stack, which keeps the stack's pads 0.21 um or more from the bitlines and 0.38 um from the matchline.
+
+| Device | Drawn W / L (um) | Schematic |
+|---|---|---|
+| pull-down, access | 0.30 / 0.13 | `sg13_lv_nmos` 0.3u / 0.13u |
+| pull-up | 0.15 / 0.20, 0.3 um contact pads | `sg13_lv_pmos` 0.15u / 0.2u |
+| data and search devices | 0.15 / 0.13, 0.3 um contact pads | `sg13_lv_nmos` 0.15u / 0.13u |
 
 ## Floorplan
 
-The row is 135.97 um long and 6.51 um high (885.16 um2). The match gate, the two senses and the precharge sit at the left end, next to bit 11. The twelve cells follow at a pitch of 10.2 um, bits 11 to 9 on the pre-search segment (`mlp`) and bits 8 to 0 on the main segment (`mlm`). Rows stack at the row height with the same orientation, so the vertical lines of one row meet those of the next.
+The row is 68.84 um by 3.77 um (259.53 um2). From its left edge it holds the row end (13.39 um), the first tie column, bits 11 to 9 on `mlp`, the second tie column, bits 8 to 4 and, after the third tie column, bits 3 to 0 on `mlm`. The matchline pad of bit 0 overhangs the last cell by 0.15 um.
+
+Each tie column carries a substrate tie on the vss rail, an n-well tie on the vdd rail and the wordline poly. The second and third also strap the poly to the metal3 wordline. The second tie column is 1.5 um wide, because it also separates the two segments and steps `mlm` from its matchline track up to the top track. The other two are 1.1 um wide. No device lies more than 17.7 um from a tie of its well, against the 20 um of LU.a and LU.b.
+
+The row end holds, from the left, the sense of `mlm`, the match gate, the low-power nand, the nand that drives the main precharge, the main precharge device, the sense of `mlp` and the pre-search precharge device. The pre-search sense sits next to bit 11 so that `mlp` stays short. Each block is a function of the script with its sizes as named constants, and draws its n devices on a lower line and its p devices on an upper line in the row end's own n-well. The blocks are joined on four metal1 tracks between those lines and on metal2. A device can be added to a sense by extending `sense()`, which also returns its right edge, so the blocks to its right move along.
+
+Rows are meant to be mirrored in pairs. The vss rail lies on the bottom edge and the vdd rail on the top edge, each drawn to the edge, and every vertical line crosses the full height. A stack of the row, a copy mirrored about its top edge and a copy mirrored about its bottom edge had no error in the kit's two KLayout decks (checked once on commit 9e85fc6).
 
 | Layer | Direction | Use |
 |---|---|---|
-| Metal1 | horizontal | storage nodes and local nets of the row end, in three channels |
-| Metal2 | vertical | one stub from each contact or gate head to its track |
-| Metal3 | horizontal | `wl` below the n-devices, `vss` and `vdd` between the wells |
-| Metal4 | vertical | bitlines, searchlines, `pch_pre_b`, `pch_main` and `lp`, across the whole row height |
-| Metal5 | horizontal | `mlp` and `mlm`, and the feed of `mlm` past the pre-search cells |
+| Metal1 | both | `vss` rail on the bottom edge, `vdd` rail on the top edge, storage nodes, cross-coupling, local nets of the row end |
+| Metal2 | vertical | bitlines across the row; stubs of the matchline, wordline and segment stacks |
+| Metal3 | horizontal | matchline track above the compare stacks (`mlp`, `mlm`), the top track for `wl` over bits 8 to 0 and for the `mlm` feed past bits 11 to 9, `mlm` in the row end |
+| Metal4 | vertical | searchlines across the row, `pch_pre_b`, `pch_main` and `lp` over the row end |
 
-The matchlines are on Metal5, reached by a via stack straight above each end contact of the compare stacks. On Metal3 beside the supply rails the main segment carried 47 fF of wiring and the single-bit miss at ss_cold reached 1.53 ns at the sense output. On Metal5, reached by stubs through the channel, it carried 27 fF, and with the stacks above the contacts it carries 22.7 fF. The Metal4 searchlines of a cell run 1.2 um apart, stepped aside from their gates on Metal3, because side by side above the compare stack they coupled 1.3 fF in every row, which every search charges. Apart they couple 0.57 fF.
-
-Each cell holds three n-type stacks on shared diffusion (latch 1, compare stack, latch 0), with the latch pull-ups in the n-well above them. The compare stack sits between the two latches so that its data devices take `d1` and `d0` from the nearest side. Every cell has its own substrate tie and n-well tie. The two senses are translated copies of one drawing. They differ only in the level of the keeper's gate head and in the rail that the keeper drain reaches, so their trips agree (their output nodes carry 4.8 fF and 4.7 fF of wiring).
+The wordline is strapped on metal3 from the second tie column to the far end. Bits 11 to 9 reach it through their poly, about 14 um to the nearest strap, because the `mlm` feed takes the top track there. On the metal3 track beside the matchline, the strap coupled 9.5 fF to `mlm` (Design failures, wordline strap beside the matchline).
 
 ## Ports
 
-Every port is labelled on metal in the top cell.
+Every port is labelled on metal in the top cell. `mlp`, `mlm`, `mlp_miss` and `mlm_miss` carry text only, which names them in Magic's own extraction without making them ports.
 
 | Port | Metal | Place |
 |---|---|---|
-| `bl1_N`, `bl1b_N`, `bl0_N`, `bl0b_N`, `sl_N`, `slb_N` | Metal4 | vertical line over cell N, labelled at the top edge |
+| `bl1_N`, `bl1b_N`, `bl0_N`, `bl0b_N` | Metal2 | vertical line over cell N, labelled at the top edge |
+| `sl_N`, `slb_N` | Metal4 | vertical line over cell N, labelled at the top edge |
 | `pch_pre_b`, `pch_main`, `lp` | Metal4 | vertical lines over the row end |
-| `wl`, `vdd`, `vss` | Metal3 | rails, labelled at the right edge |
-| `match` | Metal1 | match gate output at the left edge |
+| `wl` | Metal3 | top track, labelled at the right end of bit 0 |
+| `vdd`, `vss` | Metal1 | rails, labelled at the right end of bit 0 |
+| `match` | Metal2 | match gate output in the row end |
 
 ## Verification
 
-`signoff/match_row.toml` holds the row alone. It runs the kit's KLayout DRC deck, Magic extraction with Netgen LVS against `spice/match_row.sp`, and the bench `benches/match_row.sp` on the extracted netlist at tt, ss_cold and ff_hot. Because every cell of a bench in that configuration must be drawn, the bench drives the row with inverters of kit transistors sized as the output stages of `sl_driver` and `ctrl_driver`, and times the single-bit miss to the drawn sense's own output. `make row` repeats DRC, LVS and a capacitance-only extraction with Magic and Netgen directly, prints the wiring capacitance and area, and then runs the row and search benches at tt through `signoff/tcam.toml`, where the extracted row replaces the schematic row in every bench.
+`signoff/match_row.toml` holds the row alone. It runs the kit's KLayout DRC decks, Magic extraction with Netgen LVS against `spice/match_row.sp`, and the bench `benches/match_row.sp` on the extracted netlist at tt, ss_cold and ff_hot. It also holds the row's area at 280 um2. Because every cell of a bench in that configuration must be drawn, the bench drives the row with inverters of kit transistors sized as the output stages of `sl_driver` and `ctrl_driver`, and times the single-bit miss to the drawn sense's own output. The other 15 rows load each vertical line with their gates and with 15 times this row's extracted wiring. `make row` repeats DRC, LVS and a capacitance-only extraction with Magic and Netgen directly, prints the wiring and the area, and then runs the row and search benches at tt through `signoff/tcam.toml`, where the extracted row replaces the schematic row in every bench.
 
-`signoff run signoff/match_row.toml` ends SIGNOFF PASS in the clean-clone CI run of commit 607164c: no error in the kit's KLayout deck, an LVS match of all 212 devices and 79 ports, 273.7 fF of extracted wiring, and the planted layout fault caught by LVS. The figures below come from the extracted row in that run.
+`signoff run signoff/match_row.toml` on commit 9e85fc6 ended SIGNOFF PASS: no error in the kit's KLayout decks, an LVS match of all 212 devices, 106.3 fF of extracted wiring, 259.53 um2, and the planted layout fault caught by LVS. The figures below come from the extracted row in that run.
 
-| Figure, row bench of `signoff/match_row.toml` | tt | ss_cold | ff_hot | Limit |
+| Figure, bench `match_row` of `signoff/match_row.toml` | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Single-bit miss, searchline to the sense output (ns) | 0.545 | 1.011 | 0.373 | 1.5 |
+| Single-bit miss, searchline to the sense output (ns) | 0.392 | 0.727 | 0.281 | 1.5 |
 | Wrong sense decisions | 0 | 0 | 0 | 0 |
+| `mlm` at the end of the matching search (mV) | 1206 | 1088 | 1327 | |
 
-The row, search and write benches of `signoff/tcam.toml` on the extracted row, at every corner, are in the README's results.
+`make row` on commit 51f0401, whose later commits change no shape, gave Magic DRC 0 and an LVS match. Its row and search benches at tt on the extracted row gave a single-bit miss of 0.319 ns, a match margin of 550 mV, 16 correct searches, 1.517 pJ for a fast search and 1.130 pJ for a low-power one (74.5% on the bench's keys).
 
-| Wiring capacitance (extracted, capacitance only) | fF |
-|---|---|
-| whole row | 274 |
-| `wl` | 35.4 |
-| `mlm` | 22.7 |
-| `mlp` | 9.2 |
-| one searchline, per row | 1.42 |
-| one bitline, per row | 1.27 |
-| `mlp_miss`, `mlm_miss` | 4.8, 4.7 |
+The wiring below is Magic's capacitance-only extraction in the same `make row` run (`layout/wiring.py`). Each figure is every capacitor that touches the net, to ground and to other nets, for one row. The first drawing's figures are from its own `make row` run.
 
-The macro netlist `spice/tcam16x12.sp` keeps estimated loads only on the lines that run in the driver strips (`sl_en_pre`, `sl_en_main`, `we`), at 0.2 fF/um over the drawn column pitch. Every line drawn inside the rows takes its capacitance from the extraction.
+| Net | Wiring (fF) | Budget (fF) | First drawing (fF) |
+|---|---|---|---|
+| whole row | 108.5 | | 274 |
+| one searchline (`sl_0`, `slb_0`) | 0.93, 0.92 | 0.7 | 1.42 |
+| one bitline (`bl1_0`, `bl1b_0`) | 0.75, 1.07 | | 1.27 |
+| `wl` | 10.6 | 16 | 35.4 |
+| `mlp` | 4.05 | 4 | 9.2 |
+| `mlm` | 11.9 | 12 | 22.7 |
+| `pch_pre_b`, `pch_main`, `lp` | 0.84, 1.00, 0.98 | | |
+| `mlp_miss`, `mlm_miss` | 2.69, 1.44 | | 4.8, 4.7 |
+
+Two budgets are not met. A searchline carries 0.93 fF against 0.7 fF. Magic charges a vertical metal4 line about 0.1 fF/um for fringe to the substrate and coupling to lines on its own layer within 8 um, which is 0.3 fF across a 3.77 um row. The search gate's poly, its contact and the via stack up to metal4 add about 0.6 fF, mostly in the minimum-area pads of metal2 and metal3. Meeting 0.7 fF needs a row nearer 3 um tall, or the searchlines on metal2 with the bitlines moved up. `mlp` carries 4.05 fF against 4 fF. About a third of it is the fringe of its metal3 line to the substrate, and another third is coupling to the 12 bitlines and 6 searchlines of its three cells, mostly through the metal2 stubs of its four matchline stacks.
 
 ## Latch names in the search bench
 
