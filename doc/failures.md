@@ -120,4 +120,4 @@ The first redrawn row ran its metal3 wordline strap over the wordline poly, 0.3 
 
 ## Searchline via stack beside a bitline
 
-With the searchline's via stack straight above its gate, the stack's metal2 pad ran 0.72 um alongside bitline `bl1` at the minimum spacing of 0.21 um, which added 0.2 fF to every searchline. Measured with the metal4 line cut back to the stack, the stack and gate alone carried 0.64 fF of the 0.94 fF. The search gate's contact now steps along metal1 to a stack between the bitlines, and `bl1` drops straight from its contact. The bitline coupling fell to about 0.12 fF, but the metal1 step adds its own fringe to the vss rail, so the searchline still carries 0.93 fF against its 0.7 fF budget.
+With the searchline's via stack straight above its gate, the stack's metal2 pad ran 0.72 um alongside bitline `bl1` at the minimum spacing of 0.21 um, which added 0.2 fF to every searchline. Measured with the metal4 line cut back to the stack, the stack and gate alone carried 0.64 fF of the 0.94 fF. The search gate's contact now steps along metal1 to a stack between the bitlines, and `bl1` drops straight from its contact. The bitline coupling fell to about 0.17 fF, but the metal1 step adds its own fringe to the vss rail, so the searchline still carries 0.93 fF against its 0.7 fF budget.
