@@ -59,25 +59,15 @@ class Drawing:
     def contact(self, x, y):
         self.square("cont", x, y, 80)
 
-    def head(self, x, y, cover="across"):
-        """Contacted poly head; the metal1 cover runs along the row unless it is to run up or down."""
+    def head(self, x, y, cover=True):
+        """Contacted poly head; its metal1 cover runs along the row unless the caller draws its own."""
         self.square("gatpoly", x, y, 150)
         self.contact(x, y)
-        if cover == "across":
+        if cover:
             self.box("metal1", x - 130, y - 80, x + 130, y + 80)
-        elif cover == "along":
-            self.box("metal1", x - 80, y - 130, x + 80, y + 130)
 
     def via(self, level, x, y):
         self.square(f"via{level}", x, y, 95)
-
-    def stack(self, x, y, top):
-        """Vias from metal1 up to metal `top` on one spot, each pad at its minimum area."""
-        self.square("metal1", x, y, 150)
-        for level in range(1, top):
-            self.via(level, x, y)
-            if level + 1 < top:
-                self.square(f"metal{level + 1}", x, y, 190)
 
 
 # ternary cell: latch 1 on the left half, latch 0 its mirror image on the right, and the
@@ -153,7 +143,7 @@ half.box("metal1", 1050, COMPARE_Y - 80, VSS_LINE_X + 80, COMPARE_Y + 80)
 # data gate: head above the stack, linked on metal1 past the bitline pad to the d1 node
 DATA_HEAD_X = 240
 half.box("gatpoly", 90, gate_high - 5, 390, DATA_HEAD_Y + 150)
-half.head(DATA_HEAD_X, DATA_HEAD_Y, cover=None)
+half.head(DATA_HEAD_X, DATA_HEAD_Y, cover=False)
 half.box("metal1", DATA_HEAD_X - 80, DATA_HEAD_Y - 130, DATA_HEAD_X + 80, LATCH_N_Y + 80)
 half.box("metal1", DATA_HEAD_X - 80, LATCH_N_Y - 80, D1_X + 130, LATCH_N_Y + 80)
 
@@ -235,17 +225,17 @@ TRACKS = (1090, 1460, 1800, 2140)
 STACK_Y = 3200
 BLOCK_GAP = 400
 
-MATCH_P = (600, 130)      # series pull-up, twice the pull-down for a balanced match edge
-MATCH_N = (300, 130)      # one miss pulls match low
-SENSE_P = (1000, 130)     # skewed inverter, high trip
-SENSE_N = (150, 130)
-SENSE_KEEPER = (150, 1000)
-LP_GATE_P = (150, 130)
-LP_GATE_N = (300, 130)
-MAIN_GATE_P = (500, 130)
-MAIN_GATE_N = (300, 130)
-PRECHARGE_MAIN = (800, 130)
-PRECHARGE_PRE = (300, 130)
+MATCH_P = (600, 130)         # series pull-up, twice the pull-down for a balanced match edge
+MATCH_N = (300, 130)         # one miss pulls match low
+SENSE_P = (1000, 130)        # wide pull-up lifts the trip to about 56% of the supply
+SENSE_N = (150, 130)         # weak pull-down, minimum width
+SENSE_KEEPER = (150, 1000)   # long gate holds a match against leakage, loses to one miss
+LP_GATE_P = (150, 130)       # minimum, keeps the pre-search sense output light
+LP_GATE_N = (300, 130)       # series pair
+MAIN_GATE_P = (500, 130)     # turns the main precharge off one gate after pch_main falls
+MAIN_GATE_N = (300, 130)     # series pair
+PRECHARGE_MAIN = (800, 130)  # charges mlm within 1.0 ns at ss_cold
+PRECHARGE_PRE = (300, 130)   # charges mlp well within 1.0 ns at ss_cold
 
 
 def contact_rows(y, width):
@@ -405,7 +395,7 @@ def match_gate(d, x0, mlp_miss_track, mlm_miss_track):
     return xs[2] + 150, xs[2]
 
 
-def nand(d, x0, n_size, p_size, pitch, output_to, first_gate_head, second_gate_track, first_gate_net):
+def nand(d, x0, n_size, p_size, pitch, output_to, second_gate_track, first_gate_net):
     """Two-input nand: the first gate is a control line from metal4, the second a channel track.
     The n drain (left) and p drain (middle) meet on output_to: ("metal1", track) or ("metal2", y)."""
     n_width, length = n_size
@@ -504,11 +494,11 @@ def row_end(cell):
 
     # low-power gating, then the nand that drives the main precharge
     x0 = right + BLOCK_GAP + 150
-    right, line = nand(d, x0, LP_GATE_N, LP_GATE_P, 570, ("metal1", TRACKS[0]), None, TRACKS[1], "lp")
+    right, line = nand(d, x0, LP_GATE_N, LP_GATE_P, 570, ("metal1", TRACKS[0]), TRACKS[1], "lp")
     lines.append(line)
     gate_lp_from = x0
     x0 = right + BLOCK_GAP + 150
-    right, line = nand(d, x0, MAIN_GATE_N, MAIN_GATE_P, 510, ("metal2", TRACKS[3]), None, TRACKS[0], "pch_main")
+    right, line = nand(d, x0, MAIN_GATE_N, MAIN_GATE_P, 510, ("metal2", TRACKS[3]), TRACKS[0], "pch_main")
     lines.append(line)
     d.box("metal1", gate_lp_from - 80, TRACKS[0] - 80, x0 + 765 + 130, TRACKS[0] + 80)
     pch_main_b_from = x0
