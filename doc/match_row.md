@@ -30,7 +30,7 @@ Each tie column carries a substrate tie on the vss rail, an n-well tie on the vd
 
 The row end holds, from the left, the sense of `mlm`, the match gate, the low-power nand, the nand that drives the main precharge, the main precharge device, the sense of `mlp` and the pre-search precharge device. The pre-search sense sits next to bit 11 so that `mlp` stays short. Each block is a function of the script with its sizes as named constants, and draws its n devices on a lower line and its p devices on an upper line in the row end's own n-well. The blocks are joined on four metal1 tracks between those lines and on metal2. A device can be added to a sense by extending `sense()`, which also returns its right edge, so the blocks to its right move along.
 
-Rows are meant to be mirrored in pairs. The vss rail lies on the bottom edge and the vdd rail on the top edge, each drawn to the edge, and every vertical line crosses the full height. A stack of the row, a copy mirrored about its top edge and a copy mirrored about its bottom edge had no error in the kit's two KLayout decks (checked once on commit ecd9de9).
+Rows are meant to be mirrored in pairs. The vss rail lies on the bottom edge and the vdd rail on the top edge, each drawn to the edge, and every vertical line crosses the full height. A stack of the row, a copy mirrored about its top edge and a copy mirrored about its bottom edge had no error in the kit's two KLayout decks (checked once on commit 94ca589).
 
 | Layer | Direction | Use |
 |---|---|---|
@@ -58,7 +58,7 @@ Every port is labelled on metal in the top cell. `mlp`, `mlm`, `mlp_miss` and `m
 
 `signoff/match_row.toml` holds the row alone. It runs the kit's KLayout DRC decks, Magic extraction with Netgen LVS against `spice/match_row.sp`, and the bench `benches/match_row.sp` on the extracted netlist at tt, ss_cold and ff_hot. It also holds the row's area at 280 um2. Because every cell of a bench in that configuration must be drawn, the bench drives the row with inverters of kit transistors sized as the output stages of `sl_driver` and `ctrl_driver`, and times the single-bit miss to the drawn sense's own output. The other 15 rows load each vertical line with their gates and with 15 times this row's extracted wiring. `make row` repeats DRC, LVS and a capacitance-only extraction with Magic and Netgen directly, prints the wiring and the area, and then runs the row and search benches at tt through `signoff/tcam.toml`, where the extracted row replaces the schematic row in every bench.
 
-`signoff run signoff/match_row.toml` on commit ecd9de9 ended SIGNOFF PASS: no error in the kit's KLayout decks, an LVS match of all 212 devices, 106.3 fF of extracted wiring, 259.53 um2, and the planted layout fault caught by LVS. The figures below come from the extracted row in that run.
+`signoff run signoff/match_row.toml` on commit 94ca589 ended SIGNOFF PASS: no error in the kit's KLayout decks, an LVS match of all 212 devices, 106.3 fF of extracted wiring, 259.53 um2, and the planted layout fault caught by LVS. The figures below come from the extracted row in that run.
 
 | Figure, bench `match_row` of `signoff/match_row.toml` | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
