@@ -145,8 +145,6 @@ Every missing word's `match` rises during precharge and falls again when its sen
 | sf_cold | 1.084 | 0.106 | 39.5 |
 | fs_hot | 0.722 | 0.092 | 60.5 |
 
-The full array starts from its latch presets with every other node at 0 V, so each precharge gate starts on and charges its main segment before the first search, while the model starts with every main segment discharged. The first fast search then read 13.8% higher on the model. The model bench now starts the array with each main segment discharged, its sense reading a miss and its precharge gate off, as the model does. That fix was not enough: in the clean-clone run of commit a7ad1ef the first fast search still reads 11.2 to 12.3% high on the model at the five corners, while the means of each mode agree within 1.3% and 3.6%. Its cause is not traced yet.
-
 ## Wordline strap beside the matchline
 
 The first redrawn row ran its metal3 wordline strap over the wordline poly, 0.3 um from the metal3 matchline track, along the whole row. Magic's extraction couples lines of one layer within 8 um, and the parallel run gave `mlm` 9.5 fF and `mlp` 2.2 fF of coupling to `wl`, so `mlm` carried 18.5 fF against its 12 fF budget and `wl` 21.1 fF against 16 fF. The strap now runs on the top metal3 track, 2.1 um from the matchline, and the main segment's feed past bits 11 to 9 takes that track there, with the wordline reaching those three cells through its poly from the second tie column. `mlm` now carries 11.9 fF and `wl` 10.6 fF.
