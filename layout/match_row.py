@@ -223,19 +223,22 @@ END_NWELL_BOTTOM = 2000
 END_PSD_BOTTOM = 2150
 TRACKS = (1090, 1460, 1800, 2140)
 STACK_Y = 3200
-BLOCK_GAP = 400
+BLOCK_GAP = 300
 
-MATCH_P = (600, 130)         # series pull-up, twice the pull-down for a balanced match edge
+MATCH_P = (300, 130)         # match rises in precharge, long before capture, so the pull-up is light
 MATCH_N = (300, 130)         # one miss pulls match low
-SENSE_P = (1000, 130)        # wide pull-up lifts the trip to about 56% of the supply
+SENSE_P = (600, 130)         # wide pull-up lifts the trip to about 52% of the supply
 SENSE_N = (150, 130)         # weak pull-down, minimum width
-SENSE_KEEPER = (150, 1000)   # long gate holds a match against leakage, loses to one miss
-LP_GATE_P = (150, 130)       # minimum, keeps the pre-search sense output light
+KEEPER_SWITCH = (150, 130)   # short, so that the sense output sees a small gate
+KEEPER_LOAD = (150, 870)     # always on, its length sets the keeper current: holds a match, loses to one miss
+LP_GATE_P = (150, 130)       # minimum, keeps mlp_miss light, and lp is static during a search
 LP_GATE_N = (300, 130)       # series pair
-MAIN_GATE_P = (500, 130)     # turns the main precharge off one gate after pch_main falls
-MAIN_GATE_N = (300, 130)     # series pair
-PRECHARGE_MAIN = (800, 130)  # charges mlm within 1.0 ns at ss_cold
-PRECHARGE_PRE = (300, 130)   # charges mlp well within 1.0 ns at ss_cold
+MAIN_GATE_P = (200, 130)     # turns the main precharge off one gate after pch_main falls, light for that line
+MAIN_HOLD_P = (150, 130)     # minimum, holds the main precharge off after a pre-search miss
+MAIN_GATE_N = (150, 130)     # series pair
+MAIN_HOLD_N = (300, 130)     # series pair
+PRECHARGE_MAIN = (800, 130)  # charges about 16 fF of mlm within 0.9 ns at ss_cold
+PRECHARGE_PRE = (200, 130)   # charges about 7 fF of mlp within 0.9 ns at ss_cold, narrow for a light pch_pre_b
 
 
 def contact_rows(y, width):
@@ -245,17 +248,32 @@ def contact_rows(y, width):
     return [first + 340 * index for index in range(count)]
 
 
-def diffusion(d, terminals, gates, y, width):
-    """Devices in series along x. terminals: (x, contacted); gates: (x, length). Narrow devices
-    get 0.3 um pads at their contacts. Returns the contact rows."""
-    left, right = terminals[0][0] - 150, terminals[-1][0] + 150
-    d.box("activ", left, y, right, y + width)
-    middle = y + width // 2
-    rows = contact_rows(y, width) if width >= 300 else [middle]
-    for x, contacted in terminals:
+def diffusion(d, terminals, gates, y, width, centre=False):
+    """Devices in series along x. terminals: (x, contacted); gates: (x, length). width is one width or
+    one for each gap between terminals, whose strips share their bottom edge y, or their middle y if
+    centre. Narrow devices get 0.3 um pads at their contacts. Returns the contact rows."""
+    widths = list(width) if isinstance(width, (tuple, list)) else [width] * (len(terminals) - 1)
+
+    def bottom(strip):
+        return y - strip // 2 if centre else y
+
+    # where the width steps, the wider strip reaches 30 nm past the terminal, which keeps it 0.23 um
+    # beyond its own gate (Act.c)
+    for index, strip in enumerate(widths):
+        left = terminals[index][0] - (150 if index == 0 else 0)
+        right = terminals[index + 1][0] + (150 if index == len(widths) - 1 else 0)
+        if index > 0 and strip > widths[index - 1]:
+            left -= 30
+        if index < len(widths) - 1 and strip > widths[index + 1]:
+            right += 30
+        d.box("activ", left, bottom(strip), right, bottom(strip) + strip)
+    widest = max(widths)
+    middle = bottom(widest) + widest // 2
+    rows = contact_rows(bottom(widest), widest) if widest >= 300 else [middle]
+    for index, (x, contacted) in enumerate(terminals):
         if not contacted:
             continue
-        if width < 300:
+        if min(widths[max(0, index - 1):index + 1]) < 300:
             d.box("activ", x - 150, middle - 150, x + 150, middle + 150)
         for row in rows:
             d.contact(x, row)
@@ -264,7 +282,9 @@ def diffusion(d, terminals, gates, y, width):
         else:
             d.box("metal1", x - 80, rows[0] - 130, x + 80, rows[-1] + 130)
     for x, length in gates:
-        d.box("gatpoly", x - length // 2, y - 180, x + length // 2, y + width + 180)
+        low = min(bottom(strip) for strip in widths)
+        high = max(bottom(strip) + strip for strip in widths)
+        d.box("gatpoly", x - length // 2, low - 180, x + length // 2, high + 180)
     return rows
 
 
@@ -329,30 +349,39 @@ def sense(d, x0, ml_track, keeper_track, ml_line_y):
     to the p drain. Returns the x of its right edge."""
     n_width, _ = SENSE_N
     p_width, _ = SENSE_P
-    keeper_width, keeper_length = SENSE_KEEPER
+    keeper_width, switch_length = KEEPER_SWITCH
+    _, load_length = KEEPER_LOAD
     gate_x = x0 + 285
-    diffusion(d, [(x0, True), (x0 + 570, True)], [], END_N_Y - n_width // 2, n_width)
+    diffusion(d, [(x0, True), (x0 + 570, True)], [], END_N_Y, n_width, centre=True)
     rows = diffusion(d, [(x0, True), (x0 + 570, True)], [], END_P_BOTTOM, p_width)
     d.box("gatpoly", gate_x - 65, END_N_Y - n_width // 2 - 180, gate_x + 65, END_P_BOTTOM + p_width + 180)
 
-    # keeper: its source is the inverter's vdd contact, its channel runs off the wide diffusion
-    keeper_left = x0 + 720
-    keeper_gate = keeper_left + 70 + keeper_length // 2
-    ml_x = keeper_left + 140 + keeper_length + 150
-    d.box("activ", keeper_left, END_P_BOTTOM, ml_x - 150, END_P_BOTTOM + keeper_width)
-    keeper_middle = END_P_BOTTOM + keeper_width // 2
+    # keeper: vdd | load | keep | switch | ml, off the inverter's vdd contact on its contact row
+    keeper_middle = rows[0]
+    keeper_low, keeper_high = keeper_middle - keeper_width // 2, keeper_middle + keeper_width // 2
+    load_left = x0 + 790
+    switch_left = load_left + load_length + 180
+    ml_x = switch_left + switch_length + 220
+    d.box("activ", x0 + 720, keeper_low, ml_x - 150, keeper_high)
     d.box("activ", ml_x - 150, keeper_middle - 150, ml_x + 150, keeper_middle + 150)
     d.contact(ml_x, keeper_middle)
-    d.box("gatpoly", keeper_left + 70, END_P_BOTTOM - 180, keeper_left + 70 + keeper_length,
-          END_P_BOTTOM + keeper_width + 180)
+    d.box("gatpoly", load_left, keeper_low - 180, load_left + load_length, keeper_high + 180)
+    d.box("gatpoly", switch_left, keeper_low - 180, switch_left + switch_length, keeper_high + 180)
 
-    # output, keeper gate and supplies
+    # the load's gate runs down to vss in poly, under the output track and the segment lines, which
+    # it couples to less than a metal2 line would
+    load_head = load_left + load_length // 2
+    d.box("gatpoly", load_head - 65, RAIL + 150, load_head + 65, keeper_low)
+    d.head(load_head, RAIL + 150, cover=False)
+    d.box("metal1", load_head - 80, 0, load_head + 80, RAIL + 280)
+
+    # output, switch gate and supplies
     out_top = rows[-1] + 130
     d.box("metal1", x0 - 80, END_N_Y - 80, x0 + 80, out_top)
-    keeper_head = keeper_gate
-    d.box("gatpoly", keeper_head - 65, keeper_track, keeper_head + 65, END_P_BOTTOM - 180)
-    d.head(keeper_head, keeper_track)
-    d.box("metal1", x0 - 80, keeper_track - 80, keeper_head + 130, keeper_track + 80)
+    switch_head = switch_left + switch_length // 2
+    d.box("gatpoly", switch_head - 65, keeper_track, switch_head + 65, keeper_low - 180)
+    d.head(switch_head, keeper_track)
+    d.box("metal1", x0 - 80, keeper_track - 80, switch_head + 130, keeper_track + 80)
     down_to_vss(d, x0 + 570, END_N_Y)
     up_to_vdd(d, x0 + 570, rows[0] - 130)
 
@@ -378,7 +407,7 @@ def match_gate(d, x0, mlp_miss_track, mlm_miss_track):
     n_width, n_length = MATCH_N
     p_width, p_length = MATCH_P
     xs = (x0, x0 + 510, x0 + 1020)
-    diffusion(d, [(xs[0], True), (xs[1], True), (xs[2], True)], [], END_N_Y - n_width // 2, n_width)
+    diffusion(d, [(xs[0], True), (xs[1], True), (xs[2], True)], [], END_N_Y, n_width, centre=True)
     rows = diffusion(d, [(xs[0], True), (xs[1], False), (xs[2], True)], [], END_P_BOTTOM, p_width)
     for gate_x in (x0 + 255, x0 + 765):
         d.box("gatpoly", gate_x - n_length // 2, END_N_Y - n_width // 2 - 180, gate_x + n_length // 2,
@@ -395,18 +424,21 @@ def match_gate(d, x0, mlp_miss_track, mlm_miss_track):
     return xs[2] + 150, xs[2]
 
 
-def nand(d, x0, n_size, p_size, pitch, output_to, second_gate_track, first_gate_net):
+def nand(d, x0, n_sizes, p_sizes, pitch, output_to, second_gate_track, first_gate_net):
     """Two-input nand: the first gate is a control line from metal4, the second a channel track.
-    The n drain (left) and p drain (middle) meet on output_to: ("metal1", track) or ("metal2", y)."""
-    n_width, length = n_size
-    p_width, _ = p_size
+    Sizes are (first, second). The n drain (left) and p drain (middle) meet on output_to:
+    ("metal1", track) or ("metal2", y)."""
+    n_widths = [width for width, _ in n_sizes]
+    p_widths = [width for width, _ in p_sizes]
+    length = n_sizes[0][1]
     xs = (x0, x0 + pitch, x0 + 2 * pitch)
     first, second = x0 + pitch // 2, x0 + 3 * pitch // 2
-    diffusion(d, [(xs[0], True), (xs[1], False), (xs[2], True)], [], END_N_Y - n_width // 2, n_width)
-    rows = diffusion(d, [(xs[0], True), (xs[1], True), (xs[2], True)], [], END_P_BOTTOM, p_width)
-    p_top = END_P_BOTTOM + p_width
-    for gate_x in (first, second):
-        d.box("gatpoly", gate_x - length // 2, END_N_Y - n_width // 2 - 180, gate_x + length // 2, p_top + 180)
+    diffusion(d, [(xs[0], True), (xs[1], False), (xs[2], True)], [], END_N_Y, n_widths, centre=True)
+    rows = diffusion(d, [(xs[0], True), (xs[1], True), (xs[2], True)], [], END_P_BOTTOM, p_widths)
+    p_top = END_P_BOTTOM + p_widths[0]
+    for gate_x, n_width, p_width in zip((first, second), n_widths, p_widths):
+        d.box("gatpoly", gate_x - length // 2, END_N_Y - n_width // 2 - 180, gate_x + length // 2,
+              END_P_BOTTOM + p_width + 180)
     down_to_vss(d, xs[2], END_N_Y)
     for x in (xs[0], xs[2]):
         up_to_vdd(d, x, rows[0] - 130)
@@ -444,7 +476,9 @@ def precharge(d, x0, size, gate_head, drain_line_y):
     """One p device, vdd on the left and the segment on the right. gate_head is ("track", y, x)
     for a channel head or ("stack", net) for a control line above the device."""
     width, length = size
-    gate_x, drain_x = x0 + 255, x0 + 510
+    # a narrow device's contact pads need the wider pitch
+    pitch = 510 if width >= 300 else 570
+    gate_x, drain_x = x0 + pitch // 2, x0 + pitch
     rows = diffusion(d, [(x0, True), (drain_x, True)], [(gate_x, length)], END_P_BOTTOM, width)
     up_to_vdd(d, x0, rows[0] - 130)
     p_top = END_P_BOTTOM + width
@@ -494,13 +528,13 @@ def row_end(cell):
 
     # low-power gating, then the nand that drives the main precharge
     x0 = right + BLOCK_GAP + 150
-    right, line = nand(d, x0, LP_GATE_N, LP_GATE_P, 570, ("metal1", TRACKS[0]), TRACKS[1], "lp")
+    right, line = nand(d, x0, (LP_GATE_N, LP_GATE_N), (LP_GATE_P, LP_GATE_P), 570, ("metal1", TRACKS[0]), TRACKS[1], "lp")
     lines.append(line)
     gate_lp_from = x0
     x0 = right + BLOCK_GAP + 150
-    right, line = nand(d, x0, MAIN_GATE_N, MAIN_GATE_P, 510, ("metal2", TRACKS[3]), TRACKS[0], "pch_main")
+    right, line = nand(d, x0, (MAIN_GATE_N, MAIN_HOLD_N), (MAIN_GATE_P, MAIN_HOLD_P), 570, ("metal2", TRACKS[3]), TRACKS[0], "pch_main")
     lines.append(line)
-    d.box("metal1", gate_lp_from - 80, TRACKS[0] - 80, x0 + 765 + 130, TRACKS[0] + 80)
+    d.box("metal1", gate_lp_from - 80, TRACKS[0] - 80, x0 + 855 + 130, TRACKS[0] + 80)
     pch_main_b_from = x0
 
     # main precharge, then the pre-search sense and precharge next to bit 11, which keeps mlp short
