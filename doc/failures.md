@@ -152,3 +152,15 @@ The first redrawn row ran its metal3 wordline strap over the wordline poly, 0.3 
 ## Searchline via stack beside a bitline
 
 With the searchline's via stack straight above its gate, the stack's metal2 pad ran 0.72 um alongside bitline `bl1` at the minimum spacing of 0.21 um, which added 0.2 fF to every searchline. Measured with the metal4 line cut back to the stack, the stack and gate alone carried 0.64 fF of the 0.94 fF. The search gate's contact now steps along metal1 to a stack between the bitlines, and `bl1` drops straight from its contact. The bitline coupling fell to about 0.17 fF, but the metal1 step adds its own fringe to the vss rail, so the searchline still carries 0.93 fF against its 0.7 fF budget.
+
+## Keeper load tied to vss on metal2
+
+The keeper of each sense is now a short switch in series with a long load whose gate is held at `vss`. The load's gate was first taken to the vss rail on a metal2 line, because the sense's output track crosses below the keeper on metal1. That line crossed under the metal3 segment lines and raised the coupling of `mlp` to `vss` from 1.31 to 1.50 fF and of `mlm` from 3.73 to 3.91 fF, so `mlp` carried 4.16 fF and `mlm` 12.05 fF against 4 and 12 fF (Magic's capacitance-only extraction of the row). The gate now runs down to the rail in its own poly, under the track and the lines, and `mlp` carries 4.03 fF and `mlm` 11.93 fF.
+
+## Route-table ratio after the lighter row end
+
+With the split keeper, the lighter sense and match gate pull-ups and the resized gating and drivers, the search bench at tt on the extracted row of commit eef8152 gave 1.275 pJ for a fast search and 0.962 pJ for a low-power one, 75.44% on its route table and keys, against the 75% of the project row `lp_ratio_route_table`. The row before (commit 51f0401, with the earlier sizes) gave 1.517 and 1.130 pJ, 74.5%. The drawn wiring of each net moved by less than 0.2 fF between the two rows, so the rise comes with the new sizes. The fast search fell by 0.242 pJ and the low-power search by only 0.168 pJ, so the saving of low-power mode shrank from 0.387 to 0.313 pJ. The energy that both modes pay, searchlines and control lines first, has to fall further before this row passes again. This is left open.
+
+## Searchlines on metal2
+
+The searchline's gate, contact and minimum-area metal2 and metal3 pads under its metal4 line carry about 0.6 fF of its 0.93 fF. A copy of the script at commit eef8152 ran the searchlines on metal2, straight from the search gate's via1, and lifted the bitlines to metal4 through via stacks 0.3 um above their contacts. Magic's capacitance-only extraction gave 0.94 fF on `sl_0` and 0.93 fF on `slb_0`. The coupling to the other searchlines fell from 0.22 to 0.13 fF, but the metal2 line lies nearer the substrate and over the cell's metal1, so its coupling to `vss` rose from 0.37 to 0.39 fF and to the cell's own nodes and `vdd` from 0.08 to 0.16 fF. The bitline stacks' metal3 pads, 0.25 um from the matchline track, also raised `mlp` to 4.29 fF and `mlm` to 12.75 fF, and the copy still had 72 Magic DRC errors. It was dropped without a bench run, and the searchlines stay on metal4.

@@ -24,11 +24,25 @@ The compare stack of each latch (`ml`, data device, `x1`, search device, `vss`) 
 
 ## Floorplan
 
-The row is 68.84 um by 3.77 um (259.53 um2). From its left edge it holds the row end (13.39 um), the first tie column, bits 11 to 9 on `mlp`, the second tie column, bits 8 to 4 and, after the third tie column, bits 3 to 0 on `mlm`. The matchline pad of bit 0 overhangs the last cell by 0.15 um.
+The row is 68.78 um by 3.77 um (259.30 um2). From its left edge it holds the row end (13.33 um), the first tie column, bits 11 to 9 on `mlp`, the second tie column, bits 8 to 4 and, after the third tie column, bits 3 to 0 on `mlm`. The matchline pad of bit 0 overhangs the last cell by 0.15 um.
 
 Each tie column carries a substrate tie on the vss rail, an n-well tie on the vdd rail and the wordline poly. The second and third also strap the poly to the metal3 wordline. The second tie column is 1.5 um wide, because it also separates the two segments and steps `mlm` from its matchline track up to the top track. The other two are 1.1 um wide. No device lies more than 17.7 um from a tie of its well, against the 20 um of LU.a and LU.b.
 
-The row end holds, from the left, the sense of `mlm`, the match gate, the low-power nand, the nand that drives the main precharge, the main precharge device, the sense of `mlp` and the pre-search precharge device. The pre-search sense sits next to bit 11 so that `mlp` stays short. Each block is a function of the script with its sizes as named constants, and draws its n devices on a lower line and its p devices on an upper line in the row end's own n-well. The blocks are joined on four metal1 tracks between those lines and on metal2. A device can be added to a sense by extending `sense()`, which also returns its right edge, so the blocks to its right move along.
+The row end holds, from the left, the sense of `mlm`, the match gate, the low-power nand, the nand that drives the main precharge, the main precharge device, the sense of `mlp` and the pre-search precharge device. The pre-search sense sits next to bit 11 so that `mlp` stays short. Each block is a function of the script with its sizes as named constants, and draws its n devices on a lower line and its p devices on an upper line in the row end's own n-well. The blocks are joined on four metal1 tracks between those lines and on metal2. A device can be added to a sense by extending `sense()`, which also returns its right edge, so the blocks to its right move along. Both senses are drawn by `sense()` with the same devices and differ only in the tracks and the metal3 line that they join.
+
+The keeper of each sense runs off the inverter's vdd contact as one p strip, on that contact's row: the long load device, the `keep` node, the short switch device gated by the output, and the `ml` contact. The load's gate runs down in poly to the vss rail, under the output track and the segment lines. A device narrower than 0.3 um gets 0.3 um contact pads, and its gate then sits 0.285 um from the contact, so the main nand and the pre-search precharge are drawn at a 0.57 um pitch. Where the two n devices of the main nand differ in width, the wider strip reaches 0.23 um beyond its own gate (Act.c). Neighbouring blocks are 0.3 um apart.
+
+| Block | Device | Drawn W / L (um) | Schematic |
+|---|---|---|---|
+| sense, both | inverter pull-up, pull-down | 0.60 / 0.13, 0.15 / 0.13 | `ml_sense` XM2, XM3 |
+| sense, both | keeper switch, keeper load (gate at `vss`) | 0.15 / 0.13, 0.15 / 0.87 | `ml_sense` XM1, XM4 |
+| match gate | pull-ups, pull-downs | 0.30 / 0.13 | `match_row` xmp1, xmp2, xmn1, xmn2 |
+| low-power nand | p devices, n devices | 0.15 / 0.13, 0.30 / 0.13 | `ml_precharge` XM2, XM3, XM4, XM5 |
+| main nand | p devices on `pch_main`, `gate_lp` | 0.20 / 0.13, 0.15 / 0.13 | `ml_precharge` XM6, XM7 |
+| main nand | n devices on `pch_main`, `gate_lp` | 0.15 / 0.13, 0.30 / 0.13 | `ml_precharge` XM8, XM9 |
+| precharge | main, pre-search | 0.80 / 0.13, 0.20 / 0.13 | `ml_precharge` XM10, XM1 |
+
+Each size's reason is given beside its constant in the script.
 
 Rows are meant to be mirrored in pairs. The vss rail lies on the bottom edge and the vdd rail on the top edge, each drawn to the edge, and every vertical line crosses the full height. A stack of the row, a copy mirrored about its top edge and a copy mirrored about its bottom edge had no error in the kit's two KLayout decks (checked once on commit 94ca589).
 
@@ -58,15 +72,15 @@ Every port is labelled on metal in the top cell. `mlp`, `mlm`, `mlp_miss` and `m
 
 `signoff/match_row.toml` holds the row alone. It runs the kit's KLayout DRC decks, Magic extraction with Netgen LVS against `spice/match_row.sp`, and the bench `benches/match_row.sp` on the extracted netlist at tt, ss_cold and ff_hot. It also holds the row's area at 280 um2. Because every cell of a bench in that configuration must be drawn, the bench drives the row with inverters of kit transistors sized as the output stages of `sl_driver` and `ctrl_driver`, and times the single-bit miss to the drawn sense's own output. The other 15 rows load each vertical line with their gates and with 15 times this row's extracted wiring. `make row` repeats DRC, LVS and a capacitance-only extraction with Magic and Netgen directly, prints the wiring and the area, and then runs the row and search benches at tt through `signoff/tcam.toml`, where the extracted row replaces the schematic row in every bench.
 
-`signoff run signoff/match_row.toml` on commit 94ca589 ended SIGNOFF PASS: no error in the kit's KLayout decks, an LVS match of all 212 devices, 106.3 fF of extracted wiring, 259.53 um2, and the planted layout fault caught by LVS. The figures below come from the extracted row in that run.
+`signoff run signoff/match_row.toml` on commit eef8152 ended SIGNOFF PASS: no error in the kit's KLayout decks, an LVS match of all 214 devices, 106.3 fF of extracted wiring, 259.30 um2, and the planted layout fault caught by LVS. The figures below come from the extracted row in that run.
 
 | Figure, bench `match_row` of `signoff/match_row.toml` | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Single-bit miss, searchline to the sense output (ns) | 0.392 | 0.727 | 0.281 | 1.5 |
+| Single-bit miss, searchline to the sense output (ns) | 0.386 | 0.710 | 0.283 | 1.5 |
 | Wrong sense decisions | 0 | 0 | 0 | 0 |
-| `mlm` at the end of the matching search (mV) | 1206 | 1088 | 1327 | |
+| `mlm` at the end of the matching search (mV) | 1205 | 1087 | 1325 | |
 
-`make row` on commit 51f0401, whose later commits change no shape, gave Magic DRC 0 and an LVS match. Its row and search benches at tt on the extracted row gave a single-bit miss of 0.319 ns, a match margin of 550 mV, 16 correct searches, 1.517 pJ for a fast search and 1.130 pJ for a low-power one (74.5% on the bench's keys).
+`make row` on commit eef8152 gave Magic DRC 0 and an LVS match. Its row and search benches at tt on the extracted row gave a single-bit miss of 0.326 ns, a match margin of 579 mV, 16 correct searches, 8 of 8 at 250 MHz, 1.275 pJ for a fast search and 0.962 pJ for a low-power one. That is 75.4% on the bench's route table and keys, above the 75% of the project row `lp_ratio_route_table`, so `make row` stops there (Design failures, route-table ratio after the lighter row end).
 
 The wiring below is Magic's capacitance-only extraction in the same `make row` run (`layout/wiring.py`). Each figure is every capacitor that touches the net, to ground and to other nets, for one row. The first drawing's figures are from its own `make row` run.
 
@@ -76,12 +90,13 @@ The wiring below is Magic's capacitance-only extraction in the same `make row` r
 | one searchline (`sl_0`, `slb_0`) | 0.93, 0.92 | 0.7 | 1.42 |
 | one bitline (`bl1_0`, `bl1b_0`) | 0.75, 1.07 | | 1.27 |
 | `wl` | 10.6 | 16 | 35.4 |
-| `mlp` | 4.05 | 4 | 9.2 |
+| `mlp` | 4.03 | 4 | 9.2 |
 | `mlm` | 11.9 | 12 | 22.7 |
-| `pch_pre_b`, `pch_main`, `lp` | 0.84, 1.00, 0.98 | | |
-| `mlp_miss`, `mlm_miss` | 2.69, 1.44 | | 4.8, 4.7 |
+| `pch_pre_b`, `pch_main`, `lp` | 0.82, 0.99, 1.00 | | |
+| `mlp_miss`, `mlm_miss` | 2.53, 1.28 | | 4.8, 4.7 |
+| `match` | 0.67 | | |
 
-Two budgets are not met. A searchline carries 0.93 fF against 0.7 fF. Magic charges a vertical metal4 line about 0.1 fF/um for fringe to the substrate and coupling to lines on its own layer within 8 um, which is 0.3 fF across a 3.77 um row. The search gate's poly, its contact and the via stack up to metal4 add about 0.6 fF, mostly in the minimum-area pads of metal2 and metal3. Meeting 0.7 fF needs a row nearer 3 um tall, or the searchlines on metal2 with the bitlines moved up. `mlp` carries 4.05 fF against 4 fF. About a third of it is the fringe of its metal3 line to the substrate, and another third is coupling to the 12 bitlines and 6 searchlines of its three cells, mostly through the metal2 stubs of its four matchline stacks.
+Two budgets are not met. A searchline carries 0.93 fF against 0.7 fF. Magic charges a vertical metal4 line about 0.1 fF/um for fringe to the substrate and coupling to lines on its own layer within 8 um, which is 0.3 fF across a 3.77 um row. The search gate's poly, its contact and the via stack up to metal4 add about 0.6 fF, mostly in the minimum-area pads of metal2 and metal3. Searchlines on metal2 with the bitlines on metal4 did not cut it (Design failures, searchlines on metal2), so meeting 0.7 fF needs a row nearer 3 um tall. `mlp` carries 4.03 fF against 4 fF. About a third of it is the fringe of its metal3 line to the substrate, and another third is coupling to the 12 bitlines and 6 searchlines of its three cells, mostly through the metal2 stubs of its four matchline stacks.
 
 ## Latch names in the search bench
 
