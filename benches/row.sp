@@ -59,11 +59,11 @@ xd_pch_main pch_main_pin sl_en_main_pin pch_main vdd 0 pch_main_driver
 xd_lp lp_pin lp vdd 0 lp_driver
 xd_sl_en_pre sl_en_pre_pin sl_en_pre vdd 0 sl_en_pre_driver
 xd_sl_en_main sl_en_main_pin sl_en_main vdd 0 sl_en_main_driver
-cpch_pre_b pch_pre_b 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
-cpch_main pch_main 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
-clp lp 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
-csl_en_pre sl_en_pre 0 11.5f $ as in the macro, 12 columns of 4.8 um
-csl_en_main sl_en_main 0 11.5f $ as in the macro, 12 columns of 4.8 um
+cpch_pre_b pch_pre_b 0 11f $ 15 other drawn rows at 0.73 fF each
+cpch_main pch_main 0 14.9f $ 15 other drawn rows at 0.99 fF each
+clp lp 0 15f $ 15 other drawn rows at 1.00 fF each
+csl_en_pre sl_en_pre 0 11.1f $ as in the macro, 12 columns of 4.3 um and three tie columns
+csl_en_main sl_en_main 0 11.1f $ as in the macro, 12 columns of 4.3 um and three tie columns
 
 * precharge gating inputs of 15 other rows, one finger per row
 xmpre_load vdd pch_pre_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=15 $ ml_precharge M1, 0.2 um
@@ -88,53 +88,53 @@ xsd0 key_0 sl_en_main sl_0 slb_0 vdd 0 sl_driver
 
 * searchline load of 15 other rows, one 0.15 um search device and 0.7 fF of wiring per row
 xmsl_11_load 0 sl_11 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-csl_11 sl_11 0 10.5f
+csl_11 sl_11 0 14f $ 15 other drawn rows at 0.93 fF each
 xmslb_11_load 0 slb_11 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-cslb_11 slb_11 0 10.5f
+cslb_11 slb_11 0 14f $ 15 other drawn rows at 0.93 fF each
 xmsl_10_load 0 sl_10 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-csl_10 sl_10 0 10.5f
+csl_10 sl_10 0 14f $ 15 other drawn rows at 0.93 fF each
 xmslb_10_load 0 slb_10 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-cslb_10 slb_10 0 10.5f
+cslb_10 slb_10 0 14f $ 15 other drawn rows at 0.93 fF each
 xmsl_9_load 0 sl_9 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-csl_9 sl_9 0 10.5f
+csl_9 sl_9 0 14f $ 15 other drawn rows at 0.93 fF each
 xmslb_9_load 0 slb_9 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-cslb_9 slb_9 0 10.5f
+cslb_9 slb_9 0 14f $ 15 other drawn rows at 0.93 fF each
 xmsl_8_load 0 sl_8 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-csl_8 sl_8 0 10.5f
+csl_8 sl_8 0 14f $ 15 other drawn rows at 0.93 fF each
 xmslb_8_load 0 slb_8 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-cslb_8 slb_8 0 10.5f
+cslb_8 slb_8 0 14f $ 15 other drawn rows at 0.93 fF each
 xmsl_7_load 0 sl_7 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-csl_7 sl_7 0 10.5f
+csl_7 sl_7 0 14f $ 15 other drawn rows at 0.93 fF each
 xmslb_7_load 0 slb_7 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-cslb_7 slb_7 0 10.5f
+cslb_7 slb_7 0 14f $ 15 other drawn rows at 0.93 fF each
 xmsl_6_load 0 sl_6 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-csl_6 sl_6 0 10.5f
+csl_6 sl_6 0 14f $ 15 other drawn rows at 0.93 fF each
 xmslb_6_load 0 slb_6 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-cslb_6 slb_6 0 10.5f
+cslb_6 slb_6 0 14f $ 15 other drawn rows at 0.93 fF each
 xmsl_5_load 0 sl_5 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-csl_5 sl_5 0 10.5f
+csl_5 sl_5 0 14f $ 15 other drawn rows at 0.93 fF each
 xmslb_5_load 0 slb_5 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-cslb_5 slb_5 0 10.5f
+cslb_5 slb_5 0 14f $ 15 other drawn rows at 0.93 fF each
 xmsl_4_load 0 sl_4 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-csl_4 sl_4 0 10.5f
+csl_4 sl_4 0 14f $ 15 other drawn rows at 0.93 fF each
 xmslb_4_load 0 slb_4 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-cslb_4 slb_4 0 10.5f
+cslb_4 slb_4 0 14f $ 15 other drawn rows at 0.93 fF each
 xmsl_3_load 0 sl_3 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-csl_3 sl_3 0 10.5f
+csl_3 sl_3 0 14f $ 15 other drawn rows at 0.93 fF each
 xmslb_3_load 0 slb_3 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-cslb_3 slb_3 0 10.5f
+cslb_3 slb_3 0 14f $ 15 other drawn rows at 0.93 fF each
 xmsl_2_load 0 sl_2 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-csl_2 sl_2 0 10.5f
+csl_2 sl_2 0 14f $ 15 other drawn rows at 0.93 fF each
 xmslb_2_load 0 slb_2 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-cslb_2 slb_2 0 10.5f
+cslb_2 slb_2 0 14f $ 15 other drawn rows at 0.93 fF each
 xmsl_1_load 0 sl_1 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-csl_1 sl_1 0 10.5f
+csl_1 sl_1 0 14f $ 15 other drawn rows at 0.93 fF each
 xmslb_1_load 0 slb_1 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-cslb_1 slb_1 0 10.5f
+cslb_1 slb_1 0 14f $ 15 other drawn rows at 0.93 fF each
 xmsl_0_load 0 sl_0 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-csl_0 sl_0 0 10.5f
+csl_0 sl_0 0 14f $ 15 other drawn rows at 0.93 fF each
 xmslb_0_load 0 slb_0 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-cslb_0 slb_0 0 10.5f
+cslb_0 slb_0 0 14f $ 15 other drawn rows at 0.93 fF each
 
 * critical row, write path idle
 xdut 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd

@@ -44,9 +44,8 @@ xb_wd0_0 wd0_0 data_high_src vddl 0 sg13g2_buf_1
 
 * write enable line and wordline, as in the array
 xd_we we_pin we_line vdd 0 ctrl_driver
-cwe we_line 0 11.5f $ as in the macro, 12 columns of 4.8 um
+cwe we_line 0 11.1f $ as in the macro, 12 columns of 4.3 um and three tie columns
 xwl wl_in wl vdd 0 wl_driver
-cwl wl 0 12f $ 60 um across the row
 
 * write drivers
 xwd11 we_line wd1_11 wd0_11 bl1_11 bl1b_11 bl0_11 bl0b_11 vdd 0 write_driver
@@ -65,101 +64,101 @@ xwd0 we_line wd1_0 wd0_0 bl1_0 bl1b_0 bl0_0 bl0b_0 vdd 0 write_driver
 * Bitline load of 15 other rows, one access finger per row with its wordline low. Their
 * storage nodes sit at the level opposite to the bitline's written level, so leakage fights the write.
 xmbl1_11_load bl1_11 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_11 bl1_11 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1_11 bl1_11 0 12f $ 15 other drawn rows at 0.80 fF each
 xmbl1b_11_load bl1b_11 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_11 bl1b_11 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1b_11 bl1b_11 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl0_11_load bl0_11 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_11 bl0_11 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0_11 bl0_11 0 12.2f $ 15 other drawn rows at 0.81 fF each
 xmbl0b_11_load bl0b_11 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_11 bl0b_11 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0b_11 bl0b_11 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl1_10_load bl1_10 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_10 bl1_10 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1_10 bl1_10 0 12f $ 15 other drawn rows at 0.80 fF each
 xmbl1b_10_load bl1b_10 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_10 bl1b_10 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1b_10 bl1b_10 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl0_10_load bl0_10 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_10 bl0_10 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0_10 bl0_10 0 12.2f $ 15 other drawn rows at 0.81 fF each
 xmbl0b_10_load bl0b_10 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_10 bl0b_10 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0b_10 bl0b_10 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl1_9_load bl1_9 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_9 bl1_9 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1_9 bl1_9 0 12f $ 15 other drawn rows at 0.80 fF each
 xmbl1b_9_load bl1b_9 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_9 bl1b_9 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1b_9 bl1b_9 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl0_9_load bl0_9 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_9 bl0_9 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0_9 bl0_9 0 12.2f $ 15 other drawn rows at 0.81 fF each
 xmbl0b_9_load bl0b_9 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_9 bl0b_9 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0b_9 bl0b_9 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl1_8_load bl1_8 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_8 bl1_8 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1_8 bl1_8 0 12f $ 15 other drawn rows at 0.80 fF each
 xmbl1b_8_load bl1b_8 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_8 bl1b_8 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1b_8 bl1b_8 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl0_8_load bl0_8 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_8 bl0_8 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0_8 bl0_8 0 12.2f $ 15 other drawn rows at 0.81 fF each
 xmbl0b_8_load bl0b_8 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_8 bl0b_8 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0b_8 bl0b_8 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl1_7_load bl1_7 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_7 bl1_7 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1_7 bl1_7 0 12f $ 15 other drawn rows at 0.80 fF each
 xmbl1b_7_load bl1b_7 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_7 bl1b_7 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1b_7 bl1b_7 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl0_7_load bl0_7 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_7 bl0_7 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0_7 bl0_7 0 12.2f $ 15 other drawn rows at 0.81 fF each
 xmbl0b_7_load bl0b_7 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_7 bl0b_7 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0b_7 bl0b_7 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl1_6_load bl1_6 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_6 bl1_6 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1_6 bl1_6 0 12f $ 15 other drawn rows at 0.80 fF each
 xmbl1b_6_load bl1b_6 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_6 bl1b_6 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1b_6 bl1b_6 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl0_6_load bl0_6 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_6 bl0_6 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0_6 bl0_6 0 12.2f $ 15 other drawn rows at 0.81 fF each
 xmbl0b_6_load bl0b_6 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_6 bl0b_6 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0b_6 bl0b_6 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl1_5_load bl1_5 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_5 bl1_5 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1_5 bl1_5 0 12f $ 15 other drawn rows at 0.80 fF each
 xmbl1b_5_load bl1b_5 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_5 bl1b_5 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1b_5 bl1b_5 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl0_5_load bl0_5 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_5 bl0_5 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0_5 bl0_5 0 12.2f $ 15 other drawn rows at 0.81 fF each
 xmbl0b_5_load bl0b_5 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_5 bl0b_5 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0b_5 bl0b_5 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl1_4_load bl1_4 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_4 bl1_4 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1_4 bl1_4 0 12f $ 15 other drawn rows at 0.80 fF each
 xmbl1b_4_load bl1b_4 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_4 bl1b_4 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1b_4 bl1b_4 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl0_4_load bl0_4 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_4 bl0_4 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0_4 bl0_4 0 12.2f $ 15 other drawn rows at 0.81 fF each
 xmbl0b_4_load bl0b_4 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_4 bl0b_4 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0b_4 bl0b_4 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl1_3_load bl1_3 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_3 bl1_3 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1_3 bl1_3 0 12f $ 15 other drawn rows at 0.80 fF each
 xmbl1b_3_load bl1b_3 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_3 bl1b_3 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1b_3 bl1b_3 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl0_3_load bl0_3 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_3 bl0_3 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0_3 bl0_3 0 12.2f $ 15 other drawn rows at 0.81 fF each
 xmbl0b_3_load bl0b_3 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_3 bl0b_3 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0b_3 bl0b_3 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl1_2_load bl1_2 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_2 bl1_2 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1_2 bl1_2 0 12f $ 15 other drawn rows at 0.80 fF each
 xmbl1b_2_load bl1b_2 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_2 bl1b_2 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1b_2 bl1b_2 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl0_2_load bl0_2 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_2 bl0_2 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0_2 bl0_2 0 12.2f $ 15 other drawn rows at 0.81 fF each
 xmbl0b_2_load bl0b_2 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_2 bl0b_2 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0b_2 bl0b_2 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl1_1_load bl1_1 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_1 bl1_1 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1_1 bl1_1 0 12f $ 15 other drawn rows at 0.80 fF each
 xmbl1b_1_load bl1b_1 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_1 bl1b_1 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1b_1 bl1b_1 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl0_1_load bl0_1 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_1 bl0_1 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0_1 bl0_1 0 12.2f $ 15 other drawn rows at 0.81 fF each
 xmbl0b_1_load bl0b_1 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_1 bl0b_1 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0b_1 bl0b_1 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl1_0_load bl1_0 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1_0 bl1_0 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1_0 bl1_0 0 12f $ 15 other drawn rows at 0.80 fF each
 xmbl1b_0_load bl1b_0 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl1b_0 bl1b_0 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl1b_0 bl1b_0 0 16.1f $ 15 other drawn rows at 1.07 fF each
 xmbl0_0_load bl0_0 0 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0_0 bl0_0 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0_0 bl0_0 0 12.2f $ 15 other drawn rows at 0.81 fF each
 xmbl0b_0_load bl0b_0 0 vdd 0 sg13_lv_nmos w=4.5u l=0.13u ng=15 $ 15 access devices of 0.3 um
-cbl0b_0 bl0b_0 0 11.4f $ 15 other rows of 3.8 um at 0.2 fF/um
+cbl0b_0 bl0b_0 0 16.1f $ 15 other drawn rows at 1.07 fF each
 
 * target row, search idle with its pre-search segment precharged
 xdut wl bl1_11 bl1_10 bl1_9 bl1_8 bl1_7 bl1_6 bl1_5 bl1_4 bl1_3 bl1_2 bl1_1 bl1_0

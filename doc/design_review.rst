@@ -88,28 +88,6 @@ why. Pending items are listed in ``signoff/pending``, which CI prints.
      - ``.ci/run`` prints its wall time and summed CPU time. The model bench runs a short
        full-array sequence with the table preset, and the planted circuit fault for the
        model aims at the typical-only ratio row.
-   * - 9
-     - No bench overwrote a latch that held the opposite value, so a cell too weak to
-       flip at sf_cold would pass every search row from a metastable start.
-     - high
-     - The search bench presets every latch through initial conditions to the
-       complement of the bit about to be written, at every corner, and reads every
-       stored bit back after the last search.
-     - Bench ``search`` at every corner, through the project's own rows
-       write_over_opposite (``stored_bits_wrong``) and preset_opposite
-       (``preset_bits_wrong``), both at most 0.
-   * - 10
-     - The controller's clock-to-output delay was missing from both the cosimulation and
-       the flow's ``match`` input delay, so a 1.45 ns miss could pass both and still
-       fail in silicon at 200 MHz.
-     - medium
-     - The d_cosim instance of the search bench delays every controller output by the
-       share of the evaluate cycle that the routed controller takes at slow (582 ps),
-       less what the bench's own dac bridge and kit buffers take (244 ps at ss_cold):
-       338 ps. Before the flow was built it was 550 ps, from a kit register and buffer.
-     - Bench ``search`` at ss_cold. Bench ``flow`` sets the ``match`` input delay to the
-       routed slow-corner launch of ``sl_en_*`` plus the row bench's pin-to-``match``
-       delay at ss_cold, and prints ``cosim_launch_ns``.
 
 The first review left two points to the designers. The keeper's strength against the
 current of a single-bit miss at sf_cold is shown by the project's own row
@@ -129,7 +107,7 @@ a clean-clone CI run. The findings below were fixed before the row was drawn.
      - Severity
      - Fix
      - Covered by
-   * - 11
+   * - 9
      - Every corner's full-array search run hit the bench's 40-minute limit at about
        240 of 300 ns in a clean-clone CI run, so the verdict was a failure, and the
        command behind ``make typical`` stopped the same way. The deck needed 25 to 36
@@ -143,7 +121,7 @@ a clean-clone CI run. The findings below were fixed before the row was drawn.
        bench's time limit is at least twice its measured time. In the clean-clone run of
        commit ff50309 on 8 cores, with the model, random-table, controller and flow
        benches added, the whole run took 1,312 s and 8,737 CPU seconds.
-   * - 12
+   * - 10
      - The row bench changed key bits on the edge on which ``sl_en_main`` fell. ``sl_4``
        glitched to 1.1 V and a matching main segment dipped to 0.78 V, recovering through
        the keeper for 5 ns, which the array never sees.
@@ -153,7 +131,7 @@ a clean-clone CI run. The findings below were fixed before the row was drawn.
      - Bench ``row`` at every corner, rows match_margin, sense_mismatch and the
        project's leakage_mismatch and match_margin_mismatch. At tt ``sl_4`` now stays
        below 2 mV and ``mlm`` above 1.176 V.
-   * - 13
+   * - 11
      - About 72% of a fast search's energy was paid by both modes. One control driver,
        sized for ``sl_en_main``, drove all six global lines, and the searchline drivers
        took about 450 fJ a search.
@@ -170,8 +148,11 @@ devices on the same nets apart from the driver sizes above.
 
 The corner crossings beyond the locked corners are in the document Corner crossings.
 
-The controller's routed timing and the model were reviewed once they ran, from the flow's
-timing reports and the model bench's search-by-search log.
+The first drawing was reviewed from a clean-clone CI run, the row bench's waveforms at tt, ss_cold
+and ff_hot, the model bench's search-by-search log and a route-like table kept outside the
+project, run through the search bench on the extracted row. Revision B of the plan was then read
+by one reviewer who had no part in it. Findings 12 to 20 are fixed in the dense row, except 16,
+which was wrong, and 18 and 19, which belong to Revision C.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +163,138 @@ timing reports and the model bench's search-by-search log.
      - Severity
      - Fix
      - Covered by
+   * - 12
+     - The first drawing placed each cell's 16 devices as separate PCells at a 10.2 um
+       pitch in a 6.51 um row, 4.4 times the plan's cell. Its wiring raised a fast search
+       at tt from 1.560 to 2.218 pJ (a searchline carried 1.42 fF a row, ``mlm`` 22.7
+       fF), and at ss_cold only 6 of the 8 searches at 250 MHz were right.
+     - high
+     - ``tcam_cell`` is drawn once in drawn shapes, 4.30 um by 3.77 um, and placed twelve
+       times with neighbours mirrored to share their matchline contacts, ties in three
+       tie columns and a row that abuts its mirror image on a shared rail. The row is
+       259.3 um2. The compare stack is 0.15 um wide.
+     - Row row_area of the drawn row's configuration (``match_row.area_um2``, at most
+       280) and the wiring that ``make row`` prints; ``make breakdown ROW=drawn`` in the
+       README; the 250 MHz stretch row at every corner.
+   * - 13
+     - On a route-like table with 23% of the words matching in their pre-search segment,
+       the low-power ratio of the extracted first drawing was 74.2% at tt and 76.0% at
+       ss_cold, at and beyond the specification's limit, while the binding row held on
+       the random table.
+     - high
+     - The searchline and control energy, which both modes pay, was cut by a larger share
+       than the match rows: lighter drivers for the shorter lines, the narrower compare
+       stack, and a lighter pre-search sense output.
+     - The project's row lp_ratio_route_table, the search bench's own low-power over
+       fast-mode ratio at every corner, at most 75%. The dense row reaches 75.3 to 75.4% at ss_cold and tt, so the row is unmet and listed in ``signoff/pending``, with three attempts in the document Design failures.
    * - 14
+     - The flow's ``match`` input delay held the row's pin-to-``match`` delay as a
+       literal, so a slower redrawn row would have left the evaluate loop untimed.
+     - medium
+     - ``flow/run.py`` reads the row delay from the limit of the project row
+       pin_to_match_constraint, which holds the row bench's ``pin_to_match_ns`` at every
+       corner, so the two cannot drift apart.
+     - Row pin_to_match_constraint (bench ``row``, every corner) and bench ``flow``,
+       which prints the ``row_delay_ns`` that it used. The flow was rerun with the new
+       row's 1.40 ns, its 1.366 ns at ss_cold rounded up.
+   * - 15
+     - The model's first fast search read 11 to 12% high at every corner, untraced (2028
+       fJ on the model against 1820 fJ on the array at tt).
+     - low
+     - Two causes, shown group by group in a split copy of the full-array deck. The
+       drivers also draw as their lines fall, which the model booked on the rising edge,
+       and the preset main segments floated up to 0.2 to 0.35 V as the supply came up.
+       The slice run now gives each line its falling share and each word its share as the
+       searchlines fall, and the array and the model both start with the main segments
+       charged.
+     - Bench ``model`` prints every search's error at every corner; the table is in the
+       document Model. The first low-power search at ss_cold and sf_cold still reads
+       10.2% and 5.6% low, because the model books the whole pre-search recharge at the
+       gate edge while at the cold corners part of it falls into the next window
+       (document Design failures).
+   * - 16
+     - The routed launch seemed to be left out of the evaluate loop (0.855 ns of launch
+       taken as a pure delay gives 2.94 ns at ss_cold against 2.5 ns).
+     - none
+     - No fault. The flow's ``match`` input delay counts from the clock port and includes
+       that launch, and the capture register's own clock arrival offsets it, so the loop
+       is timed as one path.
+     - Row controller_setup_slack in bench ``flow``.
+   * - 17
+     - Holding ``match`` low until evaluation has settled puts the release in the path of
+       every hit. A release with the searchline enables saves nothing, and one at a fixed
+       edge does not track the corner.
+     - medium
+     - A replica release was evaluated on the schematic row with the Revision B wiring
+       budgets and not built. A hit's ``match`` would follow the pin by about 1.60 ns at
+       ss_cold before any margin for mismatch, against about 1.3 ns for 250 MHz, and the
+       release line would cost 38 to 63 fJ in both modes while saving at most about 10 fJ
+       of a fast search. The glitch stays. The match gates cost 98.8 fJ of a fast search
+       and 33.3 fJ of a low-power search on that row at tt.
+     - The document Design failures (replica release, figures at five corners);
+       search_every_corner and the 250 MHz stretch row.
+   * - 18
+     - Revision C: a bank left charged by an earlier search would report a false hit in
+       low-power mode.
+     - high
+     - Planned: the match gate of bank k also takes bank k-1's registered match. Revision
+       C is not built.
+     - Not built yet. A two-bank model and slice run with the two searches in both modes
+       will cover it.
+   * - 19
+     - Revision C: 2 + 2K phases lower the low-power search rate with every bank.
+     - medium
+     - Planned: the banks are pipelined behind the registered match. Revision C is not
+       built.
+     - Not built yet. The controller testbench at K = 3 will count the cycles between
+       accepted searches.
+   * - 20
+     - Revision B's energy table showed the low-power ratio falling while its text said
+       that it rises, and it set the ``mlm`` wiring budget below what the row length
+       allows.
+     - low
+     - The budgets were restated with the common part cut by the larger share and ``mlm``
+       set from the row length (12 fF). The glitch stays, so no release line is added to
+       the control group.
+     - ``make breakdown ROW=drawn`` on the dense row (README), bench ``random_table`` and
+       row lp_ratio_route_table.
+
+Findings 21 and 22 came from the project's own runs of the first cut. The controller's routed
+timing and the model were reviewed once they ran, from the flow's timing reports and the model
+bench's search-by-search log (findings 23 and 24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - No bench overwrote a latch that held the opposite value, so a cell too weak to
+       flip at sf_cold would pass every search row from a metastable start.
+     - high
+     - The search bench presets every latch through initial conditions to the
+       complement of the bit about to be written, at every corner, and reads every
+       stored bit back after the last search.
+     - Bench ``search`` at every corner, through the project's own rows
+       write_over_opposite (``stored_bits_wrong``) and preset_opposite
+       (``preset_bits_wrong``), both at most 0.
+   * - 22
+     - The controller's clock-to-output delay was missing from both the cosimulation and
+       the flow's ``match`` input delay, so a 1.45 ns miss could pass both and still
+       fail in silicon at 200 MHz.
+     - medium
+     - The d_cosim instance of the search bench delays every controller output by the
+       share of the evaluate cycle that the routed controller takes at slow (582 ps),
+       less what the bench's own dac bridge and kit buffers take (244 ps at ss_cold):
+       338 ps. Before the flow was built it was 550 ps, from a kit register and buffer.
+     - Bench ``search`` at ss_cold. Bench ``flow`` sets the ``match`` input delay to the
+       routed slow-corner launch of ``sl_en_*`` plus the row bench's pin-to-``match``
+       delay at ss_cold, and prints ``cosim_launch_ns``.
+   * - 23
      - The routed controller's precharge turn-off reached its pins up to 0.21 ns after
        the earliest searchline enable at the flow's slow corner with a 5% derate, while
        the macro kept the precharge off only 28 to 83 ps ahead of the searchlines with
@@ -194,7 +306,7 @@ timing reports and the model bench's search-by-search log.
      - Bench ``row`` lags both precharge pins 0.25 ns behind the enables at every
        corner (row precharge_off_first). Bench ``flow`` prints ``precharge_skew_ns``
        at both of its corners.
-   * - 15
+   * - 24
      - The model booked a precharge's energy when its delay had passed, in the next
        phase, so the searches on either side of a mode change read 15.6% low and 23.2%
        high against the array, while the mean of each mode agreed.

@@ -6,7 +6,7 @@ module tcam_model_top;
 
   parameter PARAM_FILE = "model_params.txt";
   parameter PRESET_FILE = "";
-  parameter real LAUNCH_PS = 338.0;
+  parameter real LAUNCH_PS = 350.0;
   parameter real CLOCK_SWITCH_PS = 255000.0;
   parameter real STOP_PS = 2000000.0;
 

@@ -87,7 +87,7 @@ The worst setup slack at slow is the recovery of `rst_n` into the falling-edge `
 
 The precharge skew is the reason why each precharge driver of the macro also takes its segment's searchline enable: the turn-off of `pch_pre_b` and `pch_main` passes through the gate that joins their two registers and reaches the pins later than `sl_en`, and the macro alone kept its precharge off only 28 to 83 ps ahead of the searchlines. The row bench lags its precharge pins 0.25 ns behind the enables at every corner.
 
-`cosim_launch_ns` is what the search bench's cosimulation must leave of the evaluate cycle to match this routed timing. The bench's own dac bridge and kit buffers take 244 ps of it at ss_cold, so its d_cosim delay is 338 ps.
+`cosim_launch_ns` is what the search bench's cosimulation must leave of the evaluate cycle to match this routed timing. The bench's own dac bridge and kit buffers take 222 ps of it at ss_cold, so its d_cosim delay is 350 ps.
 
 ## Match path
 
