@@ -31,16 +31,23 @@ FAST_KEYS = ["010101110011", "011111110111", "100001110110", "011001110011",
 LP_KEYS = ["100001010100", "100111010111", "011000001010", "101011001110",
            "011101110010", "100000001000", "111010011001", "010000000110"]
 
-# drawn-row wiring per row, from the extraction of the drawn row
-SEARCHLINE_FF = 1.42
-BITLINE_FF = 1.27
-PCH_PRE_FF = 1.43
-PCH_MAIN_FF = 1.20
-LP_FF = 1.26
+# drawn-row wiring per row, from the extraction of the drawn row (bitlines: the heavier of each pair)
+SEARCHLINE_FF = 0.93
+BITLINE_FF = 1.07
+PCH_PRE_FF = 0.73
+PCH_MAIN_FF = 0.99
+LP_FF = 1.00
 # driver-strip lines, as estimated in the macro netlist
-SL_EN_PRE_FF = 24.5
-SL_EN_MAIN_FF = 18.4
-WE_FF = 24.5
+SL_EN_PRE_FF = 11.1
+SL_EN_MAIN_FF = 11.1
+WE_FF = 11.1
+# gate widths that each other row hangs on a line: ml_precharge M1, M6, M8, M2, M4 and a search device
+PCH_PRE_GATE_UM = 0.2
+PCH_MAIN_GATE_P_UM = 0.2
+PCH_MAIN_GATE_N_UM = 0.15
+LP_GATE_P_UM = 0.15
+LP_GATE_N_UM = 0.3
+SEARCH_GATE_UM = 0.15
 
 SUPPLIES = [f"row{r}" for r in range(ROWS)] + ["sl", "pch_pre", "pch_main", "lp", "sl_en_pre", "sl_en_main", "wl", "wd"]
 
@@ -166,11 +173,11 @@ def deck(schedule, header, netlist, flat):
               f"c_we we 0 {WE_FF}f"]
 
     lines += ["", "* gating inputs and wiring of the rows that are not simulated, one finger per row",
-              f"xm_pre_load vdd pch_pre_b vdd vdd sg13_lv_pmos w={0.3 * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",
-              f"xm_main_load_p vdd pch_main vdd vdd sg13_lv_pmos w={0.5 * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",
-              f"xm_main_load_n 0 pch_main 0 0 sg13_lv_nmos w={0.3 * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",
-              f"xm_lp_load_p vdd lp vdd vdd sg13_lv_pmos w={0.15 * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",
-              f"xm_lp_load_n 0 lp 0 0 sg13_lv_nmos w={0.3 * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",
+              f"xm_pre_load vdd pch_pre_b vdd vdd sg13_lv_pmos w={PCH_PRE_GATE_UM * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",
+              f"xm_main_load_p vdd pch_main vdd vdd sg13_lv_pmos w={PCH_MAIN_GATE_P_UM * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",
+              f"xm_main_load_n 0 pch_main 0 0 sg13_lv_nmos w={PCH_MAIN_GATE_N_UM * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",
+              f"xm_lp_load_p vdd lp vdd vdd sg13_lv_pmos w={LP_GATE_P_UM * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",
+              f"xm_lp_load_n 0 lp 0 0 sg13_lv_nmos w={LP_GATE_N_UM * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",
               f"c_pch_pre_b pch_pre_b 0 {PCH_PRE_FF * OTHER_ROWS:g}f",
               f"c_pch_main pch_main 0 {PCH_MAIN_FF * OTHER_ROWS:g}f",
               f"c_lp lp 0 {LP_FF * OTHER_ROWS:g}f"]
@@ -180,7 +187,7 @@ def deck(schedule, header, netlist, flat):
         enable = "sl_en_pre" if bit >= MAIN_BITS else "sl_en_main"
         lines.append(f"xsd{bit} key_{bit} {enable} sl_{bit} slb_{bit} vdd_sl 0 sl_driver")
         for line in (f"sl_{bit}", f"slb_{bit}"):
-            lines.append(f"xm_{line}_load 0 {line} 0 0 sg13_lv_nmos w={0.3 * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}")
+            lines.append(f"xm_{line}_load 0 {line} 0 0 sg13_lv_nmos w={SEARCH_GATE_UM * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}")
             lines.append(f"c_{line} {line} 0 {SEARCHLINE_FF * OTHER_ROWS:g}f")
 
     lines += ["", "* write path held idle: wordline drivers low, bitlines high"]
