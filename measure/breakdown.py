@@ -20,7 +20,9 @@ from measure import cases, kit, search_post
 from measure.energy import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-DEFAULT_OPTIONS = "method=gear reltol=1e-3 klu"
+# The split deck of the dense drawn row stopped at 195.8 ns on "timestep too small" without a
+# shunt; 1 Tohm from each node draws about 1 pA.
+DEFAULT_OPTIONS = "method=gear reltol=1e-3 klu rshunt=1e12"
 
 # (file or leaf, instance pattern, group); the first match wins
 ASSIGNMENTS = [

@@ -164,3 +164,19 @@ With the split keeper, the lighter sense and match gate pull-ups and the resized
 ## Searchlines on metal2
 
 The searchline's gate, contact and minimum-area metal2 and metal3 pads under its metal4 line carry about 0.6 fF of its 0.93 fF. A copy of the script at commit eef8152 ran the searchlines on metal2, straight from the search gate's via1, and lifted the bitlines to metal4 through via stacks 0.3 um above their contacts. Magic's capacitance-only extraction gave 0.94 fF on `sl_0` and 0.93 fF on `slb_0`. The coupling to the other searchlines fell from 0.22 to 0.13 fF, but the metal2 line lies nearer the substrate and over the cell's metal1, so its coupling to `vss` rose from 0.37 to 0.39 fF and to the cell's own nodes and `vdd` from 0.08 to 0.16 fF. The bitline stacks' metal3 pads, 0.25 um from the matchline track, also raised `mlp` to 4.29 fF and `mlm` to 12.75 fF, and the copy still had 72 Magic DRC errors. It was dropped without a bench run, and the searchlines stay on metal4.
+
+## Model slice kept the first drawing's loads
+
+After the dense row and the new driver sizes were merged, the model bench at tt read 15.4% high in fast mode and 20.2% high in low-power mode, against 15% (commit 3327c5f). Every search read about 190 fJ high in both modes, and the slice run gave 43 fJ for one column's searchline pulse. The characterisation slice simulates four rows and loads its lines with the other twelve rows as constants in `measure/characterise.py`, and those still held the first drawing's wiring (1.42 fF a row on a searchline), 0.3 um search devices, the old gating widths and the old enable-line estimates. They now follow the dense row's extraction and the new schematic sizes, as the row bench's loads do.
+
+## Low-power ratio: three attempts
+
+Selective precharge saves only the main segments of the words that miss in their pre-search segment, so the low-power ratio is set by the share of a fast search that the searchlines, the control lines and the pre-search segment take. Three attempts were made to bring it down on the dense row.
+
+| Attempt | Fast (pJ) | Low-power (pJ) | Ratio, bench keys at tt | Run |
+|---|---|---|---|---|
+| Dense cell and row, first cut's circuits | 1.517 | 1.130 | 74.5% | `make row`, commit 51f0401, extracted row |
+| Drivers sized for the shorter lines, lighter sense output and match gate, 0.15 um compare stack | 1.275 | 0.962 | 75.4% | `make row`, commit eef8152, extracted row |
+| Replica release of `match` (finding 17), not built | | | about 75.7% | schematic with the Revision B wiring budgets, commit bd563c0 |
+
+Each attempt cut the energy of a fast search but not the ratio. The second cut the common part by 16% and the main-segment part by nearly as much, because the lighter match gate and gating also cut what a fast search spends on every word's main segment. The third would remove the `match` glitch, which is paid mostly in fast mode, and add a release line paid in both. Both the project's row lp_ratio_route_table (75%) and the stretch row (65% on the random table) stay open. The breakdown of the dense row in the README shows the limit: the searchlines alone take about a quarter of a fast search, and their drawn wiring, 0.93 fF a row against the 0.7 fF budget, is set by the via stack from the search gate to the Metal4 line.
