@@ -180,3 +180,7 @@ Selective precharge saves only the main segments of the words that miss in their
 | Replica release of `match` (finding 17), not built | | | about 75.7% | schematic with the Revision B wiring budgets, commit bd563c0 |
 
 Each attempt cut the energy of a fast search but not the ratio. The second cut the common part by 16% and the main-segment part by nearly as much, because the lighter match gate and gating also cut what a fast search spends on every word's main segment. The third would remove the `match` glitch, which is paid mostly in fast mode, and add a release line paid in both. Both the project's row lp_ratio_route_table (75%) and the stretch row (65% on the random table) stay open. The breakdown of the dense row in the README shows the limit: the searchlines alone take about a quarter of a fast search, and their drawn wiring, 0.93 fF a row against the 0.7 fF budget, is set by the via stack from the search gate to the Metal4 line.
+
+## Operating points lost on the dense row
+
+The first clean-clone run with the dense row (commit 5ac82f2) failed two runs on "timestep too small": the operating point of mismatch sample 28 of the row bench at ss_cold, and the model bench's full array at fs_hot, as the energy breakdown of the search deck had at tt. Every simulation of `signoff/tcam.toml` and the breakdown deck now shunt each node to ground with 1 Tohm (`rshunt=1e12`), which draws about 1 pA at the supply. Sample 28 then gave no wrong decision, a miss of 0.627 ns and a margin of 517 mV.
