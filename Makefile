@@ -10,7 +10,7 @@ LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist cosim cases gds row_png cell_png typical corners mc crossings test breakdown drawing row model fill-sweep datasheet controller flow clean
+.PHONY: all netlist cosim cases gds row_png cell_png typical corners mc crossings test breakdown row-split drawing row model fill-sweep datasheet controller flow clean
 
 all: netlist cosim cases gds
 
@@ -103,6 +103,12 @@ BREAKDOWN_ROW = $(if $(filter file,$(origin ROW)),schematic,$(ROW))
 breakdown: all
 	$(if $(filter drawn,$(BREAKDOWN_ROW)),$(SIGNOFF) extract $(CONFIG) match_row)
 	$(PYTHON) -m measure.breakdown --corner $(CORNER) --row $(BREAKDOWN_ROW)
+
+# one word's pre-search miss by device group in both modes, from a copy of the row bench on the
+# drawn row as signoff extracts it, at CORNER
+row-split: all
+	$(SIGNOFF) extract $(CONFIG) match_row
+	$(PYTHON) -m measure.row_split --corner $(CORNER)
 
 # the committed drawing of the cell is made here: xschem exports SVG without a display, and
 # its view leaves out the group titles at the top, so the view is widened before conversion
