@@ -21,7 +21,7 @@ xmp_lp lp lp_in vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 $ output stage of ctrl_
 xmn_lp lp lp_in 0 0 sg13_lv_nmos w=1.6u l=0.13u ng=1 $ output stage of ctrl_driver
 cpch_pre_b pch_pre_b 0 13f $ 15 rows at 0.84 fF, the drawn row's extracted wiring
 cpch_main pch_main 0 15f $ 15 rows at 1.00 fF, the drawn row's extracted wiring
-clp lp 0 15f $ 15 rows at 0.98 fF, the drawn row's extracted wiring
+clp lp 0 16f $ 15 rows at 1.07 fF, the drawn row's extracted wiring
 
 * precharge gating inputs of 15 other rows, one finger per row
 xmpre_load vdd pch_pre_b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=15

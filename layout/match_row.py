@@ -232,11 +232,14 @@ SENSE_N = (150, 130)         # weak pull-down, minimum width
 KEEPER_SWITCH = (150, 130)   # short, so that the sense output sees a small gate
 KEEPER_LOAD = (150, 870)     # always on, its length sets the keeper current: holds a match, loses to one miss
 LP_GATE_P = (150, 130)       # minimum, keeps mlp_miss light, and lp is static during a search
-LP_GATE_N = (300, 130)       # series pair
+# the low-power nand's gate_lp toggles on every pre-search miss in low-power mode and has phases to
+# settle, so its mlp_miss device is minimum and sits at the output, where lp holds the inner node at vss
+LP_GATE_N = (150, 130)       # mlp_miss, at the output
+LP_MODE_N = (300, 130)       # lp, next to vss; its width sets the lp line's load, which is unchanged
 MAIN_GATE_P = (200, 130)     # turns the main precharge off one gate after pch_main falls, light for that line
 MAIN_HOLD_P = (150, 130)     # minimum, holds the main precharge off after a pre-search miss
 MAIN_GATE_N = (150, 130)     # series pair
-MAIN_HOLD_N = (300, 130)     # series pair
+MAIN_HOLD_N = (150, 130)     # minimum, gate_lp swings on every low-power pre-search miss; about 5 ps of precharge at ss_cold
 PRECHARGE_MAIN = (800, 130)  # charges about 16 fF of mlm within 0.9 ns at ss_cold
 PRECHARGE_PRE = (200, 130)   # charges about 7 fF of mlp within 0.9 ns at ss_cold, narrow for a light pch_pre_b
 
@@ -424,10 +427,10 @@ def match_gate(d, x0, mlp_miss_track, mlm_miss_track):
     return xs[2] + 150, xs[2]
 
 
-def nand(d, x0, n_sizes, p_sizes, pitch, output_to, second_gate_track, first_gate_net):
-    """Two-input nand: the first gate is a control line from metal4, the second a channel track.
-    Sizes are (first, second). The n drain (left) and p drain (middle) meet on output_to:
-    ("metal1", track) or ("metal2", y)."""
+def nand(d, x0, n_sizes, p_sizes, pitch, output_to, track, control_net, control_first=True):
+    """Two-input nand of a control line from metal4 and a channel track. The first gate sits next to
+    the output, and takes the control line unless control_first is False. Sizes are (first, second).
+    The n drain (left) and p drain (middle) meet on output_to: ("metal1", track) or ("metal2", y)."""
     n_widths = [width for width, _ in n_sizes]
     p_widths = [width for width, _ in p_sizes]
     length = n_sizes[0][1]
@@ -443,16 +446,18 @@ def nand(d, x0, n_sizes, p_sizes, pitch, output_to, second_gate_track, first_gat
     for x in (xs[0], xs[2]):
         up_to_vdd(d, x, rows[0] - 130)
 
-    # control line: head above the p devices, between the vdd line and the end of the second gate
+    # control line: head above the p devices, between the vdd line and the end of the first gate;
+    # a control on the second gate reaches it along the top, which keeps its metal4 line in place
+    control, other = (first, second) if control_first else (second, first)
     head_x = x0 + 370
-    d.box("gatpoly", first - length // 2, p_top + 180, first + length // 2, STACK_Y)
-    d.box("gatpoly", first - length // 2, STACK_Y - 65, head_x, STACK_Y + 65)
+    d.box("gatpoly", control - length // 2, p_top + 180, control + length // 2, STACK_Y)
+    d.box("gatpoly", min(control - length // 2, head_x), STACK_Y - 65, max(control + length // 2, head_x), STACK_Y + 65)
     d.square("gatpoly", head_x, STACK_Y, 150)
     d.contact(head_x, STACK_Y)
-    line = control_stack(d, head_x, STACK_Y, first_gate_net, narrow=True)
+    line = control_stack(d, head_x, STACK_Y, control_net, narrow=True)
 
-    # second input on a channel track
-    d.head(second, second_gate_track)
+    # other input on a channel track
+    d.head(other, track)
 
     # output
     layer_name, level = output_to
@@ -528,7 +533,8 @@ def row_end(cell):
 
     # low-power gating, then the nand that drives the main precharge
     x0 = right + BLOCK_GAP + 150
-    right, line = nand(d, x0, (LP_GATE_N, LP_GATE_N), (LP_GATE_P, LP_GATE_P), 570, ("metal1", TRACKS[0]), TRACKS[1], "lp")
+    right, line = nand(d, x0, (LP_GATE_N, LP_MODE_N), (LP_GATE_P, LP_GATE_P), 570, ("metal1", TRACKS[0]), TRACKS[2], "lp",
+                       control_first=False)
     lines.append(line)
     gate_lp_from = x0
     x0 = right + BLOCK_GAP + 150
@@ -541,9 +547,17 @@ def row_end(cell):
     x0 = right + BLOCK_GAP + 150
     right, _, gate_x = precharge(d, x0, PRECHARGE_MAIN, ("track", TRACKS[3]), FEED_Y)
     d.box("metal2", pch_main_b_from - 100, TRACKS[3] - 100, gate_x + 145, TRACKS[3] + 100)
+    # mlp_miss steps up a track over both nands and leaves track 1 empty above gate_lp, because the
+    # two swing in opposite directions on every low-power pre-search miss
+    mlp_miss_up = gate_lp_from - 225
+    mlp_miss_down = x0 - 350
     x0 = right + BLOCK_GAP + 150
     right = sense(d, x0, TRACKS[0] - 40, TRACKS[1], ML_Y)
-    d.box("metal1", mlp_miss_to, TRACKS[1] - 80, x0, TRACKS[1] + 80)
+    d.box("metal1", mlp_miss_to, TRACKS[1] - 80, mlp_miss_up + 80, TRACKS[1] + 80)
+    for jog in (mlp_miss_up, mlp_miss_down):
+        d.box("metal1", jog - 80, TRACKS[1] - 80, jog + 80, TRACKS[2] + 80)
+    d.box("metal1", mlp_miss_up - 80, TRACKS[2] - 80, mlp_miss_down + 80, TRACKS[2] + 80)
+    d.box("metal1", mlp_miss_down - 80, TRACKS[1] - 80, x0, TRACKS[1] + 80)
     x0 = right + BLOCK_GAP + 150
     right, line, _ = precharge(d, x0, PRECHARGE_PRE, ("stack", "pch_pre_b"), ML_Y)
     lines.append(line)

@@ -17,12 +17,10 @@ N 180 -10 180 10 {}
 N 180 10 180 30 {}
 N 120 -160 140 -160 {}
 N 120 -160 120 -40 {}
-N 120 -40 140 -40 {}
 N -340 -40 120 -40 {}
 N -340 60 -60 60 {}
 N -60 -160 -60 60 {}
 N -60 -160 -20 -160 {}
-N -60 60 140 60 {}
 N 180 -100 320 -100 {}
 N 320 -100 420 -100 {}
 N 440 -160 480 -160 {}
@@ -71,8 +69,13 @@ pre-search sense
 output light} -200 -250 0 0 0.2 0.2 {}
 T {minimum, lp is static
 during a search} 200 -250 0 0 0.2 0.2 {}
-T {series pair} 230 -62 0 0 0.2 0.2 {}
-T {series pair} 230 38 0 0 0.2 0.2 {}
+T {minimum, at the output: gate_lp
+swings on every low-power
+pre-search miss and has
+phases to settle} 230 -82 0 0 0.2 0.2 {}
+T {next to vss, so lp holds
+lp_stack low in low-power
+mode; sets the lp line load} 230 38 0 0 0.2 0.2 {}
 T {minimum: holds the main
 precharge off after a
 pre-search miss, at the
@@ -83,7 +86,10 @@ pch_main falls, ahead
 of the searchlines; light
 for the pch_main line} 700 -280 0 0 0.2 0.2 {}
 T {series pair} 730 -62 0 0 0.2 0.2 {}
-T {series pair} 730 38 0 0 0.2 0.2 {}
+T {minimum, as gate_lp swings
+on every low-power pre-search
+miss; about 5 ps of main
+precharge at ss_cold} 730 38 0 0 0.2 0.2 {}
 T {main precharge} 860 -340 0 0 0.3 0.3 {}
 T {charges about 16 fF of
 mlm within 0.9 ns at
@@ -94,9 +100,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=1 mode
 C {lab_pin.sym} 20 -160 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -160 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -160 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -40 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -40 0 0 {name=M5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -40 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 60 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 60 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 60 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 10 0 1 {name=l6 sig_type=std_logic lab=lp_stack}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -160 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -105,7 +111,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 660 -160 0 0 {name=M6 l=0.13u w=0.2u ng=1 m=1 mod
 C {lab_pin.sym} 680 -160 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -40 0 0 {name=M8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -40 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 60 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 60 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 60 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 320 -100 0 0 {name=l11 sig_type=std_logic lab=gate_lp}
 C {lab_pin.sym} 680 10 0 1 {name=l12 sig_type=std_logic lab=main_stack}
@@ -121,3 +127,5 @@ C {iopin.sym} 1160 -360 0 1 {name=p5 lab=mlp}
 C {iopin.sym} 1160 -40 0 1 {name=p6 lab=mlm}
 C {iopin.sym} -340 -500 0 1 {name=p7 lab=vdd}
 C {iopin.sym} -340 140 0 1 {name=p8 lab=vss}
+C {lab_pin.sym} 140 -40 0 0 {name=l16 sig_type=std_logic lab=mlp_miss}
+C {lab_pin.sym} 140 60 0 0 {name=l17 sig_type=std_logic lab=lp}
