@@ -10,7 +10,7 @@ LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist cosim cases gds row_png cell_png typical corners mc crossings test breakdown row-split drawing row model fill-sweep datasheet controller flow clean
+.PHONY: FORCE all netlist cosim cases gds row_png cell_png typical corners mc crossings test breakdown row-split drawing row model fill-sweep datasheet controller flow clean
 
 all: netlist cosim cases gds
 
@@ -24,8 +24,10 @@ build/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/raw/$*.spice > $@
 
 # search bench cases and cosimulation
-CASE_TABLE := tests/cases/search_table.txt
-CASE_FILES := build/cases/search_commands.hex build/cases/search_ic.sp
+# CASES selects another table, for example tests/cases/route_table.txt; the post script reads
+# the copy in build/cases, so every bench judges the table that it ran
+CASES ?= tests/cases/search_table.txt
+CASE_FILES := build/cases/search_commands.hex build/cases/search_ic.sp build/cases/table.txt
 # latch names of the row that the benches simulate: drawn (extracted, as signoff/tcam.toml runs
 # it) or schematic (for signoff sim --schematic); a change needs make -B cases
 ROW ?= drawn
@@ -33,8 +35,15 @@ COSIM_VVP := build/cosim/tcam_cosim.vvp
 
 cases: $(CASE_FILES)
 
-$(CASE_FILES) &: $(CASE_TABLE) measure/cases.py
-	$(PYTHON) -m measure.cases $(CASE_TABLE) build/cases --row $(ROW)
+$(CASE_FILES) &: $(CASES) measure/cases.py build/cases/source
+	$(PYTHON) -m measure.cases $(CASES) build/cases --row $(ROW)
+
+# rebuilt only when CASES names another table
+build/cases/source: FORCE
+	@mkdir -p build/cases
+	@echo '$(CASES)' | cmp -s - $@ || echo '$(CASES)' > $@
+
+FORCE:
 
 cosim: $(COSIM_VVP)
 

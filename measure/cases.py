@@ -233,6 +233,7 @@ def main(argv=None):
         outdir.mkdir(parents=True, exist_ok=True)
         (outdir / "search_commands.hex").write_text(command_memory(case, args.table))
         (outdir / "search_ic.sp").write_text(initial_conditions(case, args.table, flat) + latch_probes(flat))
+        (outdir / "table.txt").write_text(Path(args.table).read_text())
     except (CaseError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

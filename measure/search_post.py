@@ -8,7 +8,8 @@ from pathlib import Path
 from measure import cases, golden
 from measure.energy import WaveformError, energy, read_wrdata
 
-CASE_FILE = "tests/cases/search_table.txt"
+# the copy that make cases writes beside the command memory, so a run is judged on its own table
+CASE_FILE = "build/cases/table.txt"
 MACRO_COLUMNS = ("v(vdd)", "i(vmeas_core)")
 LOGIC_COLUMNS = ("v(vddl)", "i(vmeas_logic)")
 
