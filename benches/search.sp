@@ -5,8 +5,7 @@
 
 * defaults for a run by hand; signoff sets the corner's own
 .param vdd=1.2
-.param tsw=255n tstop=297n
-.param n400={floor(tsw/2.5n)}
+.param tw=65n tsw=195n tstop=237n
 
 * macro supply, logic supply for the kit buffers, each through its source resistance and an ammeter
 vsup vdd_src 0 {vdd}
@@ -16,13 +15,17 @@ vsupl vddl_src 0 {vdd}
 rsupl vddl_src vddl_pin 0.5
 vmeas_logic vddl_pin vddl 0
 
-* 400 MHz until tsw, then 500 MHz; the second source only adds its pulses after tsw
-vclk400 clk_a 0 pulse(0 {vdd} 0 50p 50p 1.2n 2.5n {n400})
-vclk500 clk_b clk_a pulse(0 {vdd} {tsw} 50p 50p 0.95n 2n 40)
-rclk clk_b clk 50
+* The controller's clock reaches no analog block, so it stays in the event domain: 800 MHz for
+* the writes until tw, 400 MHz until tsw, then 500 MHz. A pulse source would put four breakpoints
+* in every cycle and cost a quarter of the run's time points. A write needs well under a 1.25 ns
+* cycle, and the case file waits for the 400 MHz clock before its first search.
+vclk_select clock_select 0 pwl(0 0 {tw} 0 {tw+1p} 1 {tsw} 1 {tsw+1p} 2)
+aclk clock_select d_clk clock
+.model clock d_osc(cntl_array=[0 1 2] freq_array=[800e6 400e6 500e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1e-12 fall_delay=1e-12)
 vrst rst_src 0 pwl(0 0 3n 0 3.05n {vdd})
 rrst rst_src rst_n 50
-aadc_ctl [clk rst_n] [d_clk d_rst_n] adc
+aadc_ctl [rst_n] [d_rst_n] adc
 
 .model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
@@ -154,7 +157,7 @@ xdut wl_in_15 wl_in_14 wl_in_13 wl_in_12 wl_in_11 wl_in_10 wl_in_9 wl_in_8 wl_in
 * here overrides the configuration's 1e-4, which took twice as long. Macro energies moved by
 * less than 1% and the logic-supply energy by 4 to 16%. A 200 ps step limit ran 16% faster
 * than 50 ps with the same results.
-.options xtrtol=7 reltol=1e-3
+.options xtrtol=1 reltol=1e-3
 .tran 10p {tstop} 0 200p uic
 
 .control
@@ -171,7 +174,7 @@ set sep = "."
 if row_flat = 1
   set sep = "_"
 end
-let first = floor(mean(time lt 7n) * length(time))
+let first = floor(mean(time lt 5n) * length(time))
 let last = length(time) - 1
 foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11

@@ -18,6 +18,8 @@ MODEL_SOURCES = ["rtl/tcam_model_top.sv", "rtl/tcam_cosim.sv", "rtl/tcam_ctrl.sv
 COSIM_SOURCES = ["rtl/tcam_cosim.sv", "rtl/tcam_ctrl.sv"]
 # the transistor run ends four cycles after its last window, two after its last result
 SHORT_MARGIN_PS = 10000
+# the controller's own 400 MHz clock, as a clock command gives it (two cycles a fast search)
+BASE_PERIOD_PS = 2500
 # preset levels follow the corner's supply
 PRESET_LEVELS = ("0", "{vdd}")
 
@@ -39,7 +41,7 @@ def short_case(case):
                 groups.append(command.group)
             if len(groups) <= 2:
                 lines.append(f"search {command.key}")
-        elif command.op == "clock":
+        elif command.op == "clock" and command.period_ps != BASE_PERIOD_PS:
             break
     while lines and lines[-1].startswith("mode"):
         lines.pop()
@@ -47,11 +49,14 @@ def short_case(case):
 
 
 def before_clock_change(case):
-    """The case up to its first clock change: the 250 MHz searches are judged on transistors only,
-    and the model reads unknown where their precharge is cut short."""
+    """The case up to its change to the 250 MHz clock: those searches are judged on transistors
+    only, and the model reads unknown where their precharge is cut short. The model runs every
+    command on the 400 MHz clock, so the bench's faster write clock is left out."""
     commands = []
     for command in case.commands:
         if command.op == "clock":
+            if command.period_ps == BASE_PERIOD_PS:
+                continue
             break
         commands.append(command)
     while commands and commands[-1].op == "mode":
@@ -144,7 +149,7 @@ def transistor_deck(folder, header, netlist, cosim_vvp, ic_file, stop_ps):
         (".include ../spice/tcam16x12.sp\n", f".include {ROOT / 'spice/tcam16x12.sp'}\n"),
         (".include ../build/cases/search_ic.sp\n", f".include {ic_file}\n"),
         (".param vdd=1.2\n", ""),
-        (".param tsw=255n tstop=297n\n", f".param tsw=1u tstop={stop_ps * 1e-12:.4e}\n"),
+        (".param tw=65n tsw=195n tstop=237n\n", f".param tw=2.5n tsw=1u tstop={stop_ps * 1e-12:.4e}\n"),
         ("$ROOT/build/cosim/tcam_cosim.vvp", str(cosim_vvp)),
     ]
     for old, new in replacements:

@@ -14,7 +14,7 @@ def test_route_table_groups():
     modes = [c.lp for c in case.commands if c.op == "mode"]
     assert modes == [False, True, False]
     clocks = [c.period_ps for c in case.commands if c.op == "clock"]
-    assert clocks == [2000]
+    assert clocks == [2500, 2000]
 
 
 @pytest.mark.parametrize("line", [

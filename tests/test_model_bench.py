@@ -138,15 +138,15 @@ def test_transistor_deck_substitutes_every_target(tmp_path):
     assert ".include /kit/header.sp\n.include /run/netlist.sp\n" in text
     assert f".include {model_bench.ROOT / 'spice/tcam16x12.sp'}\n" in text
     assert ".include /run/short_ic.sp\n" in text
-    assert ".param tsw=1u tstop=9.0000e-08\n" in text
+    assert ".param tw=2.5n tsw=1u tstop=9.0000e-08\n" in text
     assert '"/run/cosim.vvp"' in text
-    for stale in ("../spice/", "../build/", "$ROOT", ".param vdd=1.2", "tstop=297n"):
+    for stale in ("../spice/", "../build/", "$ROOT", ".param vdd=1.2", "tstop=237n", "tw=65n"):
         assert stale not in text
 
 
 @pytest.mark.parametrize("target", [".include ../spice/match_row.sp", ".include ../spice/tcam16x12.sp",
                                     ".include ../build/cases/search_ic.sp", ".param vdd=1.2",
-                                    ".param tsw=255n tstop=297n", "$ROOT/build/cosim/tcam_cosim.vvp"])
+                                    ".param tw=65n tsw=195n tstop=237n", "$ROOT/build/cosim/tcam_cosim.vvp"])
 def test_transistor_deck_fails_on_a_missing_target(tmp_path, monkeypatch, target):
     deck = tmp_path / "search.sp"
     deck.write_text(model_bench.SEARCH_DECK.read_text().replace(target, "* removed"))
