@@ -36,7 +36,7 @@ SEARCHLINE_FF = 0.93
 BITLINE_FF = 1.07
 PCH_PRE_FF = 0.73
 PCH_MAIN_FF = 0.99
-LP_FF = 1.00
+LP_FF = 1.07
 # driver-strip lines, as estimated in the macro netlist
 SL_EN_PRE_FF = 11.1
 SL_EN_MAIN_FF = 11.1
