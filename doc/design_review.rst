@@ -259,9 +259,10 @@ which was wrong, and 18 and 19, which belong to Revision C.
      - ``make breakdown ROW=drawn`` on the dense row (README), bench ``random_table`` and
        row lp_ratio_route_table.
 
-Findings 21 and 22 came from the project's own runs of the first cut. The controller's routed
+Findings P1 and P2 came from the project's own runs of the first cut. The controller's routed
 timing and the model were reviewed once they ran, from the flow's timing reports and the model
-bench's search-by-search log (findings 23 and 24).
+bench's search-by-search log (findings P3 and P4). They carry a P so that they stay apart from
+the numbers of the plan's review.
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +273,7 @@ bench's search-by-search log (findings 23 and 24).
      - Severity
      - Fix
      - Covered by
-   * - 21
+   * - P1
      - No bench overwrote a latch that held the opposite value, so a cell too weak to
        flip at sf_cold would pass every search row from a metastable start.
      - high
@@ -282,7 +283,7 @@ bench's search-by-search log (findings 23 and 24).
      - Bench ``search`` at every corner, through the project's own rows
        write_over_opposite (``stored_bits_wrong``) and preset_opposite
        (``preset_bits_wrong``), both at most 0.
-   * - 22
+   * - P2
      - The controller's clock-to-output delay was missing from both the cosimulation and
        the flow's ``match`` input delay, so a 1.45 ns miss could pass both and still
        fail in silicon at 200 MHz.
@@ -294,7 +295,7 @@ bench's search-by-search log (findings 23 and 24).
      - Bench ``search`` at ss_cold. Bench ``flow`` sets the ``match`` input delay to the
        routed slow-corner launch of ``sl_en_*`` plus the row bench's pin-to-``match``
        delay at ss_cold, and prints ``cosim_launch_ns``.
-   * - 23
+   * - P3
      - The routed controller's precharge turn-off reached its pins up to 0.21 ns after
        the earliest searchline enable at the flow's slow corner with a 5% derate, while
        the macro kept the precharge off only 28 to 83 ps ahead of the searchlines with
@@ -306,7 +307,7 @@ bench's search-by-search log (findings 23 and 24).
      - Bench ``row`` lags both precharge pins 0.25 ns behind the enables at every
        corner (row precharge_off_first). Bench ``flow`` prints ``precharge_skew_ns``
        at both of its corners.
-   * - 24
+   * - P4
      - The model booked a precharge's energy when its delay had passed, in the next
        phase, so the searches on either side of a mode change read 15.6% low and 23.2%
        high against the array, while the mean of each mode agreed.

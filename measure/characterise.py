@@ -217,9 +217,10 @@ def deck(schedule, header, netlist, flat):
     saved += [f"v({pin}_pin)" for pin in ("pch_pre_b", "pch_main", "sl_en_pre", "sl_en_main")]
     for row in range(ROWS):
         saved += [f"v(xrow{row}.mlp)", f"v(xrow{row}.mlm)", f"v(match_{row})"]
-    lines += ["", "* The slice starts from its latch presets with every other node at 0 V. Looser",
-              "* tolerances moved search energies by less than 1% in the full array.",
-              ".options reltol=1e-3",
+    lines += ["", "* The slice starts from its latch presets with every other node at 0 V. At the",
+              "* SPICE default trtol of 7 its energies read about 2% high against reltol=1e-4, and",
+              "* with trtol=1, as the full-array decks run, they agree within 0.1%.",
+              ".options reltol=1e-3 trtol=1",
               f".tran 10p {stop:.4e} 0 100p uic",
               ".control",
               "set num_threads=1",
