@@ -168,7 +168,12 @@ xb_match match_out match vddl 0 sg13g2_buf_1
 .nodeset v(xdut.xc2.d1)=1 v(xdut.xc2.d1b)=0 v(xdut.xc2.d0)=0 v(xdut.xc2.d0b)=1
 .nodeset v(xdut.xc1.d1)=1 v(xdut.xc1.d1b)=0 v(xdut.xc1.d0)=0 v(xdut.xc1.d0b)=1
 .nodeset v(xdut.xc0.d1)=1 v(xdut.xc0.d1b)=0 v(xdut.xc0.d0)=0 v(xdut.xc0.d0b)=1
-.nodeset v(xdut.mlp)=1 v(xdut.mlm)=0 v(xdut.mlp_miss)=0 v(xdut.mlm_miss)=1 v(match)=0
+* The main segment starts charged and held by its keeper, as a match leaves it. With pch_main low
+* that loop is bistable, and with only a first guess one mismatch sample at ff_hot fell back to
+* a transient op. Started discharged instead, its compare-stack nodes were still charging at the
+* first search, which read 11 ps early from pin to match at ss_cold.
+.ic v(xdut.mlm)={vdd}
+.nodeset v(xdut.mlp)=1 v(xdut.mlp_miss)=0 v(xdut.mlm_miss)=0 v(match)=1
 
 * sense trip, separate copy on a slow triangle
 vramp trip_in 0 pwl(0 0.3 21.3n 1 42.6n 0.3)
@@ -178,6 +183,18 @@ ctrip trip_out 0 2f $ a sense output load
 .control
 set num_threads=1
 save v(vdd_source) v(sl_en_main_src) v(match_out) v(sl_en_pre_pin) v(sl_en_main_pin) v(pch_main_src) v(pch_pre_b_src) v(trip_in) v(trip_out) v(sl_11) v(slb_0) v(sl_4) v(pch_pre_b) v(xdut.xpch.pch_main_b) v(xdut.mlp) v(xdut.mlm) v(xdut.mlp_miss) v(xdut.mlm_miss) v(match)
+save v(xdut.xc11.d1) v(xdut.xc11.d1b) v(xdut.xc11.d0) v(xdut.xc11.d0b) v(xdut.xc11.x1) v(xdut.xc11.x0)
+save v(xdut.xc10.d1) v(xdut.xc10.d1b) v(xdut.xc10.d0) v(xdut.xc10.d0b) v(xdut.xc10.x1) v(xdut.xc10.x0)
+save v(xdut.xc9.d1) v(xdut.xc9.d1b) v(xdut.xc9.d0) v(xdut.xc9.d0b) v(xdut.xc9.x1) v(xdut.xc9.x0)
+save v(xdut.xc8.d1) v(xdut.xc8.d1b) v(xdut.xc8.d0) v(xdut.xc8.d0b) v(xdut.xc8.x1) v(xdut.xc8.x0)
+save v(xdut.xc7.d1) v(xdut.xc7.d1b) v(xdut.xc7.d0) v(xdut.xc7.d0b) v(xdut.xc7.x1) v(xdut.xc7.x0)
+save v(xdut.xc6.d1) v(xdut.xc6.d1b) v(xdut.xc6.d0) v(xdut.xc6.d0b) v(xdut.xc6.x1) v(xdut.xc6.x0)
+save v(xdut.xc5.d1) v(xdut.xc5.d1b) v(xdut.xc5.d0) v(xdut.xc5.d0b) v(xdut.xc5.x1) v(xdut.xc5.x0)
+save v(xdut.xc4.d1) v(xdut.xc4.d1b) v(xdut.xc4.d0) v(xdut.xc4.d0b) v(xdut.xc4.x1) v(xdut.xc4.x0)
+save v(xdut.xc3.d1) v(xdut.xc3.d1b) v(xdut.xc3.d0) v(xdut.xc3.d0b) v(xdut.xc3.x1) v(xdut.xc3.x0)
+save v(xdut.xc2.d1) v(xdut.xc2.d1b) v(xdut.xc2.d0) v(xdut.xc2.d0b) v(xdut.xc2.x1) v(xdut.xc2.x0)
+save v(xdut.xc1.d1) v(xdut.xc1.d1b) v(xdut.xc1.d0) v(xdut.xc1.d0b) v(xdut.xc1.x1) v(xdut.xc1.x0)
+save v(xdut.xc0.d1) v(xdut.xc0.d1b) v(xdut.xc0.d0) v(xdut.xc0.d0b) v(xdut.xc0.x1) v(xdut.xc0.x0)
 tran 10p 42.6n 0 50p
 set wr_singlescale
 set wr_vecnames
@@ -272,6 +289,16 @@ let bench_buffers = captured_fast - source_fast - (match_fast - pin_fast)
 * searchline edge
 meas tran sl_rise trig v(sl_11) val=$&low rise=1 td=4.9n targ v(sl_11) val=$&high rise=1 td=4.9n
 
+* state before the first search: largest change of any latch, compare-stack node, segment,
+* sense output or match over the 0.5 ns before the searchline enables rise
+let settle_drift = 0
+foreach node xdut.mlp xdut.mlm xdut.mlp_miss xdut.mlm_miss match xdut.xc11.d1 xdut.xc11.d1b xdut.xc11.d0 xdut.xc11.d0b xdut.xc11.x1 xdut.xc11.x0 xdut.xc10.d1 xdut.xc10.d1b xdut.xc10.d0 xdut.xc10.d0b xdut.xc10.x1 xdut.xc10.x0 xdut.xc9.d1 xdut.xc9.d1b xdut.xc9.d0 xdut.xc9.d0b xdut.xc9.x1 xdut.xc9.x0 xdut.xc8.d1 xdut.xc8.d1b xdut.xc8.d0 xdut.xc8.d0b xdut.xc8.x1 xdut.xc8.x0 xdut.xc7.d1 xdut.xc7.d1b xdut.xc7.d0 xdut.xc7.d0b xdut.xc7.x1 xdut.xc7.x0 xdut.xc6.d1 xdut.xc6.d1b xdut.xc6.d0 xdut.xc6.d0b xdut.xc6.x1 xdut.xc6.x0 xdut.xc5.d1 xdut.xc5.d1b xdut.xc5.d0 xdut.xc5.d0b xdut.xc5.x1 xdut.xc5.x0 xdut.xc4.d1 xdut.xc4.d1b xdut.xc4.d0 xdut.xc4.d0b xdut.xc4.x1 xdut.xc4.x0 xdut.xc3.d1 xdut.xc3.d1b xdut.xc3.d0 xdut.xc3.d0b xdut.xc3.x1 xdut.xc3.x0 xdut.xc2.d1 xdut.xc2.d1b xdut.xc2.d0 xdut.xc2.d0b xdut.xc2.x1 xdut.xc2.x0 xdut.xc1.d1 xdut.xc1.d1b xdut.xc1.d0 xdut.xc1.d0b xdut.xc1.x1 xdut.xc1.x0 xdut.xc0.d1 xdut.xc0.d1b xdut.xc0.d0 xdut.xc0.d0b xdut.xc0.x1 xdut.xc0.x0
+  meas tran settle_from find v($node) at=4.45n
+  meas tran settle_to find v($node) at=4.95n
+  let step = abs(settle_to - settle_from)
+  let settle_drift = (settle_drift + step + abs(settle_drift - step))/2
+end
+
 * results
 let match_margin = mlp_s1
 let match_margin = (match_margin + mlp_s2 - abs(match_margin - (mlp_s2)))/2
@@ -304,6 +331,7 @@ let precharge_ns = pch_time*1e9
 let sl_rise_ps = sl_rise*1e12
 let pin_to_match_ns = pin_to_match*1e9
 let bench_buffers_ns = bench_buffers*1e9
+let settle_drift_mv = settle_drift*1e3
 echo "miss_delay_ns = $&miss_delay_ns"
 echo "match_margin_mv = $&match_margin_mv"
 echo "wrong_decisions = $&wrong"
@@ -314,5 +342,6 @@ echo "precharge_ns = $&precharge_ns"
 echo "sl_rise_ps = $&sl_rise_ps"
 echo "pin_to_match_ns = $&pin_to_match_ns"
 echo "bench_buffers_ns = $&bench_buffers_ns"
+echo "settle_drift_mv = $&settle_drift_mv"
 .endc
 .end
