@@ -1,50 +1,89 @@
 # Corner crossings
 
-The locked corners pair slow devices with 1.08 V and 0 C, and fast devices with 1.32 V and 100 C, and run sf and fs at those same two ends. The specification's ranges (1.08 to 1.32 V, 0 to 100 C, five process corners) also allow the crossings listed here. They are run outside CI with the two shortest benches that hold every block: bench `row` for the match row with its precharge, senses, searchline drivers and control drivers, and bench `write` for the wordline driver, the write drivers and the latches under 16 rows of bitline load. `make crossings` reruns them all.
+The locked corners pair slow devices with 1.08 V and 0 C, and fast devices with 1.32 V and 100 C, and run sf and fs at those same two ends. The specification's ranges (1.08 to 1.32 V, 0 to 100 C, five process corners) also allow the ten crossings below. They are run outside CI with the two shortest benches that hold every block: bench `row` for the match row with its precharge, senses, searchline drivers and control drivers, and bench `write` for the wordline driver, the write drivers and the latches under 16 rows of bitline load. A crossing keeps the resistor, capacitor and bipolar corners of the locked corner that it starts from.
 
-These runs were made on the design with the gated precharge drivers, with the circuits of commit ff50309, whose clean-clone CI run gives the locked lines from its row and write benches. Every figure here is on the extracted row (`make gds`, extracted by Magic inside `signoff sim`) with the schematic drivers. The `signoff sim` output says "met on the schematic" whenever a bench also holds schematic cells, but each run's `cells.spice` starts with "match_row, extracted by Magic".
+| Crossing | Process | Supply (V) | Temperature (C) | Started from |
+|---|---|---|---|---|
+| `ss_1v32_0c` | ss | 1.32 | 0 | ss_cold |
+| `ss_1v08_100c` | ss | 1.08 | 100 | ss_cold |
+| `ff_1v08_100c` | ff | 1.08 | 100 | ff_hot |
+| `ff_1v32_0c` | ff | 1.32 | 0 | ff_hot |
+| `sf_1v32_0c` | sf | 1.32 | 0 | sf_cold |
+| `sf_1v08_100c` | sf | 1.08 | 100 | sf_cold |
+| `sf_1v32_100c` | sf | 1.32 | 100 | sf_cold |
+| `fs_1v08_100c` | fs | 1.08 | 100 | fs_hot |
+| `fs_1v32_0c` | fs | 1.32 | 0 | fs_hot |
+| `fs_1v08_0c` | fs | 1.08 | 0 | fs_hot |
 
-## Row and write benches
+`make crossings JOBS=2` runs every crossing with `signoff sim signoff/tcam.toml row write --samples 0` and the supply or temperature given with `--at`, each into its own folder under `build/crossings`. The figures below come from that run on commit 5589dc2, and the locked-corner lines from `signoff sim signoff/tcam.toml row write --samples 0 -j 2` on the same commit. Every figure is from the dense drawn row (`make gds`), extracted by Magic inside `signoff sim`, with the schematic drivers and kit buffers. `signoff sim` marks its rows "met on the schematic" because each bench also holds schematic cells, but each run's `cells.spice` holds `match_row` as extracted by Magic.
 
-| Crossing | Process | Supply (V) | Temperature (C) | Single-bit miss (ns) | Match margin (mV) | Wrong decisions | Precharge overlap (ps) | Bits wrong after a write | Write flip time (ns) |
-|---|---|---|---|---|---|---|---|---|---|
-| `ss_1v32_0c` | ss | 1.32 | 0 | 0.405 | 611 | 0 | -89 | 0 | 0.211 |
-| `ss_1v08_100c` | ss | 1.08 | 100 | 0.672 | 485 | 0 | -156 | 0 | 0.344 |
-| `ff_1v08_100c` | ff | 1.08 | 100 | 0.415 | 481 | 0 | -83 | 0 | 0.200 |
-| `ff_1v32_0c` | ff | 1.32 | 0 | 0.269 | 604 | 0 | -53 | 0 | 0.132 |
-| `sf_1v32_0c` | sf | 1.32 | 0 | 0.333 | 569 | 0 | -70 | 0 | 0.175 |
-| `sf_1v08_100c` | sf | 1.08 | 100 | 0.538 | 444 | 0 | -115 | 0 | 0.273 |
-| `sf_1v32_100c` | sf | 1.32 | 100 | 0.351 | 547 | 0 | -69 | 0 | 0.182 |
-| `fs_1v08_100c` | fs | 1.08 | 100 | 0.517 | 524 | 0 | -113 | 0 | 0.253 |
-| `fs_1v32_0c` | fs | 1.32 | 0 | 0.325 | 646 | 0 | -69 | 0 | 0.163 |
-| `fs_1v08_0c` | fs | 1.08 | 0 | 0.514 | 540 | 0 | -123 | 0 | 0.260 |
-| locked tt | tt | 1.20 | 25 | 0.406 | 552 | 0 | -90 | 0 | 0.209 |
-| locked ss_cold | ss | 1.08 | 0 | 0.695 | 502 | 0 | -167 | 0 | 0.355 |
-| locked ff_hot | ff | 1.32 | 100 | 0.289 | 580 | 0 | -53 | 0 | 0.139 |
-| locked sf_cold | sf | 1.08 | 0 | 0.553 | 464 | 0 | -123 | 0 | 0.281 |
-| locked fs_hot | fs | 1.32 | 100 | 0.351 | 630 | 0 | -67 | 0 | 0.169 |
+## Row bench
 
-Every crossing meets the limits that the locked corners are held to: a single-bit miss within 1.5 ns, a matching segment at least 150 mV above its trip, no wrong decision, precharge off before the first searchline rises with the precharge pins 0.25 ns behind the enables, and no bit wrong after a write. The single-bit miss is the searchline edge to the sense trip, the match margin is the lowest matching segment above the trip at the end of evaluation, and the write flip time runs from the wordline at half supply to the last of the 24 latches crossing over.
+| Corner | Single-bit miss (ns) | Match margin (mV) | Decision margin (mV) | Wrong decisions | Precharge overlap (ps) | Precharge (ns) | Pin to match (ns) | Sense trip (mV) | Searchline rise (ps) | Bench buffers (ns) | Drift before the first search (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `ss_1v32_0c` | 0.355 | 636 | 636 | 0 | -56 | 0.529 | 0.798 | 683 | 251 | 0.124 | 0.8 |
+| `ss_1v08_100c` | 0.569 | 491 | 491 | 0 | -93 | 0.850 | 1.328 | 568 | 388 | 0.195 | 5.2 |
+| `ff_1v08_100c` | 0.338 | 513 | 513 | 0 | -53 | 0.516 | 0.748 | 561 | 243 | 0.125 | 1.2 |
+| `ff_1v32_0c` | 0.230 | 645 | 645 | 0 | -37 | 0.350 | 0.506 | 674 | 173 | 0.087 | 1.9 |
+| `sf_1v32_0c` | 0.291 | 601 | 601 | 0 | -47 | 0.418 | 0.638 | 718 | 191 | 0.104 | 0.7 |
+| `sf_1v08_100c` | 0.447 | 465 | 465 | 0 | -73 | 0.630 | 1.001 | 605 | 276 | 0.152 | 0.2 |
+| `sf_1v32_100c` | 0.312 | 587 | 587 | 0 | -47 | 0.445 | 0.675 | 729 | 208 | 0.107 | 2.2 |
+| `fs_1v08_100c` | 0.424 | 545 | 523 | 0 | -66 | 0.705 | 0.976 | 523 | 350 | 0.159 | 0.8 |
+| `fs_1v32_0c` | 0.278 | 680 | 639 | 0 | -45 | 0.449 | 0.626 | 639 | 235 | 0.107 | 1.2 |
+| `fs_1v08_0c` | 0.413 | 557 | 518 | 0 | -69 | 0.686 | 0.983 | 518 | 342 | 0.161 | 0.2 |
+| locked tt | 0.342 | 579 | 579 | 0 | -56 | 0.524 | 0.776 | 619 | 255 | 0.126 | 0.2 |
+| locked ss_cold | 0.571 | 507 | 507 | 0 | -97 | 0.842 | 1.359 | 562 | 379 | 0.198 | 5.6 |
+| locked ff_hot | 0.250 | 630 | 630 | 0 | -37 | 0.377 | 0.539 | 687 | 187 | 0.091 | 2.7 |
+| locked sf_cold | 0.446 | 480 | 480 | 0 | -76 | 0.624 | 1.021 | 596 | 268 | 0.155 | 0.3 |
+| locked fs_hot | 0.302 | 671 | 644 | 0 | -45 | 0.489 | 0.667 | 644 | 254 | 0.112 | 3.1 |
 
-The crossing `ss_1v08_100c` has the slowest single-bit miss of the crossings (0.672 ns, 45% of its limit), 23 ps faster than ss_cold, so the slow corner stays cold. The crossing `sf_1v08_100c` gives the smallest match margin of all corners and crossings (444 mV, three times its 150 mV floor), because hot compare stacks leak against the slow keeper at low supply. The miss is the closer of the two to its limit, which makes `ss_1v08_100c` the worst crossing.
+The single-bit miss runs from the searchline edge to the sense trip, the worse of the fast and the low-power search. The match margin is the lowest matching segment above the trip at the end of evaluation, and the decision margin is the nearest that any segment, matching or missing, comes to the trip. The precharge overlap compares the precharge gate at 70% of the supply with the first searchline at 10%, with the precharge pins 0.25 ns behind the enables, so a negative figure means that the precharge is off first. The precharge time runs from the precharge pin at half supply to the segment at 90%. Pin to match runs from the `sl_en_main` pin to `match` at half supply for a single-bit miss, and the bench buffers are the kit buffers' share of the same path in the search bench. The drift is the largest change of any latch node, compare-stack node, segment, sense output or `match` in the 0.5 ns before the searchline enables rise.
 
-The lines were made by `make crossings JOBS=8`, which runs each of these commands once:
+## Write bench
 
-```
-signoff sim signoff/tcam.toml row write --samples 0 -j 8 --corner ss_cold --at vdd=1.32 --out build/crossings/ss_1v32_0c
-signoff sim signoff/tcam.toml row write --samples 0 -j 8 --corner ss_cold --at temp=100 --out build/crossings/ss_1v08_100c
-signoff sim signoff/tcam.toml row write --samples 0 -j 8 --corner ff_hot --at vdd=1.08 --out build/crossings/ff_1v08_100c
-signoff sim signoff/tcam.toml row write --samples 0 -j 8 --corner ff_hot --at temp=0 --out build/crossings/ff_1v32_0c
-signoff sim signoff/tcam.toml row write --samples 0 -j 8 --corner sf_cold --at vdd=1.32 --out build/crossings/sf_1v32_0c
-signoff sim signoff/tcam.toml row write --samples 0 -j 8 --corner sf_cold --at temp=100 --out build/crossings/sf_1v08_100c
-signoff sim signoff/tcam.toml row write --samples 0 -j 8 --corner sf_cold --at vdd=1.32 --at temp=100 --out build/crossings/sf_1v32_100c
-signoff sim signoff/tcam.toml row write --samples 0 -j 8 --corner fs_hot --at vdd=1.08 --out build/crossings/fs_1v08_100c
-signoff sim signoff/tcam.toml row write --samples 0 -j 8 --corner fs_hot --at temp=0 --out build/crossings/fs_1v32_0c
-signoff sim signoff/tcam.toml row write --samples 0 -j 8 --corner fs_hot --at vdd=1.08 --at temp=0 --out build/crossings/fs_1v08_0c
-```
+| Corner | Bits wrong after a write | Flip time (ns) | Last flip to wordline fall (ns) | Wordline pulse (ns) |
+|---|---|---|---|---|
+| `ss_1v32_0c` | 0 | 0.090 | 2.42 | 2.51 |
+| `ss_1v08_100c` | 0 | 0.147 | 2.36 | 2.51 |
+| `ff_1v08_100c` | 0 | 0.087 | 2.42 | 2.51 |
+| `ff_1v32_0c` | 0 | 0.057 | 2.45 | 2.51 |
+| `sf_1v32_0c` | 0 | 0.075 | 2.43 | 2.51 |
+| `sf_1v08_100c` | 0 | 0.117 | 2.39 | 2.51 |
+| `sf_1v32_100c` | 0 | 0.077 | 2.43 | 2.51 |
+| `fs_1v08_100c` | 0 | 0.109 | 2.40 | 2.51 |
+| `fs_1v32_0c` | 0 | 0.070 | 2.44 | 2.51 |
+| `fs_1v08_0c` | 0 | 0.113 | 2.40 | 2.51 |
+| locked tt | 0 | 0.090 | 2.42 | 2.51 |
+| locked ss_cold | 0 | 0.153 | 2.36 | 2.51 |
+| locked ff_hot | 0 | 0.059 | 2.44 | 2.50 |
+| locked sf_cold | 0 | 0.120 | 2.39 | 2.51 |
+| locked fs_hot | 0 | 0.072 | 2.43 | 2.51 |
 
-A crossing keeps the resistor, capacitor and bipolar corners of the locked corner that it starts from.
+The flip time runs from the wordline at half supply to the last of the 24 latches crossing over, every latch preset to the opposite of its write.
+
+## Results
+
+Every crossing meets every row that the locked corners are held to: a single-bit miss within 1.5 ns, a matching segment at least 150 mV above its trip, no wrong decision, the precharge off before the first searchline rises, pin to match within the 1.40 ns of the flow's match constraint, and no bit wrong after a write. No run stopped, and the operating point of every run converged through gmin stepping.
+
+The slowest single-bit miss is still at the locked ss_cold corner (0.571 ns, 38% of its limit), and `ss_1v08_100c` is the slowest crossing, 1 ps faster. The same two hold the longest pin to match, 1.359 ns at ss_cold and 1.328 ns at `ss_1v08_100c`, so the slow corner stays cold. Pin to match is the figure nearest its limit, 41 ps under it at ss_cold. The smallest match margin of all corners and crossings is at `sf_1v08_100c` (465 mV, three times its 150 mV floor), because hot compare stacks leak against the slow keeper at low supply. The precharge turns off 36.7 ps before the first searchline rises at `ff_1v32_0c` and at ff_hot, and earlier everywhere else. The slowest write is at ss_cold (0.153 ns), with 2.36 ns of the wordline pulse left after the last flip. The locked ss_cold corner therefore stays the worst case for delay and for writes, and `sf_1v08_100c` is the worst case for the match margin.
 
 ## Full array
 
-The search bench ran once at `ss_1v08_100c`, the worst crossing, with `signoff sim signoff/tcam.toml search --corner ss_cold --at temp=100 -j 1 --out build/crossings/search_ss_1v08_100c`. It returned 16 of 16 correct searches in fast (200 MHz) and low-power (100 MHz) mode, with no stored or preset bit wrong. At 250 MHz it returned 6 of 8, which misses the stretch row (8 of 8), as ss_cold does. Fast-mode energy was 1.741 pJ and low-power energy 1.267 pJ per search (72.8%), and fast-mode power 0.348 mW at 200 MHz.
+The search bench was not rerun at any crossing on the dense row. The only full-array run at a crossing, at `ss_1v08_100c`, was made on the first drawing (commit ff50309) and no longer describes the macro.
+
+## Operating point of the row bench
+
+The row bench presets the latches through `.ic` and starts the main segment charged, held at the supply through the operating point, as a match leaves it. While `pch_main` is low the segment's keeper loop is bistable. The deck of commit d02f7af gave the segment only a first guess (discharged), so the operating point of mismatch sample 27 at ff_hot lost Newton, gmin and source stepping and fell back to a transient operating point, and at the locked corners the segment was charged only in the precharge phase just before the first search. With the segment held, the operating points of the 40 mismatch samples at ss_cold and at ff_hot that CI runs, of the five locked corners and of the ten crossings all converge through gmin stepping, with every latch, both segments and `match` in the expected state. The samples were checked with the deck of `signoff sim signoff/tcam.toml row --corner ss_cold,ff_hot --samples 4` on commit 5589dc2, run for each seed from 1 to 40 with the transient cut to 20 ps. The four full samples at each corner gave no wrong decision and a match margin of at least 504 mV.
+
+| Figure, bench `row` | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Drift before the first search, discharged start (mV) | 132.5 | 1115.8 | 28.4 |
+| Drift before the first search, commit 5589dc2 (mV) | 0.2 | 5.6 | 2.7 |
+| Single-bit miss, commit d02f7af (ns) | 0.340 | 0.568 | 0.249 |
+| Single-bit miss, commit 5589dc2 (ns) | 0.342 | 0.571 | 0.250 |
+| Pin to match, commit d02f7af (ns) | 0.772 | 1.349 | 0.537 |
+| Pin to match, commit 5589dc2 (ns) | 0.776 | 1.359 | 0.539 |
+
+The discharged-start lines come from the deck of commit 5589dc2 with the earlier start restored, which gives exactly the figures of d02f7af. At ss_cold that start left the main sense output and `match` still switching 0.5 ns before the first search, and the compare-stack nodes of the main segment at 0.59 V against 0.79 V when settled. The first search then had less charge to remove, and its single-bit miss read 2 ps early and its pin to match 11 ps early. Every other figure of the row bench moved by less than 2 ps or 1 mV. The drift that remains is the main segment recovering from a dip of 13 to 15 mV as its own precharge turns on, and the compare-stack nodes following it.
+
+In the four mismatch samples at ss_cold, pin to match ranged from 1.320 to 1.449 ns, and sample 2 lies above the 1.40 ns of the flow's match constraint (1.437 ns with the deck of d02f7af). The project row pin_to_match_constraint is held at the nominal corners only.
