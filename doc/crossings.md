@@ -73,7 +73,7 @@ The search bench was not rerun at any crossing on the dense row. The only full-a
 
 ## Operating point of the row bench
 
-The row bench presets the latches through `.ic` and starts the main segment charged, held at the supply through the operating point, as a match leaves it. While `pch_main` is low the segment's keeper loop is bistable. The deck of commit d02f7af gave the segment only a first guess (discharged), so the operating point of mismatch sample 27 at ff_hot lost Newton, gmin and source stepping and fell back to a transient operating point, and at the locked corners the segment was charged only in the precharge phase just before the first search. With the segment held, the operating points of the 40 mismatch samples at ss_cold and at ff_hot that CI runs, of the five locked corners and of the ten crossings all converge through gmin stepping, with every latch, both segments and `match` in the expected state. The samples were checked with the deck of `signoff sim signoff/tcam.toml row --corner ss_cold,ff_hot --samples 4` on commit 5589dc2, run for each seed from 1 to 40 with the transient cut to 20 ps. The four full samples at each corner gave no wrong decision and a match margin of at least 504 mV.
+The row bench presets the latches through `.ic` and starts the main segment charged, held at the supply through the operating point, as a match leaves it. While `pch_main` is low the segment's keeper loop is bistable. The deck of commit d02f7af gave the segment only a first guess (discharged), so the operating point of mismatch sample 27 at ff_hot lost Newton, gmin and source stepping and fell back to a transient operating point, and at the locked corners the segment was charged only in the precharge phase just before the first search. With the segment held, every operating point converges through gmin stepping, with every latch, both segments and `match` in the expected state: the five locked corners, the ten crossings, and the 40 mismatch samples at ss_cold and at ff_hot that CI runs (`signoff sim signoff/tcam.toml row --corner ss_cold,ff_hot --samples 40 -j 2` on commit 695567b). In that run no sample gave a wrong decision, the smallest match margin was 451.7 mV (ss_cold, sample 31) and 572.1 mV at ff_hot, the single-bit miss at ss_cold ranged from 0.515 to 0.693 ns, and no sample drifted more than 8.8 mV before the first search.
 
 | Figure, bench `row` | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -86,4 +86,4 @@ The row bench presets the latches through `.ic` and starts the main segment char
 
 The discharged-start lines come from the deck of commit 5589dc2 with the earlier start restored, which gives exactly the figures of d02f7af. At ss_cold that start left the main sense output and `match` still switching 0.5 ns before the first search, and the compare-stack nodes of the main segment at 0.59 V against 0.79 V when settled. The first search then had less charge to remove, and its single-bit miss read 2 ps early and its pin to match 11 ps early. Every other figure of the row bench moved by less than 2 ps or 1 mV. The drift that remains is the main segment recovering from a dip of 13 to 15 mV as its own precharge turns on, and the compare-stack nodes following it.
 
-In the four mismatch samples at ss_cold, pin to match ranged from 1.320 to 1.449 ns, and sample 2 lies above the 1.40 ns of the flow's match constraint (1.437 ns with the deck of d02f7af). The project row pin_to_match_constraint is held at the nominal corners only.
+In the same 40 samples at ss_cold, pin to match ranged from 1.277 to 1.504 ns (sample 34), and 18 samples lie above the 1.40 ns of the flow's match constraint. The start of the bench moves these figures by about 10 ps (sample 2 gave 1.437 ns with the discharged start and 1.449 ns with the held one), so most of them lay above it with the earlier start as well. The project row pin_to_match_constraint is held at the nominal corners only, and the samples at ff_hot stay under 0.57 ns.
