@@ -18,7 +18,7 @@ CORNER_LIBS = {
 }
 
 CONFIG = ROOT / "signoff/tcam.toml"
-CONSTRAINT_ROW = "pin_to_match_constraint"
+ROW_FIGURE = "row.pin_to_match_ns"
 
 # sl_en launch that the flow repairs against, before the routed one is known
 LAUNCH_ESTIMATE_NS = 0.9
@@ -30,16 +30,17 @@ def fail(message):
 
 
 def pin_to_match_ns(config=CONFIG):
-    """Row delay of the match constraint: the limit of the project row that holds the row bench's
-    pin_to_match_ns, so that the row and the constraint cannot drift apart."""
+    """Row delay of the match constraint: the largest limit of the project rows that hold the row
+    bench's pin_to_match_ns, nominal and under mismatch, so that no row and the constraint can
+    drift apart."""
     try:
         specs = tomllib.loads(Path(config).read_text()).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         fail(f"cannot read {config}: {error}")
-    rows = [spec for spec in specs if spec.get("name") == CONSTRAINT_ROW]
-    if len(rows) != 1 or rows[0].get("figure") != "row.pin_to_match_ns" or "max" not in rows[0]:
-        fail(f"{config} must hold one row {CONSTRAINT_ROW} with a max on row.pin_to_match_ns")
-    return float(rows[0]["max"])
+    rows = [spec for spec in specs if spec.get("figure") == ROW_FIGURE]
+    if not rows or any("max" not in row for row in rows):
+        fail(f"{config} must hold at least one row on {ROW_FIGURE}, each with a max")
+    return max(float(row["max"]) for row in rows)
 
 
 def figures(text):
