@@ -30,13 +30,13 @@ aadc_ctl [rst_n] [d_rst_n] adc
 .model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
-* The cosimulation captures match on its ideal clock edge. The routed controller takes 572 ps
+* The cosimulation captures match on its ideal clock edge. The routed controller takes 588 ps
 * of the evaluate cycle at slow with its 5% derate: the period less the row's pin-to-match delay
 * and the slack of the match path (flow bench, cosim_launch_ns). This bench spends 222 ps of
 * that itself at ss_cold, in the dac bridge's 50 ps edge and the kit buffers into sl_en_main and
-* out of match (row bench, bench_buffers_ns, plus 25 ps), so the output delay is the other 350 ps.
+* out of match (row bench, bench_buffers_ns, plus 25 ps), so the output delay is the other 366 ps.
 * The precharge pins may lag the searchline enables by the routed skew, which the row bench covers.
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tcam_cosim.vvp"] delay=350p
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/tcam_cosim.vvp"] delay=366p
 
 * controller to macro: dac bridges, then one kit buffer per macro input on the logic supply
 actrl [d_rst_n d_clk d_match_15 d_match_14 d_match_13 d_match_12 d_match_11 d_match_10 d_match_9

@@ -9,7 +9,7 @@ module tcam_ctrl_tb;
   localparam int PERIOD_PS = 2500;
   // the share of the evaluate cycle that the routed controller takes at slow, launch to
   // capture (flow bench, cosim_launch_ns)
-  localparam int LAUNCH_DELAY_PS = 572;
+  localparam int LAUNCH_DELAY_PS = 588;
   localparam int WORDS = 16;
   localparam int DETAIL_LIMIT = 20;
   localparam int FAST_LATENCY = 4, LOW_POWER_LATENCY = 6;
