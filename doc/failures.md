@@ -24,7 +24,7 @@ The plan's timing table allows 0.15 ns from the controller register to the macro
 
 ## Row bench presets lost in a mismatch sample
 
-The row bench first preset its latches through `.ic` at 1.2 V, above the 1.08 V supply of ss_cold. The operating point then failed in some mismatch samples, and ngspice's transient fallback ignored the initial conditions, so sample 35 started with wrong latch states and read wrong. The bench now presets only `d1` and `d0` at 1 V, sets `.nodeset` on the other latch nodes and the matchlines, and allows more operating-point iterations (`itl1=1000`). None of the 40 samples falls back since.
+The row bench first preset its latches through `.ic` at 1.2 V, above the 1.08 V supply of ss_cold. The operating point then failed in some mismatch samples, and ngspice's transient fallback ignored the initial conditions, so sample 35 started with wrong latch states and read wrong. The bench now presets only `d1` and `d0` at 1 V, sets `.nodeset` on the other latch nodes and the matchlines, and allows more operating-point iterations (`itl1=1000`). None of the 40 samples fell back on the first drawing. On the dense row sample 27 at ff_hot fell back again (see the entry on the main segment's start state below).
 
 ## Sense trip from a DC sweep failed under mismatch
 
@@ -183,4 +183,4 @@ Each attempt cut the energy of a fast search but not the ratio. The second cut t
 
 ## Operating points lost on the dense row
 
-The first clean-clone run with the dense row (commit 5ac82f2) failed two runs on "timestep too small": the operating point of mismatch sample 28 of the row bench at ss_cold, and the model bench's full array at fs_hot, as the energy breakdown of the search deck had at tt. Every simulation of `signoff/tcam.toml` and the breakdown deck now shunt each node to ground with 1 Tohm (`rshunt=1e12`), which draws about 1 pA at the supply. Sample 28 then gave no wrong decision, a miss of 0.627 ns and a margin of 517 mV. The shunt did not cure the rest. In the clean-clone run of commit 999bfd0 the search deck still stopped at sf_cold (153.4 ns) and fs_hot (205.8 ns), and the model bench's full array at fs_hot, with every search up to there right. Those rows are open until the cause is found.
+The first clean-clone run with the dense row (commit 5ac82f2) failed two runs on "timestep too small": the operating point of mismatch sample 28 of the row bench at ss_cold, and the model bench's full array at fs_hot, as the energy breakdown of the search deck had at tt. Every simulation of `signoff/tcam.toml` and the breakdown deck now shunt each node to ground with 1 Tohm (`rshunt=1e12`), which draws about 1 pA at the supply. Sample 28 then gave no wrong decision, a miss of 0.627 ns and a margin of 517 mV. The shunt did not cure the rest. In the clean-clone run of commit 999bfd0 the search deck still stopped at sf_cold (153.4 ns) and fs_hot (205.8 ns), and the model bench's full array at fs_hot, with every search up to there right. They were cured by the integration tolerance (see the entry on the full-array decks at trtol 7 below).
