@@ -152,13 +152,16 @@ xdut wl_in_15 wl_in_14 wl_in_13 wl_in_12 wl_in_11 wl_in_10 wl_in_9 wl_in_8 wl_in
 
 * The operating point of the whole array takes minutes of gmin stepping, so the run starts
 * from its initial conditions instead: every latch is preset to the complement of the bit that
-* will be written, and reset holds the controller idle while the supply settles.
+* will be written, and reset holds the controller idle while the supply settles. The supplies
+* start at their level too. Started from 0 V, the macro supply swung to -2 V in the first step
+* at tt, ss_cold and sf_cold and erased the presets.
 * The reltol here overrides the configuration's 1e-4, which took twice as long. trtol stays at
 * the 1 that ngspice sets for a deck with XSPICE parts: at the SPICE default of 7 the dense row
 * stopped on "timestep too small" as the searchlines rose at sf_cold and fs_hot, and its
 * energies read 2 to 4% high against reltol=1e-4. A 200 ps step limit ran 16% faster than 50 ps
 * with the same results.
 .options xtrtol=1 reltol=1e-3
+.ic v(vdd)={vdd} v(vddl)={vdd}
 .tran 10p {tstop} 0 200p uic
 
 .control
