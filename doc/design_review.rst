@@ -259,6 +259,69 @@ which was wrong, and 18 and 19, which belong to Revision C.
      - ``make breakdown ROW=drawn`` on the dense row (README), bench ``random_table`` and
        row lp_ratio_route_table.
 
+The dense row was reviewed from a clean-clone CI run at d02f7af, the row bench's waveforms at tt,
+ss_cold and ff_hot, the model's characterised parameters at tt, a route-like table run through the
+search bench at three corners, seven random tables of other seeds on the model, and search-deck
+reruns at sf_cold and fs_hot under seven solver settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Both full-array decks stopped on "timestep too small" on the dense row at
+       ``reltol=1e-3`` as the searchlines rose: the search deck at sf_cold and fs_hot,
+       the model bench's array at fs_hot, and a route-like table at tt.
+     - high
+     - The decks keep the ``trtol`` of 1 that ngspice sets for a deck with XSPICE parts,
+       at ``reltol=1e-3``, where they had set it back to 7. The characterisation slice,
+       which has no XSPICE part, sets ``trtol=1`` itself. Both agree with
+       ``reltol=1e-4`` within 0.5%. The controller's clock moved to the event domain,
+       which took back a part of the run time.
+     - search_every_corner, model_energy_fast and model_energy_lp at every corner in CI;
+       the bench's table and the second route table (``make corners
+       CASES=tests/cases/route_table.txt``) at all five corners, and runs at
+       ``reltol=1e-4`` at tt and sf_cold (README).
+   * - 22
+     - Rows that the design had met stood in the pending list while their runs stopped,
+       so CI stayed green with the macro not signed off.
+     - high
+     - The five rows were met again and left the list. A row once met is never listed as
+       open.
+     - CI's own ``signoff run`` on signoff/tcam.toml.
+   * - 23
+     - Low-power mode saved less on the dense row. A word that missed in its pre-search
+       segment cost 6.9 fJ more at tt in low-power mode than in fast mode.
+     - medium
+     - ``make row-split`` splits one word's miss by device group. Most of the extra came
+       from the low-power gating node of the main precharge, which charged on every
+       low-power miss and coupled 0.58 fF to the sense output that swings the other way.
+       Narrower, reordered gating devices and a track step cut the extra to 4.5 fJ.
+     - ``make row-split`` (document Drawn match row); row lp_ratio_route_table at every
+       corner; the second route table's ratio in the README.
+   * - 24
+     - The corner crossings still held runs of the first drawing.
+     - medium
+     - ``make crossings`` was rerun on the dense row.
+     - Document Corner crossings.
+   * - 25
+     - The row bench's operating point converged only through ngspice's transient
+       fallback in one mismatch sample, and at the locked corners the main segment was
+       still settling at the first search.
+     - low
+     - The main segment starts charged and is held through the operating point, and the
+       bench prints the largest drift of the row's nodes before the first search. Its 40
+       mismatch samples at ss_cold then showed pin-to-``match`` up to 1.50 ns against the
+       flow's 1.40 ns, so the flow's constraint now takes 1.55 ns, held by the project
+       row pin_to_match_mismatch.
+     - Bench ``row`` (``settle_drift_mv``) and rows pin_to_match_constraint and
+       pin_to_match_mismatch; bench ``flow``.
+
 Findings P1 and P2 came from the project's own runs of the first cut. The controller's routed
 timing and the model were reviewed once they ran, from the flow's timing reports and the model
 bench's search-by-search log (findings P3 and P4). They carry a P so that they stay apart from

@@ -1,5 +1,3 @@
-"""One word's pre-search miss by device group, in fast and low-power mode, on the drawn row."""
-
 import argparse
 import os
 import re

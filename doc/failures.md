@@ -184,3 +184,27 @@ Each attempt cut the energy of a fast search but not the ratio. The second cut t
 ## Operating points lost on the dense row
 
 The first clean-clone run with the dense row (commit 5ac82f2) failed two runs on "timestep too small": the operating point of mismatch sample 28 of the row bench at ss_cold, and the model bench's full array at fs_hot, as the energy breakdown of the search deck had at tt. Every simulation of `signoff/tcam.toml` and the breakdown deck now shunt each node to ground with 1 Tohm (`rshunt=1e12`), which draws about 1 pA at the supply. Sample 28 then gave no wrong decision, a miss of 0.627 ns and a margin of 517 mV. The shunt did not cure the rest. In the clean-clone run of commit 999bfd0 the search deck still stopped at sf_cold (153.4 ns) and fs_hot (205.8 ns), and the model bench's full array at fs_hot, with every search up to there right. They were cured by the integration tolerance (see the entry on the full-array decks at trtol 7 below).
+
+## Full-array decks stopped at trtol 7 on the dense row
+
+The search deck set `xtrtol=7`, which put the truncation-error tolerance of a deck with XSPICE parts back to the SPICE default. On the dense row it stopped with "timestep too small ... cause unrecorded" a few hundred picoseconds after the searchlines rose, at sf_cold and fs_hot, and the model bench's array, built from the same deck, stopped at fs_hot. Newton failed with many compare-stack nodes moving together and no node named. Bridge delays, `minbreak`, `itl4=100`, looser `abstol` and `vntol`, and a 1 Tohm shunt on every node did not cure it. The deck now keeps the trtol of 1 that ngspice chooses for it, at `reltol=1e-3`. With that setting both tables of the search bench ran through at all five corners with every search right, and the energies agree with `reltol=1e-4` within 0.5% (README). The old setting also read the energies 2 to 4% high, so the route-table ratio of 75.4% at tt was 73.7% at the tighter setting.
+
+## Characterisation slice read 2% high
+
+The model's four-row slice has no XSPICE part and ran at `reltol=1e-3` with the default trtol of 7. Rerun at `reltol=1e-4`, its parameters gave a random-table search 1.8% cheaper in fast mode and 2.1% cheaper in low-power mode, and the model bench's low-power error against the array was 4.4% at tt. With `trtol=1` the slice agrees with `reltol=1e-4` within 0.1% on both random-table energies, at 0.9 times the CPU time of the tighter run, so the slice now sets it.
+
+## Supply start from 0 V erased the latch presets
+
+The search deck starts from initial conditions with every latch preset to the complement of its first write. After the controller's clock moved to the event domain, the first time step of the run at tt, ss_cold and sf_cold put the macro supply at -1.96 V, and 189 of the 192 preset pairs read low on both sides before the first wordline rose. The writes then set every latch right, so only the preset check (`preset_bits_wrong`) caught it. The supplies now start at their level through `.ic`, and every preset holds at all five corners.
+
+## Gating node beside the pre-search sense output
+
+In the dense row end the low-power gating node of the main precharge (`gate_lp`) ran on the Metal1 track below the pre-search sense output `mlp_miss` across both gating NAND gates, with 0.58 fF between two nodes that swing in opposite directions on every low-power pre-search miss. With the gate's 0.3 um device on `mlp_miss` and its inner node, this cost 4.8 fJ in the gate and 0.9 fJ in the sense for each missing word at tt, most of the 6.9 fJ that low-power mode added to a word's pre-search miss. The device on `mlp_miss` is now 0.15 um and sits at the output, the device on `lp` moves next to `vss`, the main NAND's device on `gate_lp` is 0.15 um, and `mlp_miss` steps up one track, which cuts the coupling to 0.26 fF and the extra to 4.5 fJ (`make row-split`, document Drawn match row).
+
+## Row bench started with the main segment only guessed
+
+While `pch_main` is low the main segment's keeper loop is bistable. The row bench gave the segment only a first guess (discharged), so the operating point of mismatch sample 27 at ff_hot lost Newton, gmin and source stepping and fell back to a transient operating point, and at the locked corners the segment was charged only in the precharge phase just before the first search, with its compare-stack nodes still moving. The first search then read up to 11 ps early on pin-to-`match` at ss_cold. The segment now starts charged and is held through the operating point, and the bench prints the largest drift of the row's nodes before the first search (`settle_drift_mv`).
+
+## Pin-to-match under mismatch above the flow's constraint
+
+The flow's `match` constraint took the row delay from the project row pin_to_match_constraint, 1.40 ns, which holds the nominal row at every corner. Over the row bench's 40 mismatch samples at ss_cold, which CI runs for the sense, pin-to-`match` reached 1.504 ns, and 18 samples were above 1.40 ns. The flow now takes the largest limit of the rows on that figure, and the project row pin_to_match_mismatch holds the 40 samples at 1.55 ns. The flow rerun at 1.55 ns kept 0.362 ns of slack on the match path at slow, and its controller share of the evaluate cycle moved from 572 to 588 ps, so the search bench's cosimulation delay is now 366 ps.
