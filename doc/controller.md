@@ -1,6 +1,6 @@
 # Controller testbench
 
-The controller testbench (`benches/tcam_ctrl_tb.sv`) runs `tcam_ctrl` against `tcam16x12_model`, the real-number model of the macro, in Icarus Verilog at the 400 MHz controller clock. Every controller output reaches the model's pins through a transport delay of 572 ps (`LAUNCH_DELAY_PS`), the share of the evaluate cycle that the routed controller takes at slow from launch to capture (flow bench, `cosim_launch_ns`), and `match` returns to the controller without added delay. A host sequencer in the bench issues writes, clears and searches through the `req_valid` and `req_ready` handshake, and changes `mode_lp` only while the controller is idle.
+The controller testbench (`benches/tcam_ctrl_tb.sv`) runs `tcam_ctrl` against `tcam16x12_model`, the real-number model of the macro, in Icarus Verilog at the 400 MHz controller clock. Every controller output reaches the model's pins through a transport delay of 588 ps (`LAUNCH_DELAY_PS`), the share of the evaluate cycle that the routed controller takes at slow from launch to capture (flow bench, `cosim_launch_ns`), and `match` returns to the controller without added delay. A host sequencer in the bench issues writes, clears and searches through the `req_valid` and `req_ready` handshake, and changes `mode_lp` only while the controller is idle.
 
 The model takes its delays from the parameter file of the typical corner's characterisation (`model/params/tt.params`). The bench therefore checks the controller's logic with the macro's typical timing, and it has no process corner of its own.
 

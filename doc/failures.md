@@ -207,4 +207,4 @@ While `pch_main` is low the main segment's keeper loop is bistable. The row benc
 
 ## Pin-to-match under mismatch above the flow's constraint
 
-The flow's `match` constraint took the row delay from the project row pin_to_match_constraint, 1.40 ns, which holds the nominal row at every corner. Over the row bench's 40 mismatch samples at ss_cold, which CI runs for the sense, pin-to-`match` reached 1.504 ns, and 18 samples were above 1.40 ns. The flow now takes the largest limit of the rows on that figure, and the project row pin_to_match_mismatch holds the 40 samples at 1.55 ns. The flow rerun at 1.55 ns kept 0.362 ns of slack on the match path at slow, and its controller share of the evaluate cycle moved from 572 to 588 ps, so the search bench's cosimulation delay is now 366 ps.
+The flow's `match` constraint took the row delay from the project row pin_to_match_constraint, 1.40 ns, which holds the nominal row at every corner. Over the row bench's 40 mismatch samples at ss_cold, which CI runs for the sense, pin-to-`match` reached 1.510 ns, and 17 samples were above 1.40 ns (document Corner crossings, runs of commit a9f3988). The flow now takes the largest limit of the rows on that figure, and the project row pin_to_match_mismatch holds the 40 samples at 1.55 ns. The flow rerun at 1.55 ns kept 0.362 ns of slack on the match path at slow, and its controller share of the evaluate cycle moved from 572 to 588 ps, so the search bench's cosimulation delay is now 366 ps.

@@ -171,7 +171,7 @@ The changed row was checked on commit 1cc3e00. Magic found no DRC error and Netg
 | Pin to `match` (ns) | 0.772 | 1.350 | 0.537 | 1.021 | 0.665 | at most 1.40 |
 | Main precharge, pin to 90% of `mlm` (ns) | 0.530 | 0.850 | 0.377 | 0.631 | 0.490 | |
 
-Every figure is within 1 ps or 1 mV of the row before, except the main precharge, which the narrower XM9 slows by 6 ps at tt and 7 ps at ss_cold. Four mismatch samples at ss_cold and four at ff_hot gave no wrong decision and a match margin of at least 503 mV. In one sample at ss_cold the pin-to-`match` delay reached 1.422 ns, and the same run on the row before reached 1.437 ns in one sample. That is above the flow's 1.40 ns, which the project row holds on the nominal row only.
+Every figure is within 1 ps or 1 mV of the row before, except the main precharge, which the narrower XM9 slows by 6 ps at tt and 7 ps at ss_cold. Four mismatch samples at ss_cold and four at ff_hot gave no wrong decision and a match margin of at least 503 mV. In one sample at ss_cold the pin-to-`match` delay reached 1.422 ns, and the same run on the row before reached 1.437 ns in one sample. That was above the flow's 1.40 ns, which the project row pin_to_match_constraint holds on the nominal row only. The flow's match constraint now takes 1.55 ns, which the project row pin_to_match_mismatch holds over the 40 mismatch samples at ss_cold (document Corner crossings).
 
 ## Latch names in the search bench
 
