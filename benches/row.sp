@@ -1,7 +1,6 @@
 critical match row, both search modes
 .include ../spice/match_row.sp
 .param vdd=1.2
-.options itl1=1000 $ without it some mismatch samples miss the operating point and lose the preset latches
 
 * supplies
 vmacro vdd_source 0 {vdd}

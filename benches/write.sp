@@ -184,7 +184,6 @@ cmatch_load match 0 2f $ a buffer input
 .ic v(xdut.xc0.d1)=1 v(xdut.xc0.d0)=0
 * the same state as a first guess, which the operating point needs in some mismatch samples;
 * the main segment is not precharged while pch_main is low, so its keeper loop is bistable
-.options itl1=1000
 .nodeset v(xdut.mlp)=1 v(xdut.mlp_miss)=0 v(xdut.mlm)=0 v(xdut.mlm_miss)=1 v(match)=0
 .nodeset v(xdut.xc11.d1)=1 v(xdut.xc11.d1b)=0 v(xdut.xc11.d0)=0 v(xdut.xc11.d0b)=1
 .nodeset v(xdut.xc10.d1)=0 v(xdut.xc10.d1b)=1 v(xdut.xc10.d0)=1 v(xdut.xc10.d0b)=0

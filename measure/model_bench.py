@@ -16,8 +16,8 @@ CASE_FILE = ROOT / "tests/cases/search_table.txt"
 SEARCH_DECK = ROOT / "benches/search.sp"
 MODEL_SOURCES = ["rtl/tcam_model_top.sv", "rtl/tcam_cosim.sv", "rtl/tcam_ctrl.sv", "rtl/tcam16x12_model.sv"]
 COSIM_SOURCES = ["rtl/tcam_cosim.sv", "rtl/tcam_ctrl.sv"]
-# the transistor run ends four cycles after its last window, two after its last result
-SHORT_MARGIN_PS = 10000
+# the transistor run ends 1 ns after its last result, which comes two cycles after its last window
+SHORT_MARGIN_PS = 6000
 # the controller's own 400 MHz clock, as a clock command gives it (two cycles a fast search)
 BASE_PERIOD_PS = 2500
 # preset levels follow the corner's supply

@@ -24,7 +24,7 @@ The plan's timing table allows 0.15 ns from the controller register to the macro
 
 ## Row bench presets lost in a mismatch sample
 
-The row bench first preset its latches through `.ic` at 1.2 V, above the 1.08 V supply of ss_cold. The operating point then failed in some mismatch samples, and ngspice's transient fallback ignored the initial conditions, so sample 35 started with wrong latch states and read wrong. The bench now presets only `d1` and `d0` at 1 V, sets `.nodeset` on the other latch nodes and the matchlines, and allows more operating-point iterations (`itl1=1000`). None of the 40 samples fell back on the first drawing. On the dense row sample 27 at ff_hot fell back again (see the entry on the main segment's start state below).
+The row bench first preset its latches through `.ic` at 1.2 V, above the 1.08 V supply of ss_cold. The operating point then failed in some mismatch samples, and ngspice's transient fallback ignored the initial conditions, so sample 35 started with wrong latch states and read wrong. The bench now presets only `d1` and `d0` at 1 V, sets `.nodeset` on the other latch nodes and the matchlines, and allows more operating-point iterations (`itl1=1000`). None of the 40 samples fell back on the first drawing. On the dense row sample 27 at ff_hot fell back again (see the entry on the main segment's start state below). With the main segment held through the operating point, every run of the row and write benches reaches its operating point through gmin stepping, and the default iteration limit gives the same figures in all 133 runs of CI's corners and samples. The raised limit only spent 3 to 6 s a run on Newton iterations before gmin stepping started, so both benches now keep the default.
 
 ## Sense trip from a DC sweep failed under mismatch
 
