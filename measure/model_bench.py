@@ -2,6 +2,7 @@ import argparse
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,7 @@ from measure.search_post import PostError, read_log, result_correct
 ROOT = Path(__file__).resolve().parent.parent
 CASE_FILE = ROOT / "tests/cases/search_table.txt"
 SEARCH_DECK = ROOT / "benches/search.sp"
+TIMING_PARAMS = ROOT / "model/params/tt.params"
 MODEL_SOURCES = ["rtl/tcam_model_top.sv", "rtl/tcam_cosim.sv", "rtl/tcam_ctrl.sv", "rtl/tcam16x12_model.sv"]
 COSIM_SOURCES = ["rtl/tcam_cosim.sv", "rtl/tcam_ctrl.sv"]
 # the transistor run ends 1 ns after its last result, which comes two cycles after its last window
@@ -185,7 +187,6 @@ def search_row(corner, search, array_fj, model_fj):
 
 def run(folder, header, netlist, corner):
     folder = Path(folder)
-    params, _, notes = characterise(folder / "slice", header, netlist, corner)
     flat = cases.row_is_flat(Path(netlist).read_text())
 
     full = cases.read(CASE_FILE)
@@ -195,15 +196,24 @@ def run(folder, header, netlist, corner):
     (folder / "full.hex").write_text(cases.command_memory(before_clock_change(full), str(CASE_FILE.relative_to(ROOT))))
     (folder / "short_ic.sp").write_text(preset_table(final_table, flat))
 
-    # model: the search bench's own sequence, and the short one that the transistors run
+    # The search windows follow the controller's clock alone, so a model run with the typical
+    # parameters gives the array's stop time before this corner's slice has run, and the array
+    # and the slice run side by side.
+    timing_log, _ = run_model(folder / "model_timing", TIMING_PARAMS, folder / "short.hex", 1e9, final_table)
+    cosim = compile_vvp(folder, "cosim.vvp", COSIM_SOURCES, folder / "short.hex", "tcam_cosim")
+    stop_ps = max(s.end_ps for s in timing_log) + SHORT_MARGIN_PS
+    transistor_deck(folder, header, netlist, cosim, folder / "short_ic.sp", stop_ps)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        array_run = pool.submit(run_ngspice, folder, "array.sp", "array.log")
+        params, _, notes = characterise(folder / "slice", header, netlist, corner)
+        array_run.result()
+
+    # model: the search bench's own sequence, and the short one that the transistors ran
     full_log, full_trace = run_model(folder / "model_full", params, folder / "full.hex", 1e9)
     short_log, short_trace = run_model(folder / "model_short", params, folder / "short.hex", 1e9, final_table)
+    if [(s.start_ps, s.end_ps) for s in short_log] != [(s.start_ps, s.end_ps) for s in timing_log]:
+        raise BenchError("the model's search windows moved with the corner's parameters")
 
-    # transistors: the full array on the short sequence
-    cosim = compile_vvp(folder, "cosim.vvp", COSIM_SOURCES, folder / "short.hex", "tcam_cosim")
-    stop_ps = max(s.end_ps for s in short_log) + SHORT_MARGIN_PS
-    transistor_deck(folder, header, netlist, cosim, folder / "short_ic.sp", stop_ps)
-    run_ngspice(folder, "array.sp", "array.log")
     array_log = read_log(folder / "search_log.txt")
     supply = read_wrdata(folder / "supply.txt")
 
