@@ -32,67 +32,83 @@ The precharge drivers also take the searchline enables, so each enable turns its
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 999bfd0 with an empty HOME, on 8 cores: 1,280 s of wall time and 9,228 s of CPU (154 CPU minutes), except where a row names another run. `signoff run signoff/match_row.toml` ended SIGNOFF PASS: no KLayout DRC error, an LVS match of its 214 devices, its own bench at tt, ss_cold and ff_hot, its area row and the layout fault caught. `signoff run signoff/tcam.toml` ended SIGNOFF FAIL in that run. The search deck stopped on "timestep too small" at sf_cold (153.4 ns) and fs_hot (205.8 ns), with every search up to there right, so rows search_every_corner, write_over_opposite, preset_opposite and lp_ratio_route_table have no figure at those two corners, and the model bench's full array stopped in the same way at fs_hot (rows model_energy_fast and model_energy_lp). These items are now listed in `signoff/pending`, with lp_ratio_route_table, which is missed at tt and ss_cold. Every other row of the specification and of the project was met, and the three planted faults were caught. `make datasheet` stops on the missing search figures, so `doc/datasheet.md` still describes the first drawing and was not regenerated.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 93bbec4 with an empty HOME, on 8 cores: 1,677 s of wall time and 10,758 s of CPU (179.3 CPU minutes), except where a paragraph names another run. `signoff run signoff/match_row.toml` ended SIGNOFF PASS: no KLayout DRC error, an LVS match of its 214 devices, its own bench at tt, ss_cold and ff_hot, its area row and the layout fault caught. `signoff run signoff/tcam.toml` ended SIGNOFF PASS: all 26 rows of the specification and of the project met at every corner that each row names, and the three planted faults caught. The pending list holds only the low-power stretch row, two Revision B wiring budgets and one item of the sign-off tool.
 
 The match row is drawn (`layout/match_row.py`) around a ternary cell drawn once and placed twelve times, and its extracted netlist replaces the schematic row in every bench. The drivers and the kit buffers on the logic supply stay schematic, and the controller is cosimulated. signoff's own table marks such rows "met on the schematic", because each bench also holds schematic cells, although every run's `cells.spice` begins with "match_row, extracted by Magic". This wording is listed in `signoff/pending` as a tool item.
 
 | Binding row | Figure | Where | Limit | Source |
 |---|---|---|---|---|
 | search_typical | 16 of 16 | tt | 16 | bench `search`, extracted row |
-| search_every_corner | 16 of 16 at tt, ss_cold and ff_hot; runs at sf_cold and fs_hot stopped | every corner | 16 | bench `search`, extracted row |
-| miss_delay | 0.568 ns | ss_cold | at most 1.5 ns | bench `row`, extracted row |
+| search_every_corner | 16 of 16 at every corner | every corner | 16 | bench `search`, extracted row |
+| miss_delay | 0.571 ns | ss_cold | at most 1.5 ns | bench `row`, extracted row |
 | match_margin | 630 mV | ff_hot | at least 150 mV | bench `row`, extracted row |
 | sense_mismatch | 0 wrong decisions | ss_cold, 40 samples | 0 | bench `row`, extracted row |
-| lp_energy_ratio | 71.25% | tt | at most 75% | bench `random_table`, model |
-| fast_power | 0.255 mW | tt | at most 0.8 mW | bench `search`, extracted row |
-| model_energy_fast | 2.24% worst (sf_cold) | every corner | at most 15% | bench `model`, model against the extracted row |
-| model_energy_lp | 2.45% worst (ss_cold) | every corner | at most 15% | bench `model`, model against the extracted row |
+| lp_energy_ratio | 68.98% | tt | at most 75% | bench `random_table`, model |
+| fast_power | 0.246 mW | tt | at most 0.8 mW | bench `search`, extracted row |
+| model_energy_fast | 0.79% worst (sf_cold) | every corner | at most 15% | bench `model`, model against the extracted row |
+| model_energy_lp | 3.35% worst (fs_hot) | every corner | at most 15% | bench `model`, model against the extracted row |
 | controller_bench | 0 failures of 6,340 checks | logic | 0 | bench `controller`, Icarus |
-| controller_setup_slack | 0.086 ns | slow and fast, 5% derate | at least 0 | bench `flow`, routed |
-| controller_hold_slack | 0.185 ns | slow and fast, 5% derate | at least 0 | bench `flow`, routed |
+| controller_setup_slack | 0.076 ns | slow and fast, 5% derate | at least 0 | bench `flow`, routed |
+| controller_hold_slack | 0.174 ns | slow and fast, 5% derate | at least 0 | bench `flow`, routed |
 | controller_period | 2.5 ns | | at most 2.5 ns | bench `flow` |
 | controller_derate | 5% | | at least 5% | bench `flow` |
 | controller_violations | 0 | | 0 | bench `flow`, routed |
 
-The 250 MHz stretch row: 8 of the 8 fast searches at 250 MHz are right at tt, ss_cold, ff_hot, and the search runs at sf_cold, fs_hot stopped before them (below). The low-power stretch row is not. The random table's ratio on the model at tt is 71.25% (1.414 pJ fast and 1.008 pJ low-power, 26.6% of the words matching in their pre-search segment) against 65%. The project's own row lp_ratio_route_table, the search bench's ratio on its route table at every corner, is missed at tt and ss_cold. Both stand in `signoff/pending`, and the three attempts made on them are in `doc/failures.md`.
+The 250 MHz stretch row is met: 8 of the 8 fast searches at 250 MHz are right at every corner. The low-power stretch row is not. The random table's ratio on the model at tt is 68.98% (1.381 pJ fast and 0.953 pJ low-power, 26.6% of the words matching in their pre-search segment) against 65%. It stays in `signoff/pending`, and the attempts made on it are in `doc/failures.md`.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist |
 |---|---|---|---|---|---|---|
-| Correct searches, fast 200 MHz and low-power 100 MHz | 16 | 16 | 16 | stopped | stopped | extracted row |
-| Correct searches, fast 250 MHz | 8 | 8 | 8 | stopped | stopped | extracted row |
-| Fast-mode energy per search (pJ) | 1.273 | 0.985 | 1.648 | stopped | stopped | extracted row |
-| Low-power energy per search (pJ) | 0.960 | 0.741 | 1.210 | stopped | stopped | extracted row |
-| Low-power over fast-mode energy, bench keys (%) | 75.40 | 75.30 | 73.42 | stopped | stopped | extracted row |
-| Fast-mode macro power at 200 MHz (mW) | 0.255 | 0.197 | 0.330 | stopped | stopped | extracted row |
-| Model against the array, fast and low-power (%) | -1.3, -0.1 | +0.6, +2.5 | -0.1, +1.5 | -2.2, +1.2 | stopped | model, extracted row |
-| Logic-supply energy per search, fast and low-power (pJ) | 0.300, 0.181 | 0.198, 0.129 | 0.441, 0.260 | stopped | stopped | schematic buffers |
-| Stored bits wrong after writes over the opposite value, full array | 0 | 0 | 0 | stopped | stopped | extracted row |
+| Correct searches, fast 200 MHz and low-power 100 MHz | 16 | 16 | 16 | 16 | 16 | extracted row |
+| Correct searches, fast 250 MHz | 8 | 8 | 8 | 8 | 8 | extracted row |
+| Fast-mode energy per search (pJ) | 1.229 | 0.981 | 1.590 | 0.995 | 1.530 | extracted row |
+| Low-power energy per search (pJ) | 0.873 | 0.707 | 1.129 | 0.707 | 1.082 | extracted row |
+| Low-power over fast-mode energy, bench keys (%) | 71.02 | 72.08 | 71.02 | 71.07 | 70.74 | extracted row |
+| Fast-mode macro power at 200 MHz (mW) | 0.246 | 0.196 | 0.318 | 0.199 | 0.306 | extracted row |
+| Model against the array, fast and low-power (%) | -0.1, +3.3 | -0.6, +1.7 | +0.7, +3.3 | -0.8, +2.8 | +0.4, +3.4 | model, extracted row |
+| Logic-supply energy per search, fast and low-power (pJ) | 0.263, 0.162 | 0.205, 0.129 | 0.361, 0.224 | 0.209, 0.131 | 0.335, 0.204 | schematic buffers |
+| Stored bits wrong after writes over the opposite value, full array | 0 | 0 | 0 | 0 | 0 | extracted row |
 | Bits wrong after a write through the real write path, one row | 0 | 0 | 0 | 0 | 0 | extracted row |
 | Write, wordline at half supply to the last latch flipped (ns) | 0.090 | 0.153 | 0.059 | 0.120 | 0.072 | extracted row |
-| Single-bit miss, searchline edge to sense trip (ns) | 0.340 | 0.568 | 0.249 | 0.446 | 0.300 | extracted row |
+| Single-bit miss, searchline edge to sense trip (ns) | 0.342 | 0.571 | 0.250 | 0.446 | 0.302 | extracted row |
 | Matching segment above its sense trip at the end of evaluation (mV) | 579 | 507 | 630 | 480 | 671 | extracted row |
-| Precharge off before the first searchline rises, precharge pins 0.25 ns late (ps) | 56 | 97 | 37 | 76 | 45 | extracted row |
-| Macro pin `sl_en_main` to `match`, single-bit miss (ns) | 0.772 | 1.349 | 0.537 | 1.021 | 0.665 | extracted row |
+| Precharge off before the first searchline rises, precharge pins 0.25 ns late (ps) | 55 | 96 | 36 | 76 | 45 | extracted row |
+| Macro pin `sl_en_main` to `match`, single-bit miss (ns) | 0.776 | 1.360 | 0.539 | 1.021 | 0.667 | extracted row |
 
-Over 40 fixed-seed mismatch samples of the critical row at ss_cold there was no wrong sense decision, with the smallest match margin at 452 mV and the single-bit miss from 0.515 to 0.690 ns. At ff_hot, 40 samples gave no wrong decision and a match margin of at least 572 mV. 40 samples of the write bench at sf_cold gave no bit wrong.
+Over 40 fixed-seed mismatch samples of the critical row at ss_cold there was no wrong sense decision, with the smallest match margin at 453 mV, the single-bit miss from 0.530 to 0.693 ns, and pin-to-`match` from 1.300 to 1.510 ns. 17 of these samples are above the 1.40 ns that the nominal row is held to, so the flow's `match` constraint takes 1.55 ns, which the project row pin_to_match_mismatch holds over the samples. At ff_hot, 40 samples gave no wrong decision and a match margin of at least 572 mV. 40 samples of the write bench at sf_cold gave no bit wrong, with the last latch flipped at most 0.139 ns after the wordline.
 
-The low-power ratio in the table is taken over the bench's own eight keys on a route-like table, where 12.5% of the words match in their pre-search segment during the low-power searches. `doc/fill_sweep.md` gives the ratio on the model from an empty table to a full one (`make fill-sweep`, with the typical parameters of a model bench run outside CI on the circuits of commit 5ac82f2). With few routes both modes pay mostly the searchlines and the control lines, so the ratio rises to 105% for an empty table, where the four phases of a low-power search cost more than the two of a fast one.
+The low-power ratio in the table is taken over the bench's own eight keys on a route-like table, where 12.5% of the words match in their pre-search segment during the low-power searches. `doc/fill_sweep.md` gives the ratio on the model from an empty table to a full one (`make fill-sweep`, with the typical parameters that `make model` wrote on the circuits of the run above). With few routes both modes pay mostly the searchlines and the control lines, so the ratio rises to 100% for an empty table.
+
+### Second route table
+
+`tests/cases/route_table.txt` holds a second route-like table: a default route, prefixes of one and two bits (shorter than the pre-search segment), neighbours that differ only in bit 0 and only in bit 9, two routes with equal pre-search bits and a cleared entry. Its eight keys hit a /12 route beside its bit-0 neighbour, a /12 route beside its bit-9 neighbour, the default route alone, and prefixes of every length, and 20.3% of the words match in their pre-search segment. `make corners CASES=tests/cases/route_table.txt` runs it, and the post script judges the copy of the table that the run was built from. It ran once outside CI at all five corners (`signoff sim signoff/tcam.toml search -j 5`, commit a9f3988, whose circuits and deck are those of the run above), with every search right in both modes and at 250 MHz, every stored bit right and every preset opposite.
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist |
+|---|---|---|---|---|---|---|
+| Fast-mode energy per search (pJ) | 1.161 | 0.925 | 1.504 | 0.938 | 1.446 | extracted row |
+| Low-power energy per search (pJ) | 0.835 | 0.676 | 1.080 | 0.675 | 1.034 | extracted row |
+| Low-power over fast-mode energy (%) | 71.91 | 73.03 | 71.78 | 71.99 | 71.54 | extracted row |
+
+### Solver setting
+
+Both full-array decks run at `method=gear reltol=1e-3` with the `trtol` of 1 that ngspice sets for a deck with XSPICE parts, and the characterisation slice sets `trtol=1` itself. At the SPICE default of 7 the dense row stopped on "timestep too small" at sf_cold and fs_hot (document Design failures). The setting was chosen from runs. The search deck of commit a9f3988 was rerun at `reltol=1e-4` at tt and sf_cold, outside CI: at tt the fast and low-power energies were 1.2330 and 0.8767 pJ against 1.2290 and 0.8729 pJ in the run above (0.32% and 0.44% apart), and at sf_cold 0.9947 and 0.7071 pJ against 0.9946 and 0.7068 pJ (within 0.05%), with every search right. A run at `reltol=1e-4` took about 1,880 CPU s, twice the chosen setting. The slice at `trtol=1` gave the random table's energies within 0.1% of a slice run at `reltol=1e-4` (both on the circuits of commit 2c31735, those of the run above) (1.3809 and 0.9525 against 1.3809 and 0.9533 pJ), where the default trtol read them 1.8% and 2.1% high.
 
 ## Model
 
-`rtl/tcam16x12_model.sv` is the real-number model (`doc/model.md`). Bench `model` characterises it at its own corner from a slice run of four extracted rows with every driver, runs it over the search bench's writes and keys, and runs the full array on the same fast and low-power keys with the table preset in the latches. The model's mean energy per search agrees with the array within 2.5% at every corner. The first fast search, which read 11 to 12% high on the first drawing, now agrees within 3%: the model books each line's falling share on its own edge and each word's share as the searchlines fall, and both the array and the model start with the main segments charged. The per-search errors at every corner are in `doc/model.md`. The largest single-search error is the first low-power search after the mode change, at most 5.6% high (sf_cold). The low-power gate of each main precharge is read from the slice run, not assumed, so the planted fault that inverts the mode line (`tests/faults/lp_line_inverted.patch`) raises the model's random-table ratio above 75% and is caught by lp_energy_ratio.
+`rtl/tcam16x12_model.sv` is the real-number model (`doc/model.md`). Bench `model` characterises it at its own corner from a slice run of four extracted rows with every driver, runs it over the search bench's writes and keys, and runs the full array on the same fast and low-power keys with the table preset in the latches. The model's mean energy per search agrees with the array within 0.8% in fast mode and 3.4% in low-power mode at every corner. The per-search errors at every corner are in `doc/model.md`. The largest single-search error is the first low-power search after the mode change, at most 7.4% high (tt). The low-power gate of each main precharge is read from the slice run, not assumed, so the planted fault that inverts the mode line (`tests/faults/lp_line_inverted.patch`) raises the model's random-table ratio above 75% and is caught by lp_energy_ratio.
 
 ## Controller
 
 `tcam_ctrl` passes its self-checking testbench around the model (`doc/controller.md`): writes, clears and searches in both modes, back-to-back searches, mode changes, a partly filled table, 384 random searches, and resets in the middle of a write and of a search, after which every output must be 0 or 1. The planted fault that makes the priority encoder return the highest match (`tests/faults/priority_highest.patch`) is caught by controller_bench.
 
-The stock OpenROAD flow (`doc/flow.md`) routes it at 400 MHz in 498 cells with no violation. The `match` input delay is the routed slow-corner launch of `sl_en` (0.848 ns) plus the row delay that the project row pin_to_match_constraint holds (1.40 ns, above the row bench's 1.349 ns at ss_cold), and the match path keeps 0.528 ns of slack at slow with a 5% derate. The routed precharge turn-off reaches its pins up to 0.213 ns after the searchline enables, which the gated precharge drivers absorb. The cosimulation's output delay is the controller's share of the evaluate cycle, 572 ps, less the 222 ps that the search bench's own bridge and kit buffers take at ss_cold: 350 ps.
+The stock OpenROAD flow (`doc/flow.md`) routes it at 400 MHz in 497 cells with no violation. The `match` input delay is the routed slow-corner launch of `sl_en` (0.860 ns) plus the largest row delay that a project row holds on the row bench's pin-to-`match`, 1.55 ns (pin_to_match_mismatch, over the 40 samples at ss_cold, whose worst is 1.510 ns), and the match path keeps 0.362 ns of slack at slow with a 5% derate. The routed precharge turn-off reaches its pins up to 0.220 ns after the searchline enables, which the gated precharge drivers absorb. The cosimulation's output delay is the controller's share of the evaluate cycle, 588 ps, less the 222 ps that the search bench's own bridge and kit buffers take at ss_cold: 366 ps.
+
+The search bench's controller clock is an event-domain oscillator (`d_osc`), because it reaches no analog block, and a pulse source put four breakpoints in every cycle of the analog solution. It runs at 800 MHz for the writes, which need well under a 1.25 ns cycle, then at 400 MHz, and at 500 MHz for the 250 MHz searches. The controller and every macro input keep their kit buffers and 50 ps bridge edges.
 
 ## Energy
 
-Energy is the integral of the `vdd` current times its voltage over each search window, from every simulator time point, computed by `measure/energy.py`. A window runs from the start of one search to the start of the next, so the idle cycle of a mode change is charged to the search before it, and writes are charged to no search. The kit buffers that drive the macro inputs sit on a separate logic supply, whose energy is listed apart and is not macro energy. The search deck runs at `reltol=1e-3`, at which the logic-supply energy reads 4 to 16% above its figure at `reltol=1e-4`, while the macro energies agree within 1%.
+Energy is the integral of the `vdd` current times its voltage over each search window, from every simulator time point, computed by `measure/energy.py`. A window runs from the start of one search to the start of the next, so the idle cycle of a mode change is charged to the search before it, and writes are charged to no search. The kit buffers that drive the macro inputs sit on a separate logic supply, whose energy is listed apart and is not macro energy.
 
-`make breakdown ROW=drawn` splits the search deck's supply by block, each group through its own 0 V source, and integrates each over the same windows, with the drawn row as one group. The table gives energy per search in fJ at tt on the bench's keys. The first drawing's figures come from run `build/breakdown/drawn_tt` on the circuits of commit ff50309. The dense row's come from run `build/breakdown/drawn_tt_a` on the circuits of commit 3327c5f (`method=gear reltol=1e-3 klu rshunt=1e12`), which match the search bench's 1.273 and 0.960 pJ within 0.1%. The Revision B budget of each group is beside it.
+A fast search on the bench's keys at tt takes 1.229 pJ, within the Revision B budget of 1.26 pJ, and a low-power search 0.873 pJ. `make breakdown ROW=drawn` splits the search deck's supply by block, each group through its own 0 V source, and integrates each over the same windows, with the drawn row as one group. The table gives energy per search in fJ at tt on the bench's keys. The first drawing's figures come from run `build/breakdown/drawn_tt` on the circuits of commit ff50309. The dense row's come from run `build/breakdown/drawn_tt_a` on the circuits of commit 3327c5f (`method=gear reltol=1e-3 klu rshunt=1e12`, at the SPICE default trtol), which match that commit's search bench within 0.1%. That setting read the totals 2 to 4% high, and the row end has changed since, so the breakdown was not rerun this time and its totals are above the run above. The Revision B budget of each group is beside it.
 
 | Group | Fast, first drawing | Fast, dense row | Fast budget | Low-power, first drawing | Low-power, dense row | Low-power budget |
 |---|---|---|---|---|---|---|
@@ -102,7 +118,11 @@ Energy is the integral of the `vdd` current times its voltage over each search w
 | wordline and write drivers at rest | -2.4 | 0.6 | | -4.7 | -0.3 | |
 | total | 2218.0 | 1273.4 | 1260 | 1580.3 | 960.1 | 900 |
 
-A fast search costs 43% less than on the first drawing. The control group and the fast-mode match rows are within their budgets. The searchline group is 44 fJ over in fast mode, because each searchline carries 0.93 fF of wiring a row against the 0.7 fF budget, and the fast search misses its 1.26 pJ budget by 13 fJ. The match rows fell by 44% in fast mode and by 37% in low-power mode, and the searchline and control groups by 40% and 42%, so the share that both modes pay did not fall faster than the rest, and the low-power ratio on the bench's keys rose from 71.2% to 75.4%. The pre-search sense's energy was its output load, not crowbar current, and was cut from 103 to 73 fJ by a keeper whose long device no longer loads `mlp_miss`. The `match` glitch stays: every word's `match` rises during precharge and falls again on a miss, 98.8 fJ of a fast search and 33.3 fJ of a low-power one on the schematic row with the Revision B wiring budgets, because a release that tracks the corner would put about 1.6 ns at ss_cold in the path of every hit and cost more in its line than it saves (`doc/failures.md`).
+The searchline group stays over its budget, because each searchline carries 0.93 fF of wiring a row against the 0.7 fF budget. The pre-search sense's energy was its output load, not crowbar current, and was cut from 103 to 73 fJ by a keeper whose long device no longer loads `mlp_miss`. The `match` glitch stays: every word's `match` rises during precharge and falls again on a miss, 98.8 fJ of a fast search and 33.3 fJ of a low-power one on the schematic row with the Revision B wiring budgets, because a release that tracks the corner would put about 1.6 ns at ss_cold in the path of every hit and cost more in its line than it saves (`doc/failures.md`).
+
+### Low-power overhead of a pre-search miss
+
+`make row-split CORNER=...` runs a copy of the row bench with an ammeter on each device group of the extracted row's end, and splits one word's pre-search miss in each mode (`doc/match_row.md`). Low-power mode added 6.9 fJ to each such word at tt, most of it in the low-power gating node of the main precharge, which charged on every low-power miss beside the pre-search sense output swinging the other way. Narrower, reordered gating devices and a track step cut the extra to 4.5 fJ at tt (3.6 fJ at ss_cold, 5.9 fJ at ff_hot), with every row bench figure within 7 ps of the row before. With the lighter gating the bench keys' ratio is 71.0% at tt against 73.7% on the row before at the same setting, and the route-table row lp_ratio_route_table is met at every corner (72.08% at worst, ss_cold).
 
 ## Area
 
@@ -110,7 +130,11 @@ The drawn row is 68.78 um by 3.77 um, 259.30 um2 (`match_row.area_um2` in the ru
 
 ## Corner crossings
 
-Outside CI the row and write benches ran on the first drawing at ten crossings of the supply and temperature ranges beyond the locked corners (`make crossings`), and the full array once at the worst of them (ss, 1.08 V, 100 C). The table and the commands are in `doc/crossings.md`. They have not been rerun on the dense row.
+Outside CI the row and write benches ran on the dense row at ten crossings of the supply and temperature ranges beyond the locked corners (`make crossings`, commit a9f3988). Every crossing met every row, and ss_cold stays the worst case for the miss and for pin-to-`match`. The smallest match margin of a crossing is 465 mV (sf, 1.08 V, 100 C). The table and the commands are in `doc/crossings.md`. The full array was not run at a crossing.
+
+## CPU time
+
+The run above took 1,677 s of wall time and 10,758 CPU s, against the 30 minutes and 180 CPU minutes that CI aims at on 8 cores. Each ngspice run uses one core. A search run took 1,030 to 1,080 s, five of them 5,310 s in all. The model bench took 550 to 630 s a corner, with its slice and its full array side by side. The row bench's 85 runs took about 1,770 s and the write bench's 45 about 340 s. The rest is the random table, the faults, the drawn row's configuration, the flow, the tests and the build. Every bench stays under half its time limit: the search bench's limit is 50 minutes and the model bench's 40. On a 2-core machine the same run would take about 90 minutes.
 
 ## Use
 
@@ -123,12 +147,12 @@ python3 -m pytest -q tests   # the measurement and layout code's tests
 
 The Python packages that the tests need are listed in `requirements.txt`. `make fill-sweep` and `make datasheet` install matplotlib for their plots.
 
-`make typical` (with `MODE=fast`, the default) prints the fast-mode searches instead. A full-array run takes about 12 minutes of one core.
+`make typical` (with `MODE=fast`, the default) prints the fast-mode searches instead. A full-array run takes about 15 minutes of one core.
 
 | Target | Function |
 |---|---|
 | `make netlist` | netlist the xschem leaves into `build/netlist` |
-| `make cosim`, `make cases` | compile the controller's cosimulation top, and turn the test table into the command memory and the latch presets (`ROW=schematic` names the latches for a `signoff sim --schematic` run) |
+| `make cosim`, `make cases` | compile the controller's cosimulation top, and turn the test table into the command memory and the latch presets (`ROW=schematic` names the latches for a `signoff sim --schematic` run; `CASES=tests/cases/route_table.txt` selects the second route table for every target that runs the search bench) |
 | `make gds` | draw the match row into `build/gds/match_row.gds` |
 | `make row` | Magic DRC, Netgen LVS and a capacitance-only extraction of the drawn row, then the row and search benches at tt with the row in place |
 | `make typical` | the search bench at tt |
@@ -141,6 +165,7 @@ The Python packages that the tests need are listed in `requirements.txt`. `make 
 | `make controller` | the controller's self-checking testbench around the model (`doc/controller.md`) |
 | `make flow` | the controller through the stock OpenROAD flow into `build/flow`, timed after routing at the slow and fast corners (`doc/flow.md`) |
 | `make breakdown` | search energy by block at `CORNER` (tt by default), on the schematic row or with `ROW=drawn` on the drawn row |
+| `make row-split` | one word's pre-search miss by device group of the extracted row's end, in both modes, at `CORNER` |
 | `make drawing`, `make row_png`, `make cell_png` | the committed pictures `doc/tcam_cell.png`, `doc/match_row.png` and `doc/tcam_cell_layout.png` |
 | `make test` | the tests |
 
@@ -170,14 +195,14 @@ Each bit is stored as (d1, d0): (1,0) is one, (0,1) zero and (0,0) don't-care. T
 | `rtl/` | the controller `tcam_ctrl`, its cosimulation top, the real-number model `tcam16x12_model` and the top that runs the model in place of the transistors |
 | `model/params/` | the model's parameters at tt, generated by `make model` |
 | `flow/` | the controller's OpenROAD flow settings, its SDC and the script that runs and times it |
-| `benches/` | the plain ngspice decks `search`, `row`, `write` and the drawn row's own `match_row`, and the controller's testbench with its runner |
-| `measure/` | energy integration, the energy breakdown, the ternary golden model, the test-case tooling, the search bench's post script, the model's characterisation, the model, random-table and fill-sweep benches and the datasheet writer |
-| `tests/` | pytest tests; `tests/cases/` holds the search bench's route table and keys, `tests/faults/` the planted faults |
+| `benches/` | the plain ngspice decks `search`, `row`, `write`, the drawn row's own `match_row` and the row-end split `row_split`, and the controller's testbench with its runner |
+| `measure/` | energy integration, the energy breakdown and row-end split, the ternary golden model, the test-case tooling, the search bench's post script, the model's characterisation, the model, random-table and fill-sweep benches and the datasheet writer |
+| `tests/` | pytest tests; `tests/cases/` holds the search bench's two route tables and their keys, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the datasheet, the model, the controller testbench and flow, the drawn row, the design review, the design failures met, the corner crossings, the fill sweep and the pictures |
 
 ## Status
 
-Every row of the specification is met at tt, ss_cold and ff_hot, but the search deck and the model bench's full array stop on "timestep too small" at sf_cold and fs_hot on the dense row, so those rows are listed as open. The low-power stretch row and the project's row lp_ratio_route_table are unmet and listed, with the Revision B budgets that the dense row misses (fast-search energy, searchline and `mlp` wiring). The whole macro runs on transistors with the cosimulated controller at all five corners, with the dense drawn and extracted match row in every bench, and the model agrees with it at every corner. The controller passes its testbench and goes through the stock OpenROAD flow with no violation and positive slack at both corners. The drivers, the full array and the controller are not drawn yet.
+Both configurations end SIGNOFF PASS. Every row of the specification is met at every corner that it names, on transistors with the cosimulated controller and the dense drawn and extracted match row in every bench, and the model agrees with the array at every corner. The project's route-table row is met at every corner, and the second route table gives every search right at all five corners. The low-power stretch row (68.98% against 65%) and two Revision B wiring budgets (searchline and `mlp`) are unmet and listed. The controller passes its testbench and goes through the stock OpenROAD flow with no violation and positive slack at both corners. The drivers, the full array and the controller are not drawn yet.
 
-The project's own configuration adds ten rows to the specification's: stored bits after writes over the opposite value and the latch presets that make that test meaningful (bench `search`, every corner), the low-power ratio on the bench's route table at every corner (bench `search`), the precharge turning off before the searchlines rise, the single-bit miss and pin-to-`match` under the flow's constraint at every corner (bench `row`), a write through the real write path at every corner and under mismatch at sf_cold (bench `write`), and 40 mismatch samples at ff_hot for wrong decisions and the match margin (bench `row`). The drawn row's configuration adds its area. Four planted faults are caught: a slipped decimal point in the `pch_pre_b` driver, which leaves the precharge on as the searchlines rise (row precharge_off_first); an `lp` driver drawn as a single stage, which inverts the mode line (row lp_energy_ratio, on the model); a priority encoder that favours the highest address (row controller_bench); and a layout slip that puts the main segment's sense on the pre-search segment (LVS of the drawn row).
+The project's own configuration adds eleven rows to the specification's: stored bits after writes over the opposite value and the latch presets that make that test meaningful (bench `search`, every corner), the low-power ratio on the bench's route table at every corner (bench `search`), the precharge turning off before the searchlines rise, the single-bit miss and pin-to-`match` under the flow's constraint at every corner (bench `row`), pin-to-`match` over the 40 mismatch samples at ss_cold (bench `row`), a write through the real write path at every corner and under mismatch at sf_cold (bench `write`), and 40 mismatch samples at ff_hot for wrong decisions and the match margin (bench `row`). The drawn row's configuration adds its area. Four planted faults are caught: a slipped decimal point in the `pch_pre_b` driver, which leaves the precharge on as the searchlines rise (row precharge_off_first); an `lp` driver drawn as a single stage, which inverts the mode line (row lp_energy_ratio, on the model); a priority encoder that favours the highest address (row controller_bench); and a layout slip that puts the main segment's sense on the pre-search segment (LVS of the drawn row).

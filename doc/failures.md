@@ -208,3 +208,7 @@ While `pch_main` is low the main segment's keeper loop is bistable. The row benc
 ## Pin-to-match under mismatch above the flow's constraint
 
 The flow's `match` constraint took the row delay from the project row pin_to_match_constraint, 1.40 ns, which holds the nominal row at every corner. Over the row bench's 40 mismatch samples at ss_cold, which CI runs for the sense, pin-to-`match` reached 1.510 ns, and 17 samples were above 1.40 ns (document Corner crossings, runs of commit a9f3988). The flow now takes the largest limit of the rows on that figure, and the project row pin_to_match_mismatch holds the 40 samples at 1.55 ns. The flow rerun at 1.55 ns kept 0.362 ns of slack on the match path at slow, and its controller share of the evaluate cycle moved from 572 to 588 ps, so the search bench's cosimulation delay is now 366 ps.
+
+## CI over its CPU budget at trtol 1
+
+With trtol at 1 a search run took about 1,170 CPU s against 660 s at the old setting, and the first clean-clone run with every corner converging (commit 32d6b16) took 11,550 CPU s and 1,944 s of wall time, against 10,800 s and 1,800 s. Three cuts brought it back. The controller's clock moved from a pulse source, whose four breakpoints a cycle each restarted the solver's step, to an event-domain oscillator, which cut a search run to about 930 s and the model bench's array by a similar share. The row and write benches dropped a raised operating-point iteration limit that only delayed gmin stepping (document entry on the row bench's presets above). The model bench runs its full array beside its slice, so its two longest runs no longer end the run alone. Writing at 800 MHz instead of 400 MHz, tried first with the pulse clock, saved under a tenth of a search run, because a write's cost is in its events and not in its idle steps. It stays, since it shortens the run by 60 ns of simulated time. The clean-clone run of commit 93bbec4 took 10,758 CPU s and 1,677 s of wall time.
