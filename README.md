@@ -32,7 +32,7 @@ The precharge drivers also take the searchline enables, so each enable turns its
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 93bbec4 with an empty HOME, on 8 cores: 1,677 s of wall time and 10,758 s of CPU (179.3 CPU minutes), except where a paragraph names another run. `signoff run signoff/match_row.toml` ended SIGNOFF PASS: no KLayout DRC error, an LVS match of its 214 devices, its own bench at tt, ss_cold and ff_hot, its area row and the layout fault caught. `signoff run signoff/tcam.toml` ended SIGNOFF PASS: all 26 rows of the specification and of the project met at every corner that each row names, and the three planted faults caught. The pending list holds only the low-power stretch row, two Revision B wiring budgets and one item of the sign-off tool.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 93bbec4 with an empty HOME, on 8 cores: 1,677 s of wall time and 10,758 s of CPU (179.3 CPU minutes), except where a paragraph names another run. `signoff run signoff/match_row.toml` ended SIGNOFF PASS: no KLayout DRC error, an LVS match of its 214 devices, its own bench at tt, ss_cold and ff_hot, its area row and the layout fault caught. `signoff run signoff/tcam.toml` ended SIGNOFF PASS: all 26 rows of the specification and of the project met at every corner that each row names, and the three planted faults caught. The pending list holds only the low-power stretch row, two Revision B wiring budgets, the Revision B blocks not drawn yet (the periphery and the assembled array) and one item of the sign-off tool.
 
 The match row is drawn (`layout/match_row.py`) around a ternary cell drawn once and placed twelve times, and its extracted netlist replaces the schematic row in every bench. The drivers and the kit buffers on the logic supply stay schematic, and the controller is cosimulated. signoff's own table marks such rows "met on the schematic", because each bench also holds schematic cells, although every run's `cells.spice` begins with "match_row, extracted by Magic". This wording is listed in `signoff/pending` as a tool item.
 

@@ -127,3 +127,5 @@ Each of these stands in signoff/pending:
 - Revision B budget of 0.7 fF of searchline wiring a row: the drawn row has 0.93 fF, of which the gate poly, contact and via pads up to the Metal4 line take about 0.6 fF; searchlines on Metal2 gave 0.94 fF and were dropped (revb_searchline_wiring)
 - Revision B budget of 4 fF on mlp: the drawn row has 4.03 fF, its Metal3 fringe and the crossings with the 18 vertical lines of its three cells (revb_mlp_wiring)
 - tool: signoff marks the rows of signoff/tcam.toml "met on the schematic" whenever a bench also holds schematic cells (drivers, kit buffers), although each run's cells.spice holds match_row as extracted by Magic; the rows are judged on the extracted row, which the README shows by that header (extracted_label)
+- Revision B, drawn macro: the column periphery (sl_driver and write_driver), wl_driver and the six line drivers are schematic with estimated wire loads, not drawn yet (revb_drawn_periphery)
+- Revision B, drawn macro: tcam16x12 is not assembled, extracted or signed off as a drawn array yet, so its area is an estimate (revb_drawn_array)
