@@ -30,6 +30,11 @@ class BenchError(Exception):
     pass
 
 
+def clock_change(command):
+    """A clock command that leaves the controller's own 400 MHz clock."""
+    return command.op == "clock" and command.period_ps != BASE_PERIOD_PS
+
+
 def short_case(case):
     """The searches of the first fast and the first low-power group, with no writes: the
     transistor run starts with the final table preset in its latches."""
@@ -43,7 +48,7 @@ def short_case(case):
                 groups.append(command.group)
             if len(groups) <= 2:
                 lines.append(f"search {command.key}")
-        elif command.op == "clock" and command.period_ps != BASE_PERIOD_PS:
+        elif clock_change(command):
             break
     while lines and lines[-1].startswith("mode"):
         lines.pop()
@@ -56,11 +61,10 @@ def before_clock_change(case):
     command on the 400 MHz clock, so the bench's faster write clock is left out."""
     commands = []
     for command in case.commands:
-        if command.op == "clock":
-            if command.period_ps == BASE_PERIOD_PS:
-                continue
+        if clock_change(command):
             break
-        commands.append(command)
+        if command.op != "clock":
+            commands.append(command)
     while commands and commands[-1].op == "mode":
         commands.pop()
     return cases.Case(commands)
