@@ -58,11 +58,16 @@ test:
 # drawn match row
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-gds: build/gds/match_row.gds
+gds: build/gds/match_row.gds build/gds/sl_driver.gds build/gds/sl_ties.gds
 
 build/gds/match_row.gds: layout/match_row.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/match_row.py
+
+# searchline driver and the strip's tie cells
+build/gds/sl_driver.gds build/gds/sl_ties.gds &: layout/sl_driver.py layout/floorplan.py layout/shapes.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/sl_driver.py
 
 # the pictures of the row end and of the cell in doc/, committed
 row_png: build/gds/match_row.gds
