@@ -5,16 +5,17 @@ drawn searchline driver, enable to searchline into 16 rows
 vmacro vdd_source 0 {vdd}
 rmacro vdd_source vdd 0.5 $ package and grid
 
-* Enable edges as sl_en_main reaches the drivers at ss_cold: 158 ps rising and 389 ps falling
-* from 10 to 90%, from sl_en_main_driver into nine drivers and 19 fF of track (2.1 fF a
-* column in the drawn driver's extraction). Key changes in the middle of precharge.
+* The enable has the edges of sl_en_main at the drivers at ss_cold, 158 ps rising and 389 ps
+* falling from 10 to 90%, taken from the schematic sl_en_main_driver into nine drivers and
+* 19 fF of track (2.1 fF a column in the drawn driver's extraction). Key changes in the middle
+* of precharge.
 ven en 0 pwl(0 0 1n 0 1.2n {vdd} 3.5n {vdd} 3.99n 0 6n 0 6.2n {vdd} 8.5n {vdd} 8.99n 0)
 vkey key 0 pwl(0 {vdd} 4.75n {vdd} 4.8n 0)
 
 xdut key en sl slb vdd 0 sl_driver
 
-* 16 rows on each line: one 0.15 um search device gate, and 0.93 fF of wiring from signoff
-* extract of signoff/match_row.toml (row_wiring_sl_0_ff, the largest of the 24 lines)
+* each line carries 16 rows, each with one 0.15 um search device gate and 0.93 fF of wiring
+* (row_wiring_sl_0_ff from signoff extract of signoff/match_row.toml, the largest of the 24 lines)
 xmsl_load 0 sl 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=16
 csl sl 0 14.9f
 xmslb_load 0 slb 0 0 sg13_lv_nmos w=2.4u l=0.13u ng=16
