@@ -33,10 +33,16 @@ CASE_FILES := build/cases/search_commands.hex build/cases/search_ic.sp build/cas
 ROW ?= drawn
 COSIM_VVP := build/cosim/tcam_cosim.vvp
 
-cases: $(CASE_FILES)
+cases: $(CASE_FILES) $(ARRAY_CASE_FILES)
 
 $(CASE_FILES) &: $(CASES) measure/cases.py build/cases/source
 	$(PYTHON) -m measure.cases $(CASES) build/cases --row $(ROW)
+
+# the drawn array's own bench
+ARRAY_CASE_FILES := build/cases/array_sources.sp build/cases/array_ic.sp
+
+$(ARRAY_CASE_FILES) &: measure/array_case.py
+	$(PYTHON) -m measure.array_case build/cases
 
 # rebuilt only when CASES names another table
 build/cases/source: FORCE
@@ -68,6 +74,13 @@ build/gds/match_row.gds: layout/match_row.py
 build/gds/sl_driver.gds build/gds/sl_ties.gds &: layout/sl_driver.py layout/floorplan.py layout/shapes.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/sl_driver.py
+
+# the array, assembled from the drawn leaves
+ARRAY_LEAVES := match_row sl_driver sl_ties write_driver write_ties wl_driver ctrl_driver lp_driver pch_main_driver \
+	sl_en_main_driver sl_en_pre_driver pch_pre_driver
+
+build/gds/tcam16x12.gds: layout/tcam16x12.py layout/floorplan.py $(ARRAY_LEAVES:%=build/gds/%.gds)
+	$(KLAYOUT) -r layout/tcam16x12.py
 
 # the pictures of the row end and of the cell in doc/, committed
 row_png: build/gds/match_row.gds
