@@ -58,11 +58,15 @@ test:
 # drawn match row
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-gds: build/gds/match_row.gds
+gds: build/gds/match_row.gds build/gds/wl_driver.gds
 
 build/gds/match_row.gds: layout/match_row.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/match_row.py
+
+build/gds/wl_driver.gds: layout/wl_driver.py layout/floorplan.py layout/shapes.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/wl_driver.py
 
 # the pictures of the row end and of the cell in doc/, committed
 row_png: build/gds/match_row.gds
