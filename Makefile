@@ -58,7 +58,9 @@ test:
 # drawn match row
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-gds: build/gds/match_row.gds build/gds/wl_driver.gds
+LINE_DRIVERS := lp_driver pch_main_driver sl_en_main_driver sl_en_pre_driver pch_pre_driver
+
+gds: build/gds/match_row.gds build/gds/wl_driver.gds $(LINE_DRIVERS:%=build/gds/%.gds)
 
 build/gds/match_row.gds: layout/match_row.py
 	@mkdir -p build/gds
@@ -67,6 +69,11 @@ build/gds/match_row.gds: layout/match_row.py
 build/gds/wl_driver.gds: layout/wl_driver.py layout/floorplan.py layout/shapes.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/wl_driver.py
+
+# the five drivers under the row end, one script for all five
+$(LINE_DRIVERS:%=build/gds/%.gds) &: layout/line_drivers.py layout/floorplan.py layout/shapes.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/line_drivers.py
 
 # the pictures of the row end and of the cell in doc/, committed
 row_png: build/gds/match_row.gds

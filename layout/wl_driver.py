@@ -2,8 +2,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from floorplan import RAIL, ROW_HEIGHT, WL_TRACK  # noqa: E402
-from shapes import Drawing, new_layout  # noqa: E402
+from floorplan import RAIL, ROW_HEIGHT, WL_TRACK
+from shapes import Drawing, new_layout
 
 OUTPUT = "build/gds/wl_driver.gds"
 
