@@ -358,47 +358,46 @@ def pch_main_driver(layout, left):
 
 def pch_pre_driver(layout, left):
     """p devices: mid | en | stack | in | vdd | mid | out; the n devices keep their own pitch
-    (vss | en | mid | in | vss | mid | out) and each gate jogs between the two in the channel."""
+    (vss | en | mid | in | vss | mid | out), and en jogs between the two in the channel. The n devices
+    end 0.31 um inside the right edge, clear of the searchline strip's n-well."""
     cell = layout.create_cell("pch_pre_driver")
     d = Placed(layout, cell, 460)
     _, right = strip(d, "pch_pre_driver", P_BOTTOM + 1200)
     in_y, mid_y, jog_y = 2500, 2900, 3310
 
     p_rows = diffusion(d, [(0, True), (410, False), (820, True), (1330, True)], (600, 600, 1200), P_BOTTOM)
-    n_rows = diffusion(d, [(-100, True), (410, True), (920, True), (1430, True)], (300, 300, 400), N_BOTTOM)
-    en_p, in_p, mid_p = 255, 565, 1075
-    en_n, in_n, mid_n = 155, 665, 1175
+    n_rows = diffusion(d, [(-200, True), (310, True), (820, True), (1330, True)], (300, 300, 400), N_BOTTOM)
+    en_p, in_x, mid_x = 255, 565, 1075
+    en_n = 55
 
     # en: head under the p devices, jog to the n gate
     head_below(d, en_p, 0)
     gate(d, en_p, HEAD_Y, jog_y)
     jog(d, en_p, en_n, jog_y)
     gate(d, en_n, jog_y, N_BOTTOM + 300 + 180)
-    # in and mid: one pad each in the channel carries both halves
-    gate(d, in_p, P_BOTTOM - 180, in_y)
+    # in and mid: straight through the channel, each with a pad on its own track
+    gate(d, in_x, P_BOTTOM - 180, N_BOTTOM + 300 + 180)
     pad(d, 650, in_y)
-    gate(d, in_n, in_y, N_BOTTOM + 300 + 180)
-    gate(d, mid_p, P_BOTTOM - 180, mid_y)
+    gate(d, mid_x, P_BOTTOM - 180, N_BOTTOM + 400 + 180)
     pad(d, 1135, mid_y)
-    gate(d, mid_n, mid_y, N_BOTTOM + 400 + 180)
 
     # supplies and ties
     to_vdd(d, 820, p_rows[2])
     ntap(d, 820)
-    for x, rows in ((-100, n_rows[0]), (920, n_rows[2])):
+    for x, rows in ((-200, n_rows[0]), (820, n_rows[2])):
         to_vss(d, x, rows)
-    ptap(d, 920)
+    ptap(d, 820)
 
     # mid: both drains to the pad on the upper channel track
     d.box("metal1", -80, p_rows[0][0], 80, mid_y + 80)
-    d.box("metal1", 410 - 80, mid_y - 80, 410 + 80, n_rows[1][0])
+    d.box("metal1", 310 - 80, mid_y - 80, 310 + 80, n_rows[1][0])
     d.box("metal1", -80, mid_y - 80, 1135 + 130, mid_y + 80)
 
     # out: both drains on metal2, then across to the pch_pre_b line
     via_pad(d, 1330, p_rows[3][-1])
-    via_pad(d, 1430, n_rows[3][0])
-    d.box("metal2", 1230, p_rows[3][-1] - 145, 1530, STACK_Y + 145)
-    control_line(d, 1380, CONTROL_X["pch_pre_b"] - left - d.dx)
+    via_pad(d, 1330, n_rows[3][0])
+    d.box("metal2", 1330 - 100, p_rows[3][-1] - 145, 1330 + 100, STACK_Y + 145)
+    control_line(d, 1330, CONTROL_X["pch_pre_b"] - left - d.dx)
 
     # in is the macro pin, up to its pad on the lower channel track; en comes across the left edge
     via_pad(d, 650, in_y, "wide")
