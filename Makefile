@@ -10,7 +10,7 @@ LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: FORCE all netlist cosim cases gds row_png cell_png typical corners mc crossings test breakdown row-split drawing row model fill-sweep datasheet controller flow clean
+.PHONY: FORCE all netlist cosim cases gds row_png cell_png drivers_png typical corners mc crossings test breakdown row-split drawing row model fill-sweep datasheet controller flow clean
 
 all: netlist cosim cases gds
 
@@ -75,12 +75,15 @@ $(LINE_DRIVERS:%=build/gds/%.gds) &: layout/line_drivers.py layout/floorplan.py 
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/line_drivers.py
 
-# the pictures of the row end and of the cell in doc/, committed
+# the pictures of the row end, of the cell and of the line drivers in doc/, committed
 row_png: build/gds/match_row.gds
 	$(KLAYOUT) -r layout/row_png.py
 
 cell_png: build/gds/match_row.gds
 	$(KLAYOUT) -r layout/cell_png.py
+
+drivers_png: $(LINE_DRIVERS:%=build/gds/%.gds)
+	$(KLAYOUT) -r layout/line_drivers_png.py
 
 # benches, through the project's sign-off tool
 SIM := build/signoff/tcam.sim.search/spec/search/tt
