@@ -7,12 +7,12 @@ from floorplan import (CONTROL_X, ROW_END_WIDTH, SL_STRIP_HEIGHT, SL_TRACK_A, SL
 from shapes import Drawing, new_layout
 
 # The five drivers below the row end, left to right. lp_driver must reach past the lp line, so the
-# other four share what is left; each keeps its p devices 0.31 um inside its edges (NW.c).
+# other four share what is left, each with its p devices 0.31 um inside its edges (NW.c).
 WIDTHS = {"lp_driver": 5350, "pch_main_driver": 2250, "sl_en_main_driver": 1940,
           "sl_en_pre_driver": 1540, "pch_pre_driver": 2250}
 assert sum(WIDTHS.values()) == ROW_END_WIDTH
 
-# p devices rest on one level above the vdd rail, n devices on one level above the channel
+# levels, from the vdd rail up
 P_BOTTOM = 870
 N_BOTTOM = 3490
 WELL_TOP = 3180
@@ -22,7 +22,7 @@ NTAP = (240, 540)
 PTAP = (4880, 5180)
 PTAP_PSD = (4750, 5250)
 STACK_Y = 4300
-# sl_en_main and sl_en_pre cross into their neighbours on this metal3 track
+# metal3 track of the two shared enables
 JOIN_TRACK = (1800, 2000)
 JOIN_Y = sum(JOIN_TRACK) // 2
 TRACK_A_Y = sum(SL_TRACK_A) // 2
@@ -99,7 +99,6 @@ def gate(d, x, low, high):
 
 
 def pad(d, x, y):
-    """Contacted poly pad on a gate, its metal1 to be drawn by the caller."""
     d.box("gatpoly", x - 150, y - 150, x + 150, y + 150)
     d.contact(x, y)
 
@@ -112,7 +111,6 @@ def head_below(d, gate_x, head_x):
 
 
 def jog(d, p_x, n_x, y):
-    """A gate that moves sideways in the channel between its p and its n half."""
     d.box("gatpoly", min(p_x, n_x) - 65, y - 65, max(p_x, n_x) + 65, y + 65)
 
 
@@ -222,7 +220,7 @@ def sl_en_main_driver(layout, left):
     _, right = strip(d, "sl_en_main_driver", P_BOTTOM + 2000)
     out_x, p_out, n_out = buffer(d, 510, (600, 2000), (500, 400), 3180)
 
-    # out onto track B, which runs on to the split tie column
+    # out onto track B
     via_pad(d, out_x, TRACK_B_Y)
     via_pad(d, out_x, n_out[0])
     d.box("metal2", out_x - 100, TRACK_B_Y - 145, out_x + 100, n_out[0] + 145)
@@ -230,7 +228,7 @@ def sl_en_main_driver(layout, left):
     d.box("metal3", out_x - 145, SL_TRACK_B[0], right, SL_TRACK_B[1])
     d.label("metal3", "out", right - 400, SL_TRACK_B[0], right, SL_TRACK_B[1])
 
-    # in: the macro pin, and across the left edge to pch_main_driver's en
+    # in, shared with pch_main_driver
     d.box("metal2", -100, 0, 100, JOIN_Y + 145)
     track_via(d, 0, JOIN_Y)
     d.box("metal3", -d.dx, JOIN_TRACK[0], 145, JOIN_TRACK[1])
@@ -258,8 +256,7 @@ def sl_en_pre_driver(layout, left):
     for name, (low, high) in (("p_out", p_out), ("p_in", p_in), ("n_in", n_in), ("n_out", n_out)):
         rows[name] = diffusion(d, terminals, (high - low,), low)
 
-    # the lower half of the mid gate with its head above, the in gate across the channel with its
-    # head at the source column, the upper half of the mid gate with its head below
+    # gates and their heads
     gate(d, gate_x, p_out[0] - 180, p_head_y)
     d.box("gatpoly", gate_x - 65, p_head_y - 150, drain + 150, p_head_y + 150)
     d.contact(drain, p_head_y)
@@ -276,12 +273,12 @@ def sl_en_pre_driver(layout, left):
     ntap(d, source)
     ptap(d, source)
 
-    # mid: one metal1 column from the lower head through both mid drains to the upper head
+    # mid
     d.box("metal1", drain - 80, p_head_y - 80, drain + 80, n_head_y + 80)
     for y in (p_head_y, n_head_y):
         d.box("metal1", drain - 130, y - 80, drain + 130, y + 80)
 
-    # out: both drains on metal2 over the mid column, down onto track A
+    # out onto track A
     via_pad(d, drain, rows["p_out"][1][0], "right")
     via_pad(d, drain, rows["n_out"][1][0], "right")
     d.box("metal2", drain - 100, TRACK_A_Y - 145, drain + 100, rows["n_out"][1][0] + 145)
@@ -290,7 +287,7 @@ def sl_en_pre_driver(layout, left):
     d.box("metal3", -d.dx, SL_TRACK_B[0], right, SL_TRACK_B[1])
     d.label("metal3", "out", right - 400, SL_TRACK_A[0], right, SL_TRACK_A[1])
 
-    # in: the macro pin up to its head in the channel, and across the right edge to pch_pre_driver
+    # in, shared with pch_pre_driver
     via_pad(d, source, channel_y, "wide")
     d.box("metal2", source - 100, 0, source + 100, channel_y + 145)
     track_via(d, source, JOIN_Y)
@@ -300,8 +297,8 @@ def sl_en_pre_driver(layout, left):
 
 
 def pch_main_driver(layout, left):
-    """p devices: out | en | stack | mid | vdd | in | mid; the n devices keep their own pitch
-    (vss | en | out | mid | vss | in | mid) and each gate jogs between the two in the channel."""
+    """p devices out | en | stack | mid | vdd | in | mid. The n devices keep their own pitch
+    (vss | en | out | mid | vss | in | mid), and each gate jogs between the two in the channel."""
     cell = layout.create_cell("pch_main_driver")
     d = Placed(layout, cell, 460)
     _, right = strip(d, "pch_main_driver", P_BOTTOM + 1600)
@@ -312,16 +309,14 @@ def pch_main_driver(layout, left):
     en_p, mid_p, in_p = 255, 565, 1075
     en_n, mid_n, in_n = 95, 635, 1205
 
-    # en: head under the p devices, jog to the n gate
+    # gates and their heads
     head_below(d, en_p, 0)
     gate(d, en_p, HEAD_Y, jog_y)
     jog(d, en_p, en_n, jog_y)
     gate(d, en_n, jog_y, N_BOTTOM + 1600 + 180)
-    # mid: one pad in the channel carries both halves
     gate(d, mid_p, P_BOTTOM - 180, mid_y)
     pad(d, 650, mid_y)
     gate(d, mid_n, mid_y, N_BOTTOM + 500 + 180)
-    # in: head under the p devices at the mid column, jog to the n gate
     head_below(d, in_p, 1330)
     gate(d, in_p, HEAD_Y, jog_y)
     jog(d, in_p, in_n, jog_y)
@@ -334,19 +329,19 @@ def pch_main_driver(layout, left):
         to_vss(d, x, rows)
     ptap(d, 1000)
 
-    # mid: both drains to the pad on the lower channel track
+    # mid
     d.box("metal1", 1330 - 80, p_rows[3][0], 1330 + 80, mid_y + 80)
     d.box("metal1", 1490 - 80, mid_y - 80, 1490 + 80, n_rows[3][0])
     d.box("metal1", 520, mid_y - 80, 1490 + 80, mid_y + 80)
 
-    # out: both drains on the upper channel track, then across to the pch_main line
+    # out to the pch_main line
     d.box("metal1", -80, p_rows[0][0], 80, out_y + 80)
     d.box("metal1", -80, out_y - 80, 350 + 80, out_y + 80)
     d.box("metal1", 350 - 80, out_y - 80, 350 + 80, n_rows[1][0])
     via_pad(d, 350, STACK_Y)
     control_line(d, 350, CONTROL_X["pch_main"] - left - d.dx)
 
-    # in is the macro pin; en comes across the right edge from sl_en_main_driver
+    # pins, en shared with sl_en_main_driver
     d.box("metal2", 1330 - 100, 0, 1330 + 100, HEAD_Y + 145)
     d.label("metal2", "in", 1330 - 100, 0, 1330 + 100, 400)
     d.box("metal2", -100, HEAD_Y - 145, 100, JOIN_Y + 145)
@@ -357,7 +352,7 @@ def pch_main_driver(layout, left):
 
 
 def pch_pre_driver(layout, left):
-    """p devices: mid | en | stack | in | vdd | mid | out; the n devices keep their own pitch
+    """p devices mid | en | stack | in | vdd | mid | out. The n devices keep their own pitch
     (vss | en | mid | in | vss | mid | out), and en jogs between the two in the channel. The n devices
     end 0.31 um inside the right edge, clear of the searchline strip's n-well."""
     cell = layout.create_cell("pch_pre_driver")
@@ -370,12 +365,11 @@ def pch_pre_driver(layout, left):
     en_p, in_x, mid_x = 255, 565, 1075
     en_n = 55
 
-    # en: head under the p devices, jog to the n gate
+    # gates and their heads
     head_below(d, en_p, 0)
     gate(d, en_p, HEAD_Y, jog_y)
     jog(d, en_p, en_n, jog_y)
     gate(d, en_n, jog_y, N_BOTTOM + 300 + 180)
-    # in and mid: straight through the channel, each with a pad on its own track
     gate(d, in_x, P_BOTTOM - 180, N_BOTTOM + 300 + 180)
     pad(d, 650, in_y)
     gate(d, mid_x, P_BOTTOM - 180, N_BOTTOM + 400 + 180)
@@ -388,18 +382,18 @@ def pch_pre_driver(layout, left):
         to_vss(d, x, rows)
     ptap(d, 820)
 
-    # mid: both drains to the pad on the upper channel track
+    # mid
     d.box("metal1", -80, p_rows[0][0], 80, mid_y + 80)
     d.box("metal1", 310 - 80, mid_y - 80, 310 + 80, n_rows[1][0])
     d.box("metal1", -80, mid_y - 80, 1135 + 130, mid_y + 80)
 
-    # out: both drains on metal2, then across to the pch_pre_b line
+    # out to the pch_pre_b line
     via_pad(d, 1330, p_rows[3][-1])
     via_pad(d, 1330, n_rows[3][0])
     d.box("metal2", 1330 - 100, p_rows[3][-1] - 145, 1330 + 100, STACK_Y + 145)
     control_line(d, 1330, CONTROL_X["pch_pre_b"] - left - d.dx)
 
-    # in is the macro pin, up to its pad on the lower channel track; en comes across the left edge
+    # pins, en shared with sl_en_pre_driver
     via_pad(d, 650, in_y, "wide")
     d.box("metal2", 650 - 100, 0, 650 + 100, in_y + 145)
     d.label("metal2", "in", 650 - 100, 0, 650 + 100, 400)
@@ -408,7 +402,7 @@ def pch_pre_driver(layout, left):
     d.box("metal3", -d.dx, JOIN_TRACK[0], 145, JOIN_TRACK[1])
     d.label("metal3", "en", -d.dx, JOIN_TRACK[0], -d.dx + 400, JOIN_TRACK[1])
 
-    # both enable tracks pass through to the searchline strip
+    # enable tracks on to the searchline strip
     for y_range in (SL_TRACK_A, SL_TRACK_B):
         d.box("metal3", -d.dx, y_range[0], right, y_range[1])
     return cell

@@ -7,14 +7,15 @@ from shapes import Drawing, new_layout
 
 OUTPUT = "build/gds/wl_driver.gds"
 
-# n devices on the vss side, p devices on the vdd side, a channel between them for the mid head
+# levels, from the vss rail up
 N_TOP = 1830
 P_BOTTOM = 2450
 CHANNEL_Y = 2140
 IN_Y = 1000
 WELL_BOTTOM = 2140
 
-# columns: vdd/vss | mid | out | mid | vdd/vss | in | mid; the row's bit 0 overhangs the first 450 nm
+# columns and gates: vdd/vss | mid | out | mid | vdd/vss | in | mid. The row's bit 0 reaches into the
+# first 450 nm, so the devices start there.
 COLUMNS = (600, 1110, 1620, 2130)
 MID_GATES = (855, 1365)
 IN_GATE = 1875
@@ -32,7 +33,7 @@ def contact_rows(low, high):
 
 
 def diffusion(d, xs, widths, edge, upward):
-    """Strips between the columns xs, sharing the edge y; returns the contact rows of each column.
+    """Strips between the columns xs, sharing the edge y. Returns the contact rows of each column.
     Where the width steps, the wider strip runs 40 nm past the column to keep 0.23 um beyond its gate
     (Act.c), and the column's contacts stay within the narrower strip."""
     def span(width):
@@ -78,18 +79,18 @@ for x in (COLUMNS[0], COLUMNS[2]):
     d.box("metal1", x - 80, 0, x + 80, n_rows[COLUMNS.index(x)][-1])
     d.box("metal1", x - 80, p_rows[COLUMNS.index(x)][0], x + 80, ROW_HEIGHT)
 
-# output stage gates, joined in the channel by one block that carries their head
+# output stage gates and their head
 for x in MID_GATES:
     d.box("gatpoly", x - 65, n_low, x + 65, p_high)
 d.box("gatpoly", MID_GATES[0] - 65, CHANNEL_Y - 150, MID_GATES[1] + 65, CHANNEL_Y + 150)
 d.head(COLUMNS[1], CHANNEL_Y)
 
-# mid: n and p drains of the input stage, across the channel to the output stage head
+# mid
 mid_x = COLUMNS[3]
 d.box("metal1", mid_x - 80, n_rows[3][0], mid_x + 80, p_rows[3][-1])
 d.box("metal1", COLUMNS[1] - 130, CHANNEL_Y - 80, mid_x + 80, CHANNEL_Y + 80)
 
-# input gate, with its head below the n devices, where in arrives on metal2 from the right edge
+# input gate and the in pin
 d.box("gatpoly", IN_GATE - 65, IN_Y - 65, IN_GATE + 65, P_BOTTOM + P_WIDTHS[2] + 180)
 d.box("gatpoly", IN_GATE - 65, IN_Y - 150, mid_x, IN_Y + 150)
 d.head(mid_x, IN_Y, cover=False)
@@ -97,7 +98,7 @@ d.square("metal1", mid_x, IN_Y, 150)
 d.via(1, mid_x, IN_Y)
 d.box("metal2", mid_x - 145, IN_Y - 100, WIDTH, IN_Y + 100)
 
-# out: both drains on metal2, up to the wordline on metal3, which runs to the left edge
+# out to the wordline
 out_x = COLUMNS[1]
 n_out_y = n_rows[1][0]
 p_out_y = p_rows[1][1]
@@ -110,7 +111,7 @@ d.box("metal2", out_x - 100, n_out_y - 145, out_x + 100, wl_y + 145)
 d.via(2, out_x, wl_y)
 d.box("metal3", 0, WL_TRACK[0], out_x + 145, WL_TRACK[1])
 
-# substrate tie at the vss rail, n-well tie below the vdd rail, both beside the devices
+# substrate and n-well ties
 d.box("activ", TIE_X - 170, 130, TIE_X + 170, 490)
 d.box("psd", TIE_X - 250, 0, TIE_X + 250, 520)
 d.contact(TIE_X, 310)
@@ -119,7 +120,7 @@ d.box("activ", TIE_X - 150, 3110, TIE_X + 150, 3520)
 d.contact(TIE_X, 3315)
 d.box("metal1", TIE_X - 80, 3185, TIE_X + 80, ROW_HEIGHT)
 
-# wells: the row's n-well continues at the left edge; the implant stops short of the n-well tie
+# wells, continuing the row's at the left edge
 d.box("nwell", 0, WELL_BOTTOM, WIDTH, ROW_HEIGHT)
 d.box("psd", 0, WELL_BOTTOM, TIE_X - 180, ROW_HEIGHT)
 
