@@ -10,7 +10,7 @@ LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: FORCE all netlist cosim cases gds row_png cell_png sl_driver_png typical corners mc crossings test breakdown row-split drawing row model fill-sweep datasheet controller flow clean
+.PHONY: FORCE all netlist cosim cases gds row_png cell_png sl_driver_png drivers_png typical corners mc crossings test breakdown row-split drawing row model fill-sweep datasheet controller flow clean
 
 all: netlist cosim cases gds
 
@@ -64,7 +64,9 @@ test:
 # drawn match row
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-gds: build/gds/match_row.gds build/gds/sl_driver.gds build/gds/sl_ties.gds
+LINE_DRIVERS := lp_driver pch_main_driver sl_en_main_driver sl_en_pre_driver pch_pre_driver
+
+gds: build/gds/match_row.gds build/gds/sl_driver.gds build/gds/sl_ties.gds build/gds/wl_driver.gds $(LINE_DRIVERS:%=build/gds/%.gds)
 
 build/gds/match_row.gds: layout/match_row.py
 	@mkdir -p build/gds
@@ -75,6 +77,15 @@ build/gds/sl_driver.gds build/gds/sl_ties.gds &: layout/sl_driver.py layout/floo
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/sl_driver.py
 
+build/gds/wl_driver.gds: layout/wl_driver.py layout/floorplan.py layout/shapes.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/wl_driver.py
+
+# the five drivers under the row end, one script for all five
+$(LINE_DRIVERS:%=build/gds/%.gds) &: layout/line_drivers.py layout/floorplan.py layout/shapes.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/line_drivers.py
+
 # the array, assembled from the drawn leaves
 ARRAY_LEAVES := match_row sl_driver sl_ties write_driver write_ties wl_driver ctrl_driver lp_driver pch_main_driver \
 	sl_en_main_driver sl_en_pre_driver pch_pre_driver
@@ -82,7 +93,7 @@ ARRAY_LEAVES := match_row sl_driver sl_ties write_driver write_ties wl_driver ct
 build/gds/tcam16x12.gds: layout/tcam16x12.py layout/floorplan.py $(ARRAY_LEAVES:%=build/gds/%.gds)
 	$(KLAYOUT) -r layout/tcam16x12.py
 
-# the pictures of the row end and of the cell in doc/, committed
+# the pictures of the row end, of the cell and of the line drivers in doc/, committed
 row_png: build/gds/match_row.gds
 	$(KLAYOUT) -r layout/row_png.py
 
@@ -91,6 +102,9 @@ cell_png: build/gds/match_row.gds
 
 sl_driver_png: build/gds/sl_driver.gds
 	$(KLAYOUT) -r layout/sl_driver_png.py
+
+drivers_png: $(LINE_DRIVERS:%=build/gds/%.gds)
+	$(KLAYOUT) -r layout/line_drivers_png.py
 
 # benches, through the project's sign-off tool
 SIM := build/signoff/tcam.sim.search/spec/search/tt
