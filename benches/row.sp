@@ -61,8 +61,6 @@ xd_sl_en_main sl_en_main_pin sl_en_main vdd 0 sl_en_main_driver
 cpch_pre_b pch_pre_b 0 11f $ 15 other drawn rows at 0.73 fF each
 cpch_main pch_main 0 14.9f $ 15 other drawn rows at 0.99 fF each
 clp lp 0 16f $ 15 other drawn rows at 1.07 fF each
-csl_en_pre sl_en_pre 0 11.1f $ as in the macro, 12 columns of 4.3 um and three tie columns
-csl_en_main sl_en_main 0 11.1f $ as in the macro, 12 columns of 4.3 um and three tie columns
 
 * precharge gating inputs of 15 other rows, one finger per row
 xmpre_load vdd pch_pre_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=15 $ ml_precharge M1, 0.2 um

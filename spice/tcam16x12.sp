@@ -157,10 +157,8 @@ xr0 wl_0 bl1_11 bl1_10 bl1_9 bl1_8 bl1_7 bl1_6 bl1_5 bl1_4 bl1_3 bl1_2 bl1_1 bl1
 + slb_11 slb_10 slb_9 slb_8 slb_7 slb_6 slb_5 slb_4 slb_3 slb_2 slb_1 slb_0 pch_pre_b_line
 + pch_main_line lp_line match_0 vdd vss match_row
 
-* Only the lines in the driver strips keep an estimated load, 0.2 fF/um over the drawn row's 12
-* columns of 4.3 um and its three tie columns. The column peripheries abut, so each enable runs
-* through all 12 of them.
-cw_sl_en_pre sl_en_pre_line vss 11.1f $ 55.3 um
-cw_sl_en_main sl_en_main_line vss 11.1f $ 55.3 um
+* The we line is not drawn yet and keeps its estimated load, 0.2 fF/um over the drawn row's 12
+* columns of 4.3 um and its three tie columns. The drawn searchline drivers carry their share of
+* the enable tracks.
 cw_we we_line vss 11.1f $ 55.3 um
 .ends
