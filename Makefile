@@ -64,7 +64,7 @@ test:
 # drawn match row
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-LINE_DRIVERS := lp_driver pch_main_driver sl_en_main_driver sl_en_pre_driver pch_pre_driver
+LINE_DRIVERS := lp_driver pch_main_driver sl_en_main_driver sl_en_pre_driver pch_pre_driver ctrl_driver
 
 gds: build/gds/match_row.gds build/gds/sl_driver.gds build/gds/sl_ties.gds build/gds/wl_driver.gds $(LINE_DRIVERS:%=build/gds/%.gds)
 
@@ -81,7 +81,7 @@ build/gds/wl_driver.gds: layout/wl_driver.py layout/floorplan.py layout/shapes.p
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/wl_driver.py
 
-# the five drivers under the row end, one script for all five
+# the five drivers under the row end and the we driver above them, one script for all six
 $(LINE_DRIVERS:%=build/gds/%.gds) &: layout/line_drivers.py layout/floorplan.py layout/shapes.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/line_drivers.py

@@ -3,14 +3,17 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from floorplan import (CONTROL_X, ROW_END_WIDTH, SL_STRIP_HEIGHT, SL_TRACK_A, SL_TRACK_B,
-                       SL_VDD_RAIL, SL_VSS_RAIL)
+                       SL_VDD_RAIL, SL_VSS_RAIL, WR_STRIP_HEIGHT, WR_TRACK_WE, WR_VDD_RAIL, WR_VSS_RAIL)
 from shapes import Drawing, new_layout
 
 # The five drivers below the row end, left to right. lp_driver must reach past the lp line, so the
-# other four share what is left, each with its p devices 0.31 um inside its edges (NW.c).
+# other four share what is left, each with its p devices 0.31 um inside its edges (NW.c). The we
+# driver fills the write strip above the row ends.
 WIDTHS = {"lp_driver": 5350, "pch_main_driver": 2250, "sl_en_main_driver": 1940,
-          "sl_en_pre_driver": 1540, "pch_pre_driver": 2250}
-assert sum(WIDTHS.values()) == ROW_END_WIDTH
+          "sl_en_pre_driver": 1540, "pch_pre_driver": 2250, "ctrl_driver": ROW_END_WIDTH}
+BELOW_ROW_END = ("lp_driver", "pch_main_driver", "sl_en_main_driver", "sl_en_pre_driver", "pch_pre_driver")
+assert sum(WIDTHS[name] for name in BELOW_ROW_END) == ROW_END_WIDTH
+assert (WR_VDD_RAIL, WR_VSS_RAIL[0] - SL_VSS_RAIL[0]) == (SL_VDD_RAIL, WR_STRIP_HEIGHT - SL_STRIP_HEIGHT)
 
 # levels, from the vdd rail up
 P_BOTTOM = 870
@@ -408,8 +411,57 @@ def pch_pre_driver(layout, left):
     return cell
 
 
+def ctrl_driver(layout, left):
+    """The we driver, drawn as the drivers below the row end in the strip's lower 5.6 um, with its
+    output stage in two fingers. A strap lifts vss to the rail on the top edge, which faces the
+    array once the strip is mirrored."""
+    cell = layout.create_cell("ctrl_driver")
+    d = Placed(layout, cell, ROW_END_WIDTH - 2200)
+    _, right = strip(d, "ctrl_driver", P_BOTTOM + 1000)
+    pitch, channel_y, track_y = 510, 3180, sum(WR_TRACK_WE) // 2
+    xs = (0, pitch, pitch + 510, pitch + 1020)
+    p_rows = diffusion(d, [(x, True) for x in xs], (600, 1000, 1000), P_BOTTOM)
+    n_rows = diffusion(d, [(x, True) for x in xs], (300, 500, 500), N_BOTTOM)
+    in_x, mid_x, mid_x2 = pitch // 2, pitch + 255, pitch + 765
+    gate(d, in_x, HEAD_Y, N_BOTTOM + 300 + 180)
+    head_below(d, in_x, 0)
+    for x in (mid_x, mid_x2):
+        gate(d, x, P_BOTTOM - 180, N_BOTTOM + 500 + 180)
+    d.box("gatpoly", mid_x - 65, channel_y - 65, mid_x2 + 65, channel_y + 65)
+    pad(d, mid_x, channel_y)
+
+    # supplies and ties
+    for x in (xs[1], xs[3]):
+        to_vdd(d, x, p_rows[xs.index(x)])
+        to_vss(d, x, n_rows[xs.index(x)])
+    ntap(d, in_x + 65 + 70 + 205)
+    ptap(d, xs[1])
+    d.box("metal1", -d.dx, WR_VSS_RAIL[0], right, WR_VSS_RAIL[1])
+    d.box("metal1", right - 400, SL_VSS_RAIL[0], right - 240, WR_VSS_RAIL[1])
+    d.box("metal1", -d.dx + 240, SL_VSS_RAIL[0], -d.dx + 400, WR_VSS_RAIL[1])
+    d.label("metal1", "vss", -d.dx, WR_VSS_RAIL[0], right, WR_VSS_RAIL[1])
+
+    # mid
+    d.box("metal1", -80, p_rows[0][0] - 80, 80, n_rows[0][-1] + 80)
+    d.box("metal1", -80, channel_y - 80, mid_x + 130, channel_y + 80)
+
+    # out onto the we track
+    out_x = xs[2]
+    via_pad(d, out_x, track_y)
+    via_pad(d, out_x, n_rows[2][0])
+    d.box("metal2", out_x - 100, track_y - 145, out_x + 100, n_rows[2][0] + 145)
+    track_via(d, out_x, track_y)
+    d.box("metal3", out_x - 145, WR_TRACK_WE[0], right, WR_TRACK_WE[1])
+    d.label("metal3", "out", right - 400, WR_TRACK_WE[0], right, WR_TRACK_WE[1])
+
+    # in, on the macro's top edge once mirrored
+    d.box("metal2", -100, 0, 100, HEAD_Y + 145)
+    d.label("metal2", "in", -100, 0, 100, 400)
+    return cell
+
+
 DRAWERS = {"lp_driver": lp_driver, "pch_main_driver": pch_main_driver, "sl_en_main_driver": sl_en_main_driver,
-           "sl_en_pre_driver": sl_en_pre_driver, "pch_pre_driver": pch_pre_driver}
+           "sl_en_pre_driver": sl_en_pre_driver, "pch_pre_driver": pch_pre_driver, "ctrl_driver": ctrl_driver}
 
 os.makedirs("build/gds", exist_ok=True)
 left = 0
@@ -421,4 +473,4 @@ for name, draw in DRAWERS.items():
     box = cell.bbox()
     print(f"{name}: {box.width() / 1000:.3f} um by {box.height() / 1000:.3f} um at x {left / 1000:.3f} um "
           f"of the corner, written to {path}")
-    left += WIDTHS[name]
+    left = (left + WIDTHS[name]) % ROW_END_WIDTH
