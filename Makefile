@@ -10,7 +10,7 @@ LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: FORCE all netlist cosim cases gds row_png cell_png sl_driver_png drivers_png typical corners mc crossings test breakdown row-split drawing row model fill-sweep datasheet controller flow clean
+.PHONY: FORCE all netlist cosim cases gds row_png cell_png sl_driver_png drivers_png array_png typical corners mc crossings test breakdown row-split drawing row model fill-sweep datasheet controller flow clean
 
 all: netlist cosim cases gds
 
@@ -105,6 +105,9 @@ sl_driver_png: build/gds/sl_driver.gds
 
 drivers_png: $(LINE_DRIVERS:%=build/gds/%.gds)
 	$(KLAYOUT) -r layout/line_drivers_png.py
+
+array_png: build/gds/tcam16x12.gds
+	$(KLAYOUT) -r layout/array_png.py
 
 # benches, through the project's sign-off tool
 SIM := build/signoff/tcam.sim.search/spec/search/tt

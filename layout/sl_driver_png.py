@@ -1,19 +1,9 @@
 import os
+import sys
+
 import pya
 
-GDS = "build/gds/sl_driver.gds"
-PNG = "doc/sl_driver.png"
+sys.path.insert(0, os.getcwd())
+from layout.picture import save  # noqa: E402
 
-view = pya.LayoutView()
-view.load_layout(GDS, True)
-view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-view.max_hier()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-for layer in view.each_layer():
-    if layer.source_layer in (51, 63, 40):
-        layer.visible = False
-view.zoom_box(pya.DBox(-0.05, -0.05, 4.35, 5.65))
-view.save_image(PNG, 440, 565)
-print(f"wrote {PNG}")
+save("doc/sl_driver.png", pya.DBox(-0.05, -0.05, 4.35, 5.65), (440, 565), gds="build/gds/sl_driver.gds")
