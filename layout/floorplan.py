@@ -36,9 +36,10 @@ SL_STRIP_HEIGHT = 5600
 SL_VSS_RAIL = (5440, 5600)
 SL_VDD_RAIL = (0, 300)
 # metal3 enables: track A feeds every searchline driver; track B carries sl_en_main past
-# bits 11 to 9 and steps down to track A in the split tie column
+# bits 11 to 9 and steps down to track A in the split tie column. Beyond the split it is held
+# at vss, so it lies 1.4 um from track A, where it adds little to sl_en_main.
 SL_TRACK_A = (800, 1000)
-SL_TRACK_B = (1300, 1500)
+SL_TRACK_B = (2400, 2600)
 
 # write strip: vss rail on the top edge, we on metal3 across every column
 WR_STRIP_HEIGHT = 10000
