@@ -212,3 +212,15 @@ The flow's `match` constraint took the row delay from the project row pin_to_mat
 ## CI over its CPU budget at trtol 1
 
 With trtol at 1 a search run took about 1,170 CPU s against 660 s at the old setting, and the first clean-clone run with every corner converging (commit 32d6b16) took 11,550 CPU s and 1,944 s of wall time, against 10,800 s and 1,800 s. Three cuts brought it back. The controller's clock moved from a pulse source, whose four breakpoints a cycle each restarted the solver's step, to an event-domain oscillator, which cut a search run to about 930 s and the model bench's array by a similar share. The row and write benches dropped a raised operating-point iteration limit that only delayed gmin stepping (document entry on the row bench's presets above). The model bench runs its full array beside its slice, so its two longest runs no longer end the run alone. Writing at 800 MHz instead of 400 MHz, tried first with the pulse clock, saved under a tenth of a search run, because a write's cost is in its events and not in its idle steps. It stays, since it shortens the run by 60 ns of simulated time. The clean-clone run of commit 93bbec4 took 10,758 CPU s and 1,677 s of wall time.
+
+## Enable tracks counted twice once the searchline driver was drawn
+
+With the drawn `sl_driver` in place, the row bench's pin-to-`match` at tt rose from 0.776 to 0.813 ns. Each drawn driver carries its 4.3 um of the enable track, and the bench still added the whole track's estimated 11.1 fF on each enable. Removing the estimates from the row bench and from `spice/tcam16x12.sp`, as every drawn leaf loses its estimated wire loads, left 1.374 ns at ss_cold against 1.360 ns on the schematic drivers. The tie cells' few micrometres of track are now in no bench but the drawn array's own.
+
+## Enable tracks 0.3 um apart
+
+The first drawing of the searchline strip put track B 0.3 um above track A, and each searchline driver's enable carried 2.11 fF of wiring, 0.66 fF of it to track B. Beyond the split tie column track B is held at vss, so that coupling loaded `sl_en_main`, which rises on every search in both modes. Track B now runs 1.4 um from track A, and the enable of a driver carries 1.60 fF, 0.13 fF of it to track B. Every drawn leaf's configuration passed again at the new track.
+
+## Looser integration tolerances to cut CPU time
+
+Three settings were tried against the CPU budget on 60 ns of the model bench's full array at tt (commit 0e7dc24). The full-array decks spend about 30 ms in each Newton iteration, 91% of it loading the PSP devices, and reject about a quarter of their time points. A 1 ns step limit and a looser `vntol` and `abstol` saved 0% and 5%. `xtrtol=2` saved 19% and read the energies 0.4% above `xtrtol=1`, within 0.2% of the `reltol=1e-4` run of the README. Over the search bench's two tables at all five corners, it then stopped with "timestep too small" on the route table at ss_cold, 226 ns into the run, among the 250 MHz searches, so the decks keep `xtrtol=1`. The characterisation slice at `trtol=2` took 28% less time than at `trtol=1`, but read the random table 0.43% higher in fast mode, which would put it about 0.5% above `reltol=1e-4`, so it keeps `trtol=1`. Non-integer `xtrtol` values and `maxord=3` gave bit-identical runs to `xtrtol=1`.
