@@ -66,7 +66,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 LINE_DRIVERS := lp_driver pch_main_driver sl_en_main_driver sl_en_pre_driver pch_pre_driver ctrl_driver
 
-gds: build/gds/match_row.gds build/gds/sl_driver.gds build/gds/sl_ties.gds build/gds/wl_driver.gds $(LINE_DRIVERS:%=build/gds/%.gds)
+gds: build/gds/match_row.gds build/gds/sl_driver.gds build/gds/sl_ties.gds build/gds/wl_driver.gds build/gds/wl_ends.gds $(LINE_DRIVERS:%=build/gds/%.gds)
 
 build/gds/match_row.gds: layout/match_row.py
 	@mkdir -p build/gds
@@ -77,7 +77,8 @@ build/gds/sl_driver.gds build/gds/sl_ties.gds &: layout/sl_driver.py layout/floo
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/sl_driver.py
 
-build/gds/wl_driver.gds: layout/wl_driver.py layout/floorplan.py layout/shapes.py
+# wordline driver and the end cells of its column
+build/gds/wl_driver.gds build/gds/wl_ends.gds &: layout/wl_driver.py layout/floorplan.py layout/shapes.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/wl_driver.py
 
@@ -87,7 +88,7 @@ $(LINE_DRIVERS:%=build/gds/%.gds) &: layout/line_drivers.py layout/floorplan.py 
 	$(KLAYOUT) -r layout/line_drivers.py
 
 # the array, assembled from the drawn leaves
-ARRAY_LEAVES := match_row sl_driver sl_ties write_driver write_ties wl_driver ctrl_driver lp_driver pch_main_driver \
+ARRAY_LEAVES := match_row sl_driver sl_ties write_driver write_ties wl_driver wl_ends ctrl_driver lp_driver pch_main_driver \
 	sl_en_main_driver sl_en_pre_driver pch_pre_driver
 
 build/gds/tcam16x12.gds: layout/tcam16x12.py layout/floorplan.py $(ARRAY_LEAVES:%=build/gds/%.gds)

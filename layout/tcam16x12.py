@@ -8,7 +8,7 @@ from layout import floorplan as fp  # noqa: E402
 from layout.shapes import PINS, TEXTS, new_layout  # noqa: E402
 
 OUTPUT = "build/gds/tcam16x12.gds"
-SOURCES = ["match_row", "sl_driver", "sl_ties", "write_driver", "write_ties", "wl_driver", "ctrl_driver",
+SOURCES = ["match_row", "sl_driver", "sl_ties", "write_driver", "write_ties", "wl_driver", "wl_ends", "ctrl_driver",
            "lp_driver", "pch_main_driver", "sl_en_main_driver", "sl_en_pre_driver", "pch_pre_driver"]
 CORNER = ["lp_driver", "pch_main_driver", "sl_en_main_driver", "sl_en_pre_driver", "pch_pre_driver"]
 WORDS = 16
@@ -33,7 +33,8 @@ def ports(name):
     return found
 
 
-leaf_ports = {name: ports(name) for name in ["match_row", "sl_driver", "write_driver", "wl_driver", "ctrl_driver"] + CORNER}
+leaf_ports = {name: ports(name) for name in ["match_row", "sl_driver", "write_driver", "wl_driver", "sl_end", "ctrl_driver"]
+              + CORNER}
 for cell in layout.each_cell():
     for index in pin_layers | text_layers:
         cell.shapes(index).clear()
@@ -101,8 +102,12 @@ port("sl_en_pre_driver", corner["sl_en_pre_driver"], "in", "sl_en_pre")
 port("pch_pre_driver", corner["pch_pre_driver"], "in", "pch_pre_b")
 trans = place("ctrl_driver", pya.Trans(pya.Trans.M0, 0, strip_top))
 port("ctrl_driver", trans, "in", "we")
-port("match_row", pya.Trans(0, array_bottom), "vdd", "vdd")
-port("match_row", pya.Trans(0, array_bottom), "vss", "vss")
+
+# the wordline drivers' supply straps, with the strips' rails brought onto them at both ends
+trans = place("sl_end", pya.Trans(fp.ROW_PITCH_WIDTH, 0))
+place("write_end", pya.Trans(pya.Trans.M0, fp.ROW_PITCH_WIDTH, strip_top))
+port("sl_end", trans, "vdd", "vdd")
+port("sl_end", trans, "vss", "vss")
 
 for metal, net, x, y in labels:
     top.shapes(layout.layer(*PINS[metal])).insert(pya.Box(x - 50, y - 50, x + 50, y + 50))

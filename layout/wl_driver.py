@@ -2,10 +2,12 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from floorplan import RAIL, ROW_HEIGHT, WL_TRACK
+from floorplan import (RAIL, ROW_HEIGHT, SL_STRIP_HEIGHT, SL_VDD_RAIL, SL_VSS_RAIL, WL_TRACK, WR_STRIP_HEIGHT,
+                       WR_VDD_RAIL, WR_VSS_RAIL)
 from shapes import Drawing, new_layout
 
 OUTPUT = "build/gds/wl_driver.gds"
+ENDS_OUTPUT = "build/gds/wl_ends.gds"
 
 # levels, from the vss rail up
 N_TOP = 1830
@@ -24,6 +26,13 @@ WIDTH = 3030
 
 N_WIDTHS = (500, 500, 300)   # M4 as two fingers of 0.5 um, then M2
 P_WIDTHS = (1000, 1000, 600)  # M3 as two fingers of 1.0 um, then M1
+
+# The rows' rails meet only in this column, so each driver carries a Metal4 strap of each supply
+# across its height, and the stacked drivers join every row pair's rails. The end cells below and
+# above the column bring the driver strips' rails onto the same straps.
+VDD_STRAP_X = 1620
+VSS_STRAP_X = 2640
+STRAP_HALF = 200
 
 
 def contact_rows(low, high):
@@ -61,6 +70,21 @@ def diffusion(d, xs, widths, edge, upward):
             d.box("metal1", x - 80, column_rows[0] - 130, x + 80, column_rows[-1] + 130)
         rows.append(column_rows)
     return rows
+
+
+def stack(d, x, y, edge):
+    """Via stack from a metal1 pad up to a Metal4 strap. Its Metal2 and Metal3 pads reach the cell
+    edge at y edge, where they meet those of the neighbour above or below."""
+    d.box("metal1", x - 110, y - 150, x + 110, y + 150)
+    for level in (1, 2, 3):
+        d.via(level, x, y)
+    for metal in ("metal2", "metal3"):
+        d.box(metal, x - 145, edge, x + 145, edge + (500 if edge < y else -500))
+
+
+def straps(d, height):
+    for x in (VDD_STRAP_X, VSS_STRAP_X):
+        d.box("metal4", x - STRAP_HALF, 0, x + STRAP_HALF, height)
 
 
 layout = new_layout()
@@ -124,6 +148,11 @@ d.box("metal1", TIE_X - 80, 3185, TIE_X + 80, ROW_HEIGHT)
 d.box("nwell", 0, WELL_BOTTOM, WIDTH, ROW_HEIGHT)
 d.box("psd", 0, WELL_BOTTOM, TIE_X - 180, ROW_HEIGHT)
 
+# supply straps: vss from the substrate tie's metal, vdd from the supply column below the rail
+straps(d, ROW_HEIGHT)
+stack(d, VSS_STRAP_X, 300, 0)
+stack(d, VDD_STRAP_X, ROW_HEIGHT - 300, ROW_HEIGHT)
+
 d.label("metal3", "wl", 0, WL_TRACK[0], 400, WL_TRACK[1])
 d.label("metal2", "in", WIDTH - 400, IN_Y - 100, WIDTH, IN_Y + 100)
 d.label("metal1", "vss", 0, 0, WIDTH, RAIL)
@@ -133,3 +162,19 @@ os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 box = cell.bbox()
 print(f"wl_driver: {box.width() / 1000:.3f} um by {box.height() / 1000:.3f} um, written to {OUTPUT}")
+
+# end cells under and over the column: the driver strips' rails onto the straps
+ends = new_layout()
+for name, height, vdd_rail, vss_rail in (("sl_end", SL_STRIP_HEIGHT, SL_VDD_RAIL, SL_VSS_RAIL),
+                                         ("write_end", WR_STRIP_HEIGHT, WR_VDD_RAIL, WR_VSS_RAIL)):
+    end = ends.create_cell(name)
+    e = Drawing(ends, end)
+    e.box("metal1", 0, vdd_rail[0], WIDTH, vdd_rail[1])
+    e.box("metal1", 0, vss_rail[0], WIDTH, vss_rail[1])
+    straps(e, height)
+    stack(e, VDD_STRAP_X, vdd_rail[0] + 150, 0)
+    stack(e, VSS_STRAP_X, vss_rail[1] - 150, height)
+    e.label("metal4", "vdd", VDD_STRAP_X - STRAP_HALF, 0, VDD_STRAP_X + STRAP_HALF, 400)
+    e.label("metal4", "vss", VSS_STRAP_X - STRAP_HALF, 0, VSS_STRAP_X + STRAP_HALF, 400)
+ends.write(ENDS_OUTPUT)
+print(f"sl_end and write_end: {WIDTH / 1000:.3f} um wide, written to {ENDS_OUTPUT}")
