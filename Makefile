@@ -66,7 +66,8 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 LINE_DRIVERS := lp_driver pch_main_driver sl_en_main_driver sl_en_pre_driver pch_pre_driver
 
-gds: build/gds/match_row.gds build/gds/sl_driver.gds build/gds/sl_ties.gds build/gds/wl_driver.gds $(LINE_DRIVERS:%=build/gds/%.gds)
+gds: build/gds/match_row.gds build/gds/sl_driver.gds build/gds/sl_ties.gds build/gds/write_driver.gds build/gds/write_ties.gds \
+	build/gds/wl_driver.gds $(LINE_DRIVERS:%=build/gds/%.gds)
 
 build/gds/match_row.gds: layout/match_row.py
 	@mkdir -p build/gds
@@ -76,6 +77,11 @@ build/gds/match_row.gds: layout/match_row.py
 build/gds/sl_driver.gds build/gds/sl_ties.gds &: layout/sl_driver.py layout/floorplan.py layout/shapes.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/sl_driver.py
+
+# write driver and the strip's tie cells
+build/gds/write_driver.gds build/gds/write_ties.gds &: layout/write_driver.py layout/floorplan.py layout/shapes.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/write_driver.py
 
 build/gds/wl_driver.gds: layout/wl_driver.py layout/floorplan.py layout/shapes.py
 	@mkdir -p build/gds
