@@ -38,15 +38,15 @@ DOWN_P_X, WD_P_X, WEB_X, SUPPLY_X, OUT_GATE_X, OUT_X = 560, 815, 1125, 1380, 163
 VSS_N_X, WD_N_X, DOWN_N_X = 360, 615, 870
 
 # input inverters: wd1 in each half, we once on the centre line with its butted ties
-WDB_IN_X, WD_IN_X, SUPPLY_IN_X = 460, 715, 970
+WDB_IN_X, WD_IN_X, SUPPLY_IN_X = 460, 715, 980
 WE_SUPPLY_X, WE_X, WEB_IN_X = 2000, 2255, 2510
 TIE_IN = (1490, 1830)
 
-# metal2 and metal3 tracks of the left half: vdd at the edge, vss, wd1 below and wd1_b above, bl1
-# (metal3); we_b rises on metal3 at the centre
-VDD_TRACK = 100
-VSS_TRACK = 520
-WD_TRACK = 930
+# metal2 and metal3 tracks of the left half: vdd, vss, wd1 below and wd1_b above, bl1 (metal3); we_b
+# rises on metal3 at the centre. The vdd track keeps 0.21 um from the mirrored neighbour's.
+VDD_TRACK = 205
+VSS_TRACK = 615
+WD_TRACK = 1025
 BL_TRACK = 1740
 
 
@@ -153,10 +153,10 @@ half.box("metal2", WD_TRACK - 100, 0, WD_TRACK + 100, wd_head_y + 145)
 half.box("metal1", 720, wd_head_y - 150, WD_TRACK + 105, wd_head_y + 150)
 half.via(1, WD_TRACK, wd_head_y)
 half.box("metal1", WDB_IN_X - 80, 610, WDB_IN_X + 80, 1680)
-half.box("metal1", WDB_IN_X - 80, 1535, 670, 1825)
-half.via(1, 565, 1680)
-half.box("metal2", 420, 1580, WD_TRACK + 100, 1780)
-wdb_head_y = 8720
+half.box("metal1", WDB_IN_X - 80, 1535, 720, 1825)
+half.via(1, 615, 1680)
+half.box("metal2", 515, 1535, WD_TRACK + 100, 1825)
+wdb_head_y = 9030
 half.box("metal2", WD_TRACK - 100, 1580, WD_TRACK + 100, wdb_head_y + 145)
 
 # we from its track down to its head, we_b from the inverter's drains up the centre on metal3
@@ -198,18 +198,18 @@ half.via(2, BITLINE_X["bl1"], stub_y)
 half.box("metal2", BITLINE_X["bl1"] - 100, stub_y - 200, BITLINE_X["bl1"] + 100, TOP)
 
 # vss from the vss line up its track to the bl1b stage
-half.box("metal1", VSS_N_X - 80, VSS_Y, 625, 2550)
+half.box("metal1", VSS_N_X - 80, VSS_Y, 720, 2550)
 half.via(1, VSS_TRACK, 2400)
-vss_stub_y = 8380
+vss_stub_y = 8470
 half.box("metal2", VSS_TRACK - 100, 2255, VSS_TRACK + 100, vss_stub_y + 145)
 half.via(1, VSS_TRACK, vss_stub_y)
-half.box("metal1", VSS_N_X - 80, vss_stub_y - 150, 625, vss_stub_y + 150)
+half.box("metal1", VSS_N_X - 80, vss_stub_y - 150, SUPPLY_X + 80, vss_stub_y + 150)
 
 # vdd up the edge track to the strap between the stages, which feeds both stages and their n-well tie
-half.box("metal2", 0, 0, 210, LINK_Y + 145)
-half.via(1, 110, 150)
-half.via(1, 110, LINK_Y)
-half.box("metal1", 0, LINK_Y - 145, 215, LINK_Y + 145)
+half.box("metal2", VDD_TRACK - 100, 0, VDD_TRACK + 100, LINK_Y + 145)
+half.via(1, VDD_TRACK, 150)
+half.via(1, VDD_TRACK, LINK_Y)
+half.box("metal1", 0, LINK_Y - 145, VDD_TRACK + 105, LINK_Y + 145)
 half.box("metal1", 0, LINK_Y - 80, 980, LINK_Y + 80)
 ntap(half, 240, 5665, 550, 6065)
 half.box("metal1", 820, a_p[2][-1] - 80, SUPPLY_X + 80, a_p[2][-1] + 80)
@@ -233,7 +233,7 @@ half.box("metal1", DOWN_N_X - 80, GAP_B_Y - 80, DOWN_N_X + 80, b_n[1][0])
 half.box("metal1", DOWN_P_X - 80, GAP_B_Y - 80, 1625, GAP_B_Y + 80)
 half.box("metal1", 1465, GAP_B_Y - 130, 1625, GAP_B_Y + 130)
 half.box("metal1", VSS_N_X - 80, b_n[0][0], VSS_N_X + 80, TOP)
-half.box("metal1", SUPPLY_X - 80, b_n[2][0], SUPPLY_X + 80, TOP)
+half.box("metal1", SUPPLY_X - 80, b_n[2][0], SUPPLY_X + 80, vss_stub_y)
 top_y = b_n[3][-1]
 half.box("metal1", OUT_X - 105, top_y - 145, OUT_X + 105, top_y + 145)
 half.via(1, OUT_X, top_y)
@@ -243,17 +243,17 @@ half.box("metal2", OUT_X - 100, top_y - 145, OUT_X + 100, TOP)
 gate(half, WD_N_X, GAP_B_Y - 65, wdb_head_y + 65)
 half.box("gatpoly", WD_N_X - 65, wdb_head_y - 150, 1070, wdb_head_y + 150)
 half.contact(920, wdb_head_y)
-half.box("metal1", 815, wdb_head_y - 220, 1035, wdb_head_y + 210)
+half.box("metal1", 840, wdb_head_y - 220, WD_TRACK + 105, wdb_head_y + 210)
 half.via(1, WD_TRACK, wdb_head_y)
 
 # wells and p implant: 0.18 um around p diffusion, 0.3 um beyond p gates
 one.box("nwell", 0, 0, CELL_PITCH, WELL_IN_TOP)
 one.box("nwell", 0, WELL_AB[0], CELL_PITCH, WELL_AB[1])
-half.box("psd", 130, 130, 1300, 1090)
+half.box("psd", 0, 130, 1310, 1090)
 half.box("psd", 560, 10, 870, 1210)
-one.box("psd", TIE_IN[1], 130, CELL_PITCH - 1300, 1090)
+one.box("psd", TIE_IN[1], 130, CELL_PITCH - 1310, 1090)
 one.box("psd", 2100, 10, 2410, 1210)
-one.box("psd", 1305, 1500, TIE_IN[1], 1980)
+one.box("psd", 1310, 1495, TIE_IN[1], 1980)
 for low, high, nor_low, nor_high in ((P_A[0], P_A[1], P_A[0], P_A[0] + NOR_P), (P_B[0], P_B[1], P_B[1] - NOR_P, P_B[1])):
     one.box("psd", 230, nor_low - 180, CELL_PITCH - 230, nor_high + 180)
     one.box("psd", 1160, low - 180, CELL_PITCH - 1160, high + 180)
@@ -279,3 +279,36 @@ os.makedirs(os.path.dirname(DRIVER_GDS), exist_ok=True)
 layout.write(DRIVER_GDS)
 box = driver.bbox()
 print(f"write_driver: {box.width() / 1000:.3f} um by {box.height() / 1000:.3f} um, written to {DRIVER_GDS}")
+
+
+# tie cells for the row's tie columns: rails, track and wells carried through, one n-well tie in each
+# well on a vdd column to the rail and one substrate tie under each stage on a vss column to the rail
+def ptap(d, x, y):
+    d.box("activ", x - 155, y - 205, x + 155, y + 205)
+    d.contact(x, y)
+    d.box("psd", x - 250, y - 255, x + 250, y + 255)
+
+
+def tie_cell(name, width, vdd_x, vss_x):
+    cell = ties.create_cell(name)
+    d = Drawing(ties, cell)
+    d.box("metal1", 0, WR_VDD_RAIL[0], width, WR_VDD_RAIL[1])
+    d.box("metal1", 0, WR_VSS_RAIL[0], width, WR_VSS_RAIL[1])
+    d.box("metal3", 0, WR_TRACK_WE[0], width, WR_TRACK_WE[1])
+    d.box("nwell", 0, 0, width, WELL_IN_TOP)
+    d.box("nwell", 0, WELL_AB[0], width, WELL_AB[1])
+    for y in (615, LINK_Y):
+        ntap(d, vdd_x - 155, y - 205, vdd_x + 155, y + 205)
+    d.box("metal1", vdd_x - 80, 0, vdd_x + 80, LINK_Y + 130)
+    for y in (2800, 8600):
+        ptap(d, vss_x, y)
+    d.box("metal1", vss_x - 80, 2670, vss_x + 80, TOP)
+    return cell
+
+
+ties = new_layout()
+cells = [tie_cell("write_tie", TIE_COLUMNS[0][1], 455, 800), tie_cell("write_tie_split", TIE_COLUMNS[1][1], 555, 1000)]
+ties.write(TIES_GDS)
+for cell in cells:
+    box = cell.bbox()
+    print(f"{cell.name}: {box.width() / 1000:.3f} um by {box.height() / 1000:.3f} um, written to {TIES_GDS}")
