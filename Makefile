@@ -10,7 +10,7 @@ LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: FORCE all netlist cosim cases gds row_png cell_png sl_driver_png drivers_png typical corners mc crossings test breakdown row-split drawing row model fill-sweep datasheet controller flow clean
+.PHONY: FORCE all netlist cosim cases gds row_png cell_png sl_driver_png write_driver_png drivers_png typical corners mc crossings test breakdown row-split drawing row model fill-sweep datasheet controller flow clean
 
 all: netlist cosim cases gds
 
@@ -99,7 +99,7 @@ ARRAY_LEAVES := match_row sl_driver sl_ties write_driver write_ties wl_driver ct
 build/gds/tcam16x12.gds: layout/tcam16x12.py layout/floorplan.py $(ARRAY_LEAVES:%=build/gds/%.gds)
 	$(KLAYOUT) -r layout/tcam16x12.py
 
-# the pictures of the row end, of the cell and of the line drivers in doc/, committed
+# the pictures of the row end, of the cell, of the write driver and of the line drivers in doc/, committed
 row_png: build/gds/match_row.gds
 	$(KLAYOUT) -r layout/row_png.py
 
@@ -108,6 +108,9 @@ cell_png: build/gds/match_row.gds
 
 sl_driver_png: build/gds/sl_driver.gds
 	$(KLAYOUT) -r layout/sl_driver_png.py
+
+write_driver_png: build/gds/write_driver.gds
+	$(KLAYOUT) -r layout/write_driver_png.py
 
 drivers_png: $(LINE_DRIVERS:%=build/gds/%.gds)
 	$(KLAYOUT) -r layout/line_drivers_png.py

@@ -22,7 +22,10 @@ N_A = (2280, 3880)
 P_A = (4500, 5500)
 P_B = (6230, 7230)
 N_B = (7850, 9450)
-NOR_P, NOR_N = 800, 300
+IN_P, IN_N = 600, 300      # input inverters, 2:1
+NOR_P, NOR_N = 800, 300    # series pull-up, 2.7x the pull-down
+OUT_P = 1000               # restores the bitline after the hold cycle, not timing-critical
+OUT_N = 1600               # sinks a flipping cell's access current with the bitline near 0 at sf_cold
 WELL_IN_TOP = 1220
 WELL_AB = (4190, 7540)
 GAP_IN_Y = 1220
@@ -41,6 +44,9 @@ VSS_N_X, WD_N_X, DOWN_N_X = 360, 615, 870
 WDB_IN_X, WD_IN_X, SUPPLY_IN_X = 460, 715, 980
 WE_SUPPLY_X, WE_X, WEB_IN_X = 2000, 2255, 2510
 TIE_IN = (1490, 1830)
+
+# poly heads
+WD_HEAD_X, WE_HEAD_X, OUT_HEAD_X, WEB_HEAD_X, WDB_HEAD_X = 800, 2145, 1545, 1240, 920
 
 # metal2 and metal3 tracks of the left half: vdd, vss, wd1 below and wd1_b above, bl1 (metal3); we_b
 # rises on metal3 at the centre. The vdd track keeps 0.21 um from the mirrored neighbour's.
@@ -91,12 +97,6 @@ def head(d, x, y):
     d.contact(x, y)
 
 
-def via1_pad(d, x, y):
-    """Via from metal1 to metal2 on a metal1 pad of the minimum area."""
-    d.box("metal1", x - 105, y - 215, x + 105, y + 215)
-    d.via(1, x, y)
-
-
 def ntap(d, x1, y1, x2, y2):
     d.box("activ", x1, y1, x2, y2)
     d.contact((x1 + x2) // 2, (y1 + y2) // 2)
@@ -108,8 +108,8 @@ half = Drawing(layout, driver, mirror_x=CENTRE)
 one = Drawing(layout, driver)
 
 # input inverters of wd1: p over the vdd rail, n under the vss line
-strip(half, [(WDB_IN_X, True), (SUPPLY_IN_X, True)], [600], P_IN[0], upward=True)
-strip(half, [(WDB_IN_X, True), (SUPPLY_IN_X, True)], [300], N_IN[0], upward=True)
+strip(half, [(WDB_IN_X, True), (SUPPLY_IN_X, True)], [IN_P], P_IN[0], upward=True)
+strip(half, [(WDB_IN_X, True), (SUPPLY_IN_X, True)], [IN_N], N_IN[0], upward=True)
 gate(half, WD_IN_X, P_IN[0] - 180, VSS_Y - 100)
 
 # we inverter, once, with an n-well tie butted to its p source and a substrate tie to its n source
@@ -124,10 +124,10 @@ gate(one, WE_X, P_IN[0] - 180, N_IN[1] + 180)
 # stages
 terminals_p = [(DOWN_P_X, True), (970, False), (SUPPLY_X, True), (OUT_X, True)]
 terminals_n = [(VSS_N_X, True), (DOWN_N_X, True), (SUPPLY_X, True), (OUT_X, True)]
-a_n = strip(half, terminals_n, [NOR_N, NOR_N, 1600], N_A[1], upward=False)
-a_p = strip(half, terminals_p, [NOR_P, NOR_P, 1000], P_A[0], upward=True)
-b_p = strip(half, terminals_p, [NOR_P, NOR_P, 1000], P_B[1], upward=False)
-b_n = strip(half, terminals_n, [NOR_N, NOR_N, 1600], N_B[0], upward=True)
+a_n = strip(half, terminals_n, [NOR_N, NOR_N, OUT_N], N_A[1], upward=False)
+a_p = strip(half, terminals_p, [NOR_P, NOR_P, OUT_P], P_A[0], upward=True)
+b_p = strip(half, terminals_p, [NOR_P, NOR_P, OUT_P], P_B[1], upward=False)
+b_n = strip(half, terminals_n, [NOR_N, NOR_N, OUT_N], N_B[0], upward=True)
 
 # gates: output gates, we_b straight through both stages, wd with its jogs
 gate(half, OUT_GATE_X, N_A[0] - 180, P_A[1] + 180)
@@ -143,14 +143,14 @@ half.box("gatpoly", WD_N_X - 65, GAP_B_Y - 65, WD_P_X + 65, GAP_B_Y + 65)
 
 # heads: wd1 and we between the input devices, the output gates between the stages
 wd_head_y = GAP_IN_Y - 40
-head(half, 800, wd_head_y)
-head(one, 2145, GAP_IN_Y)
-head(half, 1545, GAP_A_Y)
-head(half, 1545, GAP_B_Y)
+head(half, WD_HEAD_X, wd_head_y)
+head(one, WE_HEAD_X, GAP_IN_Y)
+head(half, OUT_HEAD_X, GAP_A_Y)
+head(half, OUT_HEAD_X, GAP_B_Y)
 
 # wd1 pin up its track to its head; wd1_b from the input drains up the same track to the bl1b stage
 half.box("metal2", WD_TRACK - 100, 0, WD_TRACK + 100, wd_head_y + 145)
-half.box("metal1", 720, wd_head_y - 150, WD_TRACK + 105, wd_head_y + 150)
+half.box("metal1", WD_HEAD_X - 80, wd_head_y - 150, WD_TRACK + 105, wd_head_y + 150)
 half.via(1, WD_TRACK, wd_head_y)
 half.box("metal1", WDB_IN_X - 80, 610, WDB_IN_X + 80, 1680)
 half.box("metal1", WDB_IN_X - 80, 1535, 720, 1825)
@@ -160,10 +160,10 @@ wdb_head_y = 9030
 half.box("metal2", WD_TRACK - 100, 1580, WD_TRACK + 100, wdb_head_y + 145)
 
 # we from its track down to its head, we_b from the inverter's drains up the centre on metal3
-one.box("metal2", 2000, 755, 2245, GAP_IN_Y + 145)
-one.via(2, 2145, 900)
-one.box("metal1", 1935, GAP_IN_Y - 145, 2250, GAP_IN_Y + 145)
-one.via(1, 2145, GAP_IN_Y)
+one.box("metal2", WE_HEAD_X - 145, 755, WE_HEAD_X + 100, GAP_IN_Y + 145)
+one.via(2, WE_HEAD_X, sum(WR_TRACK_WE) // 2)
+one.box("metal1", WE_HEAD_X - 210, GAP_IN_Y - 145, WE_HEAD_X + 105, GAP_IN_Y + 145)
+one.via(1, WE_HEAD_X, GAP_IN_Y)
 one.box("metal1", WEB_IN_X - 80, 480, WEB_IN_X + 80, 1810)
 one.box("metal1", WEB_IN_X - 105, 1535, WEB_IN_X + 105, 1825)
 one.via(1, WEB_IN_X, 1680)
@@ -184,8 +184,8 @@ half.box("metal1", SUPPLY_X - 80, VSS_Y - 80, SUPPLY_X + 80, a_n[2][0] + 80)
 half.box("metal1", OUT_X - 80, a_n[3][-1], OUT_X + 80, a_p[3][0])
 half.box("metal1", DOWN_P_X - 80, GAP_A_Y - 80, DOWN_P_X + 80, a_p[0][0])
 half.box("metal1", DOWN_N_X - 80, a_n[1][0], DOWN_N_X + 80, GAP_A_Y + 80)
-half.box("metal1", DOWN_P_X - 80, GAP_A_Y - 80, 1625, GAP_A_Y + 80)
-half.box("metal1", 1465, GAP_A_Y - 130, 1625, GAP_A_Y + 130)
+half.box("metal1", DOWN_P_X - 80, GAP_A_Y - 80, OUT_HEAD_X + 80, GAP_A_Y + 80)
+half.box("metal1", OUT_HEAD_X - 80, GAP_A_Y - 130, OUT_HEAD_X + 80, GAP_A_Y + 130)
 bl_y = a_p[3][1]
 half.box("metal1", OUT_X - 105, bl_y - 145, OUT_X + 105, bl_y + 145)
 half.via(1, OUT_X, bl_y)
@@ -205,7 +205,7 @@ half.box("metal2", VSS_TRACK - 100, 2255, VSS_TRACK + 100, vss_stub_y + 145)
 half.via(1, VSS_TRACK, vss_stub_y)
 half.box("metal1", VSS_N_X - 80, vss_stub_y - 150, SUPPLY_X + 80, vss_stub_y + 150)
 
-# vdd up the edge track to the strap between the stages, which feeds both stages and their n-well tie
+# vdd up its track to the strap between the stages, which feeds both stages and their n-well tie
 half.box("metal2", VDD_TRACK - 100, 0, VDD_TRACK + 100, LINK_Y + 145)
 half.via(1, VDD_TRACK, 150)
 half.via(1, VDD_TRACK, LINK_Y)
@@ -218,20 +218,21 @@ half.box("metal1", 820, b_p[2][0] - 80, SUPPLY_X + 80, b_p[2][0] + 80)
 half.box("metal1", 820, LINK_Y - 80, 980, b_p[2][0] + 80)
 
 # we_b across the cell between the stages, onto both we_b gates
-head(half, 1240, LINK_Y)
-half.box("metal1", 1160, LINK_Y - 130, 1320, LINK_Y + 130)
-one.box("metal1", 1160, LINK_Y - 80, CELL_PITCH - 1160, LINK_Y + 80)
+head(half, WEB_HEAD_X, LINK_Y)
+half.box("metal1", WEB_HEAD_X - 80, LINK_Y - 130, WEB_HEAD_X + 80, LINK_Y + 130)
+one.box("metal1", WEB_HEAD_X - 80, LINK_Y - 80, CELL_PITCH - WEB_HEAD_X + 80, LINK_Y + 80)
 one.via(2, CENTRE, LINK_Y)
 one.square("metal2", CENTRE, LINK_Y, 190)
 one.via(1, CENTRE, LINK_Y)
 one.box("metal1", CENTRE - 105, LINK_Y - 145, CENTRE + 105, LINK_Y + 145)
 
-# bl1b stage: sources up to the vss rail, down and out across the gap, bl1b up its stub
+# bl1b stage: sources up to the vss rail and the vss track, down and out across the gap, bl1b up its
+# stub
 half.box("metal1", OUT_X - 80, b_p[3][-1], OUT_X + 80, b_n[3][0])
 half.box("metal1", DOWN_P_X - 80, b_p[0][-1], DOWN_P_X + 80, GAP_B_Y + 80)
 half.box("metal1", DOWN_N_X - 80, GAP_B_Y - 80, DOWN_N_X + 80, b_n[1][0])
-half.box("metal1", DOWN_P_X - 80, GAP_B_Y - 80, 1625, GAP_B_Y + 80)
-half.box("metal1", 1465, GAP_B_Y - 130, 1625, GAP_B_Y + 130)
+half.box("metal1", DOWN_P_X - 80, GAP_B_Y - 80, OUT_HEAD_X + 80, GAP_B_Y + 80)
+half.box("metal1", OUT_HEAD_X - 80, GAP_B_Y - 130, OUT_HEAD_X + 80, GAP_B_Y + 130)
 half.box("metal1", VSS_N_X - 80, b_n[0][0], VSS_N_X + 80, TOP)
 half.box("metal1", SUPPLY_X - 80, b_n[2][0], SUPPLY_X + 80, vss_stub_y)
 top_y = b_n[3][-1]
@@ -241,9 +242,9 @@ half.box("metal2", OUT_X - 100, top_y - 145, OUT_X + 100, TOP)
 
 # wd1_b head above the bl1b stage's n devices
 gate(half, WD_N_X, GAP_B_Y - 65, wdb_head_y + 65)
-half.box("gatpoly", WD_N_X - 65, wdb_head_y - 150, 1070, wdb_head_y + 150)
-half.contact(920, wdb_head_y)
-half.box("metal1", 840, wdb_head_y - 220, WD_TRACK + 105, wdb_head_y + 210)
+half.box("gatpoly", WD_N_X - 65, wdb_head_y - 150, WDB_HEAD_X + 150, wdb_head_y + 150)
+half.contact(WDB_HEAD_X, wdb_head_y)
+half.box("metal1", WDB_HEAD_X - 80, wdb_head_y - 220, WD_TRACK + 105, wdb_head_y + 210)
 half.via(1, WD_TRACK, wdb_head_y)
 
 # wells and p implant: 0.18 um around p diffusion, 0.3 um beyond p gates
