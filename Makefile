@@ -10,7 +10,7 @@ LEAVES := tcam_cell sl_driver ml_precharge ml_sense write_driver wl_driver ctrl_
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: FORCE all netlist cosim cases gds row_png cell_png sl_driver_png drivers_png array_png typical corners mc crossings test breakdown row-split drawing row model fill-sweep datasheet controller flow clean
+.PHONY: FORCE all netlist cosim cases gds row_png cell_png sl_driver_png write_driver_png drivers_png array_png typical corners mc crossings test breakdown row-split drawing row model fill-sweep datasheet controller flow clean
 
 all: netlist cosim cases gds
 
@@ -66,7 +66,8 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 LINE_DRIVERS := lp_driver pch_main_driver sl_en_main_driver sl_en_pre_driver pch_pre_driver ctrl_driver
 
-gds: build/gds/match_row.gds build/gds/sl_driver.gds build/gds/sl_ties.gds build/gds/wl_driver.gds build/gds/wl_ends.gds $(LINE_DRIVERS:%=build/gds/%.gds)
+gds: build/gds/match_row.gds build/gds/sl_driver.gds build/gds/sl_ties.gds build/gds/write_driver.gds build/gds/write_ties.gds \
+	build/gds/wl_driver.gds build/gds/wl_ends.gds $(LINE_DRIVERS:%=build/gds/%.gds)
 
 build/gds/match_row.gds: layout/match_row.py
 	@mkdir -p build/gds
@@ -76,6 +77,11 @@ build/gds/match_row.gds: layout/match_row.py
 build/gds/sl_driver.gds build/gds/sl_ties.gds &: layout/sl_driver.py layout/floorplan.py layout/shapes.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/sl_driver.py
+
+# write driver and the strip's tie cells
+build/gds/write_driver.gds build/gds/write_ties.gds &: layout/write_driver.py layout/floorplan.py layout/shapes.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/write_driver.py
 
 # wordline driver and the end cells of its column
 build/gds/wl_driver.gds build/gds/wl_ends.gds &: layout/wl_driver.py layout/floorplan.py layout/shapes.py
@@ -94,7 +100,7 @@ ARRAY_LEAVES := match_row sl_driver sl_ties write_driver write_ties wl_driver wl
 build/gds/tcam16x12.gds: layout/tcam16x12.py layout/floorplan.py $(ARRAY_LEAVES:%=build/gds/%.gds)
 	$(KLAYOUT) -r layout/tcam16x12.py
 
-# the pictures of the row end, of the cell and of the line drivers in doc/, committed
+# the pictures of the row end, of the cell, of the write driver and of the line drivers in doc/, committed
 row_png: build/gds/match_row.gds
 	$(KLAYOUT) -r layout/row_png.py
 
@@ -103,6 +109,9 @@ cell_png: build/gds/match_row.gds
 
 sl_driver_png: build/gds/sl_driver.gds
 	$(KLAYOUT) -r layout/sl_driver_png.py
+
+write_driver_png: build/gds/write_driver.gds
+	$(KLAYOUT) -r layout/write_driver_png.py
 
 drivers_png: $(LINE_DRIVERS:%=build/gds/%.gds)
 	$(KLAYOUT) -r layout/line_drivers_png.py
