@@ -44,7 +44,6 @@ xb_wd0_0 wd0_0 data_high_src vddl 0 sg13g2_buf_1
 
 * write enable line and wordline, as in the array
 xd_we we_pin we_line vdd 0 ctrl_driver
-cwe we_line 0 11.1f $ as in the macro, 12 columns of 4.3 um and three tie columns
 xwl wl_in wl vdd 0 wl_driver
 
 * write drivers

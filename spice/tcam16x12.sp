@@ -156,9 +156,4 @@ xr0 wl_0 bl1_11 bl1_10 bl1_9 bl1_8 bl1_7 bl1_6 bl1_5 bl1_4 bl1_3 bl1_2 bl1_1 bl1
 + bl0b_4 bl0b_3 bl0b_2 bl0b_1 bl0b_0 sl_11 sl_10 sl_9 sl_8 sl_7 sl_6 sl_5 sl_4 sl_3 sl_2 sl_1 sl_0
 + slb_11 slb_10 slb_9 slb_8 slb_7 slb_6 slb_5 slb_4 slb_3 slb_2 slb_1 slb_0 pch_pre_b_line
 + pch_main_line lp_line match_0 vdd vss match_row
-
-* The we line is not drawn yet and keeps its estimated load, 0.2 fF/um over the drawn row's 12
-* columns of 4.3 um and its three tie columns. The drawn searchline drivers carry their share of
-* the enable tracks.
-cw_we we_line vss 11.1f $ 55.3 um
 .ends
