@@ -67,7 +67,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 LINE_DRIVERS := lp_driver pch_main_driver sl_en_main_driver sl_en_pre_driver pch_pre_driver ctrl_driver
 
 gds: build/gds/match_row.gds build/gds/sl_driver.gds build/gds/sl_ties.gds build/gds/write_driver.gds build/gds/write_ties.gds \
-	build/gds/wl_driver.gds build/gds/wl_ends.gds $(LINE_DRIVERS:%=build/gds/%.gds)
+	build/gds/wl_driver.gds build/gds/wl_ends.gds $(LINE_DRIVERS:%=build/gds/%.gds) build/gds/tcam16x12.gds
 
 build/gds/match_row.gds: layout/match_row.py
 	@mkdir -p build/gds
