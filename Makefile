@@ -33,16 +33,16 @@ CASE_FILES := build/cases/search_commands.hex build/cases/search_ic.sp build/cas
 ROW ?= drawn
 COSIM_VVP := build/cosim/tcam_cosim.vvp
 
-cases: $(CASE_FILES) $(ARRAY_CASE_FILES)
-
-$(CASE_FILES) &: $(CASES) measure/cases.py build/cases/source
-	$(PYTHON) -m measure.cases $(CASES) build/cases --row $(ROW)
-
 # the drawn array's own bench
 ARRAY_CASE_FILES := build/cases/array_sources.sp build/cases/array_ic.sp
 
+cases: $(CASE_FILES) $(ARRAY_CASE_FILES)
+
 $(ARRAY_CASE_FILES) &: measure/array_case.py
 	$(PYTHON) -m measure.array_case build/cases
+
+$(CASE_FILES) &: $(CASES) measure/cases.py build/cases/source
+	$(PYTHON) -m measure.cases $(CASES) build/cases --row $(ROW)
 
 # rebuilt only when CASES names another table
 build/cases/source: FORCE
