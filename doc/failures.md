@@ -224,3 +224,11 @@ The first drawing of the searchline strip put track B 0.3 um above track A, and 
 ## Looser integration tolerances to cut CPU time
 
 Three settings were tried against the CPU budget on 60 ns of the model bench's full array at tt (commit 0e7dc24). The full-array decks spend about 30 ms in each Newton iteration, 91% of it loading the PSP devices, and reject about a quarter of their time points. A 1 ns step limit and a looser `vntol` and `abstol` saved 0% and 5%. `xtrtol=2` saved 19% and read the energies up to 0.5% above `xtrtol=1`. A whole search run at tt on the bench's keys then read 0.2% (fast) and 0.4% (low-power) above the `reltol=1e-4` run that the README reports. Over the search bench's two tables at all five corners, it then stopped with "timestep too small" on the route table at ss_cold, 226 ns into the run, among the 250 MHz searches, so the decks keep `xtrtol=1`. The characterisation slice at `trtol=2` took 28% less time than at `trtol=1`, but read the random table 0.43% higher in fast mode, which would put it about 0.5% above `reltol=1e-4`, so it keeps `trtol=1`. Non-integer `xtrtol` values and `maxord=3` gave bit-identical runs to `xtrtol=1`.
+
+## The array's configuration found no stimulus in a clean clone
+
+The first clean-clone runs of `.ci/run` with `signoff/tcam16x12.toml` failed its three rows with no figure. `make all` drew every leaf but did not assemble the array, and the array bench's stimulus files were named in a variable that the Makefile set after the rule of `make cases`, which therefore had no such prerequisite. Both worked in the working copy only because they had been built there by hand. `make gds` now assembles the array, and the variable is set before the rule.
+
+## Rows of the array joined only through the substrate
+
+The first assembly of the whole array passed DRC but not LVS: the n-wells of each row pair and of the write strip were separate nets. Every row pair's vdd rail ran across its own row alone, and the searchline and write strips' vdd rails only along their strips, so nothing joined them, while the vss rails met through the substrate ties. Each wordline driver now carries a Metal4 strap of each supply across its height, and two end cells bring the strips' rails onto the straps, which gives one vdd and one vss net.
