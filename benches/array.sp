@@ -37,9 +37,10 @@ cmatch_0 match_0 0 2f
 
 * The run starts from the latch presets, as the search bench does, with the supply at its level.
 * The deck has no XSPICE part, so it sets the trtol of 1 that the search deck gets from ngspice.
+* At reltol=1e-3 its low-power energy read 0.7% below a run at 1e-4; at 5e-4 it reads within 0.5%.
 .save v(vdd) i(vmeas) v(match_15) v(match_14) v(match_13) v(match_12) v(match_11) v(match_10)
 + v(match_9) v(match_8) v(match_7) v(match_6) v(match_5) v(match_4) v(match_3) v(match_2) v(match_1) v(match_0)
-.options trtol=1 reltol=1e-3
+.options trtol=1 reltol=5e-4
 .ic v(vdd)={vdd}
 .tran 10p 54n 0 200p uic
 
