@@ -34,19 +34,19 @@ The precharge drivers also take the searchline enables, so each enable turns its
 
 Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 93bbec4 with an empty HOME, on 8 cores: 1,677 s of wall time and 10,758 s of CPU (179.3 CPU minutes), except where a paragraph names another run. `signoff run signoff/match_row.toml` ended SIGNOFF PASS: no KLayout DRC error, an LVS match of its 214 devices, its own bench at tt, ss_cold and ff_hot, its area row and the layout fault caught. `signoff run signoff/tcam.toml` ended SIGNOFF PASS: all 26 rows of the specification and of the project met at every corner that each row names, and the three planted faults caught. The pending list holds only the low-power stretch row, two Revision B wiring budgets, the Revision B blocks not drawn yet (the periphery and the assembled array) and one item of the sign-off tool.
 
-The match row is drawn (`layout/match_row.py`) around a ternary cell drawn once and placed twelve times, and its extracted netlist replaces the schematic row in every bench. The drivers and the kit buffers on the logic supply stay schematic, and the controller is cosimulated. signoff's own table marks such rows "met on the schematic", because each bench also holds schematic cells, although every run's `cells.spice` begins with "match_row, extracted by Magic". This wording is listed in `signoff/pending` as a tool item.
+Every block of the macro is drawn. The benches of `signoff/tcam.toml` run on the extracted leaves: the drawn row and each drawn driver as Magic extracts it, joined by the hand-written `spice/tcam16x12.sp`, with the kit's buffers on the logic supply extracted from the kit's own layout and the controller cosimulated. The whole drawn array is extracted and simulated by its own configuration, `signoff/tcam16x12.toml`. signoff's table marks the rows of the search, write and random-table benches as met on the extraction. It marks the row bench's rows "met on the schematic", because that bench also holds one schematic `ml_sense` as the reference for the sense's trip point, and the model bench's rows, because its list of cells names the row's leaf schematics for runs with `--schematic`, which its drawn runs do not use.
 
 | Binding row | Figure | Where | Limit | Source |
 |---|---|---|---|---|
-| search_typical | 16 of 16 | tt | 16 | bench `search`, extracted row |
-| search_every_corner | 16 of 16 at every corner | every corner | 16 | bench `search`, extracted row |
-| miss_delay | 0.571 ns | ss_cold | at most 1.5 ns | bench `row`, extracted row |
-| match_margin | 630 mV | ff_hot | at least 150 mV | bench `row`, extracted row |
-| sense_mismatch | 0 wrong decisions | ss_cold, 40 samples | 0 | bench `row`, extracted row |
+| search_typical | 16 of 16 | tt | 16 | bench `search`, extracted leaves |
+| search_every_corner | 16 of 16 at every corner | every corner | 16 | bench `search`, extracted leaves |
+| miss_delay | 0.571 ns | ss_cold | at most 1.5 ns | bench `row`, extracted leaves |
+| match_margin | 630 mV | ff_hot | at least 150 mV | bench `row`, extracted leaves |
+| sense_mismatch | 0 wrong decisions | ss_cold, 40 samples | 0 | bench `row`, extracted leaves |
 | lp_energy_ratio | 68.98% | tt | at most 75% | bench `random_table`, model |
-| fast_power | 0.246 mW | tt | at most 0.8 mW | bench `search`, extracted row |
-| model_energy_fast | 0.79% worst (sf_cold) | every corner | at most 15% | bench `model`, model against the extracted row |
-| model_energy_lp | 3.35% worst (fs_hot) | every corner | at most 15% | bench `model`, model against the extracted row |
+| fast_power | 0.246 mW | tt | at most 0.8 mW | bench `search`, extracted leaves |
+| model_energy_fast | 0.79% worst (sf_cold) | every corner | at most 15% | bench `model`, model against the extracted leaves |
+| model_energy_lp | 3.35% worst (fs_hot) | every corner | at most 15% | bench `model`, model against the extracted leaves |
 | controller_bench | 0 failures of 6,340 checks | logic | 0 | bench `controller`, Icarus |
 | controller_setup_slack | 0.076 ns | slow and fast, 5% derate | at least 0 | bench `flow`, routed |
 | controller_hold_slack | 0.174 ns | slow and fast, 5% derate | at least 0 | bench `flow`, routed |
@@ -126,7 +126,11 @@ The searchline group stays over its budget, because each searchline carries 0.93
 
 ## Area
 
-The drawn row is 68.78 um by 3.77 um, 259.30 um2 (`match_row.area_um2` in the run of `signoff run signoff/match_row.toml` above, at most 280 um2 by the project's row row_area), against 885.16 um2 for the first drawing. The cell is 4.30 um by 3.77 um (16.2 um2). Sixteen rows mirrored in pairs take 4,149 um2. The drivers are not drawn. At about 5 um2 a device they would add about 3,200 um2 (12 `sl_driver`, 12 `write_driver`, 16 `wl_driver` and 6 line drivers), so the array is estimated at 7,300 um2 before the controller.
+The drawn macro is 71.66 um by 75.92 um, 5,440 um2 before the controller (`tcam16x12.area_um2` of `signoff run signoff/tcam16x12.toml` in the run above), against the 7,300 um2 estimated before the periphery was drawn. Its sixteen rows take 4,149 um2 of it (the drawn row is 68.78 um by 3.77 um, 259.30 um2, at most 280 um2 by the project's row row_area, against 885.16 um2 for the first drawing). The searchline strip below the array is 5.6 um high, the write strip above it 10 um, and the wordline drivers add a 3.03 um column on the right. The layout, its blocks and their own rows are described in the document Drawn macro.
+
+![The drawn macro](doc/tcam16x12.png)
+
+The array's configuration checks the whole macro: no KLayout DRC error, an LVS match of its 4,044 devices and 76 ports, 1,952 fF of extracted wiring, and its own bench on that extraction at tt, ss_cold and ff_hot. The bench presets every latch, writes word 0 (nearest the searchline drivers, farthest from the write drivers) and word 15 over their opposite values, one of them with two don't-care bits written over the empty code, and searches two keys in each mode. Each key hits one written word, and the other fourteen words match it in their pre-search segment and miss by one bit in their main segment, so low-power mode precharges their main segments. A row pair placed unmirrored, planted in the assembly script, shorts the two supplies and is caught by LVS.
 
 ## Corner crossings
 
@@ -153,7 +157,7 @@ The Python packages that the tests need are listed in `requirements.txt`. `make 
 |---|---|
 | `make netlist` | netlist the xschem leaves into `build/netlist` |
 | `make cosim`, `make cases` | compile the controller's cosimulation top, and turn the test table into the command memory and the latch presets (`ROW=schematic` names the latches for a `signoff sim --schematic` run; `CASES=tests/cases/route_table.txt` selects the second route table for every target that runs the search bench) |
-| `make gds` | draw the match row into `build/gds/match_row.gds` |
+| `make gds` | draw the match row and every driver into `build/gds`, and assemble them into `build/gds/tcam16x12.gds` |
 | `make row` | Magic DRC, Netgen LVS and a capacitance-only extraction of the drawn row, then the row and search benches at tt with the row in place |
 | `make typical` | the search bench at tt |
 | `make corners` | the search, row and write benches at every corner |
@@ -167,9 +171,10 @@ The Python packages that the tests need are listed in `requirements.txt`. `make 
 | `make breakdown` | search energy by block at `CORNER` (tt by default), on the schematic row or with `ROW=drawn` on the drawn row |
 | `make row-split` | one word's pre-search miss by device group of the extracted row's end, in both modes, at `CORNER` |
 | `make drawing`, `make row_png`, `make cell_png` | the committed pictures `doc/tcam_cell.png`, `doc/match_row.png` and `doc/tcam_cell_layout.png` |
+| `make array_png`, `make sl_driver_png`, `make write_driver_png`, `make drivers_png` | the committed pictures of the drawn array, of one column's searchline and write drivers and of the line drivers under the row end |
 | `make test` | the tests |
 
-CI (`.ci/run`) installs what it uses, builds everything from source, runs the tests, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` and its own wall time and CPU time.
+CI (`.ci/run`) installs what it uses, builds everything from source, runs the tests, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` and its own wall time and CPU time. The macro's configuration runs beside the others, which take a few minutes in all, and its report is printed last.
 
 ## Macro ports
 
@@ -190,16 +195,16 @@ Each bit is stored as (d1, d0): (1,0) is one, (0,1) zero and (0,0) don't-care. T
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics and symbols: `tcam_cell`, `sl_driver`, `ml_precharge`, `ml_sense`, `write_driver`, `wl_driver`, and the line drivers `ctrl_driver` (`we`), `pch_pre_driver`, `pch_main_driver`, `lp_driver`, `sl_en_pre_driver`, `sl_en_main_driver` |
-| `spice/` | `match_row` and `tcam16x12`, hand-written SPICE; only the lines in the driver strips keep estimated wire loads |
-| `layout/` | the KLayout script of the match row, the Magic script of `make row` and the picture script |
+| `spice/` | `match_row` and `tcam16x12`, hand-written SPICE, also the LVS references of the drawn row and array |
+| `layout/` | one KLayout script for each drawn block (the match row, the searchline and write drivers with their strips' tie cells, the wordline driver with its column's end cells, the line drivers), the array's assembly script, the floorplan that they share, the Magic script of `make row` and the picture scripts |
 | `rtl/` | the controller `tcam_ctrl`, its cosimulation top, the real-number model `tcam16x12_model` and the top that runs the model in place of the transistors |
 | `model/params/` | the model's parameters at tt, generated by `make model` |
 | `flow/` | the controller's OpenROAD flow settings, its SDC and the script that runs and times it |
-| `benches/` | the plain ngspice decks `search`, `row`, `write`, the drawn row's own `match_row` and the row-end split `row_split`, and the controller's testbench with its runner |
-| `measure/` | energy integration, the energy breakdown and row-end split, the ternary golden model, the test-case tooling, the search bench's post script, the model's characterisation, the model, random-table and fill-sweep benches and the datasheet writer |
+| `benches/` | the plain ngspice decks `search`, `row`, `write`, the drawn array's own `array`, each drawn block's own bench, the row-end split `row_split`, and the controller's testbench with its runner |
+| `measure/` | energy integration, the energy breakdown and row-end split, the ternary golden model, the test-case tooling, the search and array benches' stimulus and post scripts, the model's characterisation, the model, random-table and fill-sweep benches and the datasheet writer |
 | `tests/` | pytest tests; `tests/cases/` holds the search bench's two route tables and their keys, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the datasheet, the model, the controller testbench and flow, the drawn row, the design review, the design failures met, the corner crossings, the fill sweep and the pictures |
+| `doc/` | the datasheet, the model, the controller testbench and flow, the drawn row, the drawn macro, the design review, the design failures met, the corner crossings, the fill sweep and the pictures |
 
 ## Status
 
