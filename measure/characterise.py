@@ -37,10 +37,6 @@ BITLINE_FF = 1.07
 PCH_PRE_FF = 0.73
 PCH_MAIN_FF = 0.99
 LP_FF = 1.07
-# driver-strip lines, as estimated in the macro netlist
-SL_EN_PRE_FF = 11.1
-SL_EN_MAIN_FF = 11.1
-WE_FF = 11.1
 # gate widths that each other row hangs on a line: ml_precharge M1, M6, M8, M2, M4 and a search device
 PCH_PRE_GATE_UM = 0.2
 PCH_MAIN_GATE_P_UM = 0.2
@@ -161,16 +157,14 @@ def deck(schedule, header, netlist, flat):
         lines.append(f"xb_key_{bit} key_{bit} key_{bit}_source vddl 0 sg13g2_buf_1")
     lines += ["v_idle idle_source 0 0", "xb_idle idle_pin idle_source vddl 0 sg13g2_buf_1"]
 
-    lines += ["", "* line drivers and the driver-strip wiring"]
+    # the drawn searchline and write drivers carry their share of the strip tracks, as in the macro
+    lines += ["", "* line drivers"]
     lines += ["xd_pch_pre_b pch_pre_b_pin sl_en_pre_pin pch_pre_b vdd_pch_pre 0 pch_pre_driver",
               "xd_pch_main pch_main_pin sl_en_main_pin pch_main vdd_pch_main 0 pch_main_driver",
               "xd_lp lp_pin lp vdd_lp 0 lp_driver",
               "xd_sl_en_pre sl_en_pre_pin sl_en_pre vdd_sl_en_pre 0 sl_en_pre_driver",
               "xd_sl_en_main sl_en_main_pin sl_en_main vdd_sl_en_main 0 sl_en_main_driver",
-              "xd_we idle_pin we vdd_wd 0 ctrl_driver",
-              f"c_sl_en_pre sl_en_pre 0 {SL_EN_PRE_FF}f",
-              f"c_sl_en_main sl_en_main 0 {SL_EN_MAIN_FF}f",
-              f"c_we we 0 {WE_FF}f"]
+              "xd_we idle_pin we vdd_wd 0 ctrl_driver"]
 
     lines += ["", "* gating inputs and wiring of the rows that are not simulated, one finger per row",
               f"xm_pre_load vdd pch_pre_b vdd vdd sg13_lv_pmos w={PCH_PRE_GATE_UM * OTHER_ROWS:g}u l=0.13u ng={OTHER_ROWS}",

@@ -208,6 +208,6 @@ Each bit is stored as (d1, d0): (1,0) is one, (0,1) zero and (0,0) don't-care. T
 
 ## Status
 
-Both configurations end SIGNOFF PASS. Every row of the specification is met at every corner that it names, on transistors with the cosimulated controller and the dense drawn and extracted match row in every bench, and the model agrees with the array at every corner. The project's route-table row is met at every corner, and the second route table gives every search right at all five corners. The low-power stretch row (68.98% against 65%) and two Revision B wiring budgets (searchline and `mlp`) are unmet and listed. The controller passes its testbench and goes through the stock OpenROAD flow with no violation and positive slack at both corners. The drivers, the full array and the controller are not drawn yet.
+Every configuration ends SIGNOFF PASS: the macro's, the drawn row's, the drawn array's and each drawn driver's. Every row of the specification is met at every corner that it names, on transistors with the cosimulated controller and the drawn and extracted leaves in every bench, and the model agrees with the array at every corner. The whole macro is drawn, assembled by abutment, and checked by DRC, LVS and its own bench on its extraction. The project's route-table row is met at every corner. The low-power stretch row and two Revision B wiring budgets (searchline and `mlp`) are unmet and listed. CI's CPU time and wall time are above their targets (see CPU time). The controller passes its testbench and goes through the stock OpenROAD flow with no violation and positive slack at both corners, and is not joined to the drawn macro.
 
-The project's own configuration adds eleven rows to the specification's: stored bits after writes over the opposite value and the latch presets that make that test meaningful (bench `search`, every corner), the low-power ratio on the bench's route table at every corner (bench `search`), the precharge turning off before the searchlines rise, the single-bit miss and pin-to-`match` under the flow's constraint at every corner (bench `row`), pin-to-`match` over the 40 mismatch samples at ss_cold (bench `row`), a write through the real write path at every corner and under mismatch at sf_cold (bench `write`), and 40 mismatch samples at ff_hot for wrong decisions and the match margin (bench `row`). The drawn row's configuration adds its area. Four planted faults are caught: a slipped decimal point in the `pch_pre_b` driver, which leaves the precharge on as the searchlines rise (row precharge_off_first); an `lp` driver drawn as a single stage, which inverts the mode line (row lp_energy_ratio, on the model); a priority encoder that favours the highest address (row controller_bench); and a layout slip that puts the main segment's sense on the pre-search segment (LVS of the drawn row).
+The project's own configuration adds eleven rows to the specification's: stored bits after writes over the opposite value and the latch presets that make that test meaningful (bench `search`, every corner), the low-power ratio on the bench's route table at every corner (bench `search`), the precharge turning off before the searchlines rise, the single-bit miss and pin-to-`match` under the flow's constraint at every corner (bench `row`), pin-to-`match` over the 40 mismatch samples at ss_cold (bench `row`), a write through the real write path at every corner and under mismatch at sf_cold (bench `write`), and 40 mismatch samples at ff_hot for wrong decisions and the match margin (bench `row`). The drawn row's configuration adds its area, the drawn array's its searches, its written bits and its presets, and each drawn driver's one row on that driver. Five planted faults are caught: a slipped decimal point in the drawing of the `pch_pre_b` driver, which leaves the precharge on as the searchlines rise (row precharge_off_first); an output column on the wrong drain of the drawn `lp` driver, which inverts the mode line (row lp_energy_ratio, on the model); a priority encoder that favours the highest address (row controller_bench); a layout slip that puts the main segment's sense on the pre-search segment (LVS of the drawn row); and a row pair placed unmirrored in the array (LVS of the drawn array).
