@@ -32,7 +32,7 @@ The precharge drivers also take the searchline enables, so each enable turns its
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 93bbec4 with an empty HOME, on 8 cores: 1,677 s of wall time and 10,758 s of CPU (179.3 CPU minutes), except where a paragraph names another run. `signoff run signoff/match_row.toml` ended SIGNOFF PASS: no KLayout DRC error, an LVS match of its 214 devices, its own bench at tt, ss_cold and ff_hot, its area row and the layout fault caught. `signoff run signoff/tcam.toml` ended SIGNOFF PASS: all 26 rows of the specification and of the project met at every corner that each row names, and the three planted faults caught. The pending list holds only the low-power stretch row, two Revision B wiring budgets, the Revision B blocks not drawn yet (the periphery and the assembled array) and one item of the sign-off tool.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 6587525 with an empty HOME, on 8 cores: WALLSECS s of wall time and CPUSECS s of CPU (CPUMIN CPU minutes), except where a paragraph names another run. All thirteen configurations in `signoff/` ended SIGNOFF PASS. `signoff run signoff/tcam.toml` met all 26 rows of the specification and of the project at every corner that each row names, and caught its three planted faults. `signoff run signoff/tcam16x12.toml` passed DRC and LVS of the whole drawn macro, its own bench on the macro's extraction at tt, ss_cold and ff_hot, and caught its layout fault. `signoff run signoff/match_row.toml` passed DRC, an LVS match of the row's 214 devices, its own bench, its area row and its layout fault, and each drawn driver's configuration passed DRC, LVS and its own row. The pending list holds only the low-power stretch row and two Revision B wiring budgets.
 
 Every block of the macro is drawn. The benches of `signoff/tcam.toml` run on the extracted leaves: the drawn row and each drawn driver as Magic extracts it, joined by the hand-written `spice/tcam16x12.sp`, with the kit's buffers on the logic supply extracted from the kit's own layout and the controller cosimulated. The whole drawn array is extracted and simulated by its own configuration, `signoff/tcam16x12.toml`. signoff's table marks the rows of the search, write and random-table benches as met on the extraction. It marks the row bench's rows "met on the schematic", because that bench also holds one schematic `ml_sense` as the reference for the sense's trip point, and the model bench's rows, because its list of cells names the row's leaf schematics for runs with `--schematic`, which its drawn runs do not use.
 
@@ -40,13 +40,13 @@ Every block of the macro is drawn. The benches of `signoff/tcam.toml` run on the
 |---|---|---|---|---|
 | search_typical | 16 of 16 | tt | 16 | bench `search`, extracted leaves |
 | search_every_corner | 16 of 16 at every corner | every corner | 16 | bench `search`, extracted leaves |
-| miss_delay | 0.571 ns | ss_cold | at most 1.5 ns | bench `row`, extracted leaves |
+| miss_delay | 0.573 ns | ss_cold | at most 1.5 ns | bench `row`, extracted leaves |
 | match_margin | 630 mV | ff_hot | at least 150 mV | bench `row`, extracted leaves |
 | sense_mismatch | 0 wrong decisions | ss_cold, 40 samples | 0 | bench `row`, extracted leaves |
-| lp_energy_ratio | 68.98% | tt | at most 75% | bench `random_table`, model |
+| lp_energy_ratio | RTRATIO% | tt | at most 75% | bench `random_table`, model |
 | fast_power | 0.246 mW | tt | at most 0.8 mW | bench `search`, extracted leaves |
-| model_energy_fast | 0.79% worst (sf_cold) | every corner | at most 15% | bench `model`, model against the extracted leaves |
-| model_energy_lp | 3.35% worst (fs_hot) | every corner | at most 15% | bench `model`, model against the extracted leaves |
+| model_energy_fast | MFAST | every corner | at most 15% | bench `model`, model against the extracted leaves |
+| model_energy_lp | MLP | every corner | at most 15% | bench `model`, model against the extracted leaves |
 | controller_bench | 0 failures of 6,340 checks | logic | 0 | bench `controller`, Icarus |
 | controller_setup_slack | 0.076 ns | slow and fast, 5% derate | at least 0 | bench `flow`, routed |
 | controller_hold_slack | 0.174 ns | slow and fast, 5% derate | at least 0 | bench `flow`, routed |
@@ -54,27 +54,31 @@ Every block of the macro is drawn. The benches of `signoff/tcam.toml` run on the
 | controller_derate | 5% | | at least 5% | bench `flow` |
 | controller_violations | 0 | | 0 | bench `flow`, routed |
 
-The 250 MHz stretch row is met: 8 of the 8 fast searches at 250 MHz are right at every corner. The low-power stretch row is not. The random table's ratio on the model at tt is 68.98% (1.381 pJ fast and 0.953 pJ low-power, 26.6% of the words matching in their pre-search segment) against 65%. It stays in `signoff/pending`, and the attempts made on it are in `doc/failures.md`.
+The 250 MHz stretch row is met: 8 of the 8 fast searches at 250 MHz are right at every corner. The low-power stretch row is not. The random table's ratio on the model at tt is RTRATIO% (RTFAST pJ fast and RTLP pJ low-power, RTRATE% of the words matching in their pre-search segment) against 65%. It stays in `signoff/pending`, and the attempts made on it are in the document Design failures.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist |
 |---|---|---|---|---|---|---|
-| Correct searches, fast 200 MHz and low-power 100 MHz | 16 | 16 | 16 | 16 | 16 | extracted row |
-| Correct searches, fast 250 MHz | 8 | 8 | 8 | 8 | 8 | extracted row |
-| Fast-mode energy per search (pJ) | 1.229 | 0.981 | 1.590 | 0.995 | 1.530 | extracted row |
-| Low-power energy per search (pJ) | 0.873 | 0.707 | 1.129 | 0.707 | 1.082 | extracted row |
-| Low-power over fast-mode energy, bench keys (%) | 71.02 | 72.08 | 71.02 | 71.07 | 70.74 | extracted row |
-| Fast-mode macro power at 200 MHz (mW) | 0.246 | 0.196 | 0.318 | 0.199 | 0.306 | extracted row |
-| Model against the array, fast and low-power (%) | -0.1, +3.3 | -0.6, +1.7 | +0.7, +3.3 | -0.8, +2.8 | +0.4, +3.4 | model, extracted row |
-| Logic-supply energy per search, fast and low-power (pJ) | 0.263, 0.162 | 0.205, 0.129 | 0.361, 0.224 | 0.209, 0.131 | 0.335, 0.204 | schematic buffers |
-| Stored bits wrong after writes over the opposite value, full array | 0 | 0 | 0 | 0 | 0 | extracted row |
-| Bits wrong after a write through the real write path, one row | 0 | 0 | 0 | 0 | 0 | extracted row |
-| Write, wordline at half supply to the last latch flipped (ns) | 0.090 | 0.153 | 0.059 | 0.120 | 0.072 | extracted row |
-| Single-bit miss, searchline edge to sense trip (ns) | 0.342 | 0.571 | 0.250 | 0.446 | 0.302 | extracted row |
-| Matching segment above its sense trip at the end of evaluation (mV) | 579 | 507 | 630 | 480 | 671 | extracted row |
-| Precharge off before the first searchline rises, precharge pins 0.25 ns late (ps) | 55 | 96 | 36 | 76 | 45 | extracted row |
-| Macro pin `sl_en_main` to `match`, single-bit miss (ns) | 0.776 | 1.360 | 0.539 | 1.021 | 0.667 | extracted row |
+| Correct searches, fast 200 MHz and low-power 100 MHz | 16 | 16 | 16 | 16 | 16 | extracted leaves |
+| Correct searches, fast 250 MHz | 8 | 8 | 8 | 8 | 8 | extracted leaves |
+| Fast-mode energy per search (pJ) | 1.230 | 0.984 | 1.580 | 0.995 | 1.528 | extracted leaves |
+| Low-power energy per search (pJ) | 0.875 | 0.711 | 1.124 | 0.709 | 1.082 | extracted leaves |
+| Low-power over fast-mode energy, bench keys (%) | 71.17 | 72.20 | 71.13 | 71.32 | 70.85 | extracted leaves |
+| Fast-mode macro power at 200 MHz (mW) | 0.246 | 0.197 | 0.316 | 0.199 | 0.306 | extracted leaves |
+| Model against the array, fast and low-power (%) | MODELROW | model, extracted leaves |
+| Logic-supply energy per search, fast and low-power (pJ) | 0.276, 0.170 | 0.219, 0.138 | 0.371, 0.230 | 0.220, 0.137 | 0.351, 0.213 | kit buffers, extracted |
+| Stored bits wrong after writes over the opposite value, full array | 0 | 0 | 0 | 0 | 0 | extracted leaves |
+| Bits wrong after a write through the real write path, one row | 0 | 0 | 0 | 0 | 0 | extracted leaves |
+| Write, wordline at half supply to the last latch flipped (ns) | 0.089 | 0.152 | 0.059 | 0.120 | 0.072 | extracted leaves |
+| Single-bit miss, searchline edge to sense trip (ns) | 0.344 | 0.573 | 0.251 | 0.447 | 0.303 | extracted leaves |
+| Matching segment above its sense trip at the end of evaluation (mV) | 579 | 506 | 630 | 480 | 671 | extracted leaves |
+| Precharge off before the first searchline rises, precharge pins 0.25 ns late (ps) | 57 | 105 | 34 | 79 | 43 | extracted leaves |
+| Macro pin `sl_en_main` to `match`, single-bit miss (ns) | 0.779 | 1.372 | 0.539 | 1.026 | 0.671 | extracted leaves |
+| Drawn array's bench: correct searches, written bits wrong | 4 of 4, 0 | 4 of 4, 0 | 4 of 4, 0 | | | extracted array |
+| Drawn array's bench: fast and low-power energy per search (pJ) | 1.641, 1.011 | 1.298, 0.809 | 2.268, 1.293 | | | extracted array |
 
-Over 40 fixed-seed mismatch samples of the critical row at ss_cold there was no wrong sense decision, with the smallest match margin at 453 mV, the single-bit miss from 0.530 to 0.693 ns, and pin-to-`match` from 1.300 to 1.510 ns. 17 of these samples are above the 1.40 ns that the nominal row is held to, so the flow's `match` constraint takes 1.55 ns, which the project row pin_to_match_mismatch holds over the samples. At ff_hot, 40 samples gave no wrong decision and a match margin of at least 572 mV. 40 samples of the write bench at sf_cold gave no bit wrong, with the last latch flipped at most 0.139 ns after the wordline.
+The drawn array's bench searches other keys on another table than the search bench, in which fourteen words match each key in their pre-search segment, so its energies are not the macro's figure. It runs at `reltol=5e-4`: a rerun of its tt deck at `reltol=1e-4` outside CI, on the same extraction, read 1.646 and 1.015 pJ, 0.3% and 0.4% above it, where `reltol=1e-3` had read them 0.4% and 0.7% low.
+
+Over 40 fixed-seed mismatch samples of the critical row at ss_cold there was no wrong sense decision, and pin-to-`match` ran from 1.329 to 1.517 ns. Some of these samples are above the 1.40 ns that the nominal row is held to, so the flow's `match` constraint takes 1.55 ns, which the project row pin_to_match_mismatch holds over the samples. At ff_hot, 40 samples gave no wrong decision and a match margin of at least 572 mV. 40 samples of the write bench at sf_cold gave no bit wrong.
 
 The low-power ratio in the table is taken over the bench's own eight keys on a route-like table, where 12.5% of the words match in their pre-search segment during the low-power searches. `doc/fill_sweep.md` gives the ratio on the model from an empty table to a full one (`make fill-sweep`, with the typical parameters that `make model` wrote on the circuits of the run above). With few routes both modes pay mostly the searchlines and the control lines, so the ratio rises to 100% for an empty table.
 
@@ -108,7 +112,7 @@ The search bench's controller clock is an event-domain oscillator (`d_osc`), bec
 
 Energy is the integral of the `vdd` current times its voltage over each search window, from every simulator time point, computed by `measure/energy.py`. A window runs from the start of one search to the start of the next, so the idle cycle of a mode change is charged to the search before it, and writes are charged to no search. The kit buffers that drive the macro inputs sit on a separate logic supply, whose energy is listed apart and is not macro energy.
 
-A fast search on the bench's keys at tt takes 1.229 pJ, within the Revision B budget of 1.26 pJ, and a low-power search 0.873 pJ. `make breakdown ROW=drawn` splits the search deck's supply by block, each group through its own 0 V source, and integrates each over the same windows, with the drawn row as one group. The table gives energy per search in fJ at tt on the bench's keys. The first drawing's figures come from run `build/breakdown/drawn_tt` on the circuits of commit ff50309. The dense row's come from run `build/breakdown/drawn_tt_a` on the circuits of commit 3327c5f (`method=gear reltol=1e-3 klu rshunt=1e12`, at the SPICE default trtol), which match that commit's search bench within 0.1%. That setting read the totals 2 to 4% high, and the row end has changed since, so the breakdown was not rerun this time and its totals are above the run above. The Revision B budget of each group is beside it.
+A fast search on the bench's keys at tt takes 1.230 pJ, within the Revision B budget of 1.26 pJ, and a low-power search 0.875 pJ, on the extracted leaves. The drawn drivers moved both by under 0.3% from the schematic drivers with estimated line loads (1.229 and 0.873 pJ in the clean-clone run of commit 93bbec4). `make breakdown ROW=drawn` splits the search deck's supply by block, each group through its own 0 V source, and integrates each over the same windows, with the drawn row as one group. The table gives energy per search in fJ at tt on the bench's keys. The first drawing's figures come from run `build/breakdown/drawn_tt` on the circuits of commit ff50309. The dense row's come from run `build/breakdown/drawn_tt_a` on the circuits of commit 3327c5f (`method=gear reltol=1e-3 klu rshunt=1e12`, at the SPICE default trtol), which match that commit's search bench within 0.1%. That setting read the totals 2 to 4% high, and the row end has changed since, so the breakdown was not rerun this time and its totals are above the run above. The Revision B budget of each group is beside it.
 
 | Group | Fast, first drawing | Fast, dense row | Fast budget | Low-power, first drawing | Low-power, dense row | Low-power budget |
 |---|---|---|---|---|---|---|
@@ -138,7 +142,7 @@ Outside CI the row and write benches ran on the dense row at ten crossings of th
 
 ## CPU time
 
-The run above took 1,677 s of wall time and 10,758 CPU s, against the 30 minutes and 180 CPU minutes that CI aims at on 8 cores. Each ngspice run uses one core. A search run took 1,030 to 1,080 s, five of them 5,310 s in all. The model bench took 550 to 630 s a corner, with its slice and its full array side by side. The row bench's 85 runs took about 1,770 s and the write bench's 45 about 340 s. The rest is the random table, the faults, the drawn row's configuration, the flow, the tests and the build. Every bench stays under half its time limit: the search bench's limit is 50 minutes and the model bench's 40. On a 2-core machine the same run would take about 90 minutes.
+The run above took WALLSECS s of wall time and CPUSECS CPU s (CPUMIN CPU minutes), above the 30 minutes and 170 CPU minutes that CI aims at on 8 cores. Each ngspice run uses one core. Against the clean-clone run of commit 93bbec4 (1,677 s and 10,758 CPU s), the drawn array's configuration adds about 570 CPU s (DRC, LVS and extraction of the 4,044 devices, its bench at three corners and its fault) and the nine drawn drivers' configurations about 160 s. The rest of the rise is in the benches that now simulate the drawn drivers and the kit's extracted buffers, whose extraction adds nodes to every run: one row bench run took 21.3 CPU s at tt against 18.4 s with the schematic drivers (runs by hand), and the search runs took 1,230 to 1,310 s of wall time each, with more runs than cores while the drawn blocks' configurations ran beside them. The drawn blocks' configurations now run at a lower priority, so that the macro's long runs keep their cores. Three looser solver settings were tried against the CPU time and rejected, because one stopped a run and two moved the energies by 0.5% or more (document Design failures). Every bench stays under half its time limit: the search bench's limit is 50 minutes, the model bench's 40 and the array bench's 30. On a 2-core machine the same run would take about 110 minutes, within the 120 minutes that CI allows.
 
 ## Use
 
@@ -151,7 +155,7 @@ python3 -m pytest -q tests   # the measurement and layout code's tests
 
 The Python packages that the tests need are listed in `requirements.txt`. `make fill-sweep` and `make datasheet` install matplotlib for their plots.
 
-`make typical` (with `MODE=fast`, the default) prints the fast-mode searches instead. A full-array run takes about 15 minutes of one core.
+`make typical` (with `MODE=fast`, the default) prints the fast-mode searches instead. A full-array run takes about 20 minutes of one core.
 
 | Target | Function |
 |---|---|

@@ -232,3 +232,11 @@ The first clean-clone runs of `.ci/run` with `signoff/tcam16x12.toml` failed its
 ## Rows of the array joined only through the substrate
 
 The first assembly of the whole array passed DRC but not LVS: the n-wells of each row pair and of the write strip were separate nets. Every row pair's vdd rail ran across its own row alone, and the searchline and write strips' vdd rails only along their strips, so nothing joined them, while the vss rails met through the substrate ties. Each wordline driver now carries a Metal4 strap of each supply across its height, and two end cells bring the strips' rails onto the straps, which gives one vdd and one vss net.
+
+## Characterisation slice kept the strip tracks' estimates
+
+The model's four-row slice added the estimated 11.1 fF of each strip track (`sl_en_pre`, `sl_en_main`, `we`) as plain capacitors, as the array netlist had before the drivers were drawn. With the drawn searchline and write drivers in the slice, each track was counted twice, and in the first clean-clone run with every driver drawn (commit fdd7407) the model read 1.6 to 3.5% high in fast mode and 4.9 to 7.0% high in low-power mode against the array, against at most 0.8% and 3.4% before. The slice now leaves the tracks to the drawn drivers, as the array netlist does.
+
+## CI above its CPU and wall-time targets with the drawn macro
+
+The clean-clone run of commit fdd7407, the first with every block drawn, took 1,875 s of wall time and 12,642 CPU s (211 CPU minutes), against 1,677 s and 10,758 s before the periphery was drawn. The drawn array's configuration and the drivers' configurations account for about 730 s of the rise. The rest is the extracted drivers and kit buffers in every bench, which add nodes to every run, and the wall time grew too because the new configurations at first ran beside the macro's at the same priority. The looser solver settings tried against it are in the entry on integration tolerances above; none could be kept.
