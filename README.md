@@ -32,7 +32,7 @@ The precharge drivers also take the searchline enables, so each enable turns its
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 6587525 with an empty HOME, on 8 cores: WALLSECS s of wall time and CPUSECS s of CPU (CPUMIN CPU minutes), except where a paragraph names another run. All thirteen configurations in `signoff/` ended SIGNOFF PASS. `signoff run signoff/tcam.toml` met all 26 rows of the specification and of the project at every corner that each row names, and caught its three planted faults. `signoff run signoff/tcam16x12.toml` passed DRC and LVS of the whole drawn macro, its own bench on the macro's extraction at tt, ss_cold and ff_hot, and caught its layout fault. `signoff run signoff/match_row.toml` passed DRC, an LVS match of the row's 214 devices, its own bench, its area row and its layout fault, and each drawn driver's configuration passed DRC, LVS and its own row. The pending list holds only the low-power stretch row and two Revision B wiring budgets.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit 6587525 with an empty HOME, on 8 cores: 1,733 s of wall time and 11,747 s of CPU (195.8 CPU minutes), except where a paragraph names another run. All twelve configurations in `signoff/` ended SIGNOFF PASS. `signoff run signoff/tcam.toml` met all 26 rows of the specification and of the project at every corner that each row names, and caught its three planted faults. `signoff run signoff/tcam16x12.toml` passed DRC and LVS of the whole drawn macro, its own bench on the macro's extraction at tt, ss_cold and ff_hot, and caught its layout fault. `signoff run signoff/match_row.toml` passed DRC, an LVS match of the row's 214 devices, its own bench, its area row and its layout fault, and each drawn driver's configuration passed DRC, LVS and its own row. The pending list holds only the low-power stretch row and two Revision B wiring budgets.
 
 Every block of the macro is drawn. The benches of `signoff/tcam.toml` run on the extracted leaves: the drawn row and each drawn driver as Magic extracts it, joined by the hand-written `spice/tcam16x12.sp`, with the kit's buffers on the logic supply extracted from the kit's own layout and the controller cosimulated. The whole drawn array is extracted and simulated by its own configuration, `signoff/tcam16x12.toml`. signoff's table marks the rows of the search, write and random-table benches as met on the extraction. It marks the row bench's rows "met on the schematic", because that bench also holds one schematic `ml_sense` as the reference for the sense's trip point, and the model bench's rows, because its list of cells names the row's leaf schematics for runs with `--schematic`, which its drawn runs do not use.
 
@@ -43,10 +43,10 @@ Every block of the macro is drawn. The benches of `signoff/tcam.toml` run on the
 | miss_delay | 0.573 ns | ss_cold | at most 1.5 ns | bench `row`, extracted leaves |
 | match_margin | 630 mV | ff_hot | at least 150 mV | bench `row`, extracted leaves |
 | sense_mismatch | 0 wrong decisions | ss_cold, 40 samples | 0 | bench `row`, extracted leaves |
-| lp_energy_ratio | RTRATIO% | tt | at most 75% | bench `random_table`, model |
+| lp_energy_ratio | 69.09% | tt | at most 75% | bench `random_table`, model |
 | fast_power | 0.246 mW | tt | at most 0.8 mW | bench `search`, extracted leaves |
-| model_energy_fast | MFAST | every corner | at most 15% | bench `model`, model against the extracted leaves |
-| model_energy_lp | MLP | every corner | at most 15% | bench `model`, model against the extracted leaves |
+| model_energy_fast | 0.80% worst (ff_hot) | every corner | at most 15% | bench `model`, model against the extracted leaves |
+| model_energy_lp | 3.33% worst (ff_hot) | every corner | at most 15% | bench `model`, model against the extracted leaves |
 | controller_bench | 0 failures of 6,340 checks | logic | 0 | bench `controller`, Icarus |
 | controller_setup_slack | 0.076 ns | slow and fast, 5% derate | at least 0 | bench `flow`, routed |
 | controller_hold_slack | 0.174 ns | slow and fast, 5% derate | at least 0 | bench `flow`, routed |
@@ -54,7 +54,7 @@ Every block of the macro is drawn. The benches of `signoff/tcam.toml` run on the
 | controller_derate | 5% | | at least 5% | bench `flow` |
 | controller_violations | 0 | | 0 | bench `flow`, routed |
 
-The 250 MHz stretch row is met: 8 of the 8 fast searches at 250 MHz are right at every corner. The low-power stretch row is not. The random table's ratio on the model at tt is RTRATIO% (RTFAST pJ fast and RTLP pJ low-power, RTRATE% of the words matching in their pre-search segment) against 65%. It stays in `signoff/pending`, and the attempts made on it are in the document Design failures.
+The 250 MHz stretch row is met: 8 of the 8 fast searches at 250 MHz are right at every corner. The low-power stretch row is not. The random table's ratio on the model at tt is 69.09% (1.378 pJ fast and 0.952 pJ low-power, 26.6% of the words matching in their pre-search segment) against 65%. It stays in `signoff/pending`, and the attempts made on it are in the document Design failures.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The 250 MHz stretch row is met: 8 of the 8 fast searches at 250 MHz are right at
 | Low-power energy per search (pJ) | 0.875 | 0.711 | 1.124 | 0.709 | 1.082 | extracted leaves |
 | Low-power over fast-mode energy, bench keys (%) | 71.17 | 72.20 | 71.13 | 71.32 | 70.85 | extracted leaves |
 | Fast-mode macro power at 200 MHz (mW) | 0.246 | 0.197 | 0.316 | 0.199 | 0.306 | extracted leaves |
-| Model against the array, fast and low-power (%) | MODELROW | model, extracted leaves |
+| Model against the array, fast and low-power (%) | -0.3, +2.9 | -0.7, +1.4 | +0.8, +3.3 | -0.8, +2.4 | +0.3, +3.1 | model, extracted leaves |
 | Logic-supply energy per search, fast and low-power (pJ) | 0.276, 0.170 | 0.219, 0.138 | 0.371, 0.230 | 0.220, 0.137 | 0.351, 0.213 | kit buffers, extracted |
 | Stored bits wrong after writes over the opposite value, full array | 0 | 0 | 0 | 0 | 0 | extracted leaves |
 | Bits wrong after a write through the real write path, one row | 0 | 0 | 0 | 0 | 0 | extracted leaves |
@@ -98,7 +98,7 @@ Both full-array decks run at `method=gear reltol=1e-3` with the `trtol` of 1 tha
 
 ## Model
 
-`rtl/tcam16x12_model.sv` is the real-number model (`doc/model.md`). Bench `model` characterises it at its own corner from a slice run of four extracted rows with every driver, runs it over the search bench's writes and keys, and runs the full array on the same fast and low-power keys with the table preset in the latches. The model's mean energy per search agrees with the array within 0.8% in fast mode and 3.4% in low-power mode at every corner. The per-search errors at every corner are in `doc/model.md`. The largest single-search error is the first low-power search after the mode change, at most 7.4% high (tt). The low-power gate of each main precharge is read from the slice run, not assumed, so the planted fault that inverts the mode line (`tests/faults/lp_line_inverted.patch`) raises the model's random-table ratio above 75% and is caught by lp_energy_ratio.
+`rtl/tcam16x12_model.sv` is the real-number model (`doc/model.md`). Bench `model` characterises it at its own corner from a slice run of four extracted rows with every driver, runs it over the search bench's writes and keys, and runs the full array on the same fast and low-power keys with the table preset in the latches. The model's mean energy per search agrees with the array within 0.8% in fast mode and 3.4% in low-power mode at every corner. The per-search errors at every corner are in the document Real-number model. The largest single-search error is the first low-power search after the mode change, at most 7.2% high (tt). The low-power gate of each main precharge is read from the slice run, not assumed, so the planted fault that inverts the mode line (`tests/faults/lp_line_inverted.patch`) raises the model's random-table ratio above 75% and is caught by lp_energy_ratio.
 
 ## Controller
 
@@ -142,7 +142,7 @@ Outside CI the row and write benches ran on the dense row at ten crossings of th
 
 ## CPU time
 
-The run above took WALLSECS s of wall time and CPUSECS CPU s (CPUMIN CPU minutes), above the 30 minutes and 170 CPU minutes that CI aims at on 8 cores. Each ngspice run uses one core. Against the clean-clone run of commit 93bbec4 (1,677 s and 10,758 CPU s), the drawn array's configuration adds about 570 CPU s (DRC, LVS and extraction of the 4,044 devices, its bench at three corners and its fault) and the nine drawn drivers' configurations about 160 s. The rest of the rise is in the benches that now simulate the drawn drivers and the kit's extracted buffers, whose extraction adds nodes to every run: one row bench run took 21.3 CPU s at tt against 18.4 s with the schematic drivers (runs by hand), and the search runs took 1,230 to 1,310 s of wall time each, with more runs than cores while the drawn blocks' configurations ran beside them. The drawn blocks' configurations now run at a lower priority, so that the macro's long runs keep their cores. Three looser solver settings were tried against the CPU time and rejected, because one stopped a run and two moved the energies by 0.5% or more (document Design failures). Every bench stays under half its time limit: the search bench's limit is 50 minutes, the model bench's 40 and the array bench's 30. On a 2-core machine the same run would take about 110 minutes, within the 120 minutes that CI allows.
+The run above took 1,733 s of wall time and 11,747 CPU s (195.8 CPU minutes): within the 30 minutes that CI aims at on 8 cores, but above its 170 CPU minutes. Each ngspice run uses one core. Against the clean-clone run of commit 93bbec4 (1,677 s and 10,758 CPU s), the drawn array's configuration adds about 570 CPU s (DRC, LVS and extraction of the 4,044 devices, its bench at three corners and its fault) and the nine drawn drivers' configurations about 160 s. The other 260 s or so are in the benches that now simulate the drawn drivers and the kit's extracted buffers, whose extraction adds nodes to every run: one row bench run took 21.3 CPU s at tt against 18.4 s with the schematic drivers (runs by hand). By hand at tt, a search run took about 1,020 s of wall time with every driver but the write driver drawn, and a model bench corner 750 CPU s before the drivers were drawn (its slice about 190 s and its array about 540 s). The drawn blocks' configurations run beside the macro's at a lower priority, so that its long runs keep their cores. Three looser solver settings were tried against the CPU time and rejected, because one stopped a run and two moved the energies by 0.5% or more (document Design failures). Every bench stays under half its time limit: the search bench's limit is 50 minutes, the model bench's 40 and the array bench's 30. On a 2-core machine the same run would take about 100 minutes, within the 120 minutes that CI allows.
 
 ## Use
 

@@ -56,7 +56,7 @@ A 0.8 um precharge-on pull-down in the first cut of `pch_pre_driver` loaded the 
 
 ## Searchline path over its timing line
 
-The first cut already missed the 0.35 ns allowed from the pin to 50% of `sl` at ss_cold, with 401 ps in the main segment and 325 ps in the pre-search segment. After the driver sizing it is 394 and 333 ps on the schematic. Restoring the first-cut `sl_driver` and `sl_en_main_driver` on the drawn row gained 2 of the 8 searches at 250 MHz at ss_cold and cost 73 fJ a fast search, so the lighter drivers stay.
+The first cut already missed the 0.35 ns allowed from the pin to 50% of `sl` at ss_cold, with 401 ps in the main segment and 325 ps in the pre-search segment. After the driver sizing it is 394 and 333 ps on the schematic. Restoring the first-cut `sl_driver` and `sl_en_main_driver` on the drawn row gained 2 of the 8 searches at 250 MHz at ss_cold and cost 73 fJ a fast search, so the lighter drivers stay. With the drivers drawn, the searchline driver alone takes 0.324 ns from its enable to `sl` at ss_cold into 16 rows (its own configuration), and the enable driver about 0.12 to 0.15 ns more, so the pin-to-`sl` path stays over its 0.35 ns line by about 0.1 ns. The evaluate loop still closes: pin-to-`match` is 1.372 ns at ss_cold against the 1.40 ns that the flow's constraint holds.
 
 ## Matchlines on Metal3 beside the supply rails
 
