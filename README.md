@@ -169,7 +169,7 @@ The Python packages that the tests need are listed in `requirements.txt`. `make 
 | `make crossings` | the row and write benches at ten crossings beyond the locked corners |
 | `make model` | the model bench at `CORNER` (tt by default): characterise, run the model and the full array on the same keys, print the errors; at tt it keeps the parameters in `model/params/tt.params` |
 | `make fill-sweep` | energy per search in both modes against table fill, on the model at tt, into `doc/fill_sweep.md` and `doc/fill_sweep.png` |
-| `make datasheet` | `doc/datasheet.md` and `doc/matchline.png` from the last `signoff run` of both configurations |
+| `make datasheet` | `doc/datasheet.md` and `doc/matchline.png` from the last `signoff run` of the macro's, the drawn row's and the drawn array's configurations |
 | `make controller` | the controller's self-checking testbench around the model (`doc/controller.md`) |
 | `make flow` | the controller through the stock OpenROAD flow into `build/flow`, timed after routing at the slow and fast corners (`doc/flow.md`) |
 | `make breakdown` | search energy by block at `CORNER` (tt by default), on the schematic row or with `ROW=drawn` on the drawn row |
