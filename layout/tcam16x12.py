@@ -22,7 +22,7 @@ text_layers = {layout.layer(*number) for number in TEXTS.values()}
 
 
 def ports(name):
-    """Port labels of a leaf, (text, metal, x, y); the leaf's own labels are then dropped, because
+    """Port labels of a leaf, text: (metal, x, y); the leaf's own labels are then dropped, because
     they name its ports, not the array's."""
     cell = layout.cell(name)
     found = {}
@@ -89,12 +89,12 @@ for (left, width), kind in zip(fp.TIE_COLUMNS, ("tie", "tie_split", "tie")):
     place(f"write_{kind}", pya.Trans(pya.Trans.M0, left, strip_top))
 
 x = 0
+corner = {}
 for name in CORNER:
-    trans = place(name, pya.Trans(x, 0))
+    corner[name] = place(name, pya.Trans(x, 0))
     x += layout.cell(name).bbox().width()
 if x != fp.ROW_END_WIDTH:
     raise SystemExit(f"tcam16x12: the corner drivers are {x} nm wide, the row end {fp.ROW_END_WIDTH} nm")
-corner = {name: pya.Trans(sum(layout.cell(n).bbox().width() for n in CORNER[:CORNER.index(name)]), 0) for name in CORNER}
 port("lp_driver", corner["lp_driver"], "in", "lp")
 port("pch_main_driver", corner["pch_main_driver"], "in", "pch_main")
 port("sl_en_main_driver", corner["sl_en_main_driver"], "in", "sl_en_main")

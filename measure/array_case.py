@@ -104,6 +104,7 @@ def controls():
             sl_en_pre += [(start + PHASE_NS, 1), (start + 2 * PHASE_NS, 0)]
             pch_main += [(start + 2 * PHASE_NS + PHASE_NS / 2, 1), (start + 3 * PHASE_NS, 0)]
             sl_en_main += [(start + 3 * PHASE_NS, 1), (start + 4 * PHASE_NS, 0)]
+    written = table()
     lines = {"we": we, "pch_pre_b": pch_pre_b, "pch_main": pch_main, "sl_en_pre": sl_en_pre,
              "sl_en_main": sl_en_main, "lp": [(0, 0), (LP_SWITCH, 1)]}
     for word in range(WORDS):
@@ -113,7 +114,7 @@ def controls():
         for name, index in (("wd1", 0), ("wd0", 1)):
             points = [(0, 0)]
             for order, word in enumerate(WRITES):
-                points.append((WRITE_START + 3 * order * PHASE_NS, table()[word][BITS - 1 - bit][index]))
+                points.append((WRITE_START + 3 * order * PHASE_NS, written[word][BITS - 1 - bit][index]))
             lines[f"{name}_{bit}"] = points
     return lines
 
