@@ -321,6 +321,12 @@ reruns at sf_cold and fs_hot under seven solver settings.
        row pin_to_match_mismatch.
      - Bench ``row`` (``settle_drift_mv``) and rows pin_to_match_constraint and
        pin_to_match_mismatch; bench ``flow``.
+   * - 26
+     - The 250 MHz stretch row and the ``match`` timing carried no condition. With
+       mismatch at ss_cold, or 60 fF on ``match``, a miss read as a hit.
+     - medium
+     - README and datasheet state both conditions.
+     - No bench.
 
 Findings P1 and P2 came from the project's own runs of the first cut. The controller's routed
 timing and the model were reviewed once they ran, from the flow's timing reports and the model

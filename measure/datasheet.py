@@ -15,6 +15,16 @@ CORNER_TEXT = {
     "sf_cold": "slow n fast p, 1.08 V, 0 C",
     "fs_hot": "fast n slow p, 1.32 V, 100 C",
 }
+# What every timing figure assumes of the load on `match`.
+MATCH_LOAD = ("Every figure holds for one kit `sg13g2_buf_1` input at each `match` pin and no wire. A wire on "
+              "`match` slows its fall on a miss and its rise after one. At ss_cold a heavier load can read a miss "
+              "as a hit, or a hit as a miss.")
+# The search bench runs its 250 MHz searches on nominal devices only.
+STRETCH_250_NOMINAL = (
+    "The 250 MHz stretch row is met on nominal devices only: 8 of the 8 fast searches at 250 MHz are right at "
+    "every corner. With mismatch at ss_cold it fails. A 2.0 ns evaluate phase leaves 1.412 ns for "
+    "pin-to-`match` after the controller's 588 ps, and mismatch samples slower than that read a single-bit miss "
+    "as a hit. The routed controller is timed at 2.5 ns only.")
 FIGURE = re.compile(r"^(\w+) = ([-+]?[0-9.]+(?:e[-+]?\d+)?)\s*$")
 
 
@@ -157,7 +167,7 @@ def write(runs, doc_dir, pending_path, label=None):
         "",
         f"At slow, 1.08 V and 0 C a single-bit miss takes the match output low "
         f"{need(row['ss_cold'], 'pin_to_match_ns', 'row bench'):.3f} ns after the `sl_en_main` pin rises "
-        "(row bench, extracted leaves). The routed controller launches `sl_en` "
+        f"(row bench, extracted leaves). {MATCH_LOAD} The routed controller launches `sl_en` "
         f"{need(flow, 'launch_delay_ns', 'flow bench'):.3f} ns after its clock port at its slow corner, and the "
         f"match path then keeps {need(flow, 'match_slack_slow_ns', 'flow bench'):.3f} ns of setup slack with a 5% derate.",
         "",
@@ -170,7 +180,7 @@ def write(runs, doc_dir, pending_path, label=None):
                ["`key[11:0]`", "in", "search key, bit 11 most significant"],
                ["`sl_en_pre`, `sl_en_main`", "in", "searchline enables of bits 11 to 9 and 8 to 0; each also releases its segment's precharge"],
                ["`pch_pre_b`, `pch_main`, `lp`", "in", "precharge controls and mode"],
-               ["`match[15:0]`", "out", "high where both segments of a word match"]]),
+               ["`match[15:0]`", "out", "high where both segments of a word match. " + MATCH_LOAD]]),
         "",
         table(["Controller port", "Direction", "Function"],
               [["`clk`, `rst_n`", "in", "400 MHz clock, asynchronous active-low reset"],
@@ -201,7 +211,12 @@ def write(runs, doc_dir, pending_path, label=None):
         ("Every search of the search bench at 200 and 100 MHz returned the right match vector and address "
          "at every corner." if all(need(search[corner], "correct_searches", "search bench") == 16 for corner in CORNERS)
          else "Some searches of the search bench at 200 and 100 MHz returned a wrong answer.")
-        + " The searches at 250 MHz (stretch) are eight fast searches of their own:",
+        + " The searches at 250 MHz (stretch) are eight fast searches of their own.",
+        "",
+        (STRETCH_250_NOMINAL
+         if all(need(search[corner], "correct_searches_250mhz", "search bench") == 8 for corner in CORNERS)
+         else "The 250 MHz stretch row is missed on nominal devices: some of the fast searches at 250 MHz "
+              "returned a wrong answer."),
         "",
         table(["Corner", "Correct, 200 and 100 MHz", "Correct at 250 MHz"],
               [[corner, f"{need(search[corner], 'correct_searches', 'search bench'):.0f} of 16",

@@ -54,7 +54,7 @@ Every block of the macro is drawn. The benches of `signoff/tcam.toml` run on the
 | controller_derate | 5% | | at least 5% | bench `flow` |
 | controller_violations | 0 | | 0 | bench `flow`, routed |
 
-The 250 MHz stretch row is met: 8 of the 8 fast searches at 250 MHz are right at every corner. The low-power stretch row is not. The random table's ratio on the model at tt is 69.09% (1.378 pJ fast and 0.952 pJ low-power, 26.6% of the words matching in their pre-search segment) against 65%. It stays in `signoff/pending`, and the attempts made on it are in the document Design failures.
+The 250 MHz stretch row is met on nominal devices only: 8 of the 8 fast searches at 250 MHz are right at every corner. With mismatch at ss_cold it fails. A 2.0 ns evaluate phase leaves 1.412 ns for pin-to-`match` after the controller's 588 ps, and mismatch samples slower than that read a single-bit miss as a hit. The routed controller is timed at 2.5 ns only. The low-power stretch row is not. The random table's ratio on the model at tt is 69.09% (1.378 pJ fast and 0.952 pJ low-power, 26.6% of the words matching in their pre-search segment) against 65%. It stays in `signoff/pending`, and the attempts made on it are in the document Design failures.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist |
 |---|---|---|---|---|---|---|
@@ -190,7 +190,7 @@ CI (`.ci/run`) installs what it uses, builds everything from source, runs the te
 | `key[11:0]` | in | search key, bit 11 most significant |
 | `sl_en_pre`, `sl_en_main` | in | searchline enables for bits 11..9 and 8..0; each also turns its segment's precharge off |
 | `pch_pre_b`, `pch_main`, `lp` | in | precharge controls and mode |
-| `match[15:0]` | out | high where both segments of a word match |
+| `match[15:0]` | out | high where both segments of a word match. Every figure holds for one kit `sg13g2_buf_1` input at each `match` pin and no wire. A wire on `match` slows its fall on a miss and its rise after one. At ss_cold a heavier load can read a miss as a hit, or a hit as a miss. |
 
 Each bit is stored as (d1, d0): (1,0) is one, (0,1) zero and (0,0) don't-care. The empty code written by a clear request is (1,1) in bits 11..9 and (0,0) in bits 8..0, so an empty entry never matches and never precharges its main segment in low-power mode.
 
@@ -212,6 +212,6 @@ Each bit is stored as (d1, d0): (1,0) is one, (0,1) zero and (0,0) don't-care. T
 
 ## Status
 
-Every configuration ends SIGNOFF PASS: the macro's, the drawn row's, the drawn array's and each drawn driver's. Every row of the specification is met at every corner that it names, on transistors with the cosimulated controller and the drawn and extracted leaves in every bench, and the model agrees with the array at every corner. The whole macro is drawn, assembled by abutment, and checked by DRC, LVS and its own bench on its extraction. The project's route-table row is met at every corner. The low-power stretch row and two Revision B wiring budgets (searchline and `mlp`) are unmet and listed. CI's CPU time and wall time are above their targets (see CPU time). The controller passes its testbench and goes through the stock OpenROAD flow with no violation and positive slack at both corners, and is not joined to the drawn macro.
+Every configuration ends SIGNOFF PASS: the macro's, the drawn row's, the drawn array's and each drawn driver's. Every row of the specification is met at every corner that it names, on transistors with the cosimulated controller and the drawn and extracted leaves in every bench, and the model agrees with the array at every corner. The whole macro is drawn, assembled by abutment, and checked by DRC, LVS and its own bench on its extraction. The project's route-table row is met at every corner. The low-power stretch row and two Revision B wiring budgets (searchline and `mlp`) are unmet and listed. The 250 MHz stretch row is met on nominal devices only; with mismatch at ss_cold it fails. CI's CPU time and wall time are above their targets (see CPU time). The controller passes its testbench and goes through the stock OpenROAD flow with no violation and positive slack at both corners, and is not joined to the drawn macro.
 
 The project's own configuration adds eleven rows to the specification's: stored bits after writes over the opposite value and the latch presets that make that test meaningful (bench `search`, every corner), the low-power ratio on the bench's route table at every corner (bench `search`), the precharge turning off before the searchlines rise, the single-bit miss and pin-to-`match` under the flow's constraint at every corner (bench `row`), pin-to-`match` over the 40 mismatch samples at ss_cold (bench `row`), a write through the real write path at every corner and under mismatch at sf_cold (bench `write`), and 40 mismatch samples at ff_hot for wrong decisions and the match margin (bench `row`). The drawn row's configuration adds its area, the drawn array's its searches, its written bits and its presets, and each drawn driver's one row on that driver. Five planted faults are caught: a slipped decimal point in the drawing of the `pch_pre_b` driver, which leaves the precharge on as the searchlines rise (row precharge_off_first); an output column on the wrong drain of the drawn `lp` driver, which inverts the mode line (row lp_energy_ratio, on the model); a priority encoder that favours the highest address (row controller_bench); a layout slip that puts the main segment's sense on the pre-search segment (LVS of the drawn row); and a row pair placed unmirrored in the array (LVS of the drawn array).

@@ -13,7 +13,7 @@ The controller runs at 400 MHz, one phase a clock cycle. The match vector is cap
 | fast | 200 MHz (5 ns) | precharge, evaluate | end of phase 2 | one cycle after capture |
 | low-power | 100 MHz (10 ns) | pre-search precharge and evaluate, main precharge and evaluate | end of phase 4 | one cycle after capture |
 
-At slow, 1.08 V and 0 C a single-bit miss takes the match output low 1.372 ns after the `sl_en_main` pin rises (row bench, extracted leaves). The routed controller launches `sl_en` 0.860 ns after its clock port at its slow corner, and the match path then keeps 0.362 ns of setup slack with a 5% derate.
+At slow, 1.08 V and 0 C a single-bit miss takes the match output low 1.372 ns after the `sl_en_main` pin rises (row bench, extracted leaves). Every figure holds for one kit `sg13g2_buf_1` input at each `match` pin and no wire. A wire on `match` slows its fall on a miss and its rise after one. At ss_cold a heavier load can read a miss as a hit, or a hit as a miss. The routed controller launches `sl_en` 0.860 ns after its clock port at its slow corner, and the match path then keeps 0.362 ns of setup slack with a 5% derate.
 
 ## Ports
 
@@ -25,7 +25,7 @@ At slow, 1.08 V and 0 C a single-bit miss takes the match output low 1.372 ns af
 | `key[11:0]` | in | search key, bit 11 most significant |
 | `sl_en_pre`, `sl_en_main` | in | searchline enables of bits 11 to 9 and 8 to 0; each also releases its segment's precharge |
 | `pch_pre_b`, `pch_main`, `lp` | in | precharge controls and mode |
-| `match[15:0]` | out | high where both segments of a word match |
+| `match[15:0]` | out | high where both segments of a word match. Every figure holds for one kit `sg13g2_buf_1` input at each `match` pin and no wire. A wire on `match` slows its fall on a miss and its rise after one. At ss_cold a heavier load can read a miss as a hit, or a hit as a miss. |
 
 | Controller port | Direction | Function |
 |---|---|---|
@@ -48,7 +48,9 @@ Energy per search is the integral of the `vdd` current times its voltage over ea
 | sf_cold (slow n fast p, 1.08 V, 0 C) | 0.995 | 0.709 | 71.3 | 0.199 | 0.071 | -0.8 | +2.4 |
 | fs_hot (fast n slow p, 1.32 V, 100 C) | 1.528 | 1.082 | 70.8 | 0.305 | 0.108 | +0.3 | +3.1 |
 
-Every search of the search bench at 200 and 100 MHz returned the right match vector and address at every corner. The searches at 250 MHz (stretch) are eight fast searches of their own:
+Every search of the search bench at 200 and 100 MHz returned the right match vector and address at every corner. The searches at 250 MHz (stretch) are eight fast searches of their own.
+
+The 250 MHz stretch row is met on nominal devices only: 8 of the 8 fast searches at 250 MHz are right at every corner. With mismatch at ss_cold it fails. A 2.0 ns evaluate phase leaves 1.412 ns for pin-to-`match` after the controller's 588 ps, and mismatch samples slower than that read a single-bit miss as a hit. The routed controller is timed at 2.5 ns only.
 
 | Corner | Correct, 200 and 100 MHz | Correct at 250 MHz |
 |---|---|---|
